@@ -1,0 +1,934 @@
+"""NLDM characterization of our cells (and the kit's, for calibration) with ngspice 45.
+
+Usage:  python3 -m secells.characterize --cells sec_a sec_b --corners typ slow fast [--jobs N]
+
+What it measures, per cell and corner, on the cell's parasitic-extracted netlist
+(`secells.pex.extract(cell)`, i.e. build/pex/<cell>/<cell>_rcx.spice) or, for kit
+cells, on the kit's spice netlist:
+
+- delay (50 % -> 50 %) and transition (20-80 %, slew_derate_from_library 1) tables on
+  the kit's own 7x7 indices, for every arc the cell's behaviour has (found by walking
+  its state machine, `secells.logic`): combinational (positive/negative/non unate),
+  latch enable->Q and data->Q, flip-flop clock->Q, asynchronous clear/preset, and
+  state-holding cells such as a C-element (statetable);
+- internal power per arc (supply energy minus C_load*VDD^2 for a rising output), pJ;
+- input pin capacitance (rise/fall, mean and range over the input states), pF;
+- setup and hold (4x4 kit indices) by bisection with a 10 % output push-out criterion
+  (or a 10 % VDD glitch criterion where the good output does not switch), and
+  minimum pulse width of clock/enable pins;
+- leakage per reachable input/state combination, pW.
+
+Every switching input is driven through a kit inverter (sg13g2_inv_1..8) loaded by a
+capacitor tuned, per corner, edge and pin, so that the 20-80 % slew at the cell pin is
+the table index (a linear ramp is 5-19 % off; see shared/notes/toolchain.md).  Many
+independent copies of the cell (one per table point) run in one ngspice process, and
+decks run as parallel processes (`--jobs`, default: number of cores).
+
+cell.toml schema (cells/<cell>/cell.toml)
+-----------------------------------------
+    name = "sec_tglat_1"
+    kit_counterpart = "sg13g2_dlhq_1"
+    kind = "comb" | "latch" | "ff" | "statetable" | "clockgate"
+    [pins]                 # VDD/VSS implicit
+    D = "input"
+    GATE = "input"
+    Q = "output"
+    [liberty]
+    footprint = "tglat"             # cell_footprint (default: name without _<drive>)
+    dont_use = false                # optional
+    # comb:        functions = { Y = "!(A&B)" }
+    # latch:       latch = { enable = "GATE", data_in = "D" }     (optional clear/preset)
+    #              functions = { Q = "IQ" }                        (IQ/IQN = latch state)
+    # ff:          ff = { clocked_on = "CLK", next_state = "D" }   (optional clear = "!RESET_B", preset)
+    #              functions = { Q = "IQ", Q_N = "IQN" }
+    # statetable:  statetable = { inputs = "A B", internal = "IQ",
+    #                  table = ["L L : - : H", "H H : - : L", "L H : - : N", "H L : - : N"] }
+    #              state_function = { Y = "IQ" }
+    # clockgate:   as statetable (internal e.g. "int_GATE") plus
+    #              clock_gating_integrated_cell = "latch_posedge"
+    #              clock_pin = "CLK"; enable_pin = "GATE"
+    #              state_function = { GCLK = "CLK * int_GATE" }
+    # any kind:    complements = { AN = "A" }   # pin AN is always driven as !A
+    #              (e.g. an XOR fed true and complement inputs); arcs are then measured
+    #              from A with AN switching the other way at the same time.
+    # optional:    max_capacitance = 0.3 (pF, per cell)
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import BUILD, CELLS_DIR, LIB_DIR, ROOT, pdk, spice
+from .corners import CORNERS, Corner
+from .logic import Behaviour, from_spec
+
+# ------------------------------------------------------------------ settings
+# Kit indices (sg13g2_stdcell_*.lib, templates TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4).
+SLEW_INDEX = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]      # ns
+LOAD_INDEX = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]            # pF
+CONSTRAINT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]                      # ns
+MIN_LOAD = 0.001
+MAX_CAP = 0.3
+PUSHOUT = 0.10          # setup/hold/mpw criterion: 10 % clk->Q push-out
+GLITCH = 0.10           # fraction of VDD an output may move when it must hold
+BISECT_STEPS = 10
+TSTEP = "5p"
+DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
+SETTINGS_VERSION = 3    # bump to invalidate caches when the method changes
+
+SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
+                glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, drivers=DRIVERS,
+                version=SETTINGS_VERSION)
+
+CHAR_DIR = BUILD / "char"
+
+KIT_CELLS = {
+    "sg13g2_inv_1": dict(kind="comb", pins={"Y": "output", "A": "input"},
+                         liberty={"functions": {"Y": "!A"}, "footprint": "inv"}),
+    "sg13g2_dlhq_1": dict(kind="latch", pins={"Q": "output", "D": "input", "GATE": "input"},
+                          liberty={"functions": {"Q": "IQ"}, "footprint": "dlhq",
+                                   "latch": {"enable": "GATE", "data_in": "D"}}),
+    "sg13g2_dfrbp_1": dict(kind="ff", pins={"Q": "output", "Q_N": "output", "CLK": "input",
+                                            "D": "input", "RESET_B": "input"},
+                           liberty={"functions": {"Q": "IQ", "Q_N": "IQN"}, "footprint": "dfrbp",
+                                    "ff": {"clocked_on": "CLK", "next_state": "D",
+                                           "clear": "!RESET_B"}}),
+    "sg13g2_lgcp_1": dict(kind="clockgate", pins={"GCLK": "output", "CLK": "input", "GATE": "input"},
+                          liberty={"footprint": "lgcp", "clock_gating_integrated_cell": "latch_posedge",
+                                   "clock_pin": "CLK", "enable_pin": "GATE",
+                                   "state_function": {"GCLK": "CLK * int_GATE"},
+                                   "statetable": {"inputs": "CLK GATE", "internal": "int_GATE",
+                                                  "table": ["L L : - : L", "L H : - : H",
+                                                            "H - : - : N"]}}),
+}
+
+_SEM = threading.Semaphore(os.cpu_count() or 2)
+
+
+def set_jobs(n: int):
+    global _SEM
+    _SEM = threading.Semaphore(max(1, n))
+
+
+def log(msg: str):
+    print(time.strftime("%H:%M:%S"), msg, file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------ cells
+@dataclass
+class CellSpec:
+    name: str
+    kind: str
+    pins: dict
+    liberty: dict
+    netlist: Path
+    kit_counterpart: str | None = None
+    beh: Behaviour = field(init=False)
+
+    def __post_init__(self):
+        self.beh = from_spec(self.kind, self.pins, self.liberty)
+
+    @property
+    def inputs(self):
+        return self.beh.inputs
+
+    @property
+    def outputs(self):
+        return self.beh.outputs
+
+    @property
+    def max_cap(self):
+        return float(self.liberty.get("max_capacitance", MAX_CAP))
+
+
+def is_kit(cell: str) -> bool:
+    return cell.startswith("sg13g2_")
+
+
+def netlist_of(cell: str) -> Path:
+    if is_kit(cell):
+        return pdk.KIT_SPICE
+    p = BUILD / "pex" / cell / f"{cell}_rcx.spice"
+    try:
+        from . import pex  # provided by the layout side
+        return Path(pex.extract(cell))
+    except ImportError:
+        if p.exists():
+            return p
+        raise
+
+
+def load_cell(cell: str, netlist: Path | None = None) -> CellSpec:
+    if is_kit(cell):
+        d = KIT_CELLS[cell]
+        return CellSpec(cell, d["kind"], dict(d["pins"]), dict(d["liberty"]),
+                        Path(netlist or pdk.KIT_SPICE))
+    t = tomllib.loads((CELLS_DIR / cell / "cell.toml").read_text())
+    return CellSpec(cell, t["kind"], dict(t["pins"]), dict(t.get("liberty", {})),
+                    Path(netlist or netlist_of(cell)), t.get("kit_counterpart"))
+
+
+def cell_area(cell: str) -> float:
+    if not is_kit(cell):
+        from . import lef  # provided by the layout side
+        w, h = lef.cell_size(cell)
+        return round(w * h, 4)
+    text = pdk.KIT_LEF.read_text()
+    m = re.search(rf"MACRO {re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+# ------------------------------------------------------------------ decks
+@dataclass
+class Inst:
+    """One copy of the cell in a deck: its pin waveforms, loads and measurements."""
+    events: dict            # pin -> list of (t50 ns, value); first entry at t=0 is the initial value
+    driven: dict            # pin -> {"k": int, "c": {0: pF, 1: pF}, "d": {0: ns, 1: ns}}
+    loads: dict             # output -> pF
+    tend: float
+    meas: list = field(default_factory=list)   # (name, template) ; {p} -> node of pin p, {vdd}
+
+
+SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: float, ports: list[str]) -> str:
+    vdd = corner.vdd
+    L = [f"* secells characterization deck: {cell.name} {corner.name}",
+         spice.corner_header(corner).rstrip(),
+         f".include {cell.netlist}"]
+    if cell.netlist != pdk.KIT_SPICE:
+        L.append(f".include {pdk.KIT_SPICE}")
+    L.append(f"Vddd vddd 0 {vdd:g}")
+    for i, ins in insts:
+        n = lambda p: f"n{i}_{p}"
+        L.append(f"Vdd{i} vdd{i} 0 {vdd:g}")
+        conn = []
+        for p in ports:
+            u = p.upper()
+            if u in ("VDD", "VPWR", "VDDD"):
+                conn.append(f"vdd{i}")
+            elif u in ("VSS", "VGND", "GND"):
+                conn.append("0")
+            else:
+                conn.append(n(p))
+        L.append(f"X{i} {' '.join(conn)} {cell.name}")
+        for o, c in ins.loads.items():
+            L.append(f"C{i}_{o} {n(o)} 0 {c:.6g}p")
+        for p, evs in ins.events.items():
+            if p in ins.driven:
+                dv = ins.driven[p]
+                pts = [(0.0, vdd * (1 - evs[0][1]))]
+                cur = evs[0][1]
+                for t, v in evs[1:]:
+                    if v == cur:
+                        continue
+                    ts = t - dv["d"][v]
+                    pts += [(ts - SIDE_RAMP / 2, vdd * (1 - cur)), (ts + SIDE_RAMP / 2, vdd * (1 - v))]
+                    cur = v
+                L.append(f"Vs{i}_{p} s{i}_{p} 0 {_pwl(_mono(pts))}")
+                L.append(f"Xd{i}_{p} {n(p)} s{i}_{p} vddd 0 sg13g2_inv_{dv['k']}")
+                # one tuned cap per edge direction is not possible on one node: the cap
+                # is chosen for the measured edge (dv['cm'])
+                L.append(f"Cd{i}_{p} {n(p)} 0 {dv['cm']:.6g}p")
+            else:
+                pts = [(0.0, vdd * evs[0][1])]
+                cur = evs[0][1]
+                for t, v in evs[1:]:
+                    if v == cur:
+                        continue
+                    pts += [(t - SIDE_RAMP / 2, vdd * cur), (t + SIDE_RAMP / 2, vdd * v)]
+                    cur = v
+                L.append(f"Vi{i}_{p} {n(p)} 0 {_pwl(_mono(pts))}")
+        for name, tmpl in ins.meas:
+            nodes = {p: f"n{i}_{p}" for p in cell.pins}
+            L.append(f".meas tran {name} " + tmpl.format(vdd=f"vdd{i}", V=vdd, **nodes))
+    L.append(f".tran {TSTEP} {tend:.6g}n")
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
+def _mono(pts):
+    out = []
+    for t, v in pts:
+        t = max(t, 0.0)
+        if out and t <= out[-1][0]:
+            t = out[-1][0] + 1e-4
+        out.append((t, v))
+    return out
+
+
+def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_deck: int = 49) -> dict:
+    """Run instances in decks of `per_deck`, in parallel; return merged measures (by name)."""
+    ports = spice.subckt_ports(cell.netlist, cell.name)
+    idx = list(enumerate(insts))
+    chunks = [idx[i:i + per_deck] for i in range(0, len(idx), per_deck)]
+    out = {}
+
+    def one(k, chunk):
+        # rename measures to be unique per deck
+        tend = max(x.tend for _, x in chunk)
+        deck = _deck(cell, corner, chunk, tend, ports)
+        run_dir = CHAR_DIR / "runs" / cell.name / corner.name / f"{tag}_{k}"
+        with _SEM:
+            res = spice.run(deck, run_dir, name="deck", timeout=3600)
+        return res.measures
+
+    with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
+        for m in ex.map(lambda a: one(*a), enumerate(chunks)):
+            out.update(m)
+    return out
+
+
+# ------------------------------------------------------------------ driver tuning
+def tune_drivers(corner: Corner) -> dict:
+    """Slew and delay of kit inverters driving a lumped C, swept; cached per corner."""
+    key = hashlib.sha1(json.dumps([SETTINGS, corner.__dict__], sort_keys=True).encode()).hexdigest()[:12]
+    path = CHAR_DIR / f"tune_{corner.name}_{key}.json"
+    if path.exists():
+        return json.loads(path.read_text())
+    caps = list(np.geomspace(0.0005, 2.0, 36))
+    vdd = corner.vdd
+    L = [f"* driver tuning {corner.name}", spice.corner_header(corner).rstrip(),
+         f".include {pdk.KIT_SPICE}", f"Vdd vdd 0 {vdd:g}",
+         f"Vr r 0 PWL(0 0 1n 0 1.02n {vdd:g})", f"Vf f 0 PWL(0 {vdd:g} 1n {vdd:g} 1.02n 0)"]
+    names = []
+    for k in DRIVERS:
+        for j, c in enumerate(caps):
+            for edge, src in ((1, "f"), (0, "r")):   # pin edge 1 = rising = driver input falls
+                nd = f"o{k}_{j}_{edge}"
+                L.append(f"X{nd} {nd} {src} vdd 0 sg13g2_inv_{k}")
+                L.append(f"C{nd} {nd} 0 {c:.6g}p")
+                d = "RISE" if edge else "FALL"
+                a, b = (0.2, 0.8) if edge else (0.8, 0.2)
+                L.append(f".meas tran s{nd} TRIG v({nd}) VAL={a * vdd:g} {d}=1 TARG v({nd}) VAL={b * vdd:g} {d}=1")
+                L.append(f".meas tran d{nd} TRIG v({src}) VAL={vdd / 2:g} CROSS=1 TARG v({nd}) VAL={vdd / 2:g} {d}=1")
+                names.append((k, j, edge, nd))
+    L += [".tran 5p 16n", ".end"]
+    res = spice.run("\n".join(L) + "\n", CHAR_DIR / "runs" / "tune" / corner.name, name="tune")
+    m = res.measures
+    out = {}
+    for k in DRIVERS:
+        for edge in (0, 1):
+            s = [m.get(f"so{k}_{j}_{edge}", float("nan")) for j in range(len(caps))]
+            d = [m.get(f"do{k}_{j}_{edge}", float("nan")) for j in range(len(caps))]
+            out[f"{k}_{edge}"] = {"c": caps, "slew": [x * 1e9 for x in s], "delay": [x * 1e9 for x in d]}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(out))
+    return out
+
+
+def driver_for(tune: dict, slew: float, edge: int, cpin: float) -> dict:
+    """Smallest kit inverter that reaches `slew` with >= 1 fF of added cap (else the strongest)."""
+    best = None
+    for k in DRIVERS:
+        t = tune[f"{k}_{edge}"]
+        s, c, d = np.array(t["slew"]), np.array(t["c"]), np.array(t["delay"])
+        ok = np.isfinite(s)
+        s, c, d = s[ok], c[ok], d[ok]
+        ctot = float(np.interp(slew, s, c))
+        dly = float(np.interp(ctot, c, d))
+        cand = {"k": k, "cm": max(ctot - cpin, 0.0), "d": dly}
+        if ctot - cpin >= 0.001:
+            return cand
+        best = cand
+    return best
+
+
+# ------------------------------------------------------------------ characterization
+class Characterizer:
+    def __init__(self, cell: CellSpec, corner: Corner):
+        self.cell = cell
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.tune = tune_drivers(corner)
+        self.beh = cell.beh
+        self.configs = self.beh.known_configs()
+        self.pincap = {}
+        self.timings = {}
+
+    # --- helpers
+    def _driven(self, pin, edge, slew):
+        """Driver description for `pin` with measured edge `edge` (1 rising at the pin)."""
+        cp = self.pincap.get(pin, {}).get(edge, 0.002)
+        drv = driver_for(self.tune, slew, edge, cp)
+        other = driver_for(self.tune, slew, 1 - edge, cp)
+        # the delay used to place the other edge is approximate (same cap)
+        return {"k": drv["k"], "cm": drv["cm"], "d": {edge: drv["d"], 1 - edge: other["d"]}}
+
+    def _timeline(self, path, driven, settle=0.7):
+        """Events for the preamble path (list of input dicts): returns (events, t_after).
+
+        `driven` maps driven pins to their slew: a step that moves a driven pin waits
+        for its slow edge; ideal side inputs need only a short settle."""
+        if not isinstance(driven, dict):
+            driven = {p: 0.02 for p in driven}
+        ev = {p: [(0.0, path[0][p])] for p in self.cell.inputs}
+        t = 0.3
+        for vec in path[1:]:
+            ch = [p for p in self.cell.inputs if vec[p] != ev[p][-1][1]]
+            t += settle + max([1.5 * self._full(driven[p]) for p in ch if p in driven] + [0.0])
+            for p in ch:
+                ev[p].append((t, vec[p]))
+        t += settle + max([1.5 * self._full(s) for s in driven.values()] + [0.0])
+        return ev, t
+
+    @staticmethod
+    def _full(slew):
+        return slew / 0.6
+
+    def _gap(self, slews):
+        return 0.4 + 2.2 * self._full(max(slews + [0.02]))
+
+    def _pin_events(self, ev, pin, t, v):
+        ev[pin].append((t, v))
+        for p, q in self.beh.complements.items():
+            if q == pin:
+                ev[p].append((t, 1 - v))
+
+    # --- input capacitance
+    def measure_pincap(self):
+        t0 = time.time()
+        insts, keys = [], []
+        ramp = 0.1
+        for p in self.beh.free_inputs + list(self.beh.complements):
+            seen = 0
+            for ins, st, path in self.configs:
+                if seen >= 6:
+                    break
+                seen += 1
+                for edge in (0, 1):
+                    if ins[p] == edge:
+                        continue  # need p at the opposite level before the edge
+                    ev, t = self._timeline(path, [], 1.0)
+                    i = len(insts)
+                    ev = {q: list(v) for q, v in ev.items()}
+                    # ideal, slow-ish ramp on p; everything else static
+                    ev[p].append((t, edge))
+                    inst = Inst(ev, {}, {o: MIN_LOAD for o in self.cell.outputs}, t + 2.0)
+                    inst.meas.append((f"q{i}", f"INTEG i(Vi{i}_{p}) FROM={t - 0.3:.6g}n TO={t + 1.5:.6g}n"))
+                    insts.append(inst)
+                    keys.append((p, edge, i))
+        m = run_insts(self.cell, self.corner, insts, "pincap", per_deck=200)
+        caps = {}
+        for p, edge, i in keys:
+            q = m.get(f"q{i}")
+            if q is None:
+                continue
+            c = abs(q) / self.vdd * 1e12  # pF
+            caps.setdefault(p, {}).setdefault(edge, []).append(c)
+        self.pincap = {p: {e: float(np.mean(v)) for e, v in d.items()} for p, d in caps.items()}
+        self.pincap_range = {p: {e: (float(min(v)), float(max(v))) for e, v in d.items()}
+                             for p, d in caps.items()}
+        self.timings["pincap"] = time.time() - t0
+
+    # --- leakage
+    def measure_leakage(self):
+        t0 = time.time()
+        insts = []
+        for i, (ins, st, path) in enumerate(self.configs):
+            ev, t = self._timeline(path, [], 1.0)
+            inst = Inst(ev, {}, {o: MIN_LOAD for o in self.cell.outputs}, t + 6.0)
+            inst.meas.append((f"l{i}", f"AVG i(Vdd{i}) FROM={t + 4:.6g}n TO={t + 6:.6g}n"))
+            insts.append(inst)
+        m = run_insts(self.cell, self.corner, insts, "leak", per_deck=200)
+        out = []
+        for i, (ins, st, path) in enumerate(self.configs):
+            v = m.get(f"l{i}")
+            if v is None:
+                continue
+            outs = self.beh.outputs_of(ins, st)
+            out.append({"inputs": ins, "state": st, "outputs": outs, "value": abs(v) * self.vdd * 1e12})
+        self.leakage = out
+        self.timings["leakage"] = time.time() - t0
+
+    # --- arcs
+    def find_arcs(self):
+        """(related, output, type, sense) -> {out_edge: [(config, rel_edge)]}."""
+        arcs = {}
+        L = self.cell.liberty
+        clock_pins, enable_pins, clear_pins, preset_pins = set(), set(), set(), set()
+        from .logic import Expr
+        if self.cell.kind == "ff":
+            clock_pins = Expr(L["ff"]["clocked_on"]).names()
+        if self.cell.kind == "latch":
+            enable_pins = Expr(L["latch"]["enable"]).names()
+        for d in (L.get("ff"), L.get("latch")):
+            if d:
+                if d.get("clear"):
+                    clear_pins |= Expr(d["clear"]).names()
+                if d.get("preset"):
+                    preset_pins |= Expr(d["preset"]).names()
+        for ins, st, path in self.configs:
+            out0 = self.beh.outputs_of(ins, st)
+            for p in self.beh.free_inputs:
+                (ni, ns, out1), = self.beh.run_events(ins, st, [(p, 1 - ins[p])])
+                for o in self.cell.outputs:
+                    if out0[o] is None or out1[o] is None or out0[o] == out1[o]:
+                        continue
+                    rel_edge, o_edge = 1 - ins[p], out1[o]
+                    if p in clock_pins or p in enable_pins:
+                        ttype = "rising_edge" if rel_edge == 1 else "falling_edge"
+                    elif p in clear_pins | preset_pins:
+                        ttype = "preset" if o_edge == 1 else "clear"
+                    else:
+                        ttype = "combinational"
+                    a = arcs.setdefault((p, o, ttype), {"rise": [], "fall": [], "edges": set()})
+                    a["rise" if o_edge else "fall"].append((ins, st, path, rel_edge))
+                    a["edges"].add((rel_edge, o_edge))
+        out = []
+        for (p, o, ttype), a in arcs.items():
+            e = a["edges"]
+            if ttype in ("rising_edge", "falling_edge"):
+                sense = "non_unate"
+            elif all(r == oe for r, oe in e):
+                sense = "positive_unate"
+            elif all(r != oe for r, oe in e):
+                sense = "negative_unate"
+            else:
+                sense = "non_unate"
+            out.append({"related": p, "output": o, "type": ttype, "sense": sense,
+                        "rise": a["rise"][:3], "fall": a["fall"][:3]})
+        return out
+
+    def measure_arcs(self):
+        t0 = time.time()
+        arcs = self.find_arcs()
+        insts, keys = [], []
+        for ai, arc in enumerate(arcs):
+            p, o = arc["related"], arc["output"]
+            for oe_name in ("rise", "fall"):
+                for ci, (ins, st, path, rel_edge) in enumerate(arc[oe_name]):
+                    for si, slew in enumerate(SLEW_INDEX):
+                        for li, load in enumerate(LOAD_INDEX):
+                            i = len(insts)
+                            drv = self._driven(p, rel_edge, slew)
+                            drivens = {p: drv}
+                            for q, r in self.beh.complements.items():
+                                if r == p:
+                                    drivens[q] = self._driven(q, 1 - rel_edge, slew)
+                            ev, t = self._timeline(path, {q: slew for q in drivens},
+                                                   settle=0.7 + 15 * load)
+                            self._pin_events(ev, p, t, rel_edge)
+                            loads = {x: MIN_LOAD for x in self.cell.outputs}
+                            loads[o] = load
+                            tend = t + 1.5 * self._full(slew) + 1.5 + 30 * load
+                            inst = Inst(ev, drivens, loads, tend)
+                            ts = t - drv["d"][rel_edge] - 0.05
+                            V = self.vdd
+                            ie = "RISE" if rel_edge else "FALL"
+                            oe = "RISE" if oe_name == "rise" else "FALL"
+                            a, b = (0.2, 0.8) if oe_name == "rise" else (0.8, 0.2)
+                            ia, ib = (0.2, 0.8) if rel_edge else (0.8, 0.2)
+                            inst.meas += [
+                                (f"d{i}", f"TRIG v({{{p}}}) VAL={V / 2:g} {ie}=1 TD={ts:.6g}n "
+                                          f"TARG v({{{o}}}) VAL={V / 2:g} {oe}=1 TD={ts:.6g}n"),
+                                (f"s{i}", f"TRIG v({{{o}}}) VAL={a * V:g} {oe}=1 TD={ts:.6g}n "
+                                          f"TARG v({{{o}}}) VAL={b * V:g} {oe}=1 TD={ts:.6g}n"),
+                                (f"si{i}", f"TRIG v({{{p}}}) VAL={ia * V:g} {ie}=1 TD={ts:.6g}n "
+                                           f"TARG v({{{p}}}) VAL={ib * V:g} {ie}=1 TD={ts:.6g}n"),
+                                (f"q{i}", f"INTEG i(Vdd{i}) FROM={ts:.6g}n TO={tend - 0.01:.6g}n"),
+                            ]
+                            insts.append(inst)
+                            keys.append((ai, oe_name, ci, si, li, i, load, ts, tend))
+        m = run_insts(self.cell, self.corner, insts, "arcs", per_deck=49)
+        nS, nL = len(SLEW_INDEX), len(LOAD_INDEX)
+        res = []
+        for ai, arc in enumerate(arcs):
+            tabs = {}
+            for oe_name in ("rise", "fall"):
+                if not arc[oe_name]:
+                    continue
+                nc = len(arc[oe_name])
+                D = np.full((nc, nS, nL), np.nan)
+                S, E, SI = D.copy(), D.copy(), D.copy()
+                for (a2, oe2, ci, si, li, i, load, ts, tend) in keys:
+                    if a2 != ai or oe2 != oe_name:
+                        continue
+                    D[ci, si, li] = m.get(f"d{i}", np.nan) * 1e9
+                    S[ci, si, li] = m.get(f"s{i}", np.nan) * 1e9
+                    SI[ci, si, li] = m.get(f"si{i}", np.nan) * 1e9
+                    q = -m.get(f"q{i}", np.nan)       # C, from the supply
+                    e = q * self.vdd   # leakage over the window is < 1e-5 pJ: not subtracted
+                    if oe_name == "rise":
+                        e -= load * 1e-12 * self.vdd ** 2
+                    E[ci, si, li] = e * 1e12          # pJ
+                pick = np.nanargmax(np.nanmean(D, axis=(1, 2))) if nc > 1 else 0
+                tabs[f"cell_{oe_name}"] = np.nanmax(D, axis=0).tolist()
+                tabs[f"{oe_name}_transition"] = np.nanmax(S, axis=0).tolist()
+                tabs[f"{oe_name}_power"] = E[pick].tolist()
+                tabs[f"input_slew_{oe_name}"] = SI[pick].tolist()
+                tabs[f"when_{oe_name}"] = [dict(ins, **st) for ins, st, _, _ in arc[oe_name]]
+            res.append({k: arc[k] for k in ("related", "output", "type", "sense")} | {"tables": tabs})
+        self.arcs = res
+        self.timings["arcs"] = time.time() - t0
+
+    # --- constraints
+    def _constraint_cases(self):
+        """Setup/hold/mpw cases from the behaviour: list of dicts."""
+        L, kind = self.cell.liberty, self.cell.kind
+        from .logic import Expr
+        cases = []
+        if kind == "ff":
+            clk = sorted(Expr(L["ff"]["clocked_on"]).names())[0]
+            cap_edge = 0 if L["ff"]["clocked_on"].strip().startswith("!") else 1
+            data = sorted(Expr(L["ff"]["next_state"]).names() - {clk})
+        elif kind == "latch":
+            clk = sorted(Expr(L["latch"]["enable"]).names())[0]
+            cap_edge = 1 if L["latch"]["enable"].strip().startswith("!") else 0   # closing edge
+            data = sorted(Expr(L["latch"]["data_in"]).names() - {clk})
+        elif kind == "clockgate":
+            clk, data = L["clock_pin"], [L["enable_pin"]]
+            cap_edge = 1 if L.get("clock_gating_integrated_cell", "latch_posedge").endswith("posedge") else 0
+        else:
+            return [], None, None
+        for d in data:
+            for test in ("setup", "hold"):
+                for v in (1, 0):
+                    case = self._find_case(d, clk, cap_edge, test, v)
+                    if case:
+                        cases.append(case)
+        mpw = []
+        for hi in (1, 0):
+            case = self._find_mpw(clk, hi)
+            if case:
+                mpw.append(case)
+        return cases, mpw, (clk, cap_edge)
+
+    def _outcome(self, ins, st, events):
+        tr = self.beh.run_events(ins, st, events)
+        return tr
+
+    def _find_case(self, d, clk, cap_edge, test, v):
+        """A reachable config where the order of the data and clock edges decides an output."""
+        best = None
+        for ins, st, path in self.configs:
+            if ins[clk] != 1 - cap_edge:
+                continue
+            if test == "setup":
+                if ins[d] != 1 - v:
+                    continue
+                good = [(d, v), (clk, cap_edge)]
+                bad = [(clk, cap_edge), (d, v)]
+            else:
+                if ins[d] != v:
+                    continue
+                good = [(clk, cap_edge), (d, 1 - v)]
+                bad = [(d, 1 - v), (clk, cap_edge)]
+            g = self._outcome(ins, st, good)
+            b = self._outcome(ins, st, bad)
+            out0 = self.beh.outputs_of(ins, st)
+            for o in self.cell.outputs:
+                if g[-1][2][o] is None or g[-1][2][o] == b[-1][2][o]:
+                    continue
+                # event index at which the good output changes (None: it holds)
+                trig = None
+                prev = out0[o]
+                for k, (_, _, outs) in enumerate(g):
+                    if outs[o] != prev:
+                        trig = k
+                        break
+                c = {"test": test, "v": v, "data": d, "clk": clk, "cap_edge": cap_edge,
+                     "config": (ins, st, path), "good": good, "out": o, "final": g[-1][2][o],
+                     "trigger": trig}
+                score = (trig is not None, -len(path))
+                if best is None or score > best[0]:
+                    best = (score, c)
+        return best[1] if best else None
+
+    def _find_mpw(self, clk, hi):
+        best = None
+        for ins, st, path in self.configs:
+            if ins[clk] != 1 - hi:
+                continue
+            good = [(clk, hi), (clk, 1 - hi)]
+            g = self._outcome(ins, st, good)
+            out0 = self.beh.outputs_of(ins, st)
+            for o in self.cell.outputs:
+                if g[-1][2][o] is None or g[-1][2][o] == out0[o]:
+                    continue
+                trig = next(k for k, (_, _, outs) in enumerate(g) if outs[o] != out0[o])
+                c = {"test": "mpw", "hi": hi, "clk": clk, "config": (ins, st, path), "good": good,
+                     "out": o, "final": g[-1][2][o], "trigger": trig}
+                if best is None or len(path) < len(best["config"][2]):
+                    best = c
+        return best
+
+    def _constraint_inst(self, case, param, s_d, s_c, i):
+        """Instance for a setup/hold test at offset `param` (ns)."""
+        d, clk, cap_edge, v = case["data"], case["clk"], case["cap_edge"], case["v"]
+        ins, st, path = case["config"]
+        d_edge = v if case["test"] == "setup" else 1 - v
+        drivens = {d: self._driven(d, d_edge, s_d), clk: self._driven(clk, cap_edge, s_c)}
+        ev, t = self._timeline(path, {d: s_d, clk: s_c})
+        span = 3.5 + 1.5 * self._full(max(s_d, s_c))
+        T0 = t + span
+        if case["test"] == "setup":
+            td, tc = T0 - param, T0
+        else:
+            td, tc = T0 + param, T0
+        self._pin_events(ev, d, td, d_edge)
+        self._pin_events(ev, clk, tc, cap_edge)
+        tend = T0 + span + 1.5 * self._full(max(s_d, s_c)) + 2.0
+        inst = Inst(ev, drivens, {x: MIN_LOAD for x in self.cell.outputs}, tend)
+        edges = {d: (td, d_edge), clk: (tc, cap_edge)}
+        self._add_check(inst, case, i, [(p, *edges[p]) for p, _ in case["good"]], tend,
+                        t_first=min(td, tc))
+        return inst
+
+    def _add_check(self, inst, case, i, edges, tend, t_first):
+        """Measures to judge pass/fail: final value, trigger->out delay or glitch.
+
+        `edges` are the scenario's two events (pin, t50, edge) in the order of case["good"];
+        e0/e1 are their measured 50 % crossings, so e1 - e0 is the constraint value."""
+        V, o = self.vdd, case["out"]
+        inst.meas.append((f"f{i}", f"FIND v({{{o}}}) AT={tend - 0.02:.6g}n"))
+        for k, (p, t, e) in enumerate(edges):
+            inst.meas.append((f"e{k}_{i}", f"WHEN v({{{p}}})={V / 2:g} {'RISE' if e else 'FALL'}=LAST"))
+        ts0 = t_first - 1.0
+        if case["trigger"] is not None:
+            oe = "RISE" if case["final"] else "FALL"
+            inst.meas.append((f"x{i}", f"WHEN v({{{o}}})={V / 2:g} {oe}=LAST"))
+        else:
+            fn = "MAX" if case["final"] == 0 else "MIN"
+            inst.meas.append((f"g{i}", f"{fn} v({{{o}}}) FROM={max(ts0, 0.01):.6g}n TO={tend - 0.02:.6g}n"))
+
+    def _judge(self, m, case, i, ref=None):
+        """(pass, delay) for instance i."""
+        V = self.vdd
+        f = m.get(f"f{i}")
+        if f is None or abs(f - V * case["final"]) > 0.5 * V:
+            return False, None
+        if case["trigger"] is None:
+            g = m.get(f"g{i}")
+            if g is None:
+                return False, None
+            return abs(g - V * case["final"]) <= GLITCH * V, None
+        tt, tx = m.get(f"e{case['trigger']}_{i}"), m.get(f"x{i}")
+        if tt is None or tx is None:
+            return False, None
+        dly = tx - tt
+        if ref is None:
+            return True, dly
+        return dly <= (1 + PUSHOUT) * ref, dly
+
+    def _bisect(self, cases_pts, make, lo0, hi0, tag):
+        """Parallel bisection: cases_pts is a list of keys; make(key, param, i) -> Inst.
+
+        Pass is expected at hi (large offset/width) and fail at lo.  Returns key -> param.
+        """
+        n = len(cases_pts)
+        # reference run at the safe end
+        insts = [make(key, hi0, j) for j, key in enumerate(cases_pts)]
+        m = run_insts(self.cell, self.corner, insts, f"{tag}_ref", per_deck=32)
+        ref, lo, hi, ok, actual = {}, {}, {}, {}, {}
+        for j, key in enumerate(cases_pts):
+            case = key[0]
+            p, dly = self._judge(m, case, j)
+            ref[key] = dly
+            ok[key] = p
+            lo[key], hi[key] = lo0, hi0
+        for step in range(BISECT_STEPS):
+            act = [k for k in cases_pts if ok[k]]
+            if not act:
+                break
+            mids = {k: 0.5 * (lo[k] + hi[k]) for k in act}
+            insts = [make(k, mids[k], j) for j, k in enumerate(act)]
+            m = run_insts(self.cell, self.corner, insts, f"{tag}_{step}", per_deck=32)
+            for j, k in enumerate(act):
+                p, _ = self._judge(m, k[0], j, ref[k])
+                if p:
+                    hi[k] = mids[k]
+                    e0, e1 = m.get(f"e0_{j}"), m.get(f"e1_{j}")
+                    if e0 is not None and e1 is not None:
+                        actual[k] = (e1 - e0) * 1e9
+                else:
+                    lo[k] = mids[k]
+        # the value: measured pin-to-pin offset at the last passing run, else the intended one
+        return {k: (actual.get(k, hi[k]) if ok[k] else float("nan")) for k in cases_pts}
+
+    def measure_constraints(self):
+        t0 = time.time()
+        cases, mpw, clkinfo = self._constraint_cases()
+        self.constraints, self.mpw = [], []
+        if not cases and not mpw:
+            return
+        keys = []
+        for case in cases:
+            for a, s_d in enumerate(CONSTRAINT_INDEX):
+                for b, s_c in enumerate(CONSTRAINT_INDEX):
+                    keys.append((id(case), a, b))
+        bycase = {id(c): c for c in cases}
+        ks = [(bycase[k[0]], k[1], k[2]) for k in keys]
+        ks = [tuple([c, a, b]) for c, a, b in ks]
+
+        class K(tuple):
+            def __hash__(self):
+                return hash((id(self[0]), self[1], self[2]))
+
+            def __eq__(self, other):
+                return self[0] is other[0] and self[1] == other[1] and self[2] == other[2]
+        ks = [K(k) for k in ks]
+
+        def make(k, param, j):
+            case, a, b = k
+            return self._constraint_inst(case, param, CONSTRAINT_INDEX[a], CONSTRAINT_INDEX[b], j)
+        res = self._bisect(ks, make, -3.0, 3.0, "cons") if ks else {}
+        out = {}
+        for k, val in res.items():
+            case, a, b = k
+            typ = f"{case['test']}_{'rising' if case['cap_edge'] else 'falling'}"
+            ent = out.setdefault((case["data"], case["clk"], typ), {})
+            tab = ent.setdefault("rise_constraint" if case["v"] else "fall_constraint",
+                                 [[None] * len(CONSTRAINT_INDEX) for _ in CONSTRAINT_INDEX])
+            tab[a][b] = val
+        for (d, c, typ), tabs in sorted(out.items()):
+            self.constraints.append({"pin": d, "related": c, "type": typ, "tables": tabs})
+        # min pulse width
+        mk = []
+        for case in mpw:
+            for a, s in enumerate(CONSTRAINT_INDEX):
+                mk.append(K((case, a, 0)))
+
+        def make_mpw(k, w, j):
+            case, a, _ = k
+            s = CONSTRAINT_INDEX[a]
+            clk, hi = case["clk"], case["hi"]
+            ins, st, path = case["config"]
+            drv = self._driven(clk, hi, s)
+            ev, t = self._timeline(path, {clk: s})
+            t1 = t + 0.5
+            self._pin_events(ev, clk, t1, hi)
+            self._pin_events(ev, clk, t1 + w, 1 - hi)
+            tend = t1 + w + 1.5 * self._full(s) + 2.5
+            inst = Inst(ev, {clk: drv}, {x: MIN_LOAD for x in self.cell.outputs}, tend)
+            inst.meas.append((f"f{j}", f"FIND v({{{case['out']}}}) AT={tend - 0.02:.6g}n"))
+            V = self.vdd
+            e1, e2 = ("RISE", "FALL") if hi else ("FALL", "RISE")
+            inst.meas.append((f"e0_{j}", f"WHEN v({{{clk}}})={V / 2:g} {e1}=LAST"))
+            inst.meas.append((f"e1_{j}", f"WHEN v({{{clk}}})={V / 2:g} {e2}=LAST"))
+            oe = "RISE" if case["final"] else "FALL"
+            inst.meas.append((f"x{j}", f"WHEN v({{{case['out']}}})={V / 2:g} {oe}=LAST"))
+            return inst
+        if mk:
+            hi_w = 2.0 * self._full(CONSTRAINT_INDEX[-1]) + 2.0
+            res = self._bisect(mk, make_mpw, 0.0, hi_w, "mpw")
+            tabs = {}
+            for k, val in res.items():
+                case, a, _ = k
+                tab = tabs.setdefault("rise_constraint" if case["hi"] else "fall_constraint",
+                                      [None] * len(CONSTRAINT_INDEX))
+                tab[a] = val
+            self.mpw.append({"pin": mpw[0]["clk"], "tables": tabs})
+        self.timings["constraints"] = time.time() - t0
+
+    def run(self) -> dict:
+        t0 = time.time()
+        self.measure_pincap()
+        with ThreadPoolExecutor(3) as ex:
+            fs = [ex.submit(self.measure_leakage), ex.submit(self.measure_arcs),
+                  ex.submit(self.measure_constraints)]
+            for f in fs:
+                f.result()
+        self.timings["total"] = time.time() - t0
+        return self.result()
+
+    def result(self) -> dict:
+        pins = {}
+        for p in self.cell.inputs:
+            c = self.pincap.get(p, {})
+            r = self.pincap_range.get(p, {})
+            pins[p] = {"rise_capacitance": c.get(1), "fall_capacitance": c.get(0),
+                       "rise_capacitance_range": r.get(1), "fall_capacitance_range": r.get(0)}
+        return {"cell": self.cell.name, "corner": self.corner.name, "pins": pins,
+                "leakage": self.leakage, "arcs": self.arcs, "constraints": self.constraints,
+                "mpw": self.mpw, "timings": {k: round(v, 1) for k, v in self.timings.items()}}
+
+
+# ------------------------------------------------------------------ caching & library
+def cache_key(cell: CellSpec, corner: Corner) -> str:
+    h = hashlib.sha1()
+    h.update(Path(cell.netlist).read_bytes() if not is_kit(cell.name) else cell.name.encode())
+    h.update(json.dumps([SETTINGS, corner.__dict__, cell.kind, cell.pins, cell.liberty],
+                        sort_keys=True, default=str).encode())
+    h.update(Path(__file__).read_bytes())
+    h.update((Path(__file__).parent / "logic.py").read_bytes())
+    return h.hexdigest()[:16]
+
+
+def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> dict:
+    spec = cell if isinstance(cell, CellSpec) else load_cell(cell)
+    cor = CORNERS[corner]
+    key = cache_key(spec, cor)
+    path = CHAR_DIR / spec.name / f"{corner}_{key}.json"
+    if use_cache and path.exists():
+        return json.loads(path.read_text())
+    log(f"characterize {spec.name} {corner}")
+    res = Characterizer(spec, cor).run()
+    res["key"] = key
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(res, indent=1, default=float))
+    log(f"done {spec.name} {corner}: {res['timings']}")
+    return res
+
+
+def lib_path(corner: str) -> Path:
+    return LIB_DIR / f"{CORNERS[corner].liberty_name}.lib"
+
+
+def write_library(cells: list[str], corners=("typ", "slow", "fast"), jobs: int | None = None) -> list[Path]:
+    from . import liberty
+    if jobs:
+        set_jobs(jobs)
+    specs = {c: load_cell(c) for c in cells}
+    work = [(c, k) for k in corners for c in cells]
+    with ThreadPoolExecutor(max(1, len(work))) as ex:
+        results = dict(zip(work, ex.map(lambda ck: characterize(specs[ck[0]], ck[1]), work)))
+    paths = []
+    for k in corners:
+        text = liberty.write_library(CORNERS[k], [(specs[c], results[(c, k)], cell_area(c)) for c in cells])
+        p = lib_path(k)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        paths.append(p)
+    return paths
+
+
+def default_cells() -> list[str]:
+    return sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.toml"))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--cells", nargs="*", default=None)
+    ap.add_argument("--corners", nargs="*", default=["typ", "slow", "fast"])
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    cells = a.cells or default_cells()
+    paths = write_library(cells, a.corners, a.jobs)
+    for p in paths:
+        print(p)
+    print(f"characterized {len(cells)} cells x {len(a.corners)} corners in {time.time() - t0:.0f} s "
+          f"with {a.jobs} parallel ngspice jobs", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
