@@ -69,7 +69,8 @@ def to_tcl(cell: Cell, gds_out: Path | None = None) -> str:
 _ERR = re.compile(r"(?im)^(.*(?:unrecognized|unknown|not found|invalid|error|can't|couldn't|"
                   r"bad |expected|no such|wrong # args).*)$")
 _BENIGN = ("Scaled tech values", "Loading", "No cell selected", "is being created",
-           "Cell has no", "Error while reading cell", "DRC style")
+           "Cell has no", "Error while reading cell", "DRC style",
+           "Couldn't find def corresponding to box")  # extresist, after the netlist is out
 
 
 def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:

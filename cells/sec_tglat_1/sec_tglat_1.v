@@ -1,0 +1,22 @@
+// sec_tglat_1: transmission-gate D latch, high enable.
+// Q follows D while GATE is 1 and holds while GATE is 0.
+`timescale 1ns/1ps
+`celldefine
+module sec_tglat_1 (D, GATE, Q);
+  input D, GATE;
+  output Q;
+  reg q;
+
+  always @(D or GATE)
+    if (GATE) q = D;
+
+  assign Q = q;
+
+  specify
+    (D => Q) = (0.1, 0.1);
+    (posedge GATE => (Q +: D)) = (0.1, 0.1);
+    $setuphold(negedge GATE, D, 0.05, 0.05);
+    $width(posedge GATE, 0.1);
+  endspecify
+endmodule
+`endcelldefine
