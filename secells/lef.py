@@ -290,5 +290,7 @@ foreach lib [[ord::get_db] getLibs] {{
     listed = set(re.findall(r"^MASTER (\S+)", log, re.M))
     if masters is None:
         masters = re.findall(r"^MACRO\s+(\S+)", lef.read_text(), re.M)
-    ok = (p.returncode == 0 and "[ERROR" not in log and set(masters) <= listed and bool(listed))
+    # ODB only warns on many LEF faults (unknown layer, bad site...): a warning fails the check too.
+    ok = (p.returncode == 0 and "[ERROR" not in log and "[WARNING" not in log and "Error:" not in log
+          and set(masters) <= listed and bool(listed))
     return ok, log
