@@ -1,0 +1,37 @@
+# secells: soft-error-tolerant standard cells for IHP SG13G2.
+#   make            install what is needed, then build every cell and view
+#   make test       install what is needed, then run every check (pytest)
+#   make grade LAB=N [SUBMISSION=file]
+PYTHON ?= python3
+JOBS   ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all setup build gds test grade clean
+
+all: build
+
+setup: build/.setup-done
+
+build/.setup-done: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for t in magic netgen ngspice iverilog verilator openroad sta klayout; do \
+	  command -v $$t >/dev/null || { echo "missing tool on PATH: $$t"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP kit at $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@touch $@
+
+build: setup
+	$(PYTHON) -m secells.build
+
+gds: setup
+	$(PYTHON) -m secells.build --gds-only
+
+test: setup
+	$(PYTHON) -m pytest -n $(JOBS) tests
+
+grade: setup
+	$(PYTHON) -m secells.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))
+
+clean:
+	rm -rf build

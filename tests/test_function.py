@@ -1,0 +1,24 @@
+"""ngspice on the Magic RC netlist agrees with the Verilog model at typical and slow."""
+import pytest
+
+from conftest import CELLS
+from secells import BUILD, damage, extract, funcsim, pex
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_matches_model(built, cell, corner):
+    net = pex.extract(cell)
+    bad = funcsim.compare(cell, net, corner)
+    for m in bad:
+        print(f"step {m.step}: {m.pin} model={m.model} spice={m.spice}")
+    assert not bad
+
+
+def test_inner_node_cut_is_caught(built):
+    cell = "sec_tglat_1"
+    gds = damage.cut_inner_node(built[cell], cell, BUILD / "damage" / cell / "cut" / f"{cell}.gds")
+    net = extract.rc_netlist(gds, cell, BUILD / "damage" / cell / "cut_pex")
+    bad = funcsim.compare(cell, net, "typ")
+    print(bad)
+    assert bad
