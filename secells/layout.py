@@ -153,12 +153,12 @@ def via1(cell: Cell, x: float, y: float, m1_pad: bool = False, m1_vertical: bool
     """Via1 with Metal1 and Metal2 pads (V1.c1 / Mn.c1 end-caps)."""
     v = R["V1.a"]
     # Magic's via1 is a contact *area*: its GDS output puts one V1.a cut inside a
-    # border of Vn.c, so the area is drawn that much larger than the cut.
-    a = v / 2 + R["Vn.c"]
+    # border of Mn.c, so the area is drawn that much larger than the cut.
+    a = v / 2 + R["Mn.c"]
     cell.add("via1", x - a, y - a, x + a, y + a)
     cell.add("metal1", x - v / 2 - R["V1.c"], y - v / 2 - R["V1.c1"],
              x + v / 2 + R["V1.c"], y + v / 2 + R["V1.c1"])
     if m1_pad:   # a via on a poly contact alone: make the Metal1 island M1.d large
         min_area_pad(cell, "metal1", x, y, v + 2 * R["V1.c"], R["M1.d"], vertical=m1_vertical)
-    cell.add("metal2", x - v / 2 - R["Vn.c"], y - v / 2 - R["Vn.c1"],
-             x + v / 2 + R["Vn.c"], y + v / 2 + R["Vn.c1"])
+    cell.add("metal2", x - v / 2 - R["Mn.c"], y - v / 2 - R["Mn.c1"],
+             x + v / 2 + R["Mn.c"], y + v / 2 + R["Mn.c1"])

@@ -19,25 +19,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import lef, pdk
-from .rules import R, RuleError
+from .rules import R
 from .template import template
 
 
-@lru_cache(maxsize=None)
-def rule(name: str) -> float:
-    """R[name]; for Metal(n) rules missing from the deck's JSON (Mn.c1) fall back to the kit's
-    maximal deck, which states the Metal2 value in its rule text ('M2.c1 ... = 0.05')."""
-    try:
-        return R[name]
-    except RuleError:
-        if not name.startswith("Mn."):
-            raise
-        deck = pdk.TECH / "klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
-        key = "M2." + name[3:]
-        m = re.search(rf'output\("{re.escape(key)}",\s*"[^"]*=\s*([\d.]+)"\)', deck.read_text())
-        if not m:
-            raise
-        return float(m.group(1))
+rule = R.__getitem__
 
 
 def _grow(box: kdb.Box, dx: int, dy: int) -> kdb.Box:

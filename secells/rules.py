@@ -30,12 +30,26 @@ def _drc_values() -> dict[str, float]:
     return out
 
 
+@lru_cache(maxsize=None)
+def _maximal_deck_value(name: str) -> float | None:
+    """A Metal(n) rule the JSON lacks (Mn.c1), as the kit's maximal deck states it for Metal2."""
+    if not name.startswith("Mn."):
+        return None
+    deck = pdk.TECH / "klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
+    key = "M2." + name[3:]
+    m = re.search(rf'output\("{re.escape(key)}",\s*"[^"]*=\s*([\d.]+)"\)', deck.read_text())
+    return float(m.group(1)) if m else None
+
+
 def rule(name: str) -> float:
     """A rule value in um by the kit's rule name, e.g. rule('M1.b') -> 0.18."""
     try:
         return _drc_values()[name]
     except KeyError:
-        raise RuleError(f"rule {name!r} is not in {pdk.DRC_RULES_JSON}") from None
+        v = _maximal_deck_value(name)
+        if v is None:
+            raise RuleError(f"rule {name!r} is not in {pdk.DRC_RULES_JSON}") from None
+        return v
 
 
 class _Rules:
