@@ -17,9 +17,9 @@ drawn in pairs sharing their rail contact (stick order, left to right):
 Sizing (reasoning in reports/tau.md): the inner stages use a longer channel
 (L = 0.30 um) at contact-limited width (0.30 um).  An inverter's delay grows
 roughly with L^2 (drive ~ 1/L, gate load ~ L) while its column pitch grows only
-by L, so per um of row the 0.30 um stages give ~2x the delay of minimum-length
-ones (schematic, typ: 70.9 ps per 0.935 um vs 28.1 ps per 0.765 um) and 6/8/10
-stages land at the few-hundred-ps taus of the paper's section 4.1.  The first
+by L, so per site the 0.30 um stages give 1.8x the delay of minimum-length
+ones (extracted, typ: 112 vs 51 ps per inner stage; sec_dly10_1 21 vs 19
+sites); the comparison is in reports/tau.md.  The first
 stage is short-channel and minimum width (small input capacitance, the input
 slew does not matter much); the last one has the kit inv_1 sizes so X has a
 sharp edge into a latch.
