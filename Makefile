@@ -28,7 +28,7 @@ gds: setup
 	$(PYTHON) -m secells.build --gds-only
 
 test: setup
-	$(PYTHON) -m pytest -n $(JOBS) tests
+	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests
 
 grade: setup
 	$(PYTHON) -m secells.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))

@@ -1,4 +1,8 @@
-"""Shared fixtures: the library's cells, built from source once per session."""
+"""Shared fixtures: the library's cells, rebuilt from source once per test session.
+
+Under pytest-xdist the controller rebuilds every GDS and extracted netlist before
+the workers start, so no two workers write the same build file.
+"""
 import sys
 from pathlib import Path
 
@@ -7,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from secells import build, cells  # noqa: E402
+from secells import build, cells, pex  # noqa: E402
 
 CELLS = cells.names()
 
@@ -16,7 +20,15 @@ def pytest_report_header(config):
     return f"secells cells: {' '.join(CELLS)}"
 
 
+def pytest_configure(config):
+    if hasattr(config, "workerinput"):     # an xdist worker: the controller has built
+        return
+    for c in CELLS:
+        build.gds(c, force=True)
+        pex.extract(c)
+
+
 @pytest.fixture(scope="session")
 def built():
-    """Build every cell's GDS from its layout.py (Magic) once per session."""
-    return {c: build.gds(c, force=True) for c in CELLS}
+    """GDS of every cell (fresh: rebuilt by pytest_configure)."""
+    return {c: build.gds(c) for c in CELLS}

@@ -5,15 +5,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["sec_tglat_1"]
+from _cells import CELLS as _PINS, _ensure_gds  # noqa: E402
 
-
-def _ensure_gds(cell: str) -> Path:
-    """Our cell's GDS under build/gds/ (to be replaced by secells.build.gds(cell))."""
-    subprocess.run(["python3", "/tmp/bl.py", cell], cwd=ROOT, check=True, capture_output=True)
-    gds = ROOT / "build" / "gds" / f"{cell}.gds"
-    assert gds.exists(), gds
-    return gds
+CELLS = sorted(_PINS)
 
 
 @pytest.fixture(scope="module", params=CELLS)
