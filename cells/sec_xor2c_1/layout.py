@@ -28,6 +28,7 @@ BAR = (1.10, 1.84)            # input pin bars: Via1 rows 1.26 and 1.68
 N_TOP = 0.86                  # top of the trimmed nMOS contact cuts
 X_ROW = 0.83                  # the X jog under the A_N pin
 X_TOP = 2.70                  # top of the X wall (Via1 row 2.52)
+X1, X3, X5, X7 = 0.525, 1.035, 1.545, 2.055   # gate columns as place() puts them (checked)
 P1_ROW = 2.98                 # p1 in Metal2 over the pMOS
 
 
@@ -48,17 +49,18 @@ def build() -> Cell:
     frame(c)
     items = [
         Diff("VSS", "p1"),                                   # 0
-        Gate("A", "A", WN, WP, pc=(0, PC_ROW)),              # 1
+        Gate("A", "A", WN, WP, pc=(0.48 - X1, PC_ROW)),      # 1 contacts centred in their pin bars
         Diff("", "VDD"),                                     # 2
-        Gate("B", "B", WN, WP, pc=(0, PC_ROW)),              # 3
+        Gate("B", "B", WN, WP, pc=(0.96 - X3, PC_ROW)),      # 3
         Diff("X", ""),                                       # 4
-        Gate("A_N", "A_N", WN, WP, pc=(0, PC_ROW)),          # 5
+        Gate("A_N", "A_N", WN, WP, pc=(1.44 - X5, PC_ROW)),  # 5
         Diff("", "X"),                                       # 6
-        Gate("B_N", "B_N", WN, WP, pc=(0.345, PC_ROW)),      # 7 contact jogged right, onto track 2.40
+        Gate("B_N", "B_N", WN, WP, pc=(2.40 - X7, PC_ROW)),  # 7 jogged right, onto track 2.40
         Diff("VSS", "p1"),                                   # 8
     ]
     s = place(c, items, x0=0.27)
     x = s.x
+    assert [x[i] for i in (1, 3, 5, 7)] == [X1, X3, X5, X7], x
     # B_N's contact jog: fill the poly from the gate to the pad (no Gat.b notch)
     pad = s.pcm1[(7, "n")]
     c.add("poly", x[7], PC_ROW - 0.15, (pad.x1 + pad.x2) / 2, PC_ROW + 0.15)
