@@ -1,0 +1,82 @@
+# secells — soft-error-tolerant standard cells for IHP SG13G2
+
+Reference cells and graders for a university layout course built around storage cells that survive
+soft errors (Ruan, Namba and Ito, IEICE Trans. E92-D(8), 2009). Every cell is drawn by our own Python
+into Magic 8.3 Tcl, signed off with the kit's own KLayout DRC and LVS decks and netgen, simulated after
+parasitic extraction, and shipped with LEF, Liberty, a Verilog model and a datasheet.
+
+## The two commands
+
+```sh
+make          # installs the Python packages it needs, then builds every cell and view
+make test     # installs what it needs, then runs every check with pytest (what CI runs: .ci/run)
+```
+
+Both check that the EDA tools (Magic, netgen, ngspice, KLayout, Icarus, Verilator, OpenROAD, OpenSTA)
+and the kit (`$PDK_ROOT/ihp-sg13g2`) are where this machine keeps them; the Python packages come from
+PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.mag|cell.gds]`.
+
+## Cells
+
+| cell | lab | function | kit counterpart |
+|---|---|---|---|
+| `sec_tglat_1` | 1 | transmission-gate D latch, high enable | `sg13g2_dlhq_1` |
+| `sec_celem_1` | 2 | inverting C-element with weak long-channel keeper | — |
+| `sec_dly6_1`, `sec_dly8_1`, `sec_dly10_1` | 3 | delay elements of 6/8/10 inverters | `sg13g2_dlygate4sd3_1` |
+| `sec_xor2c_1` | 4 | XOR fed true and complement inputs (paper Fig. 7) | `sg13g2_xor2_1` |
+
+## Layout of the repository
+
+Data flows one way: rules -> template -> cell layout -> GDS -> checks -> views.
+
+| path | job |
+|---|---|
+| `secells/rules.py` | the kit's rule values by rule name (`R["M1.b"]`) from the KLayout deck's JSON; pitches, offsets and the site from the kit's LEF |
+| `secells/template.py` | the row template: rail width, tie strips, NWell and pSD edges, device regions, Metal1/Metal2 track grid — each computed from named rules |
+| `secells/layout.py`, `secells/stick.py` | layout primitives (rectangles on Magic's layers, contacts, vias, wires, the row frame) and the transistor-column placer |
+| `secells/magic.py` | writes a cell as Magic Tcl and runs `magic -dnull -noconsole`; GDS out |
+| `secells/drc.py`, `secells/lvs.py`, `secells/extract.py`, `secells/pex.py` | kit DRC, LVS (run_lvs.py and netgen), Magic extraction (LVS and RC) |
+| `secells/spice.py`, `secells/funcsim.py` | ngspice runner; the same vectors through the Verilog model (Icarus) and the extracted netlist |
+| `secells/characterize.py`, `secells/liberty.py`, `secells/calibrate.py`, `secells/resim.py` | characterization from our own ngspice runs, Liberty writer, calibration against the kit |
+| `secells/lef.py`, `secells/pinaccess.py` | LEF from the GDS; on-grid Via1 pin-access count |
+| `secells/abutment.py`, `secells/kitxor.py` | KLayout-built abutment arrays (with kit cells); XOR against every kit cell |
+| `secells/damage.py` | damaged copies for negative controls |
+| `secells/cells.py`, `secells/build.py` | the cell list and the build driver |
+| `cells/<cell>/` | one folder per cell: `layout.py`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`, `cell.toml` (pins, Liberty function, test vectors) |
+| `labs/labN/` | handout, pin plan and grader data per lab |
+| `lib/` | `secells.lef`, `secells_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
+| `reports/` | short generated reports (tau, calibration, block) |
+| `tests/` | pytest checks; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs taken from elsewhere |
+
+Build output (GDS, Magic files, extraction netlists, simulation output, routed results) goes to `build/`,
+which is never committed.
+
+## The row template
+
+sg13g2_stdcell rows: 3.78 um high (9 Metal1 tracks of the tech LEF's 0.42 pitch), 0.48 um CoreSite
+(the Metal2 pitch). Rails are 0.44 um Metal1 centred on the row edges (tie Activ half-height
+`Cnt.a/2 + Cnt.c` plus `Cnt.c`); ties are full-width Activ strips with one contact per site at the
+site centre, as the kit's cells place them; NWell reaches `NW.e` past the well tie and the cell edge.
+The NWell bottom and the pSD edge over the pMOS half are the only values taken from the kit's cells
+(measured from `sg13g2_inv_1`): the rules only bound them, and they must equal the kit's so wells
+and implants merge when our cells abut the kit's. `tests/test_template.py` shows how each value
+follows from its rules and meets the kit.
+
+Device regions: nMOS Activ from `max(pSD strip + pSD.j, tie + Gat.d + Gat.c)` = 0.48 to
+`NWell - NW.d` = 1.44; pMOS from `NWell + NW.c` = 2.06 to `pSD top - pSD.i` = 3.30. Between them is a
+wiring band for poly contacts and horizontal Metal1.
+
+Pin access: every input and output pin is a vertical Metal1 bar on a Metal2 track (x = 0.48 i)
+spanning at least two Metal1-grid crossings (y = 0.42 j) where a Via1 lands with V1.c/V1.c1
+enclosure and Mn.b clearance from any internal Metal2.
+
+## Packages and tools
+
+- Python 3.11; `klayout` (PyPI) for GDS work in our own code; the kit's `run_drc.py`/`run_lvs.py` run
+  under the machine's `$PYTHON_EXE`. `pytest` and `pytest-xdist` run the checks.
+- Characterization is our own ngspice 45 driver: on PyPI `lctime` is not served and `charlib` does not
+  fit state-holding cells (see `../shared/notes/toolchain.md`).
+
+## Timings on this machine
+
+See the closing notes of each issue; measured as medians over a few runs, per cell.
