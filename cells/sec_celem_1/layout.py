@@ -5,17 +5,17 @@
 
 One row of columns: VSS/VDD | A | (shared, uncontacted) | B | Y | K | VSS/VDD | O | YN.
 A and B are pin bars on their gate contacts; Y and YN are walls on Metal2 tracks.
-Y runs to O's gate in Metal1 on the low band row, YN to K's gate on the high one.
+Y runs to O's gate in Metal1 on the input row, YN to K's gate on the high one.
 """
 from secells.layout import Cell, frame
 from secells.stick import Diff, Gate, place
 from secells.template import template
 
 T = template()
-L_ROW, IN_ROW, H_ROW = 1.36, 1.47, 2.12
-WN, WP = 0.74, 1.12          # input stack
+IN_ROW, H_ROW = 1.47, 2.12
+WN, WP = 0.74, 1.24          # input stack
 WK, LK = 0.30, 0.55          # keeper inside inverter (see README)
-WON, WOP = 0.50, 0.74        # keeper outside inverter
+WON, WOP = 0.74, 0.74        # keeper outside inverter
 
 
 def build() -> Cell:
@@ -29,7 +29,7 @@ def build() -> Cell:
         Diff("Y", "Y", sp=0.39, track=True),                           # 4
         Gate("YN", "YN", WK, WK, ln=LK, lp=LK, pc=(0, H_ROW)),          # 5 K
         Diff("VSS", "VDD"),                                            # 6
-        Gate("Y", "Y", WON, WOP, pc=(-0.115, L_ROW)),                   # 7 O
+        Gate("Y", "Y", WON, WOP, pc=(-0.115, IN_ROW)),                   # 7 O
         Diff("YN", "YN", track=True),                                  # 8
     ]
     s = place(c, items, x0=0.58)
@@ -40,7 +40,7 @@ def build() -> Cell:
         return c.add("metal1", x[i] - width / 2, n.y1, x[i] + width / 2, p.y2)
 
     y_wall, yn_wall = wall(4), wall(8)
-    c.wire([(x[4], L_ROW), (x[7] - 0.115, L_ROW)])       # Y -> O gate
+    c.wire([(x[4], IN_ROW), (x[7] - 0.115, IN_ROW)])       # Y -> O gate
     c.wire([(x[8], H_ROW), (x[5], H_ROW)])               # YN -> K gate
     for i, name in ((1, "A"), (3, "B")):
         bar = c.add("metal1", x[i] - 0.105, 1.115, x[i] + 0.105, 1.825)
