@@ -14,14 +14,19 @@ from . import BUILD, LIB_DIR, cells, magic
 
 def gds(name: str, force: bool = False) -> Path:
     """build/gds/<cell>.gds, drawn by Magic from the cell's layout.py (rebuilt when sources change)."""
+    import fcntl
     info = cells.info(name)
     out = info.gds
     sources = [info.folder / "layout.py", *Path(__file__).parent.glob("*.py")]
-    if not force and out.exists() and out.stat().st_mtime > max(s.stat().st_mtime for s in sources):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # one writer per cell: parallel test workers wait for the build instead of racing Magic
+    with open(out.parent / f".{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not force and out.exists() and out.stat().st_mtime > max(s.stat().st_mtime for s in sources):
+            return out
+        out = magic.write_gds(info.build_layout(), BUILD)
+        check_pins(out, name, list(info.pins) + ["VDD", "VSS"])
         return out
-    out = magic.write_gds(info.build_layout(), BUILD)
-    check_pins(out, name, list(info.pins) + ["VDD", "VSS"])
-    return out
 
 
 def gds_labels(gds: Path, top: str) -> set[str]:
@@ -53,15 +58,11 @@ def main(argv=None) -> int:
         print(f"GDS  {gds(n, force=True)}")
     if args.gds_only:
         return 0
-    from . import lef
+    from . import characterize, lef, tau
     LIB_DIR.mkdir(exist_ok=True)
     lef.write_lef({n: cells.info(n).pins for n in names}, LIB_DIR / "secells.lef")
     print(f"LEF  {LIB_DIR / 'secells.lef'}")
-    try:
-        from . import characterize
-    except ImportError as e:    # characterizer not landed yet
-        print(f"Liberty skipped: {e}")
-        return 0
+    tau.main([])
     characterize.write_library(names)
     print("Liberty written")
     return 0

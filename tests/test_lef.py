@@ -45,7 +45,8 @@ def test_moved_pin_is_caught(lib_lef, cell, tmp_path):
     """Negative control: one pin RECT shifted by one Metal2 pitch leaves its shape."""
     text = lib_lef.read_text()
     pin = sorted(CELLS[cell])[0]
-    m = re.search(rf"(  PIN {pin}\n.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", text, re.S)
+    start = text.index(f"MACRO {cell}\n")          # this cell's macro, not the first PIN of that name
+    m = re.compile(rf"(  PIN {pin}\n.*?RECT )([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", re.S).search(text, start)
     x1, y1, x2, y2 = map(float, m.groups()[1:])
     shift = 0.48
     moved = text[:m.start(2)] + f"{x1 + shift:.3f} {y1:.3f} {x2 + shift:.3f} {y2:.3f}" + text[m.end(5):]
