@@ -33,8 +33,8 @@ An output inverter (with the networks swapped to give XNOR inside) was left out:
   input sees one nMOS and one pMOS gate: 3.7-4.1 fF per pin (kit xor2_1: A 5.7 fF,
   B 5.1 fF).  That matters here: A_N and B_N come from the C-elements' *weak, long-channel*
   keeper inverters, so the lightest load on those nodes is the better choice.
-- **Cost.** X is a single inverting stage, so with no legal-input skew (A and A_N
-  switching together) there is no glitch path through an internal node; with a skew
-  between A and A_N, X can float for the length of that skew (both stacks off) or
-  fight (both on) — the keeper nodes switch a keeper-inverter delay apart. The
-  capstone tolerates this, since ERROR is only sampled after the C-elements settle.
+- **Cost.** With an inverter or without, X follows the input pairs directly, so
+  skew between a true and a complement input reaches X: while A and A_N are both 1, X is
+  pulled to 0; while both are 0, X is pulled to 1 (never floating, never fighting).
+  The keeper nodes switch one keeper-inverter delay apart, so the capstone must not
+  act on ERROR glitches of that length; that is the capstone's check, not this cell's.
