@@ -84,13 +84,14 @@ MIN_LOAD = 0.001
 MAX_CAP = 0.3
 PUSHOUT = 0.10          # setup/hold/mpw criterion: 10 % clk->Q push-out
 GLITCH = 0.10           # fraction of VDD an output may move when it must hold
-BISECT_STEPS = 10
-TSTEP = "5p"
+BISECT_STEPS = 9
+TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
+CONS_TSTEP = 0.01       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
 SETTINGS_VERSION = 3    # bump to invalidate caches when the method changes
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
-                glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, drivers=DRIVERS,
+                glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
                 version=SETTINGS_VERSION)
 
 CHAR_DIR = BUILD / "char"
@@ -200,6 +201,7 @@ class Inst:
     loads: dict             # output -> pF
     tend: float
     meas: list = field(default_factory=list)   # (name, template) ; {p} -> node of pin p, {vdd}
+    tstep: float = 0.005    # ns; ngspice's max step is tstep: 5 ps for fast edges
 
 
 SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
@@ -209,7 +211,8 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
-def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: float, ports: list[str]) -> str:
+def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: float, ports: list[str],
+          tstep: float = 0.005) -> str:
     vdd = corner.vdd
     L = [f"* secells characterization deck: {cell.name} {corner.name}",
          spice.corner_header(corner).rstrip(),
@@ -260,7 +263,7 @@ def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: f
         for name, tmpl in ins.meas:
             nodes = {p: f"n{i}_{p}" for p in cell.pins}
             L.append(f".meas tran {name} " + tmpl.format(vdd=f"vdd{i}", V=vdd, **nodes))
-    L.append(f".tran {TSTEP} {tend:.6g}n")
+    L.append(f".tran {tstep * 1000:.3g}p {tend:.6g}n")
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -278,14 +281,20 @@ def _mono(pts):
 def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_deck: int = 49) -> dict:
     """Run instances in decks of `per_deck`, in parallel; return merged measures (by name)."""
     ports = spice.subckt_ports(cell.netlist, cell.name)
-    idx = list(enumerate(insts))
-    chunks = [idx[i:i + per_deck] for i in range(0, len(idx), per_deck)]
+    # group by time step, then by length, so that a deck's copies need similar work
+    idx = sorted(enumerate(insts), key=lambda a: (a[1].tstep, a[1].tend, a[0]))
+    chunks = []
+    for i, ins in idx:
+        if chunks and chunks[-1][-1][1].tstep == ins.tstep and len(chunks[-1]) < per_deck:
+            chunks[-1].append((i, ins))
+        else:
+            chunks.append([(i, ins)])
     out = {}
 
     def one(k, chunk):
         # rename measures to be unique per deck
         tend = max(x.tend for _, x in chunk)
-        deck = _deck(cell, corner, chunk, tend, ports)
+        deck = _deck(cell, corner, chunk, tend, ports, chunk[0][1].tstep)
         run_dir = CHAR_DIR / "runs" / cell.name / corner.name / f"{tag}_{k}"
         with _SEM:
             res = spice.run(deck, run_dir, name="deck", timeout=3600)
@@ -508,6 +517,40 @@ class Characterizer:
                         "rise": a["rise"][:3], "fall": a["fall"][:3]})
         return out
 
+    def _arc_inst(self, p, o, oe_name, ins, st, path, rel_edge, slew, load, i):
+        """One copy of the cell measuring arc p->o (output edge oe_name) at (slew, load)."""
+        drv = self._driven(p, rel_edge, slew)
+        drivens = {p: drv}
+        for q, r in self.beh.complements.items():
+            if r == p:
+                drivens[q] = self._driven(q, 1 - rel_edge, slew)
+        ev, t = self._timeline(path, {q: slew for q in drivens},
+                               settle=0.7 + 15 * load)
+        self._pin_events(ev, p, t, rel_edge)
+        loads = {x: MIN_LOAD for x in self.cell.outputs}
+        loads[o] = load
+        tend = t + 1.5 * self._full(slew) + 1.5 + 30 * load
+        # fast edges need a 5 ps step for the 20-80 % slew; slow ones not
+        fast = slew < 0.05 or load < 0.01
+        tstep = 0.005 if fast else (0.01 if slew < 0.2 and load < 0.05 else 0.025)
+        inst = Inst(ev, drivens, loads, tend, tstep=tstep)
+        ts = t - drv["d"][rel_edge] - 0.05
+        V = self.vdd
+        ie = "RISE" if rel_edge else "FALL"
+        oe = "RISE" if oe_name == "rise" else "FALL"
+        a, b = (0.2, 0.8) if oe_name == "rise" else (0.8, 0.2)
+        ia, ib = (0.2, 0.8) if rel_edge else (0.8, 0.2)
+        inst.meas += [
+            (f"d{i}", f"TRIG v({{{p}}}) VAL={V / 2:g} {ie}=1 TD={ts:.6g}n "
+                      f"TARG v({{{o}}}) VAL={V / 2:g} {oe}=1 TD={ts:.6g}n"),
+            (f"s{i}", f"TRIG v({{{o}}}) VAL={a * V:g} {oe}=1 TD={ts:.6g}n "
+                      f"TARG v({{{o}}}) VAL={b * V:g} {oe}=1 TD={ts:.6g}n"),
+            (f"si{i}", f"TRIG v({{{p}}}) VAL={ia * V:g} {ie}=1 TD={ts:.6g}n "
+                       f"TARG v({{{p}}}) VAL={ib * V:g} {ie}=1 TD={ts:.6g}n"),
+            (f"q{i}", f"INTEG i(Vdd{i}) FROM={ts:.6g}n TO={tend - 0.01:.6g}n"),
+        ]
+        return inst, ts, tend
+
     def measure_arcs(self):
         t0 = time.time()
         arcs = self.find_arcs()
@@ -519,36 +562,10 @@ class Characterizer:
                     for si, slew in enumerate(SLEW_INDEX):
                         for li, load in enumerate(LOAD_INDEX):
                             i = len(insts)
-                            drv = self._driven(p, rel_edge, slew)
-                            drivens = {p: drv}
-                            for q, r in self.beh.complements.items():
-                                if r == p:
-                                    drivens[q] = self._driven(q, 1 - rel_edge, slew)
-                            ev, t = self._timeline(path, {q: slew for q in drivens},
-                                                   settle=0.7 + 15 * load)
-                            self._pin_events(ev, p, t, rel_edge)
-                            loads = {x: MIN_LOAD for x in self.cell.outputs}
-                            loads[o] = load
-                            tend = t + 1.5 * self._full(slew) + 1.5 + 30 * load
-                            inst = Inst(ev, drivens, loads, tend)
-                            ts = t - drv["d"][rel_edge] - 0.05
-                            V = self.vdd
-                            ie = "RISE" if rel_edge else "FALL"
-                            oe = "RISE" if oe_name == "rise" else "FALL"
-                            a, b = (0.2, 0.8) if oe_name == "rise" else (0.8, 0.2)
-                            ia, ib = (0.2, 0.8) if rel_edge else (0.8, 0.2)
-                            inst.meas += [
-                                (f"d{i}", f"TRIG v({{{p}}}) VAL={V / 2:g} {ie}=1 TD={ts:.6g}n "
-                                          f"TARG v({{{o}}}) VAL={V / 2:g} {oe}=1 TD={ts:.6g}n"),
-                                (f"s{i}", f"TRIG v({{{o}}}) VAL={a * V:g} {oe}=1 TD={ts:.6g}n "
-                                          f"TARG v({{{o}}}) VAL={b * V:g} {oe}=1 TD={ts:.6g}n"),
-                                (f"si{i}", f"TRIG v({{{p}}}) VAL={ia * V:g} {ie}=1 TD={ts:.6g}n "
-                                           f"TARG v({{{p}}}) VAL={ib * V:g} {ie}=1 TD={ts:.6g}n"),
-                                (f"q{i}", f"INTEG i(Vdd{i}) FROM={ts:.6g}n TO={tend - 0.01:.6g}n"),
-                            ]
+                            inst, ts, tend = self._arc_inst(p, o, oe_name, ins, st, path, rel_edge, slew, load, i)
                             insts.append(inst)
                             keys.append((ai, oe_name, ci, si, li, i, load, ts, tend))
-        m = run_insts(self.cell, self.corner, insts, "arcs", per_deck=49)
+        m = run_insts(self.cell, self.corner, insts, "arcs", per_deck=25)
         nS, nL = len(SLEW_INDEX), len(LOAD_INDEX)
         res = []
         for ai, arc in enumerate(arcs):
@@ -678,7 +695,7 @@ class Characterizer:
         d_edge = v if case["test"] == "setup" else 1 - v
         drivens = {d: self._driven(d, d_edge, s_d), clk: self._driven(clk, cap_edge, s_c)}
         ev, t = self._timeline(path, {d: s_d, clk: s_c})
-        span = 3.5 + 1.5 * self._full(max(s_d, s_c))
+        span = self._bracket(s_d, s_c) + 0.5 + 1.5 * self._full(max(s_d, s_c))
         T0 = t + span
         if case["test"] == "setup":
             td, tc = T0 - param, T0
@@ -687,7 +704,7 @@ class Characterizer:
         self._pin_events(ev, d, td, d_edge)
         self._pin_events(ev, clk, tc, cap_edge)
         tend = T0 + span + 1.5 * self._full(max(s_d, s_c)) + 2.0
-        inst = Inst(ev, drivens, {x: MIN_LOAD for x in self.cell.outputs}, tend)
+        inst = Inst(ev, drivens, {x: MIN_LOAD for x in self.cell.outputs}, tend, tstep=CONS_TSTEP)
         edges = {d: (td, d_edge), clk: (tc, cap_edge)}
         self._add_check(inst, case, i, [(p, *edges[p]) for p, _ in case["good"]], tend,
                         t_first=min(td, tc))
@@ -729,6 +746,10 @@ class Characterizer:
             return True, dly
         return dly <= (1 + PUSHOUT) * ref, dly
 
+    def _bracket(self, s_d, s_c):
+        """Half-width (ns) of the setup/hold search: internal delays plus the input edges."""
+        return 0.6 + 0.25 * (self._full(s_d) + self._full(s_c))
+
     def _bisect(self, cases_pts, make, lo0, hi0, tag):
         """Parallel bisection: cases_pts is a list of keys; make(key, param, i) -> Inst.
 
@@ -736,7 +757,11 @@ class Characterizer:
         """
         n = len(cases_pts)
         # reference run at the safe end
-        insts = [make(key, hi0, j) for j, key in enumerate(cases_pts)]
+        def safe(key):
+            if hi0 is not None:
+                return hi0
+            return self._bracket(CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
+        insts = [make(key, safe(key), j) for j, key in enumerate(cases_pts)]
         m = run_insts(self.cell, self.corner, insts, f"{tag}_ref", per_deck=32)
         ref, lo, hi, ok, actual = {}, {}, {}, {}, {}
         for j, key in enumerate(cases_pts):
@@ -744,7 +769,11 @@ class Characterizer:
             p, dly = self._judge(m, case, j)
             ref[key] = dly
             ok[key] = p
-            lo[key], hi[key] = lo0, hi0
+            if lo0 is None:
+                b = self._bracket(CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
+                lo[key], hi[key] = -b, b
+            else:
+                lo[key], hi[key] = lo0, hi0
         for step in range(BISECT_STEPS):
             act = [k for k in cases_pts if ok[k]]
             if not act:
@@ -790,7 +819,7 @@ class Characterizer:
         def make(k, param, j):
             case, a, b = k
             return self._constraint_inst(case, param, CONSTRAINT_INDEX[a], CONSTRAINT_INDEX[b], j)
-        res = self._bisect(ks, make, -3.0, 3.0, "cons") if ks else {}
+        res = self._bisect(ks, make, None, None, "cons") if ks else {}
         out = {}
         for k, val in res.items():
             case, a, b = k
@@ -818,7 +847,7 @@ class Characterizer:
             self._pin_events(ev, clk, t1, hi)
             self._pin_events(ev, clk, t1 + w, 1 - hi)
             tend = t1 + w + 1.5 * self._full(s) + 2.5
-            inst = Inst(ev, {clk: drv}, {x: MIN_LOAD for x in self.cell.outputs}, tend)
+            inst = Inst(ev, {clk: drv}, {x: MIN_LOAD for x in self.cell.outputs}, tend, tstep=CONS_TSTEP)
             inst.meas.append((f"f{j}", f"FIND v({{{case['out']}}}) AT={tend - 0.02:.6g}n"))
             V = self.vdd
             e1, e2 = ("RISE", "FALL") if hi else ("FALL", "RISE")
