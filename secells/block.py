@@ -119,9 +119,8 @@ def verilog(names: list[str]) -> str:
             if len(outs) % 2:
                 nxt.append(outs[-1])
             outs, level = nxt, level + 1
-        lines.append(f"  wire {c}_qn;")
         inst("sg13g2_dfrbp_1", f"capture_{c}",
-             {"CLK": "clk", "RESET_B": "rst_n", "D": outs[0], "Q": f"dout[{ci}]", "Q_N": f"{c}_qn"})
+             {"CLK": "clk", "RESET_B": "rst_n", "D": outs[0], "Q": f"dout[{ci}]"})
         lines.append("")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -282,3 +281,232 @@ def run_lvs(gds: Path, cdl_path: Path, run_dir: Path) -> lvs.LvsResult:
     m = re.search(r"Outcome\s*\|\s*([^|]*)\|", log)
     outcome = m.group(1).strip() if m else "no outcome in run_lvs.py output"
     return lvs.LvsResult("klayout", "PASS (netlists match)" in outcome, outcome, run_dir)
+
+
+# ---------------------------------------------------------------- access points
+@dataclass
+class Access:
+    per_pin: dict[tuple[str, str], float]        # (master, pin) -> access points per placement pattern
+    patterns: dict[str, int]                     # master -> distinct pin-access patterns in the block
+    no_pref: list[str]                           # instance pins with no (preferred) access point
+    drt: dict[str, int]                          # the detailed router's own summary (#stdCellPinNoAp ...)
+
+
+def access_points(work: Path, route_log: str) -> Access:
+    env = dict(os.environ, ODB=str(work / f"{TOP}.odb"))
+    text = _run(["openroad", "-no_init", "-no_splash", "-exit", str(BLOCK_DIR / "access.tcl")],
+                work / "access.log", work, env=env)
+    counts: dict[tuple[str, str], int] = {}
+    patterns: dict[str, int] = {}
+    no_pref = []
+    for line in text.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "AP":
+            counts[(f[1], f[2])] = counts.get((f[1], f[2]), 0) + 1
+        elif f[0] == "PATTERNS":
+            patterns[f[1]] = int(f[2])
+        elif f[0] == "ITERM" and f[4] == "0":
+            no_pref.append(f"{f[1]}/{f[3]} ({f[2]})")
+    per_pin = {k: n / max(1, patterns.get(k[0], 1)) for k, n in counts.items()}
+    drt = {k: int(v) for k, v in re.findall(r"^#(\w+)\s*=\s*(\d+)", route_log, re.M)}
+    return Access(per_pin, patterns, no_pref, drt)
+
+
+# ---------------------------------------------------------------- static timing
+@dataclass
+class Sta:
+    worst_slack: float | None      # ns, setup, typical corner
+    worst_hold: float | None
+    unannotated: int               # nets without parasitics
+    unlinked: list[str]            # cells without a Liberty model
+    log: str
+
+
+def sta(work: Path, corner: str = "typ") -> Sta:
+    libs = liberty_files()[corner]
+    tcl = work / f"sta_{corner}.tcl"
+    tcl.write_text("\n".join([f"read_liberty {p}" for p in libs] + [
+        f"read_verilog {work / (TOP + '_routed.v')}",
+        f"link_design {TOP}",
+        f"read_sdc {BLOCK_DIR / (TOP + '.sdc')}",
+        f"read_spef {work / (TOP + '.spef')}",
+        "report_parasitic_annotation -report_unannotated",
+        "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
+        "report_checks -path_delay min -digits 3",
+        "puts \"WORST_SETUP [sta::worst_slack_cmd max]\"",
+        "puts \"WORST_HOLD [sta::worst_slack_cmd min]\"",
+    ]) + "\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], cwd=work, capture_output=True, text=True,
+                       timeout=600)
+    log = p.stdout + p.stderr
+    (work / f"sta_{corner}.log").write_text(log)
+    unlinked = sorted(set(re.findall(r"(?:module|cell) '?(\w+)'? not found", log)))
+    unann = 0
+    m = re.search(r"Found \d+ unannotated drivers\.\n((?:\s+\S+\n)*)", log)
+    if m:       # the supply ports are not routed signal nets
+        unann = len([n for n in m.group(1).split() if n not in ("VDD", "VSS")])
+
+    def num(key):
+        m = re.search(rf"^{key} (-?[\d.eE+-]+)", log, re.M)
+        return float(m.group(1)) * 1e9 if m else None      # sta::worst_slack_cmd answers in seconds
+    if p.returncode != 0 or "Error" in log:
+        unlinked = unlinked or [f"sta failed: {log.strip().splitlines()[-1] if log.strip() else p.returncode}"]
+    return Sta(num("WORST_SETUP"), num("WORST_HOLD"), unann, unlinked, log)
+
+
+# ---------------------------------------------------------------- the whole run
+@dataclass
+class BlockResult:
+    work: Path
+    cells: list[str]                      # our row cells in the block
+    instances: dict[str, int]             # master -> instances (logic cells, no fillers)
+    fillers: int
+    flow_seconds: float                   # synthesis + place and route + extraction
+    seconds: dict[str, float] = field(default_factory=dict)
+    route_violations: int | None = None
+    drc: drc.DrcResult | None = None
+    lvs: lvs.LvsResult | None = None
+    sta: Sta | None = None
+    access: Access | None = None
+
+    @property
+    def cell_count(self) -> int:
+        return sum(self.instances.values())
+
+
+def _instances(netlist: Path) -> dict[str, int]:
+    out: dict[str, int] = {}
+    for m in re.findall(r"^\s*(s\w+)\s+\S+\s*\(", netlist.read_text(), re.M):
+        if not re.match(r"sg13g2_(fill|decap)", m):
+            out[m] = out.get(m, 0) + 1
+    return out
+
+
+def run(work: Path = WORK, lef_path: Path | None = None, checks=("drc", "lvs", "sta", "access"),
+        stop_on_lvs_fail: bool = False) -> BlockResult:
+    """The whole flow into `work`. `lef_path`: our LEF to use instead of one freshly written from
+    the GDS (the negative control passes a damaged one)."""
+    work = Path(work).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    names_all = cells.names()
+    gds = {n: build.gds(n) for n in names_all}
+    our_lef = work / "secells.lef"
+    if lef_path:
+        shutil.copy(lef_path, our_lef)
+    else:
+        lef.write_lef({n: cells.info(n).pins for n in names_all}, our_lef)
+    names = row_cells(our_lef)
+    t = {}
+    t0 = time.time()
+    netlist = synthesize(work, names)
+    t["synthesis"] = time.time() - t0
+    t1 = time.time()
+    log = place_and_route(work, our_lef, netlist)
+    t["place_route_extract"] = time.time() - t1
+    flow = time.time() - t0
+    m = re.findall(r"Number of violations = (\d+)", log)
+    res = BlockResult(work, names, _instances(work / f"{TOP}_routed.v"), _count_fillers(work),
+                      flow, t, int(m[-1]) if m else None)
+    t1 = time.time()
+    merged = merge_gds(work, [pdk.TECH_LEF, pdk.KIT_LEF, our_lef], [pdk.KIT_GDS] + [gds[n] for n in names])
+    cdl = write_cdl(work, names)
+    t["merge_gds_cdl"] = time.time() - t1
+    if "lvs" in checks:
+        t1 = time.time()
+        res.lvs = run_lvs(merged, cdl, work / "lvs")
+        t["lvs"] = time.time() - t1
+        if stop_on_lvs_fail and not res.lvs.match:
+            return res
+    if "sta" in checks and have_liberty():
+        t1 = time.time()
+        res.sta = sta(work, "typ")
+        t["sta"] = time.time() - t1
+    if "access" in checks:
+        t1 = time.time()
+        res.access = access_points(work, log)
+        t["access"] = time.time() - t1
+    if "drc" in checks:
+        t1 = time.time()
+        res.drc = drc.run(merged, TOP, work / "drc")
+        t["drc"] = time.time() - t1
+    return res
+
+
+def _count_fillers(work: Path) -> int:
+    return len(re.findall(r"^\s*-\s+\S+\s+sg13g2_(?:fill|decap)_\d+\b", (work / f"{TOP}.def").read_text(), re.M))
+
+
+# ---------------------------------------------------------------- report
+def report(res: BlockResult) -> str:
+    ours = {m: n for m, n in res.instances.items() if m in res.cells}
+    kit = {m: n for m, n in res.instances.items() if m not in res.cells}
+    L = ["# allcells block: OpenROAD place and route of every row cell",
+         "",
+         "Generated by `python3 -m secells.block` (secells/block.py); flow in blocks/allcells/. Do not edit.",
+         "",
+         "| item | value |", "|---|---|",
+         f"| logic cells | {res.cell_count} ({sum(ours.values())} ours: "
+         + ", ".join(f"{m} x{n}" for m, n in sorted(ours.items())) + "; "
+         + f"{sum(kit.values())} kit: " + ", ".join(f"{m} x{n}" for m, n in sorted(kit.items())) + ") |",
+         f"| fillers/decaps | {res.fillers} |",
+         f"| flow time (synthesis + P&R + extraction) | {res.flow_seconds:.1f} s |",
+         f"| detailed-route violations | {res.route_violations} |"]
+    if res.drc:
+        L.append(f"| DRC (run_drc.py --no_density, merged GDS) | {res.drc.count}"
+                 + (f" ({', '.join(f'{r} x{n}' for r, n in sorted(res.drc.by_rule.items()))})" if res.drc.count else "")
+                 + " |")
+    if res.lvs:
+        L.append(f"| LVS (run_lvs.py --run_mode=deep vs write_cdl + cell CDLs) | "
+                 f"{'match' if res.lvs.match else 'MISMATCH'} ({res.lvs.detail}) |")
+    if res.sta:
+        L.append(f"| worst setup slack, typ 1.20 V 25 C, SPEF, 10 ns clock | {res.sta.worst_slack:.3f} ns |")
+        L.append(f"| worst hold slack, typ | {res.sta.worst_hold:.3f} ns |")
+        L.append(f"| unannotated nets / unlinked cells | {res.sta.unannotated} / {len(res.sta.unlinked)} |")
+    else:
+        L.append("| worst slack at typ | not run: our Liberty (lib/secells_*.lib) is not there yet |")
+    L.append("| step times | " + ", ".join(f"{k} {v:.1f} s" for k, v in res.seconds.items()) + " |")
+    if res.access:
+        a = res.access
+        L += ["", "## Access points per pin",
+              "",
+              "From the routed ODB: the access points the detailed router's pin access generated for each",
+              "master pin, divided by the number of placement patterns (unique instance classes) of that master",
+              "in the block. The detailed router's summary: "
+              + ", ".join(f"#{k} = {v}" for k, v in a.drt.items() if k.startswith("stdCell")) + ".",
+              f"Instance pins with no access point: {len(a.no_pref)}"
+              + (f" ({', '.join(a.no_pref)})" if a.no_pref else "") + ".", "",
+              "| cell | ours/kit | patterns | access points per pin |", "|---|---|---|---|"]
+        masters = sorted({m for m, _ in a.per_pin}, key=lambda m: (m not in res.cells, m))
+        for m in masters:
+            pins = ", ".join(f"{p} {v:g}" for (mm, p), v in sorted(a.per_pin.items()) if mm == m)
+            L.append(f"| {m} | {'ours' if m in res.cells else 'kit'} | {a.patterns.get(m, 0)} | {pins} |")
+        for side, sel in (("ours", lambda m: m in res.cells), ("kit", lambda m: m not in res.cells)):
+            vals = [v for (m, _), v in a.per_pin.items() if sel(m)]
+            if vals:
+                L.append(f"\nMean over {side} pins: {sum(vals) / len(vals):.1f} (min {min(vals):g}, max {max(vals):g}).")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--work", type=Path, default=WORK)
+    ap.add_argument("--no-drc", action="store_true")
+    ap.add_argument("--no-report", action="store_true")
+    a = ap.parse_args(argv)
+    checks = ("lvs", "sta", "access") + (() if a.no_drc else ("drc",))
+    res = run(a.work, checks=checks)
+    text = report(res)
+    print(text)
+    if not a.no_report:
+        REPORTS.mkdir(exist_ok=True)
+        (REPORTS / "block.md").write_text(text)
+    ok = (res.lvs is None or res.lvs.match) and (res.drc is None or res.drc.count == 0)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
