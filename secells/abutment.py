@@ -218,6 +218,18 @@ def check(cells: list[str], perturb: dict | None = None, top: str | None = None,
     return drc.run(gds, top, d / "drc")
 
 
+def cell_rows(cell: str, kit: list[str] = DEFAULT_KIT) -> list[list[tuple[str, str]]]:
+    """One cell's whole abutment test in one array: its self rows, then its rows with kit cells.
+
+    Four self rows keep the placer's parity, so the mixed rows start on an even (R0/MY) row."""
+    return _self_rows([cell]) + _mixed_rows([cell], list(kit))
+
+
+def check_cell(cell: str, kit: list[str] = DEFAULT_KIT) -> drc.DrcResult:
+    """Self and mixed abutment of one cell, in one array and one DRC run."""
+    return check([cell, *kit], top=f"abut_{cell}", rows=cell_rows(cell, kit))
+
+
 def check_all(ours: list[str], kit: list[str] = DEFAULT_KIT) -> dict[str, drc.DrcResult]:
     """Self array and mixed array of our cells, DRC run in parallel processes."""
     jobs = {"self": list(ours), "mixed": list(ours) + list(kit)}

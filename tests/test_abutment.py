@@ -1,65 +1,53 @@
-"""Abutment: our cells in placer arrays, alone and beside kit cells, are DRC-clean."""
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
+"""Abutment: each cell in a placer array, beside itself in every orientation and beside kit cells.
 
+Arrays are built in KLayout (not Magic) and signed off with the kit's DRC deck.
+One array per cell: four self rows (rows mirrored as a placer mirrors them, every
+left/right and up/down orientation pairing), then three rows with sg13g2_inv_1 and
+sg13g2_dlhq_1 in both orientations between copies of the cell.
+"""
+from collections import Counter
+
+import klayout.db as kdb
 import pytest
 
-pytestmark = pytest.mark.xdist_group("abutment")   # one worker builds the arrays
-
-ROOT = Path(__file__).resolve().parent.parent
-from _cells import CELLS as _PINS, _ensure_gds  # noqa: E402
-
-CELLS = sorted(_PINS)
+from conftest import CELLS
+from secells import BUILD, abutment
 
 
-@pytest.fixture(scope="module")
-def results():
-    from secells import abutment
-    for c in CELLS:
-        _ensure_gds(c)
-    c0 = CELLS[0]
-    jobs = {
-        "self": dict(cells=CELLS),
-        "mixed": dict(cells=CELLS + list(abutment.DEFAULT_KIT)),
-        # negative control: one copy in row 0 moved 0.10 um right leaves a 0.10 um gap
-        # (M1.b: rails 0.10 apart < 0.18; Activ tie strips < Act.b)
-        "shifted": dict(cells=[c0], perturb={(0, 2): (100, 0)}),
-    }
-    with ThreadPoolExecutor(len(jobs)) as ex:
-        futs = {k: ex.submit(abutment.check, **v) for k, v in jobs.items()}
-        return {k: f.result() for k, f in futs.items()}
-
-
-def test_self_array_clean(results):
-    r = results["self"]
+@pytest.mark.parametrize("cell", CELLS)
+def test_abutment_array_clean(built, cell):
+    r = abutment.check_cell(cell)
+    print(r.summary())
     assert r.count == 0, r.summary()
 
 
-def test_mixed_row_with_kit_clean(results):
-    r = results["mixed"]
-    assert r.count == 0, r.summary()
-
-
-def test_shifted_copy_gives_errors(results):
-    r = results["shifted"]
+def test_shifted_copy_gives_errors(built):
+    """Negative control: one copy moved 0.10 um right leaves gaps below M1.b and Act.b."""
+    c = "sec_tglat_1"
+    r = abutment.check([c], perturb={(0, 2): (100, 0)}, top=f"abut_{c}_shifted",
+                       rows=abutment.cell_rows(c))
+    print(r.summary())
     assert r.count > 0 and r.by_rule.get("M1.b", 0) > 0, r.summary()
 
 
-def test_array_geometry():
-    """Rows are mirrored as a placer mirrors them and every orientation is used."""
-    import klayout.db as kdb
-    from secells import abutment
-    _ensure_gds(CELLS[0])
-    out = ROOT / "build" / "abutment" / "geom" / "geom.gds"
-    top = abutment.build_array(CELLS + list(abutment.DEFAULT_KIT), out, top="geom")
+@pytest.mark.parametrize("cell", CELLS)
+def test_array_geometry(built, cell):
+    """At least 3x2; rows mirrored as a placer mirrors them; every orientation used; kit neighbours."""
+    out = BUILD / "abutment" / "geom" / f"{cell}.gds"
+    top = abutment.build_array([cell, *abutment.DEFAULT_KIT], out, top=f"geom_{cell}",
+                               rows=abutment.cell_rows(cell))
     ly = kdb.Layout()
     ly.read(str(out))
-    orients = {}
+    orients, per_row = {}, Counter()
+    h = round(3.78 / ly.dbu)
     for inst in ly.cell(top).each_inst():
         t = inst.trans
-        row = round(inst.bbox().center().y / 3780 - 0.5)   # bbox includes rails/well overhangs
-        orients.setdefault(inst.cell.name, set()).add((row % 2, t.angle, t.is_mirror()))  # angle in quarter turns
+        row = round(inst.bbox().center().y / h - 0.5)   # bbox includes rails/well overhangs
+        per_row[row] += inst.cell.name == cell
+        orients.setdefault(inst.cell.name, set()).add((row % 2, t.angle, t.is_mirror()))
+    assert len([r for r, n in per_row.items() if n >= 3]) >= 2
     # even rows R0 / MY (180 deg + mirror), odd rows MX (0 deg + mirror) / R180
-    for name in CELLS + list(abutment.DEFAULT_KIT):
-        assert orients[name] == {(0, 0, False), (0, 2, True), (1, 0, True), (1, 2, False)}, (name, orients[name])
+    want = {(0, 0, False), (0, 2, True), (1, 0, True), (1, 2, False)}
+    assert orients[cell] == want, orients[cell]
+    for k in abutment.DEFAULT_KIT:
+        assert {(0, 0, False), (0, 2, True)} <= orients[k], (k, orients[k])
