@@ -25,8 +25,7 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sg13g2_xor2_1 xor_sec_celem_1_0_1 (.A(sec_celem_1_1_Y), .B(sec_celem_1_1_YN), .X(sec_celem_1_x0_1));
   wire sec_celem_1_x1_0;
   (* keep *) sg13g2_xor2_1 xor_sec_celem_1_1_0 (.A(sec_celem_1_x0_0), .B(sec_celem_1_x0_1), .X(sec_celem_1_x1_0));
-  wire sec_celem_1_qn;
-  (* keep *) sg13g2_dfrbp_1 capture_sec_celem_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_celem_1_x1_0), .Q(dout[0]), .Q_N(sec_celem_1_qn));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_celem_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_celem_1_x1_0), .Q(dout[0]));
 
   wire sec_dly10_1_0_X;
   (* keep *) sec_dly10_1 u_sec_dly10_1_0 (.A(q[1]), .X(sec_dly10_1_0_X));
@@ -36,8 +35,7 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_dly10_1 u_sec_dly10_1_1 (.A(sec_dly10_1_1_A_b), .X(sec_dly10_1_1_X));
   wire sec_dly10_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly10_1_0_0 (.A(sec_dly10_1_0_X), .B(sec_dly10_1_1_X), .X(sec_dly10_1_x0_0));
-  wire sec_dly10_1_qn;
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly10_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly10_1_x0_0), .Q(dout[1]), .Q_N(sec_dly10_1_qn));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly10_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly10_1_x0_0), .Q(dout[1]));
 
   wire sec_dly6_1_0_X;
   (* keep *) sec_dly6_1 u_sec_dly6_1_0 (.A(q[0]), .X(sec_dly6_1_0_X));
@@ -47,8 +45,7 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_dly6_1 u_sec_dly6_1_1 (.A(sec_dly6_1_1_A_b), .X(sec_dly6_1_1_X));
   wire sec_dly6_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly6_1_0_0 (.A(sec_dly6_1_0_X), .B(sec_dly6_1_1_X), .X(sec_dly6_1_x0_0));
-  wire sec_dly6_1_qn;
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly6_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly6_1_x0_0), .Q(dout[2]), .Q_N(sec_dly6_1_qn));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly6_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly6_1_x0_0), .Q(dout[2]));
 
   wire sec_dly8_1_0_X;
   (* keep *) sec_dly8_1 u_sec_dly8_1_0 (.A(q[1]), .X(sec_dly8_1_0_X));
@@ -58,8 +55,7 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_dly8_1 u_sec_dly8_1_1 (.A(sec_dly8_1_1_A_b), .X(sec_dly8_1_1_X));
   wire sec_dly8_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly8_1_0_0 (.A(sec_dly8_1_0_X), .B(sec_dly8_1_1_X), .X(sec_dly8_1_x0_0));
-  wire sec_dly8_1_qn;
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly8_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly8_1_x0_0), .Q(dout[3]), .Q_N(sec_dly8_1_qn));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly8_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly8_1_x0_0), .Q(dout[3]));
 
   wire sec_tglat_1_0_Q;
   (* keep *) sec_tglat_1 u_sec_tglat_1_0 (.D(q[0]), .GATE(q[1]), .Q(sec_tglat_1_0_Q));
@@ -71,8 +67,7 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_tglat_1 u_sec_tglat_1_1 (.D(sec_tglat_1_1_D_b), .GATE(sec_tglat_1_1_GATE_b), .Q(sec_tglat_1_1_Q));
   wire sec_tglat_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_tglat_1_0_0 (.A(sec_tglat_1_0_Q), .B(sec_tglat_1_1_Q), .X(sec_tglat_1_x0_0));
-  wire sec_tglat_1_qn;
-  (* keep *) sg13g2_dfrbp_1 capture_sec_tglat_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_tglat_1_x0_0), .Q(dout[4]), .Q_N(sec_tglat_1_qn));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_tglat_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_tglat_1_x0_0), .Q(dout[4]));
 
   wire sec_xor2c_1_0_X;
   (* keep *) sec_xor2c_1 u_sec_xor2c_1_0 (.A(q[1]), .A_N(qn[1]), .B(q[0]), .B_N(qn[0]), .X(sec_xor2c_1_0_X));
@@ -88,7 +83,6 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_xor2c_1 u_sec_xor2c_1_1 (.A(sec_xor2c_1_1_A_b), .A_N(sec_xor2c_1_1_A_N_b), .B(sec_xor2c_1_1_B_b), .B_N(sec_xor2c_1_1_B_N_b), .X(sec_xor2c_1_1_X));
   wire sec_xor2c_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_xor2c_1_0_0 (.A(sec_xor2c_1_0_X), .B(sec_xor2c_1_1_X), .X(sec_xor2c_1_x0_0));
-  wire sec_xor2c_1_qn;
-  (* keep *) sg13g2_dfrbp_1 capture_sec_xor2c_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_xor2c_1_x0_0), .Q(dout[5]), .Q_N(sec_xor2c_1_qn));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_xor2c_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_xor2c_1_x0_0), .Q(dout[5]));
 
 endmodule
