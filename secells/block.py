@@ -332,6 +332,7 @@ def sta(work: Path, corner: str = "typ") -> Sta:
         f"link_design {TOP}",
         f"read_sdc {BLOCK_DIR / (TOP + '.sdc')}",
         f"read_spef {work / (TOP + '.spef')}",
+        "set_propagated_clock [all_clocks]",
         "report_parasitic_annotation -report_unannotated",
         "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
         "report_checks -path_delay min -digits 3",
@@ -346,7 +347,9 @@ def sta(work: Path, corner: str = "typ") -> Sta:
     unann = 0
     m = re.search(r"Found \d+ unannotated drivers\.\n((?:\s+\S+\n)*)", log)
     if m:       # the supply ports are not routed signal nets
-        unann = len([n for n in m.group(1).split() if n not in ("VDD", "VSS")])
+        connected = _connected_pins(work / f"{TOP}_routed.v")
+        unann = len([n for n in m.group(1).split() if n not in ("VDD", "VSS")
+                     and ("/" not in n or n in connected)])   # an unconnected output drives no net
 
     def num(key):
         m = re.search(rf"^{key} (-?[\d.eE+-]+)", log, re.M)
@@ -354,6 +357,17 @@ def sta(work: Path, corner: str = "typ") -> Sta:
     if p.returncode != 0 or "Error" in log:
         unlinked = unlinked or [f"sta failed: {log.strip().splitlines()[-1] if log.strip() else p.returncode}"]
     return Sta(num("WORST_SETUP"), num("WORST_HOLD"), unann, unlinked, log)
+
+
+def _connected_pins(netlist: Path) -> set[str]:
+    """inst/PIN of every instance pin connected to a net in a structural Verilog netlist."""
+    out = set()
+    for m in re.finditer(r"^\s*\w+\s+(\\?\S+)\s*\((.*?)\);", netlist.read_text(), re.M | re.S):
+        inst = m.group(1).lstrip("\\")
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^)]*?)\s*\)", m.group(2)):
+            if net:
+                out.add(f"{inst}/{pin}")
+    return out
 
 
 # ---------------------------------------------------------------- the whole run
