@@ -133,3 +133,138 @@ def move_pin_off_grid(gds: Path, top: str, out: Path, pin: str, dx: float) -> Pa
     if not hit:
         raise ValueError(f"{gds}: no pin {pin}")
     return _save(ly, out)
+
+
+# ---------------------------------------------------------------- faults planted for the lab graders
+def _region(ly, cell, ld) -> kdb.Region:
+    return kdb.Region(cell.shapes(_li(ly, ld))).merged()
+
+
+def _pin_metal(ly, cell, pin: str) -> kdb.Region:
+    """The Metal1 polygons under the pin's label (through its 8/2 pin shape)."""
+    texts = [s.text for s in cell.shapes(_li(ly, M1_TEXT)).each() if s.is_text() and s.text_string == pin]
+    if not texts:
+        raise ValueError(f"{cell.name}: no pin {pin}")
+    probe = kdb.Region()
+    for t in texts:
+        probe.insert(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))
+    shapes = kdb.Region(cell.shapes(_li(ly, M1_PIN))).interacting(probe)
+    return _region(ly, cell, METAL1).interacting(shapes if not shapes.is_empty() else probe)
+
+
+def move_pin_metal(gds: Path, top: str, out: Path, pin: str, dx: float) -> Path:
+    """Move a pin off the Metal2 track grid: its Metal1, pin shape and label all shift by dx um."""
+    ly, cell = _load(gds, top)
+    metal = _pin_metal(ly, cell, pin)
+    t = kdb.Trans(_um(ly, dx), 0)
+    moved = 0
+    for ld in (METAL1, M1_PIN, M1_TEXT):
+        shapes = cell.shapes(_li(ly, ld))
+        for s in list(shapes.each()):
+            hit = s.text_string == pin if s.is_text() else \
+                not metal.interacting(kdb.Region(s.polygon)).is_empty()
+            if hit:
+                s.transform(t)
+                moved += 1
+    if moved < 2:
+        raise ValueError(f"{gds}: pin {pin}: nothing moved")
+    return _save(ly, out)
+
+
+def _replace_layer(ly, cell, ld, region: kdb.Region) -> None:
+    shapes = cell.shapes(_li(ly, ld))
+    shapes.clear()
+    shapes.insert(region)
+
+
+def cut_pin_from_gate(gds: Path, top: str, out: Path, pin: str) -> Path:
+    """Cut the Metal1 between a pin and the gate contact(s) it drives (e.g. the keeper's
+    inner node: the outside inverter's output no longer reaches the inside inverter's gate).
+
+    A slot M1.b wide is cut across the pin's net where it separates every poly contact of
+    the net from the pin shape; ValueError if no such slot exists."""
+    ly, cell = _load(gds, top)
+    metal = _pin_metal(ly, cell, pin)
+    pinshape = kdb.Region(cell.shapes(_li(ly, M1_PIN))).interacting(metal)
+    cont = _region(ly, cell, CONT).interacting(metal)
+    gates = cont.interacting(_region(ly, cell, GATPOLY)).not_interacting(_region(ly, cell, ACTIV))
+    if gates.is_empty():
+        raise ValueError(f"{gds}: pin {pin} drives no gate contact in Metal1")
+    slot_w = _um(ly, R["M1.b"])
+    bb, step = metal.bbox(), _um(ly, 0.01)
+    for vertical in (True, False):
+        lo, hi = (bb.left, bb.right) if vertical else (bb.bottom, bb.top)
+        for c in range(lo, hi, step):
+            slot = kdb.Box(c, bb.bottom, c + slot_w, bb.top) if vertical else \
+                kdb.Box(bb.left, c, bb.right, c + slot_w)
+            rest = metal - kdb.Region(slot)
+            if not (gates - rest).is_empty():
+                continue                      # the slot would eat a contact's landing
+            with_pin = rest.interacting(pinshape)
+            if with_pin.is_empty() or not with_pin.interacting(gates).is_empty():
+                continue                      # the pin still reaches a gate (or lost its metal)
+            m1 = _region(ly, cell, METAL1) - (kdb.Region(slot) & metal)
+            _replace_layer(ly, cell, METAL1, m1)
+            return _save(ly, out)
+    raise ValueError(f"{gds}: no single cut separates pin {pin} from its gate contacts")
+
+
+def bypass_delay(gds: Path, top: str, out: Path, a: str = "A", x: str = "X") -> Path:
+    """The delay element bypassed: A drives the last two stages directly.
+
+    The gate net of the last-but-one stage (found by walking back from X: drain contacts,
+    their diffusion, the gate crossing it, its poly contact's Metal1) loses its own driver (the diffusion contacts under its
+    Metal1 are removed), and a Metal2 strap with a Via1 at each end wires A to it, on a
+    horizontal track where both have a legal on-grid Via1 position.  A and X stay separate
+    ports; tau drops to about two stages."""
+    from . import pinaccess
+    ly, cell = _load(gds, top)
+    activ, poly, cont = (_region(ly, cell, ld) for ld in (ACTIV, GATPOLY, CONT))
+    m1 = _region(ly, cell, METAL1)
+    def input_net(out_m1: kdb.Region) -> kdb.Region:
+        """Metal1 of the gate net of the inverter whose drains out_m1 contacts."""
+        drains = cont.interacting(out_m1) & activ
+        gate_poly = poly.interacting(activ.interacting(drains))
+        xc = drains.bbox().center().x
+        gates = sorted(gate_poly.each(), key=lambda g: abs(g.bbox().center().x - xc))
+        if not gates:
+            raise ValueError(f"{gds}: no gate beside {out_m1.bbox()}")
+        pc = cont.interacting(kdb.Region(gates[0])).not_interacting(activ)
+        found = m1.interacting(pc)
+        if found.is_empty() or not (found & out_m1).is_empty():
+            raise ValueError(f"{gds}: no gate net found beside {out_m1.bbox()}")
+        return found
+
+    # two stages back from X, so that X keeps A's polarity
+    net = input_net(input_net(_pin_metal(ly, cell, x)))
+    acc = pinaccess.count(gds, top, {a: _pin_metal(ly, cell, a)})[a]
+    if not acc:
+        raise ValueError(f"{gds}: pin {a} has no legal Via1 position for the strap")
+    xa, ya = acc[0]
+    xa, ya = _um(ly, xa), _um(ly, ya)
+    # the net's tallest piece of Metal1; the via sits on it level with A's via if it can
+    boxes = [t.bbox() for p in net.each() for t in p.decompose_trapezoids(kdb.Polygon.TD_vtrapezoids)]
+    piece = max(boxes, key=lambda b: (b.height(), b.width()))
+    half = _um(ly, R["V1.a"]) // 2
+    xn = piece.center().x
+    yn = min(max(ya, piece.bottom + half), piece.top - half)
+    shapes = cell.shapes(_li(ly, CONT))
+    removed = 0
+    for s in list(shapes.each()):
+        r = kdb.Region(s.bbox())
+        if not (r & net).is_empty() and not (r & activ).is_empty():
+            shapes.erase(s)
+            removed += 1
+    if not removed:
+        raise ValueError(f"{gds}: no driver contacts on the output stage's gate net")
+    enc, enc1, m1enc = _um(ly, R["Mn.c"]), _um(ly, R["Mn.c1"]), _um(ly, R["V1.c1"])
+    for cx, cy in ((xa, ya), (xn, yn)):
+        cell.shapes(_li(ly, VIA1)).insert(kdb.Box(cx - half, cy - half, cx + half, cy + half))
+    pad = half + m1enc
+    cell.shapes(_li(ly, METAL1)).insert(kdb.Box(xn - pad, yn - pad, xn + pad, yn + pad))
+    m2 = cell.shapes(_li(ly, METAL2))
+    x1, x2 = sorted((xa, xn))
+    m2.insert(kdb.Box(x1 - half - enc1, ya - half - enc, x2 + half + enc1, ya + half + enc))
+    y1, y2 = sorted((ya, yn))
+    m2.insert(kdb.Box(xn - half - enc, y1 - half - enc1, xn + half + enc, y2 + half + enc1))
+    return _save(ly, out)

@@ -112,6 +112,7 @@ class Score:
     submission: str
     parts: list[Part]
     seconds: float = 0.0
+    error: str = ""            # why the submission could not be graded at all
 
     @property
     def total(self) -> float:
@@ -128,6 +129,8 @@ class Score:
         w = 70
         rows = [f"Lab {self.lab} - {self.cell} - {self.submission}", "-" * (w + 24),
                 f"{'part':14s} {'score':>9s}  result", "-" * (w + 24)]
+        if self.error:
+            rows[2:2] = [f"NOT GRADED: {self.error}", "-" * (w + 24)]
         for p in self.parts:
             rows.append(f"{p.name:14s} {p.score:4.1f}/{p.points:<4d}  {p.result}")
             rows += [f"{'':16s}    {d}" for d in p.detail]
@@ -165,9 +168,15 @@ def to_gds(submission: Path, work: Path) -> Path:
         script = work / "submission.tcl"
         script.write_text(text + f"\ngds write {{{out}}}\n")
     elif ext == ".mag":
+        # Magic 8.3.629 saves mask hints empty and then complains about them on load:
+        # drop those lines from a copy (the cell's own pSD is then Magic's default).
+        mag = work / "mag" / submission.name
+        mag.parent.mkdir(exist_ok=True)
+        mag.write_text(re.sub(r"(?m)^string MASKHINTS_\w+\s*\n", "",
+                              submission.read_text(errors="replace")))
         script = work / "submission_mag.tcl"
-        script.write_text(f"drc off\nload {{{submission.resolve().with_suffix('')}}} -silent\n"
-                          f"gds write {{{out}}}\n")
+        script.write_text(f"drc off\naddpath {{{submission.resolve().parent}}}\n"
+                          f"load {{{mag.with_suffix('')}}} -silent\ngds write {{{out}}}\n")
     else:
         raise GradeError(f"{submission}: '{ext or 'no extension'}' is not a file the grader takes "
                          "(a Magic .tcl script, a .mag or a .gds)")
@@ -206,14 +215,14 @@ def _boundary(gds: Path, top: str):
     return ly.dbu, reg.merged(), m1.merged()   # merged(): a copy that outlives the Layout
 
 
-def check_template(gds: Path, top: str) -> tuple[bool, list[str], float]:
-    """(ok, problems, width) of the cell frame."""
+def check_template(gds: Path, top: str) -> tuple[bool, list[str], tuple[float, float]]:
+    """(ok, problems, (width, height)) of the cell frame."""
     import klayout.db as kdb
     t = template()
     dbu, bnd, m1 = _boundary(gds, top)
     if bnd.is_empty():
         return False, ["no cell boundary (layer 189/4): set it with "
-                       "'property FIXED_BBOX [box values]' on the box 0 0 W 3.78um"], 0.0
+                       "'property FIXED_BBOX [box values]' on the box 0 0 W 3.78um"], (0.0, 0.0)
     b = bnd.bbox()
     x1, y1, x2, y2 = (round(v * dbu, 3) for v in (b.left, b.bottom, b.right, b.top))
     w, h = round(x2 - x1, 3), round(y2 - y1, 3)
@@ -232,7 +241,7 @@ def check_template(gds: Path, top: str) -> tuple[bool, list[str], float]:
         if not (want - m1).is_empty():
             bad.append(f"the {rail} rail does not cover y {yc - t.rail_half:g}..{yc + t.rail_half:g} um "
                        f"across the whole cell in Metal1")
-    return not bad, bad, w
+    return not bad, bad, (w, h)
 
 
 def _first_function_mismatch(cell: str, bad: list) -> str:
@@ -280,14 +289,15 @@ def _safe(part: Part, fn, *a):
         part.detail.append(f"(in {Path(tb.filename).name}:{tb.lineno}; please report this to the course staff)")
 
 
-def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path) -> Score:
+def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
+              skip: set[str] = frozenset()) -> Score:
     t0 = time.time()
     parts = {n: Part(n, p) for n, p in POINTS.items()}
     if plan.lab == 3:
         for c in CORNERS:
             parts[f"function {c}"].name = f"tau {c}"
     cell = plan.cell
-    lvs_ok = threading.Event()
+    lvs_ok, has_devices = threading.Event(), threading.Event()
 
     def p_template(part):
         ok, bad, _ = check_template(gds, cell)
@@ -317,6 +327,13 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path)
 
     def p_lvs(part):
         r = lvs.netgen(gds, plan.cdl, cell, work / "lvs")
+        layout_sp = work / "lvs" / "magic" / f"{cell}.spice"
+        ndev = len(re.findall(r"(?im)^\s*[XM]\S*\s.*sg13_lv_[np]mos", layout_sp.read_text())) \
+            if layout_sp.exists() else 0
+        if ndev:
+            has_devices.set()
+        else:
+            r.detail = "the layout has no transistors to compare"
         part.score = part.points if r.match else 0
         part.result = ("layout matches the schematic " + plan.cdl.name) if r.match else \
             f"layout does not match {plan.cdl.name}: {r.detail}"
@@ -340,11 +357,11 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path)
         part.score = round(part.points * good / len(plan.pins), 1)
         part.result = f"{good}/{len(plan.pins)} pins reachable on the plan's Metal2 tracks"
 
-    def p_area(part, tmpl_ok, width, ref_width):
+    def p_area(part, tmpl_ok, width, height, ref_width):
         h = template().row_height
-        a, ra = width * h, ref_width * h
+        a, ra = width * height, ref_width * h
         ratio = a / ra
-        part.result = f"{width:g} x {h:g} = {a:.3f} um2, {ratio:.2f}x the reference ({ra:.3f} um2)"
+        part.result = f"{width:g} x {height:g} = {a:.3f} um2, {ratio:.2f}x the reference ({ra:.3f} um2)"
         if not tmpl_ok:
             part.result += "; no points: the cell frame is not a row cell"
         elif not lvs_ok.is_set():
@@ -358,16 +375,21 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path)
             part = parts_f[c]
             _safe(part, _function_corner, plan, net, c, work)
 
-    tmpl_ok, _, width = check_template(gds, cell)
+    tmpl_ok, _, (width, height) = check_template(gds, cell)
     from .lef import read_cell
     ref_width = read_cell(ref_gds, cell).width
     with ThreadPoolExecutor(max_workers=2) as ex:
-        fut = ex.submit(_safe, parts["drc"], p_drc)     # the slow one, beside the rest
+        if "drc" in skip:
+            parts["drc"].result = "skipped (by request)"
+            fut = ex.submit(lambda: None)
+            has_devices.set()
+        else:
+            fut = ex.submit(_safe, parts["drc"], p_drc)     # the slow one, beside the rest
         _safe(parts["template"], p_template)
         _safe(parts["pins"], p_pins)
         _safe(parts["lvs"], p_lvs)
         _safe(parts["pin access"], p_access)
-        _safe(parts["area"], p_area, tmpl_ok, width, ref_width)
+        _safe(parts["area"], p_area, tmpl_ok, width, height, ref_width)
         fparts = {c: parts[f"function {c}"] for c in CORNERS}
         try:
             p_function(fparts)
@@ -375,6 +397,9 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path)
             for p in fparts.values():
                 p.score, p.result = 0, f"no extracted netlist: {str(e).splitlines()[0][:200]}"
         fut.result()
+    if not has_devices.is_set() and parts["drc"].score:
+        parts["drc"].score = 0
+        parts["drc"].result += "; no points: the layout has no transistors"
     s = Score(plan.lab, cell, submission, list(parts.values()))
     s.seconds = round(time.time() - t0, 1)
     return s
@@ -405,43 +430,73 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path)
         part.result = f"{what}: {len(bad)} wrong sample(s); first: {_first_function_mismatch(cell, bad)}"
 
 
+_TERM = {"1|3": "source/drain", "2": "gate", "4": "bulk", "1": "drain", "3": "source"}
+
+
+def _fanout(lines: list[str]) -> str:
+    out = []
+    for l in lines:
+        m = re.match(r"\s*sg13_lv_(n|p)mos/\(?([\d|]+)\)?\s*=\s*(\d+)", l)
+        if m:
+            out.append(f"{m.group(3)} {m.group(1)}MOS {_TERM.get(m.group(2), m.group(2))}")
+    return ", ".join(out) or "nothing"
+
+
 def _lvs_words(report: Path) -> list[str]:
-    """The first lines of netgen's report that say what differs."""
+    """netgen's report in words: counts that differ, the first net that differs, pins that differ."""
     if not Path(report).exists():
         return []
-    out = []
     text = Path(report).read_text(errors="replace")
-    for line in text.splitlines():
-        s = line.strip()
-        if re.search(r"(?i)(mismatch|no matching|do not match|has no match|disconnected|"
-                     r"pins? .*(differ|missing)|Number of (devices|nets))", s) and s not in out:
-            out.append(s[:150])
-        if len(out) >= 4:
+    out = []
+    for what in ("devices", "nets"):
+        m = re.search(rf"Number of {what}: (\d+) \*\*Mismatch\*\*\s*\|Number of {what}: (\d+)", text)
+        if m:
+            hint = {"nets": " (a net is cut in two, or two nets are shorted)",
+                    "devices": " (a transistor is missing, extra, or merged)"}[what]
+            out.append(f"the layout has {m.group(1)} {what}, the schematic {m.group(2)}{hint}")
+    block = re.search(r"(?:NET|DEVICE) mismatches:.*?\n-{20,}\n(.*?)\n-{20,}", text, re.S)
+    if block:
+        first = re.split(r"\n\s*\|?\s*\n", block.group(1).strip("\n"))[0].splitlines()
+        col = text.index("|Circuit 2") - text.rindex("\n", 0, text.index("|Circuit 2")) - 1
+        left = [l[:col] for l in first]
+        right = [l[col + 1:] for l in first]
+        ln, rn = (v[0].strip().removeprefix("Net: ") for v in (left, right))
+        out.append(f"first net that differs: layout {ln or '(none)'} reaches {_fanout(left[1:])}; "
+                   f"schematic {rn or '(none)'} reaches {_fanout(right[1:])}")
+    for m in re.finditer(r"^(.*?)\s*\|(.*?)\*\*Mismatch\*\*", text, re.M):
+        if not m.group(1).startswith("Number of"):
+            out.append(f"pin mismatch: the layout's pin {m.group(1).strip()} stands where the "
+                       f"schematic has pin {m.group(2).strip()}")
             break
-    return out
+    if "Property errors were found" in text:
+        m = re.search(r"^(.*(?:width|length|[wl] ).*(?:circuit|vs).*)$", text, re.M | re.I)
+        out.append("a device has the wrong size" + (f": {m.group(1).strip()[:120]}" if m else ""))
+    return out[:4]
 
 
 def _zero(plan: Plan, submission: str, why: str, t0: float) -> Score:
-    parts = [Part(n, p, 0, why if i == 0 else "not checked (see above)") for i, (n, p)
-             in enumerate(POINTS.items())]
+    parts = [Part(n, p, 0, "not checked: the submission was not graded (see above)")
+             for n, p in POINTS.items()]
     if plan.lab == 3:
         for p in parts:
             if p.name.startswith("function"):
                 p.name = p.name.replace("function", "tau")
-    return Score(plan.lab, plan.cell, submission, parts, round(time.time() - t0, 1))
+    return Score(plan.lab, plan.cell, submission, parts, round(time.time() - t0, 1),
+                 re.sub(r"\s+", " ", why).strip().rstrip(";"))
 
 
 def grade(lab: int, submission: Path | None = None, out: Path | None = None,
-          cells_: list[str] | None = None) -> list[Score]:
+          cells_: list[str] | None = None, skip: set[str] = frozenset()) -> list[Score]:
     """Grade a submission (or the lab's reference cells); write <out>/score.json."""
     out = Path(out or BUILD / "grade" / f"lab{lab}").resolve()
     lab_plans = plans(lab)
     scores = []
     if submission is None:
-        for name in cells_ or list(lab_plans):
-            plan = lab_plans[name]
-            ref = build.gds(name)
-            scores.append(grade_gds(plan, ref, out / name, f"reference {name}", ref))
+        names = cells_ or list(lab_plans)
+        refs = {n: build.gds(n) for n in names}
+        with ThreadPoolExecutor(max_workers=len(names)) as ex:     # Lab 3: three cells at once
+            scores = list(ex.map(lambda n: grade_gds(lab_plans[n], refs[n], out / n,
+                                                     f"reference {n}", refs[n], skip), names))
     else:
         t0 = time.time()
         sub = Path(submission)
@@ -456,7 +511,7 @@ def grade(lab: int, submission: Path | None = None, out: Path | None = None,
                                  f"Lab {lab} asks for a cell named {want}")
             plan = lab_plans[names[0]]
             scores.append(grade_gds(plan, gds, out / "submission" / plan.cell, sub.name,
-                                    build.gds(plan.cell)))
+                                    build.gds(plan.cell), skip))
         except GradeError as e:
             scores.append(_zero(first, sub.name, str(e), t0))
     out.mkdir(parents=True, exist_ok=True)

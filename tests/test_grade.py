@@ -1,0 +1,164 @@
+"""The lab graders: references score full marks, bad submissions get a clear message and a zero
+for the part they break (never a crash or a pass), planted faults turn their lab's check red."""
+import json
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from secells import BUILD, damage, grade, magic
+from secells.template import template
+
+CASES = Path(__file__).parent / "cases"
+LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8_1", "sec_dly10_1"],
+             4: ["sec_xor2c_1"]}
+INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A")}
+FAST = {"drc"}       # planted faults that DRC is not about: skip the 15 s DRC run
+
+
+def show(scores):
+    for s in scores:
+        print()
+        print(s.table())
+
+
+def run(lab, sub, out, skip=()):
+    scores = grade.grade(lab, sub, out, skip=set(skip))
+    show(scores)
+    assert len(scores) == 1
+    return scores[0]
+
+
+# ------------------------------------------------------------------ references: full marks
+@pytest.mark.parametrize("lab,cell", [(lab, c) for lab, cs in LAB_CELLS.items() for c in cs])
+def test_reference_full_marks(built, lab, cell):
+    out = BUILD / "grade" / "test" / f"ref_lab{lab}_{cell}"
+    t0 = time.time()
+    scores = grade.grade(lab, None, out, [cell])
+    show(scores)
+    print(f"grading run: {time.time() - t0:.1f} s")
+    (s,) = scores
+    assert s.total == s.max == 100, [(p.name, p.score, p.result) for p in s.parts if p.score < p.points]
+    assert time.time() - t0 < 180     # ~17-30 s alone; generous here because CI runs tests in parallel
+    data = json.loads((out / "score.json").read_text())
+    assert data["lab"] == lab and data["scores"][0]["total"] == 100
+    assert data["scores"][0]["parts"][0]["name"] == "template"
+
+
+def test_reference_tcl_is_a_submission(built, tmp_path):
+    """The reference's own Magic Tcl, graded as a student's script (its gds write/quit are ignored)."""
+    tcl = BUILD / "magic" / "sec_xor2c_1" / "sec_xor2c_1.tcl"
+    sub = tmp_path / "my_xor.tcl"
+    sub.write_text(tcl.read_text())
+    s = run(4, sub, tmp_path / "grade", skip=FAST)
+    assert s.total == s.max - s.part("drc").points
+
+
+def test_mag_and_gds_are_submissions(built, tmp_path):
+    """A .mag saved by Magic from the reference Tcl, and the reference GDS, both grade fully."""
+    tcl = (BUILD / "magic" / "sec_celem_1" / "sec_celem_1.tcl").read_text()
+    tcl = re.sub(r"(?m)^\s*(gds write|quit).*$", "", tcl) + f"\nsave {tmp_path / 'sec_celem_1'}\n"
+    (tmp_path / "save.tcl").write_text(tcl)
+    magic.run_script(tmp_path / "save.tcl", tmp_path)
+    mag = tmp_path / "sec_celem_1.mag"
+    assert mag.exists()
+    s = run(2, mag, tmp_path / "grade_mag", skip=FAST)
+    assert s.total == s.max - s.part("drc").points
+    s = run(2, built["sec_celem_1"], tmp_path / "grade_gds", skip=FAST)
+    assert s.total == s.max - s.part("drc").points
+
+
+# ------------------------------------------------------------------ bad submissions
+def assert_not_graded(s, *words):
+    assert s.total == 0
+    assert s.error and all(w in s.error for w in words), s.error
+    assert "Traceback" not in s.table()
+
+
+def test_missing_file(tmp_path):
+    s = run(1, CASES / "no_such_cell.tcl", tmp_path)
+    assert_not_graded(s, "no_such_cell.tcl", "no such file")
+
+
+def test_tcl_magic_rejects(tmp_path):
+    s = run(1, CASES / "grade_rejected.tcl", tmp_path)
+    assert_not_graded(s, "grade_rejected.tcl", "Magic", "metal7x")
+
+
+def test_cell_of_another_name(tmp_path):
+    s = run(1, CASES / "grade_wrong_name.tcl", tmp_path)
+    assert_not_graded(s, "sec_latch_1", "sec_tglat_1")
+
+
+def test_unknown_file_kind(tmp_path):
+    s = run(1, CASES / "malformed.cdl", tmp_path)
+    assert_not_graded(s, "malformed.cdl", ".cdl")
+
+
+@pytest.mark.parametrize("case,words", [
+    ("grade_pin_misnamed.tcl", ["D", "missing", "DATA", "not pins of the plan"]),
+    ("grade_pin_missing.tcl", ["GATE", "missing"]),
+])
+def test_pin_missing_or_misnamed(tmp_path, case, words):
+    s = run(1, CASES / case, tmp_path)
+    pins = s.part("pins")
+    text = " ".join([pins.result] + pins.detail)
+    assert pins.score == 0 and all(w in text for w in words), text
+    assert s.part("lvs").score == 0 and s.total < 50
+    assert "could not be checked" not in s.table()        # every part gave a reason, no tool crash
+
+
+@pytest.mark.parametrize("case,words", [
+    ("grade_off_site.tcl", ["7 um wide", "not a multiple", "0.48 um site"]),
+    ("grade_off_row.tcl", ["4.2 um high", "off the row height"]),
+])
+def test_cell_frame(tmp_path, case, words):
+    s = run(1, CASES / case, tmp_path)
+    tp = s.part("template")
+    assert tp.score == 0 and all(w in tp.result for w in words), tp.result
+    assert s.part("area").score == 0 and "not a row cell" in s.part("area").result
+    assert s.total < 50
+    assert "could not be checked" not in s.table()
+
+
+# ------------------------------------------------------------------ planted faults
+def test_keeper_inner_node_cut(built, tmp_path):
+    """Lab 2: YN no longer reaches the keeper's inside-inverter gate: LVS turns red."""
+    bad = damage.cut_pin_from_gate(built["sec_celem_1"], "sec_celem_1", tmp_path / "sec_celem_1.gds", "YN")
+    s = run(2, bad, tmp_path / "grade", skip=FAST)
+    assert s.part("lvs").score == 0, s.part("lvs").result
+    assert "YN" in " ".join(s.part("lvs").detail)
+    assert s.total < 100
+
+
+def test_delay_element_bypassed(built, tmp_path):
+    """Lab 3: A strapped to X over the chain: the tau check fails at both corners."""
+    cell = "sec_dly6_1"
+    bad = damage.bypass_delay(built[cell], cell, tmp_path / f"{cell}.gds")
+    s = run(3, bad, tmp_path / "grade", skip=FAST)
+    for c in ("typ", "slow"):
+        part = s.part(f"tau {c}")
+        assert part.score == 0 and "OUTSIDE" in part.result, part.result
+    assert s.part("lvs").score == 0
+
+
+@pytest.mark.parametrize("lab", sorted(INPUT))
+def test_input_pin_off_grid(built, lab, tmp_path):
+    """Every lab: an input pin moved by half a Metal2 pitch loses its on-plan Via1 positions."""
+    cell, pin = INPUT[lab]
+    bad = damage.move_pin_metal(built[cell], cell, tmp_path / f"{cell}.gds", pin, template().m2_pitch / 2)
+    s = run(lab, bad, tmp_path / "grade", skip=FAST)
+    acc = s.part("pin access")
+    line = next(d for d in acc.detail if d.split()[0] == pin)
+    assert acc.score < acc.points and line.endswith("FAIL"), acc.detail
+
+
+def test_xor_true_complement_swapped(built, tmp_path):
+    """Lab 4: A and A_N swapped: LVS and the XOR table turn red."""
+    cell = "sec_xor2c_1"
+    bad = damage.swap_pins(built[cell], cell, tmp_path / f"{cell}.gds", "A", "A_N")
+    s = run(4, bad, tmp_path / "grade", skip=FAST)
+    assert s.part("lvs").score == 0
+    assert s.part("function typ").score == 0 and s.part("function slow").score == 0
+    assert "X should be" in s.part("function typ").result
