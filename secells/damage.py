@@ -108,15 +108,36 @@ def cut_inner_node(gds: Path, top: str, out: Path) -> Path:
 
 
 def _cut_m1(ly, cell, gds, out):
+    """A cell wired in Metal1 only: cut a Metal1 net in two, each side keeping a contact.
+
+    Inner nets (touching no pin shape and no rail) are tried first, then pin nets (the cut
+    then separates a gate or diffusion contact from the pin).  The slot is M1.b wide and
+    leaves every contact's landing whole."""
     pins = kdb.Region(cell.shapes(_li(ly, M1_PIN)))
-    m1 = cell.shapes(_li(ly, METAL1))
-    for s in list(m1.each()):
-        b = s.bbox()
-        if b.width() > 3 * b.height() and (kdb.Region(b) & pins).is_empty() and \
-                _um(ly, 0.5) < b.bottom < _um(ly, 3.3):
-            m1.erase(s)
-            return _save(ly, out)
-    raise ValueError(f"{gds}: no inner Metal1 wire to cut")
+    m1 = _region(ly, cell, METAL1)
+    cont = _region(ly, cell, CONT)
+    lo, hi = _um(ly, 0.3), _um(ly, 3.5)          # rails (and what merges with them) reach past these
+    nets = [kdb.Region(p) for p in m1.each() if lo < p.bbox().bottom and p.bbox().top < hi]
+    nets.sort(key=lambda n: not n.interacting(pins).is_empty())      # inner nets first
+    slot_w, step = _um(ly, R["M1.b"]), _um(ly, 0.01)
+    for metal in nets:
+        cuts = cont.interacting(metal)
+        if cuts.count() < 2:
+            continue
+        bb = metal.bbox()
+        for vertical in (True, False):
+            a, b = (bb.left, bb.right) if vertical else (bb.bottom, bb.top)
+            for c in range(a, b, step):
+                slot = kdb.Region(kdb.Box(c, bb.bottom, c + slot_w, bb.top) if vertical else
+                                  kdb.Box(bb.left, c, bb.right, c + slot_w))
+                rest = metal - slot
+                if not (cuts - rest).is_empty():
+                    continue
+                if sum(1 for p in rest.each() if not kdb.Region(p).interacting(cuts).is_empty()) < 2:
+                    continue
+                _replace_layer(ly, cell, METAL1, m1 - (slot & metal))
+                return _save(ly, out)
+    raise ValueError(f"{gds}: no Metal1 net that one cut splits")
 
 
 def move_pin_off_grid(gds: Path, top: str, out: Path, pin: str, dx: float) -> Path:
@@ -268,3 +289,27 @@ def bypass_delay(gds: Path, top: str, out: Path, a: str = "A", x: str = "X") -> 
     y1, y2 = sorted((ya, yn))
     m2.insert(kdb.Box(xn - half - enc, y1 - half - enc1, xn + half + enc, y2 + half + enc1))
     return _save(ly, out)
+
+
+# ---------------------------------------------------------------- Liberty
+def halve_liberty_delay(lib: Path, cell: str, out: Path, table: str = "cell_rise") -> Path:
+    """A copy of a Liberty file with every value of the cell's `table` groups halved."""
+    import re
+    text = Path(lib).read_text()
+    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise ValueError(f"{lib}: no cell {cell}")
+    nxt = re.compile(r"\n\s*cell\s*\(").search(text, m.end())
+    end = nxt.start() if nxt else len(text)
+    pat = re.compile(rf"\b{table}\s*\([^)]*\)\s*\{{[^}}]*?\bvalues\s*\((.*?)\)\s*;", re.S)
+    num = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+    parts, pos, hits = [], m.end(), 0
+    for t in pat.finditer(text, m.end(), end):
+        parts += [text[pos:t.start(1)], num.sub(lambda n: f"{float(n.group(0)) / 2:.6g}", t.group(1))]
+        pos, hits = t.end(1), hits + 1
+    if not hits:
+        raise ValueError(f"{lib}: cell {cell} has no {table} table")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:m.end()] + "".join(parts) + text[pos:])
+    return out
