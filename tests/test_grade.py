@@ -162,3 +162,15 @@ def test_xor_true_complement_swapped(built, tmp_path):
     assert s.part("lvs").score == 0
     assert s.part("function typ").score == 0 and s.part("function slow").score == 0
     assert "X should be" in s.part("function typ").result
+
+
+@pytest.mark.parametrize("lab", sorted(LAB_CELLS))
+def test_handout_states_the_pin_plan(lab):
+    """The handout's pin tables say what pinplan.toml (which the grader reads) says."""
+    text = (grade.LABS_DIR / f"lab{lab}" / "handout.md").read_text()
+    for name, plan in grade.plans(lab).items():
+        assert f"`{plan.cdl.relative_to(grade.ROOT)}`" in text
+        for pin, tracks in plan.tracks.items():
+            row = " ".join(f"({x:g}, {y:g})" for x, y in tracks)
+            assert f"| {pin} | {plan.pins[pin]} | {row} |" in text, (name, pin)
+    assert "100 points" in text

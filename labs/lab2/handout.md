@@ -1,0 +1,49 @@
+# Lab 2 - Inverting C-element with a weak keeper
+
+## What to draw
+
+Draw `sec_celem_1`, the paper's inverting C-element: a series pMOS stack (A, B) pulls Y up when
+A = B = 0, a series nMOS stack (B, A) pulls Y down when A = B = 1, and with mixed inputs Y holds through a
+keeper: an outside inverter Y -> YN and a weak long-channel inside inverter YN -> Y (re-sized for
+SG13G2: see the CDL). YN is an output too.
+
+Row cell of the `sg13g2_stdcell` template: height 3.78 um, width a multiple of the 0.48 um site, 1.2 V `sg13_lv` devices only, wells and substrate tied as the kit's cells tie them. Write your cell as a Magic 8.3 Tcl script (as `build/magic/<cell>/<cell>.tcl` is for the reference after `make gds`).
+
+**Schematic:** `cells/sec_celem_1/sec_celem_1.cdl` (device names, sizes and nets; LVS compares against it, sizes included).
+
+## Pin plan
+
+`labs/lab2/pinplan.toml` is the machine-readable plan (the grader reads it). Pins are Metal1 shapes
+labelled with the pin name (`label NAME c metal1`, `port make`, `port class`). Each signal pin must take a
+Via1 at the Metal2 track crossings below (x on the 0.48 um Metal2 grid, y on the 0.42 um grid, um from
+the cell origin), at least two of them. VDD and VSS are the rails.
+
+**sec_celem_1** (reference width 3.84 um = 8 sites)
+
+| pin | direction | Via1 crossings (x, y) um |
+|---|---|---|
+| A | input | (0.96, 1.26) (0.96, 1.68) |
+| B | input | (1.44, 1.26) (1.44, 1.68) |
+| Y | output | (1.92, 0.84) (1.92, 1.26) (1.92, 1.68) (1.92, 2.1) (1.92, 2.52) (1.92, 2.94) |
+| YN | output | (3.36, 0.84) (3.36, 1.26) (3.36, 1.68) (3.36, 2.1) (3.36, 2.52) (3.36, 2.94) |
+
+## What is graded (100 points)
+
+Run `make grade LAB=2 SUBMISSION=path/to/your_cell.tcl` (a `.mag` or a `.gds` also works; without
+`SUBMISSION` the grader grades our reference, which scores 100). It prints a table and writes
+`build/grade/lab2/score.json`.
+
+| part | points | how |
+|---|---:|---|
+| template | 10 | boundary (`property FIXED_BBOX`) at (0,0), height 3.78 um, width a multiple of 0.48 um, VSS/VDD Metal1 rails 0.44 um wide on the row edges across the whole cell |
+| pins | 10 | every pin of `pinplan.toml` (and VDD, VSS) labelled on Metal1, no other labels |
+| DRC | 20 | the kit's KLayout deck (`run_drc.py --no_density`): 20 if clean, minus 2 per error; errors listed by rule |
+| LVS | 20 | Magic extraction + netgen against the CDL, device sizes included; on a mismatch the first difference is said in words |
+| pin access | 10 | per pin: at least two legal on-grid Via1 positions on the plan's crossings (count shown per pin) |
+| area | 10 | full at or below the reference area, falling to 0 at 1.5x (needs a matching LVS) |
+| function | 20 | 10 at typical (mos_tt, 1.20 V, 25 C), 10 at slow (mos_ss, 1.08 V, 125 C), ngspice on your Magic RC-extracted layout: the truth table 00 -> Y = 1, 11 -> Y = 0, and both hold states (01 and 10 after 00 hold 1; after 11 they hold 0), entered in both orders (`cells/sec_celem_1/cell.toml` [test]) |
+
+A submission the grader cannot take (no such file, Tcl that Magic rejects, a cell of another name)
+scores 0 with the reason on top of the table. Your Tcl's own `gds write` and `quit` lines are ignored:
+the grader writes the GDS of the cell your script leaves loaded. Prefer Tcl to `.mag`: Magic 8.3.629
+loses the pSD mask hints when it saves a `.mag`.

@@ -1,0 +1,60 @@
+# Lab 3 - Delay elements of six, eight and ten inverters
+
+## What to draw
+
+Draw one of `sec_dly6_1`, `sec_dly8_1` or `sec_dly10_1` (the grader recognises which by its name): an
+inverter chain, X = A after tau. Stage 1 minimum size, inner stages long-channel, the last stage with
+the kit `inv_1` sizes to drive the load (sizes in the CDL). The reference taus are in `reports/tau.md`.
+
+Row cell of the `sg13g2_stdcell` template: height 3.78 um, width a multiple of the 0.48 um site, 1.2 V `sg13_lv` devices only, wells and substrate tied as the kit's cells tie them. Write your cell as a Magic 8.3 Tcl script (as `build/magic/<cell>/<cell>.tcl` is for the reference after `make gds`).
+
+**Schematic:** `cells/sec_dly10_1/sec_dly10_1.cdl`, `cells/sec_dly6_1/sec_dly6_1.cdl`, `cells/sec_dly8_1/sec_dly8_1.cdl` (device names, sizes and nets; LVS compares against it, sizes included).
+
+## Pin plan
+
+`labs/lab3/pinplan.toml` is the machine-readable plan (the grader reads it). Pins are Metal1 shapes
+labelled with the pin name (`label NAME c metal1`, `port make`, `port class`). Each signal pin must take a
+Via1 at the Metal2 track crossings below (x on the 0.48 um Metal2 grid, y on the 0.42 um grid, um from
+the cell origin), at least two of them. VDD and VSS are the rails.
+
+**sec_dly10_1** (reference width 10.08 um = 21 sites)
+
+| pin | direction | Via1 crossings (x, y) um |
+|---|---|---|
+| A | input | (0.96, 1.26) (0.96, 1.68) |
+| X | output | (9.6, 0.84) (9.6, 1.26) (9.6, 1.68) (9.6, 2.1) (9.6, 2.52) (9.6, 2.94) |
+
+**sec_dly6_1** (reference width 6.24 um = 13 sites)
+
+| pin | direction | Via1 crossings (x, y) um |
+|---|---|---|
+| A | input | (0.96, 1.26) (0.96, 1.68) |
+| X | output | (5.76, 0.84) (5.76, 1.26) (5.76, 1.68) (5.76, 2.1) (5.76, 2.52) (5.76, 2.94) |
+
+**sec_dly8_1** (reference width 8.16 um = 17 sites)
+
+| pin | direction | Via1 crossings (x, y) um |
+|---|---|---|
+| A | input | (0.96, 1.26) (0.96, 1.68) |
+| X | output | (7.68, 0.84) (7.68, 1.26) (7.68, 1.68) (7.68, 2.1) (7.68, 2.52) (7.68, 2.94) |
+
+## What is graded (100 points)
+
+Run `make grade LAB=3 SUBMISSION=path/to/your_cell.tcl` (a `.mag` or a `.gds` also works; without
+`SUBMISSION` the grader grades our reference, which scores 100). It prints a table and writes
+`build/grade/lab3/score.json`.
+
+| part | points | how |
+|---|---:|---|
+| template | 10 | boundary (`property FIXED_BBOX`) at (0,0), height 3.78 um, width a multiple of 0.48 um, VSS/VDD Metal1 rails 0.44 um wide on the row edges across the whole cell |
+| pins | 10 | every pin of `pinplan.toml` (and VDD, VSS) labelled on Metal1, no other labels |
+| DRC | 20 | the kit's KLayout deck (`run_drc.py --no_density`): 20 if clean, minus 2 per error; errors listed by rule |
+| LVS | 20 | Magic extraction + netgen against the CDL, device sizes included; on a mismatch the first difference is said in words |
+| pin access | 10 | per pin: at least two legal on-grid Via1 positions on the plan's crossings (count shown per pin) |
+| area | 10 | full at or below the reference area, falling to 0 at 1.5x (needs a matching LVS) |
+| tau | 20 | 10 at typical (mos_tt, 1.20 V, 25 C), 10 at slow (mos_ss, 1.08 V, 125 C), ngspice on your Magic RC-extracted layout: tau (A 50 % -> X 50 %, mean of rise and fall; A driven by a kit `sg13g2_inv_1`, X loading a kit `sg13g2_inv_1`, `secells/tau.py`) within +-15 % of the reference's tau at that corner |
+
+A submission the grader cannot take (no such file, Tcl that Magic rejects, a cell of another name)
+scores 0 with the reason on top of the table. Your Tcl's own `gds write` and `quit` lines are ignored:
+the grader writes the GDS of the cell your script leaves loaded. Prefer Tcl to `.mag`: Magic 8.3.629
+loses the pSD mask hints when it saves a `.mag`.

@@ -1,0 +1,50 @@
+# Lab 4 - XOR with true and complement inputs
+
+## What to draw
+
+Draw `sec_xor2c_1`, the paper's XOR that takes true and complement inputs from the keepers (beside
+the kit's `sg13g2_xor2_1`): one static stage X = !(A.B + A_N.B_N); pull-down series(A, B) parallel
+series(A_N, B_N), pull-up series(A, B_N) parallel series(A_N, B). With A_N = !A and B_N = !B, X = A ^ B.
+A and A_N (and B and B_N) are not interchangeable: swapping them is an LVS and a function error.
+
+Row cell of the `sg13g2_stdcell` template: height 3.78 um, width a multiple of the 0.48 um site, 1.2 V `sg13_lv` devices only, wells and substrate tied as the kit's cells tie them. Write your cell as a Magic 8.3 Tcl script (as `build/magic/<cell>/<cell>.tcl` is for the reference after `make gds`).
+
+**Schematic:** `cells/sec_xor2c_1/sec_xor2c_1.cdl` (device names, sizes and nets; LVS compares against it, sizes included).
+
+## Pin plan
+
+`labs/lab4/pinplan.toml` is the machine-readable plan (the grader reads it). Pins are Metal1 shapes
+labelled with the pin name (`label NAME c metal1`, `port make`, `port class`). Each signal pin must take a
+Via1 at the Metal2 track crossings below (x on the 0.48 um Metal2 grid, y on the 0.42 um grid, um from
+the cell origin), at least two of them. VDD and VSS are the rails.
+
+**sec_xor2c_1** (reference width 2.88 um = 6 sites)
+
+| pin | direction | Via1 crossings (x, y) um |
+|---|---|---|
+| A | input | (0.48, 1.26) (0.48, 1.68) |
+| A_N | input | (1.44, 1.26) (1.44, 1.68) |
+| B | input | (0.96, 1.26) (0.96, 1.68) |
+| B_N | input | (2.4, 1.26) (2.4, 1.68) |
+| X | output | (1.92, 1.26) (1.92, 1.68) (1.92, 2.1) (1.92, 2.52) |
+
+## What is graded (100 points)
+
+Run `make grade LAB=4 SUBMISSION=path/to/your_cell.tcl` (a `.mag` or a `.gds` also works; without
+`SUBMISSION` the grader grades our reference, which scores 100). It prints a table and writes
+`build/grade/lab4/score.json`.
+
+| part | points | how |
+|---|---:|---|
+| template | 10 | boundary (`property FIXED_BBOX`) at (0,0), height 3.78 um, width a multiple of 0.48 um, VSS/VDD Metal1 rails 0.44 um wide on the row edges across the whole cell |
+| pins | 10 | every pin of `pinplan.toml` (and VDD, VSS) labelled on Metal1, no other labels |
+| DRC | 20 | the kit's KLayout deck (`run_drc.py --no_density`): 20 if clean, minus 2 per error; errors listed by rule |
+| LVS | 20 | Magic extraction + netgen against the CDL, device sizes included; on a mismatch the first difference is said in words |
+| pin access | 10 | per pin: at least two legal on-grid Via1 positions on the plan's crossings (count shown per pin) |
+| area | 10 | full at or below the reference area, falling to 0 at 1.5x (needs a matching LVS) |
+| function | 20 | 10 at typical (mos_tt, 1.20 V, 25 C), 10 at slow (mos_ss, 1.08 V, 125 C), ngspice on your Magic RC-extracted layout: the XOR table over every legal true/complement input and every single and double input change (`cells/sec_xor2c_1/cell.toml` [test]) |
+
+A submission the grader cannot take (no such file, Tcl that Magic rejects, a cell of another name)
+scores 0 with the reason on top of the table. Your Tcl's own `gds write` and `quit` lines are ignored:
+the grader writes the GDS of the cell your script leaves loaded. Prefer Tcl to `.mag`: Magic 8.3.629
+loses the pSD mask hints when it saves a `.mag`.
