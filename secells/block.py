@@ -15,8 +15,6 @@ Steps (everything is written under build/block/ unless told otherwise):
 from __future__ import annotations
 
 import argparse
-import importlib.util
-import json
 import os
 import re
 import shutil
@@ -267,22 +265,6 @@ def write_cdl(work: Path, names: list[str]) -> Path:
     return full
 
 
-def run_lvs(gds: Path, cdl_path: Path, run_dir: Path) -> lvs.LvsResult:
-    """The kit's run_lvs.py --run_mode=deep on the block. (secells.lvs.klayout parses its CDL with the
-    cell-level reader, which takes no X instances; the run and the outcome parsing are the same.)"""
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    cmd = [pdk.PYTHON_EXE, str(pdk.RUN_LVS), f"--layout={Path(gds).resolve()}",
-           f"--netlist={Path(cdl_path).resolve()}", f"--topcell={TOP}", f"--run_dir={run_dir}",
-           "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=3600)
-    log = p.stdout + p.stderr
-    (run_dir / "run_lvs.out").write_text(log)
-    m = re.search(r"Outcome\s*\|\s*([^|]*)\|", log)
-    outcome = m.group(1).strip() if m else "no outcome in run_lvs.py output"
-    return lvs.LvsResult("klayout", "PASS (netlists match)" in outcome, outcome, run_dir)
-
-
 # ---------------------------------------------------------------- access points
 @dataclass
 class Access:
@@ -431,7 +413,7 @@ def run(work: Path = WORK, lef_path: Path | None = None, checks=("drc", "lvs", "
     t["merge_gds_cdl"] = time.time() - t1
     if "lvs" in checks:
         t1 = time.time()
-        res.lvs = run_lvs(merged, cdl, work / "lvs")
+        res.lvs = lvs.klayout(merged, cdl, TOP, work / "lvs", deep=True, cell_cdl=False)
         t["lvs"] = time.time() - t1
         if stop_on_lvs_fail and not res.lvs.match:
             return res

@@ -6,7 +6,6 @@ where the devices are subcircuit calls (`XM...`).
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 

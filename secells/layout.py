@@ -109,7 +109,7 @@ def frame(cell: Cell) -> None:
 
 def psd_hints(cell: Cell) -> list[Rect]:
     """Full-width pSD over the substrate tie and over the pMOS half, as the kit draws it."""
-    W, H = cell.width, cell.height
+    W = cell.width
     o = T.psd_overhang
     return [Rect("psd", -o, -T.psd_tie_half, W + o, T.psd_tie_half),
             Rect("psd", -o, T.psd_bottom, W + o, T.psd_top)]

@@ -10,12 +10,11 @@ and Metal1 -> Cont -> diffusion (Activ - GatPoly pieces).
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb

@@ -26,8 +26,11 @@ class LvsResult:
 
 
 def klayout(gds: Path, cdl_path: Path, top: str, run_dir: Path | None = None,
-            deep: bool = False) -> LvsResult:
-    cdl.parse(cdl_path)      # a clear error for a CDL that does not parse
+            deep: bool = False, cell_cdl: bool = True) -> LvsResult:
+    """run_lvs.py on a layout.  `cell_cdl`: the netlist is one hand-written cell, parsed
+    first for a clear error; a block's netlist (subcircuit instances) is passed as is."""
+    if cell_cdl:
+        cdl.parse(cdl_path)      # a clear error for a CDL that does not parse
     run_dir = Path(run_dir or BUILD / "lvs" / top / "klayout").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [pdk.PYTHON_EXE, str(pdk.RUN_LVS), f"--layout={Path(gds).resolve()}",

@@ -12,8 +12,6 @@ minimum-area extension (Mn.d) is the router's business and not checked here.
 """
 from __future__ import annotations
 
-import re
-from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as kdb

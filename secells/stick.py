@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .layout import CNT, L_MIN, Cell, Rect, diff_contact, poly_contact
+from .layout import CNT, L_MIN, Cell, diff_contact, poly_contact
 from .rules import R
 from .template import snap, template
 

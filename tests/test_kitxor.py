@@ -1,5 +1,4 @@
 """None of our cells is a copy of a kit cell (XOR of Activ, GatPoly, Metal1)."""
-import subprocess
 from pathlib import Path
 
 import pytest

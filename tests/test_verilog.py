@@ -18,5 +18,5 @@ def test_model_compiles(cell, tmp_path):
     assert iv.returncode == 0, iv.stderr
     # Verilator ignores specify timing (SPECIFYIGN) but must parse everything else cleanly.
     vl = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-SPECIFYIGN", "-Wno-LATCH",
-                         "-Wno-DECLFILENAME", f"--top-module", cell, str(v)], capture_output=True, text=True)
+                         "-Wno-DECLFILENAME", "--top-module", cell, str(v)], capture_output=True, text=True)
     assert vl.returncode == 0, vl.stderr
