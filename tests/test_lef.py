@@ -71,3 +71,11 @@ def test_openroad_rejects_broken_lef(lib_lef, tmp_path, old, new):
     ok, log = lef.openroad_reads(bad)
     print(log)
     assert not ok
+
+
+def test_committed_lef_equals_regenerated(built, tmp_path):
+    """lib/secells.lef is what the current layouts give, byte for byte."""
+    from secells import LIB_DIR
+    fresh = lef.write_lef(CELLS, tmp_path / "secells.lef")
+    assert fresh.read_text() == (LIB_DIR / "secells.lef").read_text(), \
+        "lib/secells.lef is stale: run `make` and commit it"
