@@ -493,7 +493,10 @@ def grade(lab: int, submission: Path | None = None, out: Path | None = None,
     scores = []
     if submission is None:
         names = cells_ or list(lab_plans)
-        refs = {n: build.gds(n) for n in names}
+        refs = {}
+        for n in names:       # a snapshot: every part grades the same file, even if a rebuild runs
+            (out / n).mkdir(parents=True, exist_ok=True)
+            refs[n] = Path(shutil.copy(build.gds(n), out / n / f"{n}.gds"))
         with ThreadPoolExecutor(max_workers=len(names)) as ex:     # Lab 3: three cells at once
             scores = list(ex.map(lambda n: grade_gds(lab_plans[n], refs[n], out / n,
                                                      f"reference {n}", refs[n], skip), names))
