@@ -39,7 +39,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT, build, cells, drc, extract, funcsim, lvs, magic, pinaccess, tau
+from . import BUILD, ROOT, build, cells, drc, extract, funcsim, lvs, magic, pinaccess, spice, tau
 from .template import template
 
 LABS_DIR = ROOT / "labs"
@@ -336,7 +336,7 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
             r.detail = "the layout has no transistors to compare"
         part.score = part.points if r.match else 0
         part.result = ("layout matches the schematic " + plan.cdl.name) if r.match else \
-            f"layout does not match {plan.cdl.name}: {r.detail}"
+            f"layout does not match {plan.cdl.name}: {r.detail.split(';')[0].strip()}"
         if r.match:
             lvs_ok.set()
         else:
@@ -411,7 +411,13 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path)
         ref = reference_tau(cell, corner)
         tag = "_grade_" + re.sub(r"\W", "_", str(work.relative_to(BUILD) if work.is_relative_to(BUILD)
                                                  else work))[-80:]
-        t = tau.measure(cell, corner, netlist=net, tag=tag)
+        try:
+            t = tau.measure(cell, corner, netlist=net, tag=tag)
+        except spice.SpiceError as e:
+            part.score = 0
+            part.result = (f"no tau: X does not follow A through the extracted cell "
+                           f"({str(e).split(': ', 1)[-1].split(' (see')[0]})")
+            return
         dev = (t.mean - ref) / ref
         ok = abs(dev) <= TAU_BAND
         part.score = part.points if ok else 0

@@ -150,6 +150,7 @@ def test_input_pin_off_grid(built, lab, tmp_path):
     bad = damage.move_pin_metal(built[cell], cell, tmp_path / f"{cell}.gds", pin, template().m2_pitch / 2)
     s = run(lab, bad, tmp_path / "grade", skip=FAST)
     acc = s.part("pin access")
+    assert "could not be checked" not in s.table()
     line = next(d for d in acc.detail if d.split()[0] == pin)
     assert acc.score < acc.points and line.endswith("FAIL"), acc.detail
 
