@@ -23,7 +23,8 @@ from . import liberty as lb
 
 CAL_CELLS = ["sg13g2_inv_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"]
 CAL_CORNERS = ["typ", "slow"]
-DELAY_LIMIT = 0.05   # a median delay difference above this is a defect
+DELAY_LIMIT = 0.05
+KIT_CONS_INDEX = [0.0186, 0.51636, 1.263, 2.5074]   # a median delay difference above this is a defect
 
 
 def compare(cell: str, corner: str, res: dict) -> list[dict]:
@@ -48,7 +49,12 @@ def compare(cell: str, corner: str, res: dict) -> list[dict]:
         if ref is None:
             rows.append(dict(q=q, cell=cell, table=name, n=0, med=None, worst=None, unit="", note="not in kit"))
             return
-        d = ((np.array(ours, dtype=float) - np.array(ref, dtype=float)) * 1000).ravel()
+        o, r = np.array(ours, dtype=float), np.array(ref, dtype=float)
+        if o.shape != r.shape:
+            # our constraint tables use a subset of the kit's 4-point index
+            sel = [KIT_CONS_INDEX.index(x) for x in ch.CONSTRAINT_INDEX]
+            r = r[np.ix_(sel, sel)] if r.ndim == 2 else r[sel]
+        d = ((o - r) * 1000).ravel()
         d = d[np.isfinite(d)]
         rows.append(dict(q=q, cell=cell, table=name, n=len(d), med=float(np.median(d)) if len(d) else None,
                          worst=float(d[np.argmax(abs(d))]) if len(d) else None, unit="ps", note=""))

@@ -79,22 +79,26 @@ from .logic import Behaviour, from_spec
 # Kit indices (sg13g2_stdcell_*.lib, templates TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4).
 SLEW_INDEX = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]      # ns
 LOAD_INDEX = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]            # pF
-CONSTRAINT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]                      # ns
+# Constraint tables: 3x3 on three of the kit's four CONSTRAINT_4x4 indices (the CI
+# budget: every point is a bisection of ~9 simulations); delay tables are the full 7x7.
+CONSTRAINT_INDEX = [0.0186, 0.51636, 2.5074]                             # ns
 MIN_LOAD = 0.001
 MAX_CAP = 0.3
 PUSHOUT = 0.10          # setup/hold/mpw criterion: 10 % clk->Q push-out
 GLITCH = 0.10           # fraction of VDD an output may move when it must hold
-BISECT_STEPS = 9
+BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
-CONS_TSTEP = 0.01       # ns, constraint/pulse-width runs (crossing times, not slews)
+CONS_TSTEP = 0.02       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
-SETTINGS_VERSION = 3    # bump to invalidate caches when the method changes
+SETTINGS_VERSION = 4    # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
                 glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
                 version=SETTINGS_VERSION)
 
 CHAR_DIR = BUILD / "char"
+PINCAP_SLEW = 0.0966    # ns, input edge used to integrate the pin charge (over the edge only)
+PINCAP_LOAD = 0.0648    # pF on the outputs while the pin charge is integrated
 
 KIT_CELLS = {
     "sg13g2_inv_1": dict(kind="comb", pins={"Y": "output", "A": "input"},
@@ -196,8 +200,8 @@ def cell_area(cell: str) -> float:
 @dataclass
 class Inst:
     """One copy of the cell in a deck: its pin waveforms, loads and measurements."""
-    events: dict            # pin -> list of (t50 ns, value); first entry at t=0 is the initial value
-    driven: dict            # pin -> {"k": int, "c": {0: pF, 1: pF}, "d": {0: ns, 1: ns}}
+    events: dict            # pin -> list of (t50 ns, value[, slew ns]); first entry: initial value
+    shapes: dict            # slew -> {0: shape, 1: shape} (driver waveforms, see tune_drivers)
     loads: dict             # output -> pF
     tend: float
     meas: list = field(default_factory=list)   # (name, template) ; {p} -> node of pin p, {vdd}
@@ -236,30 +240,29 @@ def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: f
         for o, c in ins.loads.items():
             L.append(f"C{i}_{o} {n(o)} 0 {c:.6g}p")
         for p, evs in ins.events.items():
-            if p in ins.driven:
-                dv = ins.driven[p]
-                pts = [(0.0, vdd * (1 - evs[0][1]))]
-                cur = evs[0][1]
-                for t, v in evs[1:]:
-                    if v == cur:
-                        continue
-                    ts = t - dv["d"][v]
-                    pts += [(ts - SIDE_RAMP / 2, vdd * (1 - cur)), (ts + SIDE_RAMP / 2, vdd * (1 - v))]
-                    cur = v
-                L.append(f"Vs{i}_{p} s{i}_{p} 0 {_pwl(_mono(pts))}")
-                L.append(f"Xd{i}_{p} {n(p)} s{i}_{p} vddd 0 sg13g2_inv_{dv['k']}")
-                # one tuned cap per edge direction is not possible on one node: the cap
-                # is chosen for the measured edge (dv['cm'])
-                L.append(f"Cd{i}_{p} {n(p)} 0 {dv['cm']:.6g}p")
-            else:
-                pts = [(0.0, vdd * evs[0][1])]
-                cur = evs[0][1]
-                for t, v in evs[1:]:
-                    if v == cur:
-                        continue
+            pts = [(0.0, vdd * evs[0][1])]
+            cur = evs[0][1]
+            for e in evs[1:]:
+                t, v = e[0], e[1]
+                if v == cur:
+                    continue
+                if len(e) > 2 and e[2]:
+                    # a measured edge: the driver's waveform, 50 % crossing at t.  If the
+                    # previous edge has not finished (a narrow pulse), it is cut where this
+                    # one starts and this one starts from the level reached.
+                    new = [(t + dt, vdd * (frac if v else 1 - frac)) for dt, frac in ins.shapes[e[2]][v]]
+                    t_start = new[0][0]
+                    while len(pts) > 1 and pts[-1][0] >= t_start:
+                        pts.pop()
+                    if pts[-1][0] < t_start:
+                        lvl = pts[-1][1]
+                        pts.append((t_start, lvl))
+                    lvl = pts[-1][1]
+                    pts += [q for q in new[1:] if (q[1] > lvl if v else q[1] < lvl)]
+                else:
                     pts += [(t - SIDE_RAMP / 2, vdd * cur), (t + SIDE_RAMP / 2, vdd * v)]
-                    cur = v
-                L.append(f"Vi{i}_{p} {n(p)} 0 {_pwl(_mono(pts))}")
+                cur = v
+            L.append(f"Vi{i}_{p} {n(p)} 0 {_pwl(_mono(pts))}")
         for name, tmpl in ins.meas:
             nodes = {p: f"n{i}_{p}" for p in cell.pins}
             L.append(f".meas tran {name} " + tmpl.format(vdd=f"vdd{i}", V=vdd, **nodes))
@@ -344,6 +347,60 @@ def tune_drivers(corner: Corner) -> dict:
     return out
 
 
+SHAPE_LEVELS = [0.001, 0.003, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8,
+                0.85, 0.9, 0.93, 0.96, 0.98, 0.99, 0.997, 0.999]
+NOMINAL_PIN_CAP = 0.002   # pF, lumped with the tuned cap while recording the waveforms
+
+
+def driver_shapes(corner: Corner) -> dict:
+    """Waveforms of a kit inverter + tuned cap reaching each index slew at the pin.
+
+    Returns {slew: {edge: [(t - t50 ns, fraction of VDD), ...]}} for every slew in the
+    delay and constraint indices; cached per corner.  The inputs of the cell under test
+    are ideal PWL sources replaying these waveforms (the 'driver waveform' method), so
+    preamble edges that only set a state can be fast and need no driver."""
+    key = hashlib.sha1(json.dumps([SETTINGS, corner.__dict__, SHAPE_LEVELS, NOMINAL_PIN_CAP],
+                                  sort_keys=True).encode()).hexdigest()[:12]
+    path = CHAR_DIR / f"shapes_{corner.name}_{key}.json"
+    if path.exists():
+        d = json.loads(path.read_text())
+        return {float(k): {int(e): v for e, v in x.items()} for k, x in d.items()}
+    tune = tune_drivers(corner)
+    slews = sorted(set(SLEW_INDEX) | set(CONSTRAINT_INDEX))
+    vdd = corner.vdd
+    L = [f"* driver waveforms {corner.name}", spice.corner_header(corner).rstrip(),
+         f".include {pdk.KIT_SPICE}", f"Vdd vdd 0 {vdd:g}",
+         f"Vr r 0 PWL(0 0 1n 0 1.02n {vdd:g})", f"Vf f 0 PWL(0 {vdd:g} 1n {vdd:g} 1.02n 0)"]
+    for si, sl in enumerate(slews):
+        for edge, src in ((1, "f"), (0, "r")):
+            drv = driver_for(tune, sl, edge, NOMINAL_PIN_CAP)
+            nd = f"w{si}_{edge}"
+            L.append(f"X{nd} {nd} {src} vdd 0 sg13g2_inv_{drv['k']}")
+            L.append(f"C{nd} {nd} 0 {drv['cm'] + NOMINAL_PIN_CAP:.6g}p")
+            d = "RISE" if edge else "FALL"
+            for li, lv in enumerate(SHAPE_LEVELS):
+                val = lv if edge else 1 - lv
+                L.append(f".meas tran {nd}_{li} WHEN v({nd})={val * vdd:.6g} {d}=1")
+    L += [".tran 2p 24n", ".end"]
+    m = spice.run("\n".join(L) + "\n", CHAR_DIR / "runs" / "shapes" / corner.name, name="shapes").measures
+    out = {}
+    for si, sl in enumerate(slews):
+        out[sl] = {}
+        for edge in (0, 1):
+            ts = [m.get(f"w{si}_{edge}_{li}") for li in range(len(SHAPE_LEVELS))]
+            pts = [(t * 1e9, lv) for t, lv in zip(ts, SHAPE_LEVELS) if t is not None]
+            t50 = dict((lv, t) for t, lv in pts)[0.5]
+            t20, t80 = dict((lv, t) for t, lv in pts)[0.2], dict((lv, t) for t, lv in pts)[0.8]
+            # stretch to the exact index slew (tuning leaves < few % error)
+            k = sl / (t80 - t20)
+            shape = [(round((t - t50) * k, 6), lv) for t, lv in pts]
+            shape = [(shape[0][0] - 0.02, 0.0)] + shape + [(shape[-1][0] + 0.5 * sl + 0.02, 1.0)]
+            out[sl][edge] = shape
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(out))
+    return out
+
+
 def driver_for(tune: dict, slew: float, edge: int, cpin: float) -> dict:
     """Smallest kit inverter that reaches `slew` with >= 1 fF of added cap (else the strongest)."""
     best = None
@@ -367,37 +424,35 @@ class Characterizer:
         self.cell = cell
         self.corner = corner
         self.vdd = corner.vdd
-        self.tune = tune_drivers(corner)
+        self.shapes = driver_shapes(corner)
         self.beh = cell.beh
         self.configs = self.beh.known_configs()
         self.pincap = {}
         self.timings = {}
 
     # --- helpers
-    def _driven(self, pin, edge, slew):
-        """Driver description for `pin` with measured edge `edge` (1 rising at the pin)."""
-        cp = self.pincap.get(pin, {}).get(edge, 0.002)
-        drv = driver_for(self.tune, slew, edge, cp)
-        other = driver_for(self.tune, slew, 1 - edge, cp)
-        # the delay used to place the other edge is approximate (same cap)
-        return {"k": drv["k"], "cm": drv["cm"], "d": {edge: drv["d"], 1 - edge: other["d"]}}
-
-    def _timeline(self, path, driven, settle=0.7):
+    def _timeline(self, path, settle=0.7):
         """Events for the preamble path (list of input dicts): returns (events, t_after).
 
-        `driven` maps driven pins to their slew: a step that moves a driven pin waits
-        for its slow edge; ideal side inputs need only a short settle."""
-        if not isinstance(driven, dict):
-            driven = {p: 0.02 for p in driven}
+        Preamble edges are fast ideal ramps.  Steps are 0.6 ns apart (internal nodes
+        settle); after the last step the outputs get `settle` (their load) to settle."""
         ev = {p: [(0.0, path[0][p])] for p in self.cell.inputs}
-        t = 0.3
-        for vec in path[1:]:
+        t = 0.2
+        st = self.beh.step(path[0], path[0], {n: None for n in self.beh.state_names})
+        outs = self.beh.outputs_of(path[0], st)
+        gap = 0.6
+        for prev, vec in zip(path, path[1:]):
             ch = [p for p in self.cell.inputs if vec[p] != ev[p][-1][1]]
-            t += settle + max([1.5 * self._full(driven[p]) for p in ch if p in driven] + [0.0])
+            t += gap
             for p in ch:
                 ev[p].append((t, vec[p]))
-        t += settle + max([1.5 * self._full(s) for s in driven.values()] + [0.0])
-        return ev, t
+            st = self.beh.step(prev, vec, st)
+            new = self.beh.outputs_of(vec, st)
+            # an output that moved may be the storage node itself (no output buffer):
+            # give it its full settling time before the next step
+            gap = max(settle, 0.6) if new != outs else 0.6
+            outs = new
+        return ev, t + max(settle, 0.6)
 
     @staticmethod
     def _full(slew):
@@ -406,11 +461,14 @@ class Characterizer:
     def _gap(self, slews):
         return 0.4 + 2.2 * self._full(max(slews + [0.02]))
 
-    def _pin_events(self, ev, pin, t, v):
-        ev[pin].append((t, v))
+    def _pin_events(self, ev, pin, t, v, slew=None):
+        ev[pin].append((t, v, slew))
         for p, q in self.beh.complements.items():
             if q == pin:
-                ev[p].append((t, 1 - v))
+                ev[p].append((t, 1 - v, slew))
+
+    def inst(self, ev, loads, tend, tstep=0.005):
+        return Inst(ev, self.shapes, loads, tend, tstep=tstep)
 
     # --- input capacitance
     def measure_pincap(self):
@@ -426,13 +484,14 @@ class Characterizer:
                 for edge in (0, 1):
                     if ins[p] == edge:
                         continue  # need p at the opposite level before the edge
-                    ev, t = self._timeline(path, [], 1.0)
+                    ev, t = self._timeline(path, 1.0)
                     i = len(insts)
-                    ev = {q: list(v) for q, v in ev.items()}
-                    # ideal, slow-ish ramp on p; everything else static
-                    ev[p].append((t, edge))
-                    inst = Inst(ev, {}, {o: MIN_LOAD for o in self.cell.outputs}, t + 2.0)
-                    inst.meas.append((f"q{i}", f"INTEG i(Vi{i}_{p}) FROM={t - 0.3:.6g}n TO={t + 1.5:.6g}n"))
+                    # a driver-shaped edge on p; everything else static
+                    ev[p].append((t, edge, PINCAP_SLEW))
+                    inst = self.inst(ev, {o: PINCAP_LOAD for o in self.cell.outputs}, t + 2.0)
+                    sh = self.shapes[PINCAP_SLEW][edge]
+                    inst.meas.append((f"q{i}", f"INTEG i(Vi{i}_{p}) FROM={t + sh[0][0]:.6g}n "
+                                               f"TO={t + sh[-1][0]:.6g}n"))
                     insts.append(inst)
                     keys.append((p, edge, i))
         m = run_insts(self.cell, self.corner, insts, "pincap", per_deck=200)
@@ -453,8 +512,8 @@ class Characterizer:
         t0 = time.time()
         insts = []
         for i, (ins, st, path) in enumerate(self.configs):
-            ev, t = self._timeline(path, [], 1.0)
-            inst = Inst(ev, {}, {o: MIN_LOAD for o in self.cell.outputs}, t + 6.0)
+            ev, t = self._timeline(path, 1.0)
+            inst = self.inst(ev, {o: MIN_LOAD for o in self.cell.outputs}, t + 6.0)
             inst.meas.append((f"l{i}", f"AVG i(Vdd{i}) FROM={t + 4:.6g}n TO={t + 6:.6g}n"))
             insts.append(inst)
         m = run_insts(self.cell, self.corner, insts, "leak", per_deck=200)
@@ -519,22 +578,17 @@ class Characterizer:
 
     def _arc_inst(self, p, o, oe_name, ins, st, path, rel_edge, slew, load, i):
         """One copy of the cell measuring arc p->o (output edge oe_name) at (slew, load)."""
-        drv = self._driven(p, rel_edge, slew)
-        drivens = {p: drv}
-        for q, r in self.beh.complements.items():
-            if r == p:
-                drivens[q] = self._driven(q, 1 - rel_edge, slew)
-        ev, t = self._timeline(path, {q: slew for q in drivens},
-                               settle=0.7 + 15 * load)
-        self._pin_events(ev, p, t, rel_edge)
+        ev, t = self._timeline(path, settle=0.5 + 12 * load)
+        t += self._full(slew)
+        self._pin_events(ev, p, t, rel_edge, slew)
         loads = {x: MIN_LOAD for x in self.cell.outputs}
         loads[o] = load
-        tend = t + 1.5 * self._full(slew) + 1.5 + 30 * load
+        tend = t + self._full(slew) + 1.5 + 25 * load
         # fast edges need a 5 ps step for the 20-80 % slew; slow ones not
-        fast = slew < 0.05 or load < 0.01
-        tstep = 0.005 if fast else (0.01 if slew < 0.2 and load < 0.05 else 0.025)
-        inst = Inst(ev, drivens, loads, tend, tstep=tstep)
-        ts = t - drv["d"][rel_edge] - 0.05
+        # (the input is an exact PWL: only the output edge sets the step)
+        tstep = 0.005 if load < 0.01 else (0.01 if load < 0.05 else 0.025)
+        inst = self.inst(ev, loads, tend, tstep=tstep)
+        ts = t - self._full(slew) - 0.05
         V = self.vdd
         ie = "RISE" if rel_edge else "FALL"
         oe = "RISE" if oe_name == "rise" else "FALL"
@@ -693,18 +747,21 @@ class Characterizer:
         d, clk, cap_edge, v = case["data"], case["clk"], case["cap_edge"], case["v"]
         ins, st, path = case["config"]
         d_edge = v if case["test"] == "setup" else 1 - v
-        drivens = {d: self._driven(d, d_edge, s_d), clk: self._driven(clk, cap_edge, s_c)}
-        ev, t = self._timeline(path, {d: s_d, clk: s_c})
-        span = self._bracket(s_d, s_c) + 0.5 + 1.5 * self._full(max(s_d, s_c))
+        ev, t = self._timeline(path, 0.7)
+        span = self._bracket(s_d, s_c) + 0.3 + self._full(max(s_d, s_c))
         T0 = t + span
         if case["test"] == "setup":
             td, tc = T0 - param, T0
         else:
             td, tc = T0 + param, T0
-        self._pin_events(ev, d, td, d_edge)
-        self._pin_events(ev, clk, tc, cap_edge)
-        tend = T0 + span + 1.5 * self._full(max(s_d, s_c)) + 2.0
-        inst = Inst(ev, drivens, {x: MIN_LOAD for x in self.cell.outputs}, tend, tstep=CONS_TSTEP)
+        if td < tc:
+            self._pin_events(ev, d, td, d_edge, s_d)
+            self._pin_events(ev, clk, tc, cap_edge, s_c)
+        else:
+            self._pin_events(ev, clk, tc, cap_edge, s_c)
+            self._pin_events(ev, d, td, d_edge, s_d)
+        tend = T0 + span + 2.0
+        inst = self.inst(ev, {x: MIN_LOAD for x in self.cell.outputs}, tend, tstep=CONS_TSTEP)
         edges = {d: (td, d_edge), clk: (tc, cap_edge)}
         self._add_check(inst, case, i, [(p, *edges[p]) for p, _ in case["good"]], tend,
                         t_first=min(td, tc))
@@ -825,7 +882,9 @@ class Characterizer:
             case, a, b = k
             typ = f"{case['test']}_{'rising' if case['cap_edge'] else 'falling'}"
             ent = out.setdefault((case["data"], case["clk"], typ), {})
-            tab = ent.setdefault("rise_constraint" if case["v"] else "fall_constraint",
+            # rise_constraint: the constrained (data) pin's edge that is timed rises
+            d_edge = case["v"] if case["test"] == "setup" else 1 - case["v"]
+            tab = ent.setdefault("rise_constraint" if d_edge else "fall_constraint",
                                  [[None] * len(CONSTRAINT_INDEX) for _ in CONSTRAINT_INDEX])
             tab[a][b] = val
         for (d, c, typ), tabs in sorted(out.items()):
@@ -841,13 +900,12 @@ class Characterizer:
             s = CONSTRAINT_INDEX[a]
             clk, hi = case["clk"], case["hi"]
             ins, st, path = case["config"]
-            drv = self._driven(clk, hi, s)
-            ev, t = self._timeline(path, {clk: s})
-            t1 = t + 0.5
-            self._pin_events(ev, clk, t1, hi)
-            self._pin_events(ev, clk, t1 + w, 1 - hi)
-            tend = t1 + w + 1.5 * self._full(s) + 2.5
-            inst = Inst(ev, {clk: drv}, {x: MIN_LOAD for x in self.cell.outputs}, tend, tstep=CONS_TSTEP)
+            ev, t = self._timeline(path, 0.7)
+            t1 = t + self._full(s)
+            self._pin_events(ev, clk, t1, hi, s)
+            self._pin_events(ev, clk, t1 + w, 1 - hi, s)
+            tend = t1 + w + self._full(s) + 2.5
+            inst = self.inst(ev, {x: MIN_LOAD for x in self.cell.outputs}, tend, tstep=CONS_TSTEP)
             inst.meas.append((f"f{j}", f"FIND v({{{case['out']}}}) AT={tend - 0.02:.6g}n"))
             V = self.vdd
             e1, e2 = ("RISE", "FALL") if hi else ("FALL", "RISE")
@@ -897,8 +955,6 @@ def cache_key(cell: CellSpec, corner: Corner) -> str:
     h.update(Path(cell.netlist).read_bytes() if not is_kit(cell.name) else cell.name.encode())
     h.update(json.dumps([SETTINGS, corner.__dict__, cell.kind, cell.pins, cell.liberty],
                         sort_keys=True, default=str).encode())
-    h.update(Path(__file__).read_bytes())
-    h.update((Path(__file__).parent / "logic.py").read_bytes())
     return h.hexdigest()[:16]
 
 
@@ -918,11 +974,13 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> d
     return res
 
 
-def lib_path(corner: str) -> Path:
-    return LIB_DIR / f"{CORNERS[corner].liberty_name}.lib"
+def lib_path(corner: str, out_dir: Path | None = None) -> Path:
+    return Path(out_dir or LIB_DIR) / f"{CORNERS[corner].liberty_name}.lib"
 
 
-def write_library(cells: list[str], corners=("typ", "slow", "fast"), jobs: int | None = None) -> list[Path]:
+def write_library(cells: list[str], corners=("typ", "slow", "fast"), jobs: int | None = None,
+                  out_dir: Path | None = None) -> list[Path]:
+    """Characterize (or take from build/char) and write lib/secells_<corner>.lib files."""
     from . import liberty
     if jobs:
         set_jobs(jobs)
@@ -933,7 +991,7 @@ def write_library(cells: list[str], corners=("typ", "slow", "fast"), jobs: int |
     paths = []
     for k in corners:
         text = liberty.write_library(CORNERS[k], [(specs[c], results[(c, k)], cell_area(c)) for c in cells])
-        p = lib_path(k)
+        p = lib_path(k, out_dir)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(text)
         paths.append(p)

@@ -21,8 +21,8 @@ from .corners import Corner
 
 DELAY_T = "secells_delay_7x7"
 POWER_T = "secells_power_7x7"
-CONS_T = "secells_constraint_4x4"
-MPW_T = "secells_mpw_4"
+CONS_T = "secells_constraint_3x3"
+MPW_T = "secells_mpw_3"
 
 
 def _f(x: float) -> str:

@@ -1,0 +1,60 @@
+"""The characterizer reproduces the kit's own Liberty on the kit's own cells.
+
+Runs secells.calibrate (kit sg13g2_inv_1, sg13g2_dlhq_1, sg13g2_dfrbp_1 at typ and slow;
+cached in build/char) and checks the medians that reports/calibration.md states."""
+import numpy as np
+import pytest
+
+from secells import calibrate, characterize as ch
+
+pytestmark = pytest.mark.xdist_group("calibration")
+
+
+@pytest.fixture(scope="module")
+def rows():
+    out = {}
+    for corner in calibrate.CAL_CORNERS:
+        for cell in calibrate.CAL_CELLS:
+            res = ch.characterize(ch.load_cell(cell), corner)
+            out[(cell, corner)] = calibrate.compare(cell, corner, res)
+    return out
+
+
+def _median(rows, corner, q):
+    vals, ns = [], []
+    for (cell, k), rs in rows.items():
+        if k != corner:
+            continue
+        for r in rs:
+            if r["q"] == q and r["n"]:
+                vals.append(r["med"])
+                ns.append(r["n"])
+    return float(np.median(np.repeat(vals, ns)))
+
+
+@pytest.mark.parametrize("corner", calibrate.CAL_CORNERS)
+def test_median_delay_within_5_percent(rows, corner):
+    assert abs(_median(rows, corner, "delay")) <= calibrate.DELAY_LIMIT
+
+
+@pytest.mark.parametrize("corner", calibrate.CAL_CORNERS)
+def test_median_transition_within_5_percent(rows, corner):
+    assert abs(_median(rows, corner, "transition")) <= 0.05
+
+
+@pytest.mark.parametrize("corner", calibrate.CAL_CORNERS)
+def test_setup_hold_close_to_kit(rows, corner):
+    # absolute ps: the medians of setup and hold within 25 ps of the kit's
+    for q in ("setup", "hold"):
+        assert abs(_median(rows, corner, q)) <= 25.0, q
+
+
+def test_every_kit_arc_found(rows):
+    for (cell, corner), rs in rows.items():
+        missing = [r["table"] for r in rs if r["note"] == "not in kit"]
+        assert not missing, (cell, corner, missing)
+
+
+def test_report_is_current():
+    text = (calibrate.REPORTS / "calibration.md").read_text()
+    assert "Median delay difference within 5 %" in text

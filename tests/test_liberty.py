@@ -1,0 +1,125 @@
+"""Liberty from our own ngspice runs: OpenSTA reads it, it is reproducible, and one arc of
+every cell re-simulates within 10 % of its table (a halved delay is caught)."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from secells import cells, pdk
+from secells import characterize as ch
+from secells import resim
+from secells.corners import CORNERS
+
+CELLS = cells.names()
+LIBS = [ch.lib_path(k) for k in CORNERS]
+pytestmark = pytest.mark.xdist_group("liberty")
+
+
+@pytest.fixture(scope="session")
+def regenerated(tmp_path_factory):
+    """The three Liberty files regenerated from the cells' extracted netlists (cached
+    per cell and corner in build/char, keyed on the netlist and the settings)."""
+    out = tmp_path_factory.mktemp("lib")
+    return ch.write_library(CELLS, tuple(CORNERS), out_dir=out)
+
+
+def test_committed_liberty_equals_regenerated(regenerated):
+    for new in regenerated:
+        old = ch.LIB_DIR / new.name
+        assert old.exists(), f"{old} is not committed"
+        assert old.read_bytes() == new.read_bytes(), f"{old} differs from the regenerated file"
+
+
+def test_every_cell_in_every_library():
+    for lib in LIBS:
+        text = lib.read_text()
+        for c in CELLS:
+            assert re.search(rf"^\s*cell \({c}\)", text, re.M), f"{c} missing from {lib}"
+
+
+def _verilog(cells_):
+    """A netlist with one instance of every cell, every pin on a top-level port."""
+    ports, body = [], []
+    for c in cells_:
+        spec = ch.load_cell(c)
+        conns = []
+        for p, d in spec.pins.items():
+            net = f"{c}_{p}"
+            ports.append(("input" if d == "input" else "output", net))
+            conns.append(f".{p}({net})")
+        body.append(f"  {c} u_{c} ({', '.join(conns)});")
+    decl = [f"  {d} {n};" for d, n in ports]
+    return ("module top (" + ", ".join(n for _, n in ports) + ");\n" + "\n".join(decl) + "\n"
+            + "\n".join(body) + "\nendmodule\n")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_opensta_reads_and_reports(corner, tmp_path):
+    lib = ch.lib_path(corner)
+    (tmp_path / "top.v").write_text(_verilog(CELLS))
+    clocks = []
+    for c in CELLS:
+        spec = ch.load_cell(c)
+        L = spec.liberty
+        for key in ("latch", "ff"):
+            if key in L:
+                pin = (L[key].get("enable") or L[key].get("clocked_on")).strip("!() ")
+                clocks.append(f"{c}_{pin}")
+        if L.get("clock_pin"):
+            clocks.append(f"{c}_{L['clock_pin']}")
+    tcl = [f"read_liberty {pdk.KIT_LIB[corner]}", f"read_liberty {lib}",
+           f"read_verilog {tmp_path / 'top.v'}", "link_design top"]
+    if clocks:
+        tcl.append(f"create_clock -name clk -period 5 [get_ports {{{' '.join(clocks)}}}]")
+        tcl.append("set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports {"
+                   + " ".join(clocks) + "}]]")
+        tcl.append("set_output_delay 0.5 -clock clk [all_outputs]")
+    tcl += ["set_load 0.01 [all_outputs]", "report_checks -path_delay max -format full",
+            "report_checks -unconstrained -path_delay min", "puts SECELLS_STA_DONE"]
+    (tmp_path / "x.tcl").write_text("\n".join(tcl) + "\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "x.tcl")], capture_output=True,
+                       text=True, timeout=300)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0, log
+    assert "SECELLS_STA_DONE" in log, log
+    assert not re.search(r"^(Error|Warning: .*(syntax|unsupported|not found))", log, re.M), log
+    assert "Startpoint" in log, log
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_arc_resimulates_within_10_percent(cell):
+    c = resim.check(cell, "typ", ch.lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
+    assert c.ok(0.10), str(c)
+
+
+def test_halved_delay_is_caught(tmp_path):
+    """Negative control: a copy of the Liberty file with one delay value halved."""
+    cell = CELLS[0]
+    good = resim.check(cell, "typ", ch.lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
+    assert good.ok(0.10), str(good)
+    bad_lib = tmp_path / "halved.lib"
+    bad_lib.write_text(halve(ch.lib_path("typ").read_text(), cell, "cell_rise", 3, 3))
+    bad = resim.check(cell, "typ", bad_lib, table="cell_rise", slew_index=3, load_index=3)
+    assert abs(bad.liberty - good.liberty / 2) < 1e-6 * good.liberty + 1e-6
+    assert not bad.ok(0.10), f"halved delay not caught: {bad}"
+
+
+def halve(text: str, cell: str, table: str, i: int, j: int) -> str:
+    """Halve values[i][j] of the first `table` group of `cell`."""
+    start = text.index(f"cell ({cell})")
+    t = text.index(f"{table} (", start)
+    v = text.index("values (", t)
+    end = text.index(");", v)
+    rows = re.findall(r'"([^"]*)"', text[v:end])
+    nums = [x.strip() for x in rows[i].split(",")]
+    nums[j] = f"{float(nums[j]) / 2:.6g}"
+    new_row = ", ".join(nums)
+    block = text[v:end]
+    k = 0
+    def sub(m):
+        nonlocal k
+        k += 1
+        return f'"{new_row}"' if k - 1 == i else m.group(0)
+    return text[:v] + re.sub(r'"[^"]*"', sub, block) + text[end:]
