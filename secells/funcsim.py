@@ -36,9 +36,13 @@ def _vectors(info) -> list[dict[str, int]]:
     return vecs
 
 
-def run_model(info, vectors, verilog: Path | None = None) -> list[dict[str, str]]:
+def _work(info, work: Path | None) -> Path:
+    return Path(work) if work else BUILD / "func" / info.name
+
+
+def run_model(info, vectors, verilog: Path | None = None, work: Path | None = None) -> list[dict[str, str]]:
     verilog = Path(verilog or info.verilog)
-    work = BUILD / "func" / info.name
+    work = _work(info, work)
     work.mkdir(parents=True, exist_ok=True)
     ins, outs = info.inputs, info.outputs
     tb = ["`timescale 1ns/1ps", "module tb;"]
@@ -64,7 +68,7 @@ def run_model(info, vectors, verilog: Path | None = None) -> list[dict[str, str]
     return rows
 
 
-def run_spice(info, vectors, netlist: Path, corner: str) -> list[dict[str, str]]:
+def run_spice(info, vectors, netlist: Path, corner: str, work: Path | None = None) -> list[dict[str, str]]:
     c = CORNERS[corner]
     ports = spice.subckt_ports(netlist, info.name)
     ins, outs = info.inputs, info.outputs
@@ -87,7 +91,7 @@ def run_spice(info, vectors, netlist: Path, corner: str) -> list[dict[str, str]]
         t = (k + 1) * step - 0.02e-9
         lines += [f".measure tran s{k}_{p} FIND v({p}) AT={t:.4e}" for p in outs]
     lines.append(".end")
-    res = spice.run("\n".join(lines) + "\n", BUILD / "func" / info.name / corner, "func")
+    res = spice.run("\n".join(lines) + "\n", _work(info, work) / corner, "func")
     rows = []
     for k in range(len(vectors)):
         row = {}
@@ -98,11 +102,13 @@ def run_spice(info, vectors, netlist: Path, corner: str) -> list[dict[str, str]]
     return rows
 
 
-def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None) -> list[Mismatch]:
+def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
+            work: Path | None = None) -> list[Mismatch]:
+    """Mismatches between model and extracted netlist; `work` keeps parallel runs apart."""
     info = cells.info(cell)
     vectors = _vectors(info)
-    model = run_model(info, vectors, verilog)
-    sp = run_spice(info, vectors, netlist, corner)
+    model = run_model(info, vectors, verilog, work)
+    sp = run_spice(info, vectors, netlist, corner, work)
     if len(model) != len(vectors):
         raise RuntimeError(f"{cell}: Icarus gave {len(model)} samples for {len(vectors)} vectors")
     out = []

@@ -26,7 +26,6 @@ A part that cannot be checked (no GDS, wrong cell name, a tool refusing the inpu
 from __future__ import annotations
 
 import argparse
-import contextlib
 import json
 import re
 import shutil
@@ -252,21 +251,6 @@ def _first_function_mismatch(cell: str, bad: list) -> str:
     return f"step {m.step} ({ins}): {m.pin} should be {m.model}, the extracted cell gives {got}"
 
 
-_FUNC_LOCK = threading.Lock()
-
-
-@contextlib.contextmanager
-def _func_build(root: Path):
-    """funcsim writes under BUILD/func/<cell>: point it at this grading run's folder."""
-    with _FUNC_LOCK:
-        old = funcsim.BUILD
-        funcsim.BUILD = root
-        try:
-            yield
-        finally:
-            funcsim.BUILD = old
-
-
 def reference_tau(cell: str, corner: str) -> float:
     """Mean tau (s) of the reference, from reports/tau.md (kept current by tests/test_tau.py)."""
     text = tau.REPORT.read_text()
@@ -425,8 +409,7 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path)
                        f"reference {ref * 1e12:.1f} ps: {dev:+.1%} "
                        f"{'within' if ok else 'OUTSIDE'} +-{TAU_BAND:.0%}")
         return
-    with _func_build(work / "sim"):
-        bad = funcsim.compare(cell, net, corner)
+    bad = funcsim.compare(cell, net, corner, work=work / "sim")
     nvec = len(cells.info(cell).meta["test"]["vectors"])
     what = {1: "latch transparency and hold", 2: "truth table with both hold states",
             4: "XOR table over the legal true/complement inputs"}.get(plan.lab, "vectors")

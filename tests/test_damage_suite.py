@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CELLS
-from secells import BUILD, cells, damage, drc, extract, funcsim, grade, lef, lvs, resim
+from secells import BUILD, cells, damage, drc, extract, funcsim, lef, lvs, resim
 
 SUITE = BUILD / "damage" / "suite"
 
@@ -36,8 +36,7 @@ def check_lvs(gds, cell, work):
 
 def check_function(gds, cell, work):
     net = extract.rc_netlist(gds, cell, work / "pex")
-    with grade._func_build(work / "sim"):            # not the shared build/func/<cell>
-        bad = funcsim.compare(cell, net, "typ")
+    bad = funcsim.compare(cell, net, "typ", work=work / "sim")   # not the shared build/func/<cell>
     first = f"; first: step {bad[0].step} {bad[0].pin} model {bad[0].model} spice {bad[0].spice}" if bad else ""
     return bool(bad), f"function typ: {len(bad)} mismatching sample(s){first}"
 

@@ -19,6 +19,6 @@ def test_inner_node_cut_is_caught(built):
     cell = "sec_tglat_1"
     gds = damage.cut_inner_node(built[cell], cell, BUILD / "damage" / cell / "cut" / f"{cell}.gds")
     net = extract.rc_netlist(gds, cell, BUILD / "damage" / cell / "cut_pex")
-    bad = funcsim.compare(cell, net, "typ")
+    bad = funcsim.compare(cell, net, "typ", work=BUILD / "damage" / cell / "cut_sim")
     print(bad)
     assert bad
