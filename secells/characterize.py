@@ -61,6 +61,7 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 import threading
 import time
@@ -90,7 +91,7 @@ BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
 CONS_TSTEP = 0.02       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
-SETTINGS_VERSION = 4    # bump to invalidate caches when the method changes (part of the key)
+SETTINGS_VERSION = 7    # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
                 glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
@@ -281,8 +282,12 @@ def _mono(pts):
     return out
 
 
-def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_deck: int = 49) -> dict:
-    """Run instances in decks of `per_deck`, in parallel; return merged measures (by name)."""
+def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_deck: int = 1) -> dict:
+    """Run instances in decks of `per_deck`, in parallel; return merged measures (by name).
+
+    One copy per ngspice process is the fastest here (measured: a deck of 25 copies takes
+    ~2.4 s per copy, one copy alone 0.5-0.9 s including start-up): copies with edges at
+    different times force the union of their small time steps on every copy."""
     ports = spice.subckt_ports(cell.netlist, cell.name)
     # group by time step, then by length, so that a deck's copies need similar work
     idx = sorted(enumerate(insts), key=lambda a: (a[1].tstep, a[1].tend, a[0]))
@@ -300,10 +305,16 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
         deck = _deck(cell, corner, chunk, tend, ports, chunk[0][1].tstep)
         run_dir = CHAR_DIR / "runs" / cell.name / corner.name / f"{tag}_{k}"
         with _SEM:
-            res = spice.run(deck, run_dir, name="deck", timeout=3600)
+            try:
+                res = spice.run(deck, run_dir, name="deck", timeout=3600)
+            except spice.SpiceError as e:   # a point that does not simulate is a failed point
+                log(f"ngspice failed ({run_dir}): {str(e).splitlines()[0]}")
+                return {}
+        if not os.environ.get("SECELLS_KEEP_RUNS"):
+            shutil.rmtree(run_dir, ignore_errors=True)
         return res.measures
 
-    with ThreadPoolExecutor(max_workers=len(chunks)) as ex:
+    with ThreadPoolExecutor(max_workers=min(len(chunks), 64)) as ex:
         for m in ex.map(lambda a: one(*a), enumerate(chunks)):
             out.update(m)
     return out
@@ -494,7 +505,7 @@ class Characterizer:
                                                f"TO={t + sh[-1][0]:.6g}n"))
                     insts.append(inst)
                     keys.append((p, edge, i))
-        m = run_insts(self.cell, self.corner, insts, "pincap", per_deck=200)
+        m = run_insts(self.cell, self.corner, insts, "pincap")
         caps = {}
         for p, edge, i in keys:
             q = m.get(f"q{i}")
@@ -513,10 +524,13 @@ class Characterizer:
         insts = []
         for i, (ins, st, path) in enumerate(self.configs):
             ev, t = self._timeline(path, 1.0)
-            inst = self.inst(ev, {o: MIN_LOAD for o in self.cell.outputs}, t + 6.0)
-            inst.meas.append((f"l{i}", f"AVG i(Vdd{i}) FROM={t + 4:.6g}n TO={t + 6:.6g}n"))
+            # Stacked internal nodes of state-holding cells settle through leakage itself,
+            # over microseconds (measured on sg13g2_dlhq_1: 7 nW at 5 ns, 0.65 nW at 200 ns,
+            # 0.34 nW from 4 us on): average over 8-10 us, in long steps.
+            inst = self.inst(ev, {o: MIN_LOAD for o in self.cell.outputs}, t + 10000.0, tstep=20)
+            inst.meas.append((f"l{i}", f"AVG i(Vdd{i}) FROM={t + 8000:.6g}n TO={t + 10000:.6g}n"))
             insts.append(inst)
-        m = run_insts(self.cell, self.corner, insts, "leak", per_deck=200)
+        m = run_insts(self.cell, self.corner, insts, "leak")
         out = []
         for i, (ins, st, path) in enumerate(self.configs):
             v = m.get(f"l{i}")
@@ -619,7 +633,7 @@ class Characterizer:
                             inst, ts, tend = self._arc_inst(p, o, oe_name, ins, st, path, rel_edge, slew, load, i)
                             insts.append(inst)
                             keys.append((ai, oe_name, ci, si, li, i, load, ts, tend))
-        m = run_insts(self.cell, self.corner, insts, "arcs", per_deck=25)
+        m = run_insts(self.cell, self.corner, insts, "arcs")
         nS, nL = len(SLEW_INDEX), len(LOAD_INDEX)
         res = []
         for ai, arc in enumerate(arcs):
@@ -647,6 +661,12 @@ class Characterizer:
                 tabs[f"{oe_name}_power"] = E[pick].tolist()
                 tabs[f"input_slew_{oe_name}"] = SI[pick].tolist()
                 tabs[f"when_{oe_name}"] = [dict(ins, **st) for ins, st, _, _ in arc[oe_name]]
+            # Internal energy convention: an output rise draws C_load*VDD^2 plus the cell's
+            # own node charge from VDD, a fall draws almost nothing; like the kit's tables,
+            # each edge is given half of the cycle's internal energy at each table point.
+            if "rise_power" in tabs and "fall_power" in tabs:
+                avg = (0.5 * (np.array(tabs["rise_power"]) + np.array(tabs["fall_power"]))).tolist()
+                tabs["rise_power"], tabs["fall_power"] = avg, avg
             res.append({k: arc[k] for k in ("related", "output", "type", "sense")} | {"tables": tabs})
         self.arcs = res
         self.timings["arcs"] = time.time() - t0
@@ -819,7 +839,7 @@ class Characterizer:
                 return hi0
             return self._bracket(CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
         insts = [make(key, safe(key), j) for j, key in enumerate(cases_pts)]
-        m = run_insts(self.cell, self.corner, insts, f"{tag}_ref", per_deck=32)
+        m = run_insts(self.cell, self.corner, insts, f"{tag}_ref")
         ref, lo, hi, ok, actual = {}, {}, {}, {}, {}
         for j, key in enumerate(cases_pts):
             case = key[0]
@@ -837,7 +857,7 @@ class Characterizer:
                 break
             mids = {k: 0.5 * (lo[k] + hi[k]) for k in act}
             insts = [make(k, mids[k], j) for j, k in enumerate(act)]
-            m = run_insts(self.cell, self.corner, insts, f"{tag}_{step}", per_deck=32)
+            m = run_insts(self.cell, self.corner, insts, f"{tag}_{step}")
             for j, k in enumerate(act):
                 p, _ = self._judge(m, k[0], j, ref[k])
                 if p:
