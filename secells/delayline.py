@@ -95,8 +95,7 @@ def build_delay(name: str, n: int) -> Cell:
     assert abs(x[1] - x1_track) < 1e-6, (x[1], x1_track)
 
     def wall(i, width=WALL):
-        nn, pp = s.strap[(i, "n")], s.strap[(i, "p")]
-        return c.add("metal1", x[i] - width / 2, nn.y1, x[i] + width / 2, pp.y2)
+        return s.wall(c, i, width)
 
     for k in range(n // 2):
         b = 5 * k

@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .layout import CNT, L_MIN, Cell, diff_contact, poly_contact
+from .layout import CNT, L_MIN, Cell, Rect, diff_contact, poly_contact
 from .rules import R
 from .template import snap, template
 
@@ -52,6 +52,12 @@ class Placed:
     strap: dict = field(default_factory=dict)    # (i, side) -> Metal1 Rect of a diff contact
     pcm1: dict = field(default_factory=dict)     # (i, side) -> Metal1 Rect of a gate contact
     right: float = 0.0                           # right-most drawn Activ edge
+
+    def wall(self, cell: Cell, i: int, width: float = CNT) -> Rect:
+        """Metal1 joining the nMOS and pMOS contacts of column i straight through the band
+        (an output node, or a pin bar when `width` lets a Via1 land on it)."""
+        n, p = self.strap[(i, "n")], self.strap[(i, "p")]
+        return cell.add("metal1", self.x[i] - width / 2, n.y1, self.x[i] + width / 2, p.y2)
 
 
 def _half_len(item, side) -> float:

@@ -36,8 +36,7 @@ def build() -> Cell:
     x = s.x
 
     def wall(i, width=0.22):
-        n, p = s.strap[(i, "n")], s.strap[(i, "p")]
-        return c.add("metal1", x[i] - width / 2, n.y1, x[i] + width / 2, p.y2)
+        return s.wall(c, i, width)
 
     y_wall, yn_wall = wall(4), wall(8)
     c.wire([(x[4], IN_ROW), (x[7] - 0.115, IN_ROW)])       # Y -> O gate

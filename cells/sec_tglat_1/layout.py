@@ -44,8 +44,7 @@ def build() -> Cell:
     x = s.x
 
     def wall(i, width=0.16):
-        n, p = s.strap[(i, "n")], s.strap[(i, "p")]
-        return c.add("metal1", x[i] - width / 2, n.y1, x[i] + width / 2, p.y2)
+        return s.wall(c, i, width)
 
     for i in (0, 4, 7, 9, 13):
         wall(i)
