@@ -122,6 +122,7 @@ KIT_CELLS = {
 }
 
 _SEM = threading.Semaphore(os.cpu_count() or 2)
+FAILURES: dict[tuple, int] = {}   # (cell, corner) -> ngspice runs that failed twice
 
 
 def set_jobs(n: int):
@@ -305,10 +306,18 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
         deck = _deck(cell, corner, chunk, tend, ports, chunk[0][1].tstep)
         run_dir = CHAR_DIR / "runs" / cell.name / corner.name / f"{tag}_{k}"
         with _SEM:
-            try:
-                res = spice.run(deck, run_dir, name="deck", timeout=3600)
-            except spice.SpiceError as e:   # a point that does not simulate is a failed point
-                log(f"ngspice failed ({run_dir}): {str(e).splitlines()[0]}")
+            res = None
+            for attempt in range(2):
+                try:
+                    res = spice.run(deck, run_dir, name="deck", timeout=3600)
+                    break
+                except spice.SpiceError as e:   # a point that does not simulate is a failed point
+                    err = str(e).strip().splitlines()
+                    log(f"ngspice failed ({run_dir}, attempt {attempt + 1}): {err[-3:]}")
+                    time.sleep(1)
+            if res is None:
+                fk = (cell.name, corner.name)
+                FAILURES[fk] = FAILURES.get(fk, 0) + 1
                 return {}
         if not os.environ.get("SECELLS_KEEP_RUNS"):
             shutil.rmtree(run_dir, ignore_errors=True)
@@ -986,7 +995,18 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> d
     if use_cache and path.exists():
         return json.loads(path.read_text())
     log(f"characterize {spec.name} {corner}")
+    if not is_kit(spec.name):
+        # snapshot the netlist: the layout side may re-extract it while we simulate
+        snap = CHAR_DIR / spec.name / f"{spec.name}_{key}.spice"
+        snap.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(spec.netlist, snap)
+        spec = CellSpec(spec.name, spec.kind, spec.pins, spec.liberty, snap, spec.kit_counterpart)
+    fk = (spec.name, corner)
+    n_fail = FAILURES.get(fk, 0)
     res = Characterizer(spec, cor).run()
+    if FAILURES.get(fk, 0) > n_fail:
+        raise RuntimeError(f"{spec.name} {corner}: {FAILURES[fk] - n_fail} ngspice runs failed "
+                           f"(see the log); not cached")
     res["key"] = key
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(res, indent=1, default=float))
