@@ -91,7 +91,7 @@ BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
 CONS_TSTEP = 0.02       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
-SETTINGS_VERSION = 7    # bump to invalidate caches when the method changes (part of the key)
+SETTINGS_VERSION = 8    # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
                 glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
@@ -372,7 +372,15 @@ SHAPE_LEVELS = [0.001, 0.003, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.3, 0.4, 
 NOMINAL_PIN_CAP = 0.002   # pF, lumped with the tuned cap while recording the waveforms
 
 
+_TUNE_LOCK = threading.Lock()
+
+
 def driver_shapes(corner: Corner) -> dict:
+    with _TUNE_LOCK:      # one tuning run per corner, however many cells ask at once
+        return _driver_shapes(corner)
+
+
+def _driver_shapes(corner: Corner) -> dict:
     """Waveforms of a kit inverter + tuned cap reaching each index slew at the pin.
 
     Returns {slew: {edge: [(t - t50 ns, fraction of VDD), ...]}} for every slew in the
@@ -449,6 +457,21 @@ class Characterizer:
         self.configs = self.beh.known_configs()
         self.pincap = {}
         self.timings = {}
+        self.extra = 0.0   # ns added to settling/measure windows: slow cells (delay lines)
+
+    def probe_delay(self):
+        """Longest delay of any arc at a mid table point, to size the time windows."""
+        self.extra = 20.0
+        insts = []
+        for arc in self.find_arcs():
+            for oe_name in ("rise", "fall"):
+                for ins, st, path, rel_edge in arc[oe_name][:1]:
+                    inst, _, _ = self._arc_inst(arc["related"], arc["output"], oe_name, ins, st, path,
+                                                rel_edge, SLEW_INDEX[-1], LOAD_INDEX[0], len(insts))
+                    insts.append(inst)
+        m = run_insts(self.cell, self.corner, insts, "probe")
+        d = [m.get(f"d{i}", 0.0) * 1e9 for i in range(len(insts))]
+        self.extra = round(max([0.0] + [x for x in d if x == x]) * 1.5, 1) if d else 0.0
 
     # --- helpers
     def _timeline(self, path, settle=0.7):
@@ -601,12 +624,12 @@ class Characterizer:
 
     def _arc_inst(self, p, o, oe_name, ins, st, path, rel_edge, slew, load, i):
         """One copy of the cell measuring arc p->o (output edge oe_name) at (slew, load)."""
-        ev, t = self._timeline(path, settle=0.5 + 12 * load)
+        ev, t = self._timeline(path, settle=0.5 + 12 * load + self.extra)
         t += self._full(slew)
         self._pin_events(ev, p, t, rel_edge, slew)
         loads = {x: MIN_LOAD for x in self.cell.outputs}
         loads[o] = load
-        tend = t + self._full(slew) + 1.5 + 25 * load
+        tend = t + self._full(slew) + 1.5 + 25 * load + self.extra
         # fast edges need a 5 ps step for the 20-80 % slew; slow ones not
         # (the input is an exact PWL: only the output edge sets the step)
         tstep = 0.005 if load < 0.01 else (0.01 if load < 0.05 else 0.025)
@@ -958,6 +981,7 @@ class Characterizer:
     def run(self) -> dict:
         t0 = time.time()
         self.measure_pincap()
+        self.probe_delay()
         with ThreadPoolExecutor(3) as ex:
             fs = [ex.submit(self.measure_leakage), ex.submit(self.measure_arcs),
                   ex.submit(self.measure_constraints)]
@@ -979,9 +1003,51 @@ class Characterizer:
 
 
 # ------------------------------------------------------------------ caching & library
+def canonical_netlist(text: str) -> str:
+    """The extracted netlist with its elements in a canonical order and names.
+
+    Magic writes the same extraction with its coupling capacitors in a different order
+    (and so numbering) from run to run; electrically identical, but ngspice's results
+    then differ in the last digits, and the Liberty file is no longer reproducible byte
+    for byte.  Two-terminal R/C elements get their nodes sorted; elements are sorted and
+    renumbered per type."""
+    text = re.sub(r"\n\+", " ", text)
+    out, elems, inside = [], [], False
+    for line in text.splitlines():
+        ls = line.strip()
+        if not ls or ls.startswith("*"):
+            continue
+        low = ls.lower()
+        if low.startswith(".subckt"):
+            inside = True
+            out.append(ls)
+            continue
+        if low.startswith(".ends"):
+            kinds = {}
+            for typ, rest in sorted(elems):
+                kinds[typ] = kinds.get(typ, 0) + 1
+                out.append(f"{typ}{kinds[typ]} {rest}")
+            out.append(ls)
+            elems, inside = [], False
+            continue
+        if inside and ls[0].upper() in "RCX":
+            f = ls.split()
+            typ = f[0][0].upper()
+            if typ in "RC" and len(f) >= 4:
+                a, b = sorted(f[1:3])
+                rest = " ".join([a, b] + f[3:])
+            else:
+                rest = " ".join(f[1:])
+            elems.append((typ, rest))
+        else:
+            out.append(ls)
+    return "\n".join(out) + "\n"
+
+
 def cache_key(cell: CellSpec, corner: Corner) -> str:
     h = hashlib.sha1()
-    h.update(Path(cell.netlist).read_bytes() if not is_kit(cell.name) else cell.name.encode())
+    h.update(canonical_netlist(Path(cell.netlist).read_text()).encode() if not is_kit(cell.name)
+             else cell.name.encode())
     h.update(json.dumps([SETTINGS, corner.__dict__, cell.kind, cell.pins, cell.liberty],
                         sort_keys=True, default=str).encode())
     return h.hexdigest()[:16]
@@ -999,7 +1065,7 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> d
         # snapshot the netlist: the layout side may re-extract it while we simulate
         snap = CHAR_DIR / spec.name / f"{spec.name}_{key}.spice"
         snap.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(spec.netlist, snap)
+        snap.write_text(canonical_netlist(Path(spec.netlist).read_text()))
         spec = CellSpec(spec.name, spec.kind, spec.pins, spec.liberty, snap, spec.kit_counterpart)
     fk = (spec.name, corner)
     n_fail = FAILURES.get(fk, 0)

@@ -58,6 +58,7 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
         rc = lb.pin_attr(parsed, cell, p, "rise_capacitance")
         fc = lb.pin_attr(parsed, cell, p, "fall_capacitance")
         k.pincap[p] = {1: rc, 0: fc}
+    k.probe_delay()     # the same time windows as the characterizer
     oe_name = "rise" if "rise" in table else "fall"
     arcs = [a for a in k.find_arcs() if a[oe_name]
             and (related is None or a["related"] == related) and (output is None or a["output"] == output)]
