@@ -74,8 +74,16 @@ enclosure and Mn.b clearance from any internal Metal2.
 
 - Python 3.11; `klayout` (PyPI) for GDS work in our own code; the kit's `run_drc.py`/`run_lvs.py` run
   under the machine's `$PYTHON_EXE`. `pytest` and `pytest-xdist` run the checks.
-- Characterization is our own ngspice 45 driver: on PyPI `lctime` is not served and `charlib` does not
-  fit state-holding cells (see `../shared/notes/toolchain.md`).
+- Characterization is our own ngspice 45 driver (`secells/characterize.py`): on PyPI `lctime` is not
+  served and `charlib` does not fit state-holding cells (no OSDI models in its subprocess mode, no
+  power or leakage, no C-element), see `../shared/notes/toolchain.md`. Inputs are driven with the
+  waveform of a kit inverter loaded to each table slew (a linear ramp is 5-19 % off); setup/hold by
+  bisection on a 10 % clk->Q push-out. `liberty-parser` (0.0.29, reads the kit's files) is used only to
+  *read* Liberty (calibration, re-simulation, datasheets); our own writer gives byte-stable output.
+  `numpy` holds the tables. `reports/calibration.md` compares the same characterizer on the kit's
+  inv_1, dlhq_1 and dfrbp_1 with the kit's Liberty: median delay difference -1.9 % (typ), -1.4 % (slow).
+- The block flow (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
+  tracks on the template's Metal2 grid and needs no power ring; see its README.
 
 ## Timings on this machine
 
