@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build gds test grade clean
+.PHONY: all setup build gds test calibrate grade clean
 
 all: build
 
@@ -29,6 +29,11 @@ gds: setup
 
 test: setup
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests
+
+# the whole calibration against the kit's Liberty (kit flip-flop included); regenerates the report
+calibrate: setup
+	SECELLS_FULL_CALIBRATION=1 $(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests/test_calibration.py
+	$(PYTHON) -m secells.calibrate
 
 grade: setup
 	$(PYTHON) -m secells.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))

@@ -1,7 +1,12 @@
 """The characterizer reproduces the kit's own Liberty on the kit's own cells.
 
-Runs secells.calibrate (kit sg13g2_inv_1, sg13g2_dlhq_1, sg13g2_dfrbp_1 at typ and slow;
-cached in build/char) and checks the medians that reports/calibration.md states."""
+`make calibrate` (SECELLS_FULL_CALIBRATION=1) runs the whole calibration behind
+reports/calibration.md: kit sg13g2_inv_1, sg13g2_dlhq_1, sg13g2_dfrbp_1 at typ and slow.
+Every landing (make test) re-runs the part that fits CI's budget on 2 cores: inv_1 at
+typ and slow and the latch dlhq_1 at typ (a combinational and a sequential cell);
+the flip-flop runs take most of the full calibration's time."""
+import os
+
 import numpy as np
 import pytest
 
@@ -9,14 +14,19 @@ from secells import calibrate, characterize as ch
 
 pytestmark = pytest.mark.xdist_group("calibration")
 
+FULL = os.environ.get("SECELLS_FULL_CALIBRATION") == "1"
+CASES = ([(c, k) for k in calibrate.CAL_CORNERS for c in calibrate.CAL_CELLS] if FULL else
+         [("sg13g2_inv_1", "typ"), ("sg13g2_inv_1", "slow"), ("sg13g2_dlhq_1", "typ")])
+CORNERS = sorted({k for _, k in CASES})
+SEQ_CORNERS = sorted({k for c, k in CASES if c != "sg13g2_inv_1"})
+
 
 @pytest.fixture(scope="module")
 def rows():
     out = {}
-    for corner in calibrate.CAL_CORNERS:
-        for cell in calibrate.CAL_CELLS:
-            res = ch.characterize(ch.load_cell(cell), corner)
-            out[(cell, corner)] = calibrate.compare(cell, corner, res)
+    for cell, corner in CASES:
+        res = ch.characterize(ch.load_cell(cell), corner)
+        out[(cell, corner)] = calibrate.compare(cell, corner, res)
     return out
 
 
@@ -32,17 +42,17 @@ def _median(rows, corner, q):
     return float(np.median(np.repeat(vals, ns)))
 
 
-@pytest.mark.parametrize("corner", calibrate.CAL_CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_median_delay_within_5_percent(rows, corner):
     assert abs(_median(rows, corner, "delay")) <= calibrate.DELAY_LIMIT
 
 
-@pytest.mark.parametrize("corner", calibrate.CAL_CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_median_transition_within_5_percent(rows, corner):
     assert abs(_median(rows, corner, "transition")) <= 0.05
 
 
-@pytest.mark.parametrize("corner", calibrate.CAL_CORNERS)
+@pytest.mark.parametrize("corner", SEQ_CORNERS)
 def test_setup_hold_close_to_kit(rows, corner):
     # absolute ps: the medians of setup and hold within 25 ps of the kit's
     for q in ("setup", "hold"):

@@ -10,6 +10,7 @@ parasitic extraction, and shipped with LEF, Liberty, a Verilog model and a datas
 ```sh
 make          # installs the Python packages it needs, then builds every cell and view
 make test     # installs what it needs, then runs every check with pytest (what CI runs: .ci/run)
+make calibrate  # the full calibration against the kit (kit flip-flop too), about 3x longer
 ```
 
 Both check that the EDA tools (Magic, netgen, ngspice, KLayout, Icarus, Verilator, OpenROAD, OpenSTA)
