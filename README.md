@@ -88,4 +88,9 @@ enclosure and Mn.b clearance from any internal Metal2.
 
 ## Timings on this machine
 
-See the closing notes of each issue; measured as medians over a few runs, per cell.
+Per cell and step, medians of 3 runs: `reports/timing.md` (`python3 -m secells.timing`). The
+kit's DRC deck dominates (11-16 s a cell, mostly start-up); Magic drawing, Magic extraction and
+netgen take under 0.5 s, run_lvs.py about 5 s, the functional vectors in ngspice about 1 s.
+From a fresh clone, `make` took 369 s on 6 cores (the Liberty characterization of 6 cells x 3
+corners is most of it) and regenerated every committed LEF, Liberty, report and datasheet byte
+for byte. Shared machines are noisy: read these as ratios.
