@@ -63,6 +63,7 @@ import os
 import re
 import shutil
 import sys
+import tempfile
 import threading
 import time
 import tomllib
@@ -304,7 +305,8 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
         # rename measures to be unique per deck
         tend = max(x.tend for _, x in chunk)
         deck = _deck(cell, corner, chunk, tend, ports, chunk[0][1].tstep)
-        run_dir = CHAR_DIR / "runs" / cell.name / corner.name / f"{tag}_{k}"
+        # a private directory: another process (a pytest worker, make) may run the same cell
+        run_dir = _run_dir(cell.name, corner.name, f"{tag}_{k}")
         with _SEM:
             res = None
             for attempt in range(2):
@@ -327,6 +329,22 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
         for m in ex.map(lambda a: one(*a), enumerate(chunks)):
             out.update(m)
     return out
+
+
+def _run_dir(*parts: str) -> Path:
+    """A fresh directory under build/char/runs, unique per call, so concurrent processes
+    characterizing or re-simulating the same cell never share deck files."""
+    parent = CHAR_DIR.joinpath("runs", *parts[:-1])
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{parts[-1]}_", dir=parent))
+
+
+def _write_atomic(path: Path, text: str) -> None:
+    """Readers in other processes see the old file or the whole new one, never a part."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 # ------------------------------------------------------------------ driver tuning
@@ -354,7 +372,7 @@ def tune_drivers(corner: Corner) -> dict:
                 L.append(f".meas tran d{nd} TRIG v({src}) VAL={vdd / 2:g} CROSS=1 TARG v({nd}) VAL={vdd / 2:g} {d}=1")
                 names.append((k, j, edge, nd))
     L += [".tran 5p 16n", ".end"]
-    res = spice.run("\n".join(L) + "\n", CHAR_DIR / "runs" / "tune" / corner.name, name="tune")
+    res = spice.run("\n".join(L) + "\n", _run_dir("tune", corner.name, "tune"), name="tune")
     m = res.measures
     out = {}
     for k in DRIVERS:
@@ -363,7 +381,7 @@ def tune_drivers(corner: Corner) -> dict:
             d = [m.get(f"do{k}_{j}_{edge}", float("nan")) for j in range(len(caps))]
             out[f"{k}_{edge}"] = {"c": caps, "slew": [x * 1e9 for x in s], "delay": [x * 1e9 for x in d]}
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(out))
+    _write_atomic(path, json.dumps(out))
     return out
 
 
@@ -410,7 +428,7 @@ def _driver_shapes(corner: Corner) -> dict:
                 val = lv if edge else 1 - lv
                 L.append(f".meas tran {nd}_{li} WHEN v({nd})={val * vdd:.6g} {d}=1")
     L += [".tran 2p 24n", ".end"]
-    m = spice.run("\n".join(L) + "\n", CHAR_DIR / "runs" / "shapes" / corner.name, name="shapes").measures
+    m = spice.run("\n".join(L) + "\n", _run_dir("shapes", corner.name, "shapes"), name="shapes").measures
     out = {}
     for si, sl in enumerate(slews):
         out[sl] = {}
@@ -425,7 +443,7 @@ def _driver_shapes(corner: Corner) -> dict:
             shape = [(shape[0][0] - 0.02, 0.0)] + shape + [(shape[-1][0] + 0.5 * sl + 0.02, 1.0)]
             out[sl][edge] = shape
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(out))
+    _write_atomic(path, json.dumps(out))
     return out
 
 
@@ -1065,7 +1083,7 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> d
         # snapshot the netlist: the layout side may re-extract it while we simulate
         snap = CHAR_DIR / spec.name / f"{spec.name}_{key}.spice"
         snap.parent.mkdir(parents=True, exist_ok=True)
-        snap.write_text(canonical_netlist(Path(spec.netlist).read_text()))
+        _write_atomic(snap, canonical_netlist(Path(spec.netlist).read_text()))
         spec = CellSpec(spec.name, spec.kind, spec.pins, spec.liberty, snap, spec.kit_counterpart)
     fk = (spec.name, corner)
     n_fail = FAILURES.get(fk, 0)
@@ -1075,7 +1093,7 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> d
                            f"(see the log); not cached")
     res["key"] = key
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(res, indent=1, default=float))
+    _write_atomic(path, json.dumps(res, indent=1, default=float))
     log(f"done {spec.name} {corner}: {res['timings']}")
     return res
 
