@@ -1,4 +1,4 @@
-"""Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> datasheets.
+"""Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> Verilog specify numbers -> datasheets.
 
     python3 -m secells.build [cells...]       # GDS (Magic), LEF, Liberty, reports
     python3 -m secells.build --gds-only [cells...]
@@ -58,13 +58,14 @@ def main(argv=None) -> int:
         print(f"GDS  {gds(n, force=True)}")
     if args.gds_only:
         return 0
-    from . import characterize, datasheet, lef, tau
+    from . import characterize, datasheet, lef, specify, tau
     LIB_DIR.mkdir(exist_ok=True)
     lef.write_lef({n: cells.info(n).pins for n in names}, LIB_DIR / "secells.lef")
     print(f"LEF  {LIB_DIR / 'secells.lef'}")
     tau.main([])
     characterize.write_library(names)
     print("Liberty written")
+    specify.update(names)       # the models' specify numbers follow the typical Liberty
     datasheet.main(["--cells", *names])
     return 0
 

@@ -16,10 +16,10 @@ module sec_celem_1 (A, B, Y, YN);
   assign YN = ~y;
 
   specify
-    (A => Y) = (0.1, 0.1);
-    (B => Y) = (0.1, 0.1);
-    (A *> YN) = (0.1, 0.1);
-    (B *> YN) = (0.1, 0.1);
+    (A => Y) = (0.455, 0.296);
+    (B => Y) = (0.474, 0.316);
+    (A *> YN) = (0.358, 0.380);
+    (B *> YN) = (0.373, 0.401);
   endspecify
 endmodule
 /* verilator lint_on SPECIFYIGN */

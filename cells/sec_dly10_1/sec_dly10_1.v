@@ -8,7 +8,7 @@ module sec_dly10_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.3, 0.3);
+    (A => X) = (1.151, 1.217);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module sec_dly6_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.3, 0.3);
+    (A => X) = (0.704, 0.767);
   endspecify
 endmodule
 `endcelldefine

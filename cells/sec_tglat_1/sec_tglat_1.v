@@ -13,10 +13,10 @@ module sec_tglat_1 (D, GATE, Q);
   assign Q = q;
 
   specify
-    (D => Q) = (0.1, 0.1);
-    (posedge GATE => (Q +: D)) = (0.1, 0.1);
-    $setuphold(negedge GATE, D, 0.05, 0.05);
-    $width(posedge GATE, 0.1);
+    (D => Q) = (0.322, 0.285);
+    (posedge GATE => (Q +: D)) = (0.382, 0.371);
+    $setuphold(negedge GATE, D, 0.137, 0.032);
+    $width(posedge GATE, 0.607);
   endspecify
 endmodule
 `endcelldefine

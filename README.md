@@ -43,6 +43,7 @@ Data flows one way: rules -> template -> cell layout -> GDS -> checks -> views.
 | `secells/abutment.py`, `secells/kitxor.py` | KLayout-built abutment arrays (with kit cells); XOR against every kit cell |
 | `secells/damage.py` | damaged copies for negative controls |
 | `secells/cells.py`, `secells/build.py` | the cell list and the build driver |
+| `secells/specify.py` | the Verilog models' specify numbers, rewritten by `make` from the typical Liberty (paths stay hand-written) |
 | `cells/<cell>/` | one folder per cell: `layout.py`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`, `cell.toml` (pins, Liberty function, test vectors) |
 | `labs/labN/` | handout, pin plan and grader data per lab |
 | `lib/` | `secells.lef`, `secells_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
