@@ -5,6 +5,7 @@ folder (Magic's `extract path` was unreliable).
 """
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 from . import BUILD
@@ -39,15 +40,16 @@ def rc_netlist(gds: Path, top: str, work: Path | None = None) -> Path:
     work = Path(work or BUILD / "pex" / top).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = work / f"{top}_rcx.spice"
+    tmp = work / f".{top}_rcx.{os.getpid()}.spice"   # renamed when whole: readers never see a part
     tcl = work / "extract_rc.tcl"
     tcl.write_text(_script(Path(gds).resolve(), top, [
         "extract do capacitance", "extract do coupling", "extract do resistance",
         "extract do adjust", "extract all", "ext2sim labels on", "ext2sim",
         "extresist tolerance 10", "extresist all", "ext2spice lvs", "ext2spice cthresh 0",
-        "ext2spice rthresh 0", "ext2spice extresist on", f"ext2spice -o {out}"]))
-    if out.exists():
-        out.unlink()
+        "ext2spice rthresh 0", "ext2spice extresist on", f"ext2spice -o {tmp}"]))
+    tmp.unlink(missing_ok=True)
     run_script(tcl, work)
-    if not out.exists():
+    if not tmp.exists():
         raise RuntimeError(f"Magic wrote no RC netlist for {top} (see {work})")
+    os.replace(tmp, out)
     return out

@@ -6,6 +6,7 @@ with the script's name and Magic's complaint when Magic rejects it.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -106,10 +107,12 @@ def write_gds(cell: Cell, build: Path) -> Path:
     work = build / "magic" / cell.name
     work.mkdir(parents=True, exist_ok=True)
     tcl = work / f"{cell.name}.tcl"
-    tcl.write_text(to_tcl(cell, gds))
-    if gds.exists():
-        gds.unlink()
+    # written under a temporary name, then renamed: a reader never sees a half-written file
+    tmp = gds.with_name(f".{cell.name}.{os.getpid()}.gds")
+    tcl.write_text(to_tcl(cell, tmp))
+    tmp.unlink(missing_ok=True)
     run_script(tcl, work)
-    if not gds.exists():
-        raise MagicError(f"{tcl}: Magic ran but wrote no {gds}")
+    if not tmp.exists():
+        raise MagicError(f"{tcl}: Magic ran but wrote no {tmp}")
+    os.replace(tmp, gds)
     return gds

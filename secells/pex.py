@@ -9,8 +9,13 @@ from . import extract as magic_extract
 
 def extract(cell: str) -> Path:
     """build/pex/<cell>/<cell>_rcx.spice, re-extracted when the GDS is newer."""
+    import fcntl
     gds = build.gds(cell)
     out = BUILD / "pex" / cell / f"{cell}_rcx.spice"
-    if out.exists() and out.stat().st_mtime > gds.stat().st_mtime:
-        return out
-    return magic_extract.rc_netlist(gds, cell)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # one extraction per cell at a time: Magic's .ext files in the work folder are shared
+    with open(out.parent / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if out.exists() and out.stat().st_mtime > gds.stat().st_mtime:
+            return out
+        return magic_extract.rc_netlist(gds, cell)
