@@ -92,7 +92,7 @@ BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
 CONS_TSTEP = 0.02       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
-SETTINGS_VERSION = 8    # bump to invalidate caches when the method changes (part of the key)
+SETTINGS_VERSION = 9    # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
                 glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
@@ -642,7 +642,9 @@ class Characterizer:
 
     def _arc_inst(self, p, o, oe_name, ins, st, path, rel_edge, slew, load, i):
         """One copy of the cell measuring arc p->o (output edge oe_name) at (slew, load)."""
-        ev, t = self._timeline(path, settle=0.5 + 12 * load + self.extra)
+        # the output must have settled past 80 % of its swing before the measured edge, or
+        # the 80->20 % transition has no start: the same allowance as after the edge
+        ev, t = self._timeline(path, settle=1.5 + 25 * load + self.extra)
         t += self._full(slew)
         self._pin_events(ev, p, t, rel_edge, slew)
         loads = {x: MIN_LOAD for x in self.cell.outputs}

@@ -36,20 +36,28 @@ def _list(v) -> str:
     return '"' + ", ".join(_f(x) for x in v) + '"'
 
 
-def _fill(tab):
-    """Replace failed points (NaN) by the table's worst (largest) value; return (table, n_filled)."""
+class LibertyError(Exception):
+    pass
+
+
+def _finite(tab, what: str):
+    """The table as an array; a point the simulation did not measure is an error, not filled in."""
     a = np.array(tab, dtype=float)
-    bad = ~np.isfinite(a)
-    if bad.all():
-        raise ValueError("table has no valid point")
-    a[bad] = np.nanmax(a)
-    return a, int(bad.sum())
+    bad = np.argwhere(~np.isfinite(a))
+    if len(bad):
+        raise LibertyError(f"{what}: {len(bad)} point(s) not measured, first at index {tuple(int(i) for i in bad[0])}")
+    return a
 
 
 class W:
     def __init__(self):
         self.lines = []
         self.ind = 0
+        self.groups = []       # the open groups, for error messages
+
+    @property
+    def where(self) -> str:
+        return " ".join(g for g in self.groups if not g.startswith("timing")) + " "
 
     def a(self, s):
         self.lines.append("  " * self.ind + s)
@@ -57,13 +65,15 @@ class W:
     def open(self, s):
         self.a(s + " {")
         self.ind += 1
+        self.groups.append(s)
 
     def close(self):
         self.ind -= 1
+        self.groups.pop()
         self.a("}")
 
     def table(self, name, tmpl, values, idx1, idx2=None):
-        a, _ = _fill(values)
+        a = _finite(values, f"{self.where}{name}")
         self.open(f"{name} ({tmpl})")
         self.a(f"index_1 ({_list(idx1)});")
         if idx2 is not None:

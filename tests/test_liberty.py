@@ -123,3 +123,14 @@ def halve(text: str, cell: str, table: str, i: int, j: int) -> str:
         k += 1
         return f'"{new_row}"' if k - 1 == i else m.group(0)
     return text[:v] + re.sub(r'"[^"]*"', sub, block) + text[end:]
+
+
+def test_unmeasured_point_is_an_error_not_filled():
+    """A table point the simulation did not measure stops the writer, naming the table."""
+    import numpy as np
+    from secells.liberty import W, LibertyError
+    w = W()
+    w.open("cell (sec_x)")
+    w.open("pin (Y)")
+    with pytest.raises(LibertyError, match=r"cell \(sec_x\) pin \(Y\) cell_fall: 1 point"):
+        w.table("cell_fall", "t", [[0.1, np.nan]], [0.1], [0.1, 0.2])

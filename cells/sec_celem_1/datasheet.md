@@ -32,9 +32,9 @@ Kit counterpart: `sg13g2_nand2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A->Y combinational | 454.9 | 295.9 | 514.2 | 293.2 | 27.4 | 27.4 |
-| ours: B->Y combinational | 474.0 | 316.3 | 516.4 | 297.3 | 28.3 | 28.3 |
-| ours: A->YN combinational | 357.6 | 380.1 | 284.3 | 177.0 | 23.8 | 23.8 |
+| ours: A->Y combinational | 455.0 | 295.7 | 514.2 | 293.2 | 27.5 | 27.5 |
+| ours: B->Y combinational | 474.0 | 316.2 | 516.4 | 297.3 | 28.3 | 28.3 |
+| ours: A->YN combinational | 357.7 | 380.1 | 284.3 | 177.0 | 23.8 | 23.8 |
 | ours: B->YN combinational | 372.5 | 401.1 | 284.6 | 177.2 | 24.7 | 24.7 |
 | kit: A->Y combinational | 213.4 | 270.2 | 184.4 | 239.6 | 1.9 | 2.5 |
 | kit: B->Y combinational | 217.5 | 264.0 | 187.8 | 234.1 | 1.9 | 4.1 |

@@ -32,8 +32,8 @@ Kit counterpart: `sg13g2_xor2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A->X combinational | 343.0 | 282.6 | 366.4 | 261.7 | 3.7 | 3.7 |
-| ours: B->X combinational | 347.6 | 291.1 | 369.9 | 267.3 | 4.2 | 4.2 |
+| ours: A->X combinational | 343.0 | 282.6 | 366.4 | 261.7 | 3.8 | 3.8 |
+| ours: B->X combinational | 347.6 | 290.8 | 369.9 | 267.4 | 4.2 | 4.2 |
 | kit: A->X combinational | 356.6 | 236.1 | 336.1 | 132.8 | 7.0 | 8.6 |
 | kit: A->X combinational | 343.0 | 275.8 | 348.0 | 243.4 | 7.0 | 8.6 |
 | kit: A->X combinational | 343.0 | 275.8 | 348.0 | 243.4 | 7.0 | 8.6 |
