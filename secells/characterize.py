@@ -92,7 +92,7 @@ BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
 CONS_TSTEP = 0.02       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
-SETTINGS_VERSION = 9    # bump to invalidate caches when the method changes (part of the key)
+SETTINGS_VERSION = 10   # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
                 glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
@@ -100,6 +100,7 @@ SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout
 
 CHAR_DIR = BUILD / "char"
 PINCAP_SLEW = 0.0966    # ns, input edge used to integrate the pin charge (over the edge only)
+PINCAP_END_LEVEL = 0.98   # the input transition ends at 98 % of its swing (the driver's tail is slow)
 PINCAP_LOAD = 0.0648    # pF on the outputs while the pin charge is integrated
 
 KIT_CELLS = {
@@ -551,8 +552,11 @@ class Characterizer:
                     ev[p].append((t, edge, PINCAP_SLEW))
                     inst = self.inst(ev, {o: PINCAP_LOAD for o in self.cell.outputs}, t + 2.0)
                     sh = self.shapes[PINCAP_SLEW][edge]
+                    # the charge over the input's transition only: after it, the output's swing
+                    # adds Miller charge that no load sees as input capacitance
+                    t_end = next(x for x, lv in sh if lv >= PINCAP_END_LEVEL)
                     inst.meas.append((f"q{i}", f"INTEG i(Vi{i}_{p}) FROM={t + sh[0][0]:.6g}n "
-                                               f"TO={t + sh[-1][0]:.6g}n"))
+                                               f"TO={t + t_end:.6g}n"))
                     insts.append(inst)
                     keys.append((p, edge, i))
         m = run_insts(self.cell, self.corner, insts, "pincap")

@@ -68,3 +68,13 @@ def test_every_kit_arc_found(rows):
 def test_report_is_current():
     text = (calibrate.REPORTS / "calibration.md").read_text()
     assert "Median delay difference within 5 %" in text
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_inverter_pin_capacitance_within_10_percent(rows, corner):
+    """The pin charge is integrated over the input transition only, as the kit's figures are:
+    on the kit inverter (one gate, no state to choose) ours must agree within 10 %."""
+    rs = [r for r in rows[("sg13g2_inv_1", corner)] if r["q"] == "pin capacitance"]
+    assert len(rs) == 2
+    for r in rs:
+        assert abs(r["med"]) <= 0.10, (r["table"], r["med"])

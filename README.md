@@ -84,12 +84,13 @@ enclosure and Mn.b clearance from any internal Metal2.
   *read* Liberty (calibration, re-simulation, datasheets); our own writer gives byte-stable output.
   `numpy` holds the tables. `reports/calibration.md` compares the same characterizer on the kit's
   inv_1, dlhq_1 and dfrbp_1 with the kit's Liberty: median delay difference -1.9 % (typ), -1.4 % (slow).
-  Known gap, pin capacitance (+22 % median): we integrate the pin's charge until the driver's
-  waveform has fully settled, which takes in the Miller charge of the output's swing. Measured on kit
-  inv_1 (typ, ideal ramps): the charge over the input ramp alone gives 2.66-3.44 fF, the kit's range
-  is 2.57-3.27 fF (nominal 2.92), the whole edge 3.75 fF; ending our window at 98 % of the input swing
-  gives inv_1 +2.4/+0.3 % but leaves dlhq_1/dfrbp_1 pins at -24..+87 %, where the kit's nominal is
-  the minimum of its range for clock falls. Not changed yet: the state choice needs its own study.
+  Pin capacitance is the pin's charge over the input transition (until the driver's waveform reaches
+  98 % of its swing) divided by VDD; after that the output's swing adds Miller charge no driver sees
+  as load. Measured on kit inv_1 with ideal ramps: the charge over the ramp alone is 2.66-3.44 fF
+  against the kit's range 2.57-3.27 fF, over the whole edge 3.75 fF. Ours now: inv_1 +2.4/+0.3 % (typ),
+  -2.5/-2.5 % (slow); median over the 12 kit pins +10.9 % (typ, was +22.1 %). Known gap: latch and
+  flip-flop pins stay -24..+87 %; the kit's nominal is the minimum of its range for clock falls, and
+  which input state it takes needs its own study.
 - The block flow (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
   tracks on the template's Metal2 grid and needs no power ring; see its README.
 

@@ -25,8 +25,8 @@ Kit counterpart: `sg13g2_nand2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 |---|---|---|---|---|---|
 | Y | output | - | - | 6 | 5 |
 | YN | output | - | - | 6 | - |
-| A | input | 3.62 | 2.89 | 2 | 1 |
-| B | input | 3.32 | 2.98 | 2 | 1 |
+| A | input | 3.54 | 2.89 | 2 | 1 |
+| B | input | 3.18 | 2.98 | 2 | 1 |
 
 ## Timing and power (typ)
 

@@ -22,7 +22,7 @@ Kit counterpart: `sg13g2_dlygate4sd3_1`. Typical corner (mos_tt, 1.20 V, 25 C); 
 | pin | direction | cap (fF) | kit cap (fF) | Via1 access points | kit access points |
 |---|---|---|---|---|---|
 | X | output | - | - | 6 | 3 |
-| A | input | 2.66 | 1.50 | 2 | 1 |
+| A | input | 2.55 | 1.50 | 2 | 1 |
 
 ## Timing and power (typ)
 

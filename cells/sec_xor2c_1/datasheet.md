@@ -23,10 +23,10 @@ Kit counterpart: `sg13g2_xor2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 | pin | direction | cap (fF) | kit cap (fF) | Via1 access points | kit access points |
 |---|---|---|---|---|---|
 | X | output | - | - | 4 | 0 |
-| A | input | 3.60 | 5.75 | 2 | 1 |
-| A_N | input | 3.55 | - | 2 | - |
-| B | input | 3.71 | 5.14 | 2 | 2 |
-| B_N | input | 3.45 | - | 2 | - |
+| A | input | 3.47 | 5.75 | 2 | 1 |
+| A_N | input | 3.30 | - | 2 | - |
+| B | input | 3.53 | 5.14 | 2 | 2 |
+| B_N | input | 3.26 | - | 2 | - |
 
 ## Timing and power (typ)
 
