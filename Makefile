@@ -22,10 +22,10 @@ build/.setup-done: requirements.txt
 	@touch $@
 
 build: setup
-	$(PYTHON) -m secells.build
+	$(PYTHON) -m secells.flow.build
 
 gds: setup
-	$(PYTHON) -m secells.build --gds-only
+	$(PYTHON) -m secells.flow.build --gds-only
 
 test: setup
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests
@@ -33,10 +33,10 @@ test: setup
 # the whole calibration against the kit's Liberty (kit flip-flop included); regenerates the report
 calibrate: setup
 	SECELLS_FULL_CALIBRATION=1 $(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests/test_calibration.py
-	$(PYTHON) -m secells.calibrate
+	$(PYTHON) -m secells.char.calibrate
 
 grade: setup
-	$(PYTHON) -m secells.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))
+	$(PYTHON) -m secells.course.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))
 
 clean:
 	rm -rf build

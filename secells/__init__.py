@@ -1,9 +1,5 @@
-"""secells: soft-error-tolerant standard cells for IHP SG13G2."""
-from pathlib import Path
+"""secells: soft-error-tolerant standard cells for IHP SG13G2.
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
-CELLS_DIR = ROOT / "cells"
-LIB_DIR = ROOT / "lib"
-REPORTS = ROOT / "reports"
-LIBRARY = "secells"
+Subpackages by job, in the order data flows (a module imports only from its own layer or below;
+tests/test_imports.py holds the order): paths, tech, draw, netlist, check, char, views, course, flow.
+"""

@@ -1,8 +1,9 @@
 """Our cells with their pin directions, and their GDS built from source."""
-from secells import build, cells
+from secells.draw.gds import cell_gds
+from secells.draw import cells
 
 CELLS = {c: cells.info(c).pins for c in cells.names()}
 
 
 def _ensure_gds(cell: str):
-    return build.gds(cell)
+    return cell_gds(cell)

@@ -11,7 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from secells import build, cells, pex  # noqa: E402
+from secells.draw.gds import cell_gds  # noqa: E402
+from secells.draw import cells  # noqa: E402
+from secells.netlist import pex  # noqa: E402
 
 CELLS = cells.names()
 
@@ -24,11 +26,11 @@ def pytest_configure(config):
     if hasattr(config, "workerinput"):     # an xdist worker: the controller has built
         return
     for c in CELLS:
-        build.gds(c, force=True)
+        cell_gds(c, force=True)
         pex.extract(c)
 
 
 @pytest.fixture(scope="session")
 def built():
     """GDS of every cell (fresh: rebuilt by pytest_configure)."""
-    return {c: build.gds(c) for c in CELLS}
+    return {c: cell_gds(c) for c in CELLS}

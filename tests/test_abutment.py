@@ -11,7 +11,8 @@ import klayout.db as kdb
 import pytest
 
 from conftest import CELLS
-from secells import BUILD, abutment
+from secells.paths import BUILD
+from secells.check import abutment
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from secells import BUILD, build, cdl, cells, magic
+from secells.paths import BUILD
+from secells.draw.gds import check_pins
+from secells.netlist import cdl
+from secells.draw import cells, magic
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,7 +31,7 @@ def test_tcl_magic_rejects_names_script():
 def test_pin_missing_from_layout(built):
     plan = cdl.parse(CASES / "missing_pin.cdl")
     with pytest.raises(cells.CellError) as e:
-        build.check_pins(built["sec_tglat_1"], "sec_tglat_1", plan.ports)
+        check_pins(built["sec_tglat_1"], "sec_tglat_1", plan.ports)
     assert "EN" in str(e.value) and "missing from the layout" in str(e.value)
 
 

@@ -5,7 +5,9 @@ import re
 
 import pytest
 
-from secells import BUILD, block, lef
+from secells.paths import BUILD
+from secells.flow import block, blockverilog
+from secells.tech import lefread
 
 pytestmark = pytest.mark.xdist_group("block")
 
@@ -21,28 +23,28 @@ def blk():
 def test_committed_verilog_is_generated(blk):
     """blocks/allcells/allcells.v is what the generator writes for today's cell list."""
     committed = (block.BLOCK_DIR / "allcells.v").read_text()
-    assert committed == block.verilog(blk.cells), \
+    assert committed == blockverilog.verilog(blk.cells), \
         "blocks/allcells/allcells.v is stale: copy build/block/allcells.v over it"
 
 
 def test_every_row_cell_twice(blk):
     assert blk.cells, "no row cells found in the LEF"
     for c in blk.cells:
-        assert blk.instances.get(c, 0) >= block.COPIES, f"{c}: {blk.instances.get(c, 0)} instances after routing"
+        assert blk.instances.get(c, 0) >= blockverilog.COPIES, f"{c}: {blk.instances.get(c, 0)} instances after routing"
     kit = [m for m in blk.instances if m.startswith("sg13g2_")]
     assert len(kit) >= 2, "the block must mix kit cells with ours"
 
 
 def test_row_cells_are_all_single_height_cells(blk):
     for c in re.findall(r"^MACRO\s+(\S+)", (blk.work / "secells.lef").read_text(), re.M):
-        if abs(lef.cell_size(c, blk.work / "secells.lef")[1] - block.ROW_HEIGHT) < 1e-6:
+        if abs(lefread.cell_size(c, blk.work / "secells.lef")[1] - blockverilog.ROW_HEIGHT) < 1e-6:
             assert c in blk.cells
 
 
 def test_kept_through_synthesis(blk):
     synth = (blk.work / "allcells_synth.v").read_text()
     for c in blk.cells:
-        assert len(re.findall(rf"^\s*{c}\s", synth, re.M)) >= block.COPIES, f"{c} lost in synthesis"
+        assert len(re.findall(rf"^\s*{c}\s", synth, re.M)) >= blockverilog.COPIES, f"{c} lost in synthesis"
 
 
 def test_routed_without_violations(blk):
@@ -69,8 +71,7 @@ def test_no_pin_without_access_point(blk):
 
 
 def test_sta_typ_with_spef(blk):
-    if not block.have_liberty():
-        pytest.skip("our Liberty (lib/secells_{typ,slow,fast}*.lib) is not there yet")
+    assert block.have_liberty(), "our Liberty (lib/secells_{typ,slow,fast}*.lib) is missing: run `make`"
     s = blk.sta
     assert s.unlinked == [], s.unlinked
     assert s.unannotated == 0

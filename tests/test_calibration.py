@@ -10,7 +10,9 @@ import os
 import numpy as np
 import pytest
 
-from secells import calibrate, characterize as ch
+from secells.char import calibrate
+from secells.char.characterize import characterize
+from secells.char.spec import load_cell
 
 pytestmark = pytest.mark.xdist_group("calibration")
 
@@ -25,7 +27,7 @@ SEQ_CORNERS = sorted({k for c, k in CASES if c != "sg13g2_inv_1"})
 def rows():
     out = {}
     for cell, corner in CASES:
-        res = ch.characterize(ch.load_cell(cell), corner)
+        res = characterize(load_cell(cell), corner)
         out[(cell, corner)] = calibrate.compare(cell, corner, res)
     return out
 

@@ -13,7 +13,13 @@ from pathlib import Path
 import pytest
 
 from conftest import CELLS
-from secells import BUILD, cells, damage, drc, extract, funcsim, lef, lvs, resim
+from secells.paths import BUILD
+from secells.draw import cells
+from secells.course import damage
+from secells.check import drc, funcsim, lvs
+from secells.netlist import extract
+from secells.views import lef
+from secells.char import resim
 
 SUITE = BUILD / "damage" / "suite"
 
@@ -110,10 +116,7 @@ def test_lef_pin_moved_is_caught(built, cell, tmp_path):
 
 def _liberty_case(cell):
     lib = resim.pdk_lib(cell, "typ")
-    if not Path(lib).exists():
-        pytest.skip(f"NOT YET CHECKED: {lib} does not exist (the Liberty of our cells comes from "
-                    f"secells/characterize.py, issue 3); the halved-delay damage is proven on kit cells "
-                    f"below until it lands")
+    assert Path(lib).exists(), f"{lib} does not exist: run `make` (it characterizes every cell)"
     return lib
 
 

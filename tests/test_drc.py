@@ -2,7 +2,9 @@
 import pytest
 
 from conftest import CELLS
-from secells import BUILD, damage, drc
+from secells.paths import BUILD
+from secells.course import damage
+from secells.check import drc
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -2,7 +2,10 @@
 import pytest
 
 from conftest import CELLS
-from secells import BUILD, damage, extract, funcsim, pex
+from secells.paths import BUILD
+from secells.course import damage
+from secells.netlist import extract, pex
+from secells.check import funcsim
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

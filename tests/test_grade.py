@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from secells import BUILD, damage, grade, magic
-from secells.template import template
+from secells.paths import BUILD
+from secells.course import damage, grade
+from secells.draw import magic
+from secells.tech.template import template
 
 CASES = Path(__file__).parent / "cases"
 LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8_1", "sec_dly10_1"],

@@ -17,7 +17,7 @@ def our_gds(request):
 def _fake(kit_cell: str, name: str, mirror=False, nudge_metal1=False) -> Path:
     """A copy of a kit cell, renamed `name`, written to build/kitxor/."""
     import klayout.db as kdb
-    from secells import pdk
+    from secells.tech import pdk
     src = kdb.Layout()
     src.read(str(pdk.KIT_GDS))
     ly = kdb.Layout()
@@ -40,21 +40,21 @@ def _fake(kit_cell: str, name: str, mirror=False, nudge_metal1=False) -> Path:
 
 
 def test_our_cell_is_no_kit_cell(our_gds):
-    from secells import kitxor
+    from secells.check import kitxor
     cell, gds = our_gds
     assert kitxor.equal_kit_cells(gds, cell) == []
 
 
 def test_copy_of_kit_cell_is_found():
-    from secells import kitxor
+    from secells.check import kitxor
     assert kitxor.equal_kit_cells(_fake("sg13g2_dlhrq_1", "sec_fake"), "sec_fake") == ["sg13g2_dlhrq_1"]
 
 
 def test_mirrored_copy_is_found():
-    from secells import kitxor
+    from secells.check import kitxor
     assert "sg13g2_inv_1" in kitxor.equal_kit_cells(_fake("sg13g2_inv_1", "sec_fake_my", mirror=True), "sec_fake_my")
 
 
 def test_altered_copy_is_not_equal():
-    from secells import kitxor
+    from secells.check import kitxor
     assert kitxor.equal_kit_cells(_fake("sg13g2_dlhrq_1", "sec_fake_m1", nudge_metal1=True), "sec_fake_m1") == []

@@ -4,7 +4,8 @@ import re
 import pytest
 
 from _cells import CELLS, _ensure_gds
-from secells import lef
+from secells.tech import lefread
+from secells.views import lef
 
 
 @pytest.fixture(scope="module")
@@ -19,7 +20,7 @@ def test_openroad_reads(lib_lef):
     print(log)
     assert ok, log
     for c in CELLS:
-        w, h = lef.cell_size(c, lib_lef)
+        w, h = lefread.cell_size(c, lib_lef)
         assert re.search(rf"^MASTER {c} {w:g} {h:g} site=CoreSite", log, re.M), log
 
 
@@ -34,7 +35,7 @@ def test_pins_on_metal1(lib_lef, cell):
     for pin, d in CELLS[cell].items():
         assert re.search(rf"PIN {pin}\n    DIRECTION {d.upper()} ;", text)
     assert "USE POWER" in text and "USE GROUND" in text and "SHAPE ABUTMENT" in text
-    pins = lef.parse_pins(lib_lef, cell)
+    pins = lefread.parse_pins(lib_lef, cell)
     assert set(pins) == set(CELLS[cell]) | {"VDD", "VSS"}
     assert all(pins.values())
     assert lef.lef_mismatches(lib_lef, cell, _ensure_gds(cell)) == []
@@ -75,7 +76,7 @@ def test_openroad_rejects_broken_lef(lib_lef, tmp_path, old, new):
 
 def test_committed_lef_equals_regenerated(built, tmp_path):
     """lib/secells.lef is what the current layouts give, byte for byte."""
-    from secells import LIB_DIR
+    from secells.paths import LIB_DIR
     fresh = lef.write_lef(CELLS, tmp_path / "secells.lef")
     assert fresh.read_text() == (LIB_DIR / "secells.lef").read_text(), \
         "lib/secells.lef is stale: run `make` and commit it"

@@ -1,19 +1,20 @@
 """Liberty from our own ngspice runs: OpenSTA reads it, it is reproducible, and one arc of
 every cell re-simulates within 10 % of its table (a halved delay is caught)."""
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from secells import cells, pdk
-from secells import characterize as ch
-from secells import resim
-from secells.corners import CORNERS
+from secells.draw import cells
+from secells.tech import pdk
+from secells.char.spec import load_cell
+from secells.paths import LIB_DIR
+from secells.views.liberty import write_lib_files
+from secells.char import resim
+from secells.tech.corners import CORNERS, lib_path
 
 CELLS = cells.names()
-LIBS = [ch.lib_path(k) for k in CORNERS]
+LIBS = [lib_path(k) for k in CORNERS]
 pytestmark = pytest.mark.xdist_group("liberty")
 
 
@@ -22,12 +23,12 @@ def regenerated(tmp_path_factory):
     """The three Liberty files regenerated from the cells' extracted netlists (cached
     per cell and corner in build/char, keyed on the netlist and the settings)."""
     out = tmp_path_factory.mktemp("lib")
-    return ch.write_library(CELLS, tuple(CORNERS), out_dir=out)
+    return write_lib_files(CELLS, tuple(CORNERS), out_dir=out)
 
 
 def test_committed_liberty_equals_regenerated(regenerated):
     for new in regenerated:
-        old = ch.LIB_DIR / new.name
+        old = LIB_DIR / new.name
         assert old.exists(), f"{old} is not committed"
         assert old.read_bytes() == new.read_bytes(), f"{old} differs from the regenerated file"
 
@@ -43,7 +44,7 @@ def _verilog(cells_):
     """A netlist with one instance of every cell, every pin on a top-level port."""
     ports, body = [], []
     for c in cells_:
-        spec = ch.load_cell(c)
+        spec = load_cell(c)
         conns = []
         for p, d in spec.pins.items():
             net = f"{c}_{p}"
@@ -57,11 +58,11 @@ def _verilog(cells_):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_opensta_reads_and_reports(corner, tmp_path):
-    lib = ch.lib_path(corner)
+    lib = lib_path(corner)
     (tmp_path / "top.v").write_text(_verilog(CELLS))
     clocks = []
     for c in CELLS:
-        spec = ch.load_cell(c)
+        spec = load_cell(c)
         L = spec.liberty
         for key in ("latch", "ff"):
             if key in L:
@@ -90,17 +91,17 @@ def test_opensta_reads_and_reports(corner, tmp_path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_one_arc_resimulates_within_10_percent(cell):
-    c = resim.check(cell, "typ", ch.lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
+    c = resim.check(cell, "typ", lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
     assert c.ok(0.10), str(c)
 
 
 def test_halved_delay_is_caught(tmp_path):
     """Negative control: a copy of the Liberty file with one delay value halved."""
     cell = CELLS[0]
-    good = resim.check(cell, "typ", ch.lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
+    good = resim.check(cell, "typ", lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
     assert good.ok(0.10), str(good)
     bad_lib = tmp_path / "halved.lib"
-    bad_lib.write_text(halve(ch.lib_path("typ").read_text(), cell, "cell_rise", 3, 3))
+    bad_lib.write_text(halve(lib_path("typ").read_text(), cell, "cell_rise", 3, 3))
     bad = resim.check(cell, "typ", bad_lib, table="cell_rise", slew_index=3, load_index=3)
     assert abs(bad.liberty - good.liberty / 2) < 1e-6 * good.liberty + 1e-6
     assert not bad.ok(0.10), f"halved delay not caught: {bad}"
@@ -128,7 +129,7 @@ def halve(text: str, cell: str, table: str, i: int, j: int) -> str:
 def test_unmeasured_point_is_an_error_not_filled():
     """A table point the simulation did not measure stops the writer, naming the table."""
     import numpy as np
-    from secells.liberty import W, LibertyError
+    from secells.views.liberty import W, LibertyError
     w = W()
     w.open("cell (sec_x)")
     w.open("pin (Y)")

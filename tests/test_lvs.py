@@ -2,7 +2,10 @@
 import pytest
 
 from conftest import CELLS
-from secells import BUILD, cells, damage, lvs
+from secells.paths import BUILD
+from secells.draw import cells
+from secells.course import damage
+from secells.check import lvs
 
 TOOLS = {"netgen": lvs.netgen, "klayout": lvs.klayout}
 

@@ -3,7 +3,8 @@ import klayout.db as kdb
 import pytest
 
 from _cells import CELLS, _ensure_gds
-from secells import lef, pinaccess
+from secells.check import geometry
+from secells.check import pinaccess
 
 MIN_POSITIONS = 2
 
@@ -32,10 +33,10 @@ def _shift_pin(gds, cell, pin, dx, out):
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
-    metal = lef.pin_metal(lef.read_cell(gds, cell))[pin]
+    metal = geometry.pin_metal(geometry.read_cell(gds, cell))[pin]
     t = kdb.Trans(int(round(dx / ly.dbu)), 0)
     moved = 0
-    for ld in (lef.L_M1, lef.L_M1PIN, lef.L_M1TXT):
+    for ld in (geometry.L_M1, geometry.L_M1PIN, geometry.L_M1TXT):
         shapes = top.shapes(ly.layer(*ld))
         for s in list(shapes.each()):
             if s.is_text():
@@ -54,7 +55,7 @@ def _shift_pin(gds, cell, pin, dx, out):
                                       for p, d in sorted(CELLS[c].items()) if d == "input"])
 def test_off_grid_pin_is_caught(cell, pin, tmp_path):
     """Negative control: the pin's Metal1 moved by half a Metal2 pitch loses its access."""
-    from secells.template import template
+    from secells.tech.template import template
     half = template().m2_pitch / 2
     gds = _shift_pin(_ensure_gds(cell), cell, pin, half, tmp_path / f"{cell}.gds")
     before = pinaccess.count(_ensure_gds(cell), cell)[pin]

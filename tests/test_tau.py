@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from secells import BUILD, tau
+from secells.paths import BUILD
+from secells.char import tau
 
 CORNERS = ["typ", "slow"]
 TOLERANCE = 0.15           # the Lab 3 check: tau within +-15 % of the reference's

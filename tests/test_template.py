@@ -2,9 +2,9 @@
 import klayout.db as kdb
 import pytest
 
-from secells import pdk
-from secells.rules import R, core_site, routing_layer
-from secells.template import template
+from secells.tech import pdk
+from secells.tech.rules import R, core_site, routing_layer
+from secells.tech.template import template
 
 T = template()
 

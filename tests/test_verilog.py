@@ -5,7 +5,9 @@ import subprocess
 import pytest
 
 from conftest import CELLS
-from secells import cells, liberty, specify
+from secells.draw import cells
+from secells.tech import libread
+from secells.views import specify
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -52,4 +54,4 @@ def test_specify_numbers_catch_a_changed_liberty(tmp_path):
 def test_specify_path_without_liberty_arc_is_an_error(tmp_path):
     text = cells.info("sec_tglat_1").verilog.read_text().replace("(D => Q)", "(D => GATE)", 1)
     with pytest.raises(specify.SpecifyError, match="D -> GATE has no Liberty arc"):
-        specify.numbers("sec_tglat_1", text, liberty.read(specify.TYP_LIB))
+        specify.numbers("sec_tglat_1", text, libread.read(specify.TYP_LIB))

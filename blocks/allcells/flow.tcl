@@ -1,5 +1,5 @@
 # allcells: plain OpenROAD Tcl flow (floorplan -> PDN -> place -> fill -> route -> extract).
-# Driven by secells/block.py, which passes every path through environment variables:
+# Driven by secells/flow/block.py, which passes every path through environment variables:
 #   TECH_LEF KIT_LEF OUR_LEF  NETLIST (synthesised Verilog)  SDC  LIBS (space-separated, may be empty)
 #   DIE_W DIE_H CORE_MARGIN  RCX_RULES  SETRC  OUT (output folder)  THREADS
 # Routing tracks are made on the template's grid (the tech LEF's): Metal2/Metal4 vertical

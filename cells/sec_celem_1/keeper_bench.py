@@ -31,8 +31,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from secells import BUILD, pex, spice  # noqa: E402
-from secells.corners import CORNERS, Corner  # noqa: E402
+from secells.paths import BUILD  # noqa: E402
+from secells.netlist import pex, spice  # noqa: E402
+from secells.tech.corners import CORNERS, Corner  # noqa: E402
 
 CELL = "sec_celem_1"
 LOAD_FF = 5.0

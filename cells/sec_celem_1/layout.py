@@ -7,9 +7,9 @@ One row of columns: VSS/VDD | A | (shared, uncontacted) | B | Y | K | VSS/VDD | 
 A and B are pin bars on their gate contacts; Y and YN are walls on Metal2 tracks.
 Y runs to O's gate in Metal1 on the input row, YN to K's gate on the high one.
 """
-from secells.layout import Cell, frame
-from secells.stick import Diff, Gate, place
-from secells.template import template
+from secells.draw.layout import Cell, frame
+from secells.draw.stick import Diff, Gate, place
+from secells.tech.template import template
 
 T = template()
 IN_ROW, H_ROW = 1.47, 2.12

@@ -9,9 +9,9 @@ keeper inverter and the storage inverter, then the output inverter.  The two
 clock phases cross over the X node: gn in poly (TG1's pMOS gate bends down
 under X into TG2's nMOS gate), gp over it in Metal2.
 """
-from secells.layout import Cell, frame, via1
-from secells.stick import Diff, Gate, place
-from secells.template import template
+from secells.draw.layout import Cell, frame, via1
+from secells.draw.stick import Diff, Gate, place
+from secells.tech.template import template
 
 T = template()
 L_ROW, M_ROW, H_ROW, H2_ROW = 1.36, 1.76, 2.12, 2.18   # band rows between the nMOS and pMOS

@@ -17,9 +17,9 @@ track 1.92 to the pMOS drain at column 6.  The nMOS straps stop low (one cut)
 so that the four input pin bars fit between the nMOS and pMOS straps on the
 band rows y = 1.26 and 1.68.
 """
-from secells.layout import Cell, frame, via1
-from secells.stick import Diff, Gate, place
-from secells.template import template
+from secells.draw.layout import Cell, frame, via1
+from secells.draw.stick import Diff, Gate, place
+from secells.tech.template import template
 
 T = template()
 WN, WP = 0.74, 1.12           # the kit xor2_1's output-stage widths (2-stacks both ways)

@@ -1,0 +1,290 @@
+"""Setup, hold and minimum pulse width by bisection on a 10 % clock-to-output push-out."""
+from __future__ import annotations
+
+import time
+
+from secells.char.deck import run_insts
+from secells.netlist.logic import Expr
+from secells.char.settings import BISECT_STEPS, CONS_TSTEP, CONSTRAINT_INDEX, GLITCH, MIN_LOAD, PUSHOUT
+
+
+def find_cases(bench):
+    """Setup/hold/mpw cases from the behaviour: list of dicts."""
+    L, kind = bench.cell.liberty, bench.cell.kind
+    cases = []
+    if kind == "ff":
+        clk = sorted(Expr(L["ff"]["clocked_on"]).names())[0]
+        cap_edge = 0 if L["ff"]["clocked_on"].strip().startswith("!") else 1
+        data = sorted(Expr(L["ff"]["next_state"]).names() - {clk})
+    elif kind == "latch":
+        clk = sorted(Expr(L["latch"]["enable"]).names())[0]
+        cap_edge = 1 if L["latch"]["enable"].strip().startswith("!") else 0   # closing edge
+        data = sorted(Expr(L["latch"]["data_in"]).names() - {clk})
+    elif kind == "clockgate":
+        clk, data = L["clock_pin"], [L["enable_pin"]]
+        cap_edge = 1 if L.get("clock_gating_integrated_cell", "latch_posedge").endswith("posedge") else 0
+    else:
+        return [], None, None
+    for d in data:
+        for test in ("setup", "hold"):
+            for v in (1, 0):
+                case = _find_case(bench, d, clk, cap_edge, test, v)
+                if case:
+                    cases.append(case)
+    mpw = []
+    for hi in (1, 0):
+        case = _find_mpw(bench, clk, hi)
+        if case:
+            mpw.append(case)
+    return cases, mpw, (clk, cap_edge)
+
+
+def _outcome(bench, ins, st, events):
+    tr = bench.beh.run_events(ins, st, events)
+    return tr
+
+
+def _find_case(bench, d, clk, cap_edge, test, v):
+    """A reachable config where the order of the data and clock edges decides an output."""
+    best = None
+    for ins, st, path in bench.configs:
+        if ins[clk] != 1 - cap_edge:
+            continue
+        if test == "setup":
+            if ins[d] != 1 - v:
+                continue
+            good = [(d, v), (clk, cap_edge)]
+            bad = [(clk, cap_edge), (d, v)]
+        else:
+            if ins[d] != v:
+                continue
+            good = [(clk, cap_edge), (d, 1 - v)]
+            bad = [(d, 1 - v), (clk, cap_edge)]
+        g = _outcome(bench, ins, st, good)
+        b = _outcome(bench, ins, st, bad)
+        out0 = bench.beh.outputs_of(ins, st)
+        for o in bench.cell.outputs:
+            if g[-1][2][o] is None or g[-1][2][o] == b[-1][2][o]:
+                continue
+            # event index at which the good output changes (None: it holds)
+            trig = None
+            prev = out0[o]
+            for k, (_, _, outs) in enumerate(g):
+                if outs[o] != prev:
+                    trig = k
+                    break
+            c = {"test": test, "v": v, "data": d, "clk": clk, "cap_edge": cap_edge,
+                 "config": (ins, st, path), "good": good, "out": o, "final": g[-1][2][o],
+                 "trigger": trig}
+            score = (trig is not None, -len(path))
+            if best is None or score > best[0]:
+                best = (score, c)
+    return best[1] if best else None
+
+
+def _find_mpw(bench, clk, hi):
+    best = None
+    for ins, st, path in bench.configs:
+        if ins[clk] != 1 - hi:
+            continue
+        good = [(clk, hi), (clk, 1 - hi)]
+        g = _outcome(bench, ins, st, good)
+        out0 = bench.beh.outputs_of(ins, st)
+        for o in bench.cell.outputs:
+            if g[-1][2][o] is None or g[-1][2][o] == out0[o]:
+                continue
+            trig = next(k for k, (_, _, outs) in enumerate(g) if outs[o] != out0[o])
+            c = {"test": "mpw", "hi": hi, "clk": clk, "config": (ins, st, path), "good": good,
+                 "out": o, "final": g[-1][2][o], "trigger": trig}
+            if best is None or len(path) < len(best["config"][2]):
+                best = c
+    return best
+
+
+def _constraint_inst(bench, case, param, s_d, s_c, i):
+    """Instance for a setup/hold test at offset `param` (ns)."""
+    d, clk, cap_edge, v = case["data"], case["clk"], case["cap_edge"], case["v"]
+    ins, st, path = case["config"]
+    d_edge = v if case["test"] == "setup" else 1 - v
+    ev, t = bench.timeline(path, 0.7)
+    span = _bracket(bench, s_d, s_c) + 0.3 + bench.full(max(s_d, s_c))
+    T0 = t + span
+    if case["test"] == "setup":
+        td, tc = T0 - param, T0
+    else:
+        td, tc = T0 + param, T0
+    if td < tc:
+        bench.pin_events(ev, d, td, d_edge, s_d)
+        bench.pin_events(ev, clk, tc, cap_edge, s_c)
+    else:
+        bench.pin_events(ev, clk, tc, cap_edge, s_c)
+        bench.pin_events(ev, d, td, d_edge, s_d)
+    tend = T0 + span + 2.0
+    inst = bench.inst(ev, {x: MIN_LOAD for x in bench.cell.outputs}, tend, tstep=CONS_TSTEP)
+    edges = {d: (td, d_edge), clk: (tc, cap_edge)}
+    _add_check(bench, inst, case, i, [(p, *edges[p]) for p, _ in case["good"]], tend,
+                    t_first=min(td, tc))
+    return inst
+
+
+def _add_check(bench, inst, case, i, edges, tend, t_first):
+    """Measures to judge pass/fail: final value, trigger->out delay or glitch.
+
+    `edges` are the scenario's two events (pin, t50, edge) in the order of case["good"];
+    e0/e1 are their measured 50 % crossings, so e1 - e0 is the constraint value."""
+    V, o = bench.vdd, case["out"]
+    inst.meas.append((f"f{i}", f"FIND v({{{o}}}) AT={tend - 0.02:.6g}n"))
+    for k, (p, t, e) in enumerate(edges):
+        inst.meas.append((f"e{k}_{i}", f"WHEN v({{{p}}})={V / 2:g} {'RISE' if e else 'FALL'}=LAST"))
+    ts0 = t_first - 1.0
+    if case["trigger"] is not None:
+        oe = "RISE" if case["final"] else "FALL"
+        inst.meas.append((f"x{i}", f"WHEN v({{{o}}})={V / 2:g} {oe}=LAST"))
+    else:
+        fn = "MAX" if case["final"] == 0 else "MIN"
+        inst.meas.append((f"g{i}", f"{fn} v({{{o}}}) FROM={max(ts0, 0.01):.6g}n TO={tend - 0.02:.6g}n"))
+
+
+def _judge(bench, m, case, i, ref=None):
+    """(pass, delay) for instance i."""
+    V = bench.vdd
+    f = m.get(f"f{i}")
+    if f is None or abs(f - V * case["final"]) > 0.5 * V:
+        return False, None
+    if case["trigger"] is None:
+        g = m.get(f"g{i}")
+        if g is None:
+            return False, None
+        return abs(g - V * case["final"]) <= GLITCH * V, None
+    tt, tx = m.get(f"e{case['trigger']}_{i}"), m.get(f"x{i}")
+    if tt is None or tx is None:
+        return False, None
+    dly = tx - tt
+    if ref is None:
+        return True, dly
+    return dly <= (1 + PUSHOUT) * ref, dly
+
+
+def _bracket(bench, s_d, s_c):
+    """Half-width (ns) of the setup/hold search: internal delays plus the input edges."""
+    return 0.6 + 0.25 * (bench.full(s_d) + bench.full(s_c))
+
+
+def _bisect(bench, cases_pts, make, lo0, hi0, tag):
+    """Parallel bisection: cases_pts is a list of keys; make(key, param, i) -> Inst.
+
+    Pass is expected at hi (large offset/width) and fail at lo.  Returns key -> param.
+    """
+    # reference run at the safe end
+    def safe(key):
+        if hi0 is not None:
+            return hi0
+        return _bracket(bench, CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
+    insts = [make(key, safe(key), j) for j, key in enumerate(cases_pts)]
+    m = run_insts(bench.cell, bench.corner, insts, f"{tag}_ref")
+    ref, lo, hi, ok, actual = {}, {}, {}, {}, {}
+    for j, key in enumerate(cases_pts):
+        case = key[0]
+        p, dly = _judge(bench, m, case, j)
+        ref[key] = dly
+        ok[key] = p
+        if lo0 is None:
+            b = _bracket(bench, CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
+            lo[key], hi[key] = -b, b
+        else:
+            lo[key], hi[key] = lo0, hi0
+    for step in range(BISECT_STEPS):
+        act = [k for k in cases_pts if ok[k]]
+        if not act:
+            break
+        mids = {k: 0.5 * (lo[k] + hi[k]) for k in act}
+        insts = [make(k, mids[k], j) for j, k in enumerate(act)]
+        m = run_insts(bench.cell, bench.corner, insts, f"{tag}_{step}")
+        for j, k in enumerate(act):
+            p, _ = _judge(bench, m, k[0], j, ref[k])
+            if p:
+                hi[k] = mids[k]
+                e0, e1 = m.get(f"e0_{j}"), m.get(f"e1_{j}")
+                if e0 is not None and e1 is not None:
+                    actual[k] = (e1 - e0) * 1e9
+            else:
+                lo[k] = mids[k]
+    # the value: measured pin-to-pin offset at the last passing run, else the intended one
+    return {k: (actual.get(k, hi[k]) if ok[k] else float("nan")) for k in cases_pts}
+
+
+def measure(bench):
+    t0 = time.time()
+    cases, mpw, clkinfo = find_cases(bench)
+    bench.constraints, bench.mpw = [], []
+    if not cases and not mpw:
+        return
+    keys = []
+    for case in cases:
+        for a, s_d in enumerate(CONSTRAINT_INDEX):
+            for b, s_c in enumerate(CONSTRAINT_INDEX):
+                keys.append((id(case), a, b))
+    bycase = {id(c): c for c in cases}
+    ks = [(bycase[k[0]], k[1], k[2]) for k in keys]
+    ks = [tuple([c, a, b]) for c, a, b in ks]
+
+    class K(tuple):
+        def __hash__(self):
+            return hash((id(self[0]), self[1], self[2]))
+
+        def __eq__(self, other):
+            return self[0] is other[0] and self[1] == other[1] and self[2] == other[2]
+    ks = [K(k) for k in ks]
+
+    def make(k, param, j):
+        case, a, b = k
+        return _constraint_inst(bench, case, param, CONSTRAINT_INDEX[a], CONSTRAINT_INDEX[b], j)
+    res = _bisect(bench, ks, make, None, None, "cons") if ks else {}
+    out = {}
+    for k, val in res.items():
+        case, a, b = k
+        typ = f"{case['test']}_{'rising' if case['cap_edge'] else 'falling'}"
+        ent = out.setdefault((case["data"], case["clk"], typ), {})
+        # rise_constraint: the constrained (data) pin's edge that is timed rises
+        d_edge = case["v"] if case["test"] == "setup" else 1 - case["v"]
+        tab = ent.setdefault("rise_constraint" if d_edge else "fall_constraint",
+                             [[None] * len(CONSTRAINT_INDEX) for _ in CONSTRAINT_INDEX])
+        tab[a][b] = val
+    for (d, c, typ), tabs in sorted(out.items()):
+        bench.constraints.append({"pin": d, "related": c, "type": typ, "tables": tabs})
+    # min pulse width
+    mk = []
+    for case in mpw:
+        for a, s in enumerate(CONSTRAINT_INDEX):
+            mk.append(K((case, a, 0)))
+
+    def make_mpw(k, w, j):
+        case, a, _ = k
+        s = CONSTRAINT_INDEX[a]
+        clk, hi = case["clk"], case["hi"]
+        ins, st, path = case["config"]
+        ev, t = bench.timeline(path, 0.7)
+        t1 = t + bench.full(s)
+        bench.pin_events(ev, clk, t1, hi, s)
+        bench.pin_events(ev, clk, t1 + w, 1 - hi, s)
+        tend = t1 + w + bench.full(s) + 2.5
+        inst = bench.inst(ev, {x: MIN_LOAD for x in bench.cell.outputs}, tend, tstep=CONS_TSTEP)
+        inst.meas.append((f"f{j}", f"FIND v({{{case['out']}}}) AT={tend - 0.02:.6g}n"))
+        V = bench.vdd
+        e1, e2 = ("RISE", "FALL") if hi else ("FALL", "RISE")
+        inst.meas.append((f"e0_{j}", f"WHEN v({{{clk}}})={V / 2:g} {e1}=LAST"))
+        inst.meas.append((f"e1_{j}", f"WHEN v({{{clk}}})={V / 2:g} {e2}=LAST"))
+        oe = "RISE" if case["final"] else "FALL"
+        inst.meas.append((f"x{j}", f"WHEN v({{{case['out']}}})={V / 2:g} {oe}=LAST"))
+        return inst
+    if mk:
+        hi_w = 2.0 * bench.full(CONSTRAINT_INDEX[-1]) + 2.0
+        res = _bisect(bench, mk, make_mpw, 0.0, hi_w, "mpw")
+        tabs = {}
+        for k, val in res.items():
+            case, a, _ = k
+            tab = tabs.setdefault("rise_constraint" if case["hi"] else "fall_constraint",
+                                  [None] * len(CONSTRAINT_INDEX))
+            tab[a] = val
+        bench.mpw.append({"pin": mpw[0]["clk"], "tables": tabs})
+    bench.timings["constraints"] = time.time() - t0

@@ -1,0 +1,109 @@
+"""Re-simulate one timing arc of a cell at one table point and compare with a Liberty file.
+
+    python3 -m secells.char.resim CELL [--corner typ] [--lib lib/secells_typ_1p20V_25C.lib]
+                                  [--table cell_rise] [--slew-index 3] [--load-index 3]
+
+The arc is rebuilt from the cell's behaviour exactly as the characterizer does (same
+driver, same sensitizing vector), but simulated alone, in a fresh ngspice run, and
+the delay or transition is compared with the value the Liberty file holds at that
+table point.  The test suite requires agreement within 10 %.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from secells.char import arcs as arcs_of
+from secells.char.bench import Bench
+from secells.char.deck import run_insts
+from secells.char.settings import LOAD_INDEX, SLEW_INDEX
+from secells.char.spec import is_kit, load_cell
+from secells.tech import libread as lb
+from secells.tech import pdk
+from secells.tech.corners import CORNERS, lib_path
+
+
+@dataclass
+class Check:
+    cell: str
+    corner: str
+    arc: str
+    table: str
+    slew: float
+    load: float
+    simulated: float
+    liberty: float
+
+    @property
+    def error(self) -> float:
+        return self.simulated / self.liberty - 1
+
+    def ok(self, tol: float = 0.10) -> bool:
+        return bool(np.isfinite(self.error)) and abs(self.error) <= tol
+
+    def __str__(self):
+        return (f"{self.cell} {self.corner} {self.arc} {self.table}[slew {self.slew:g} ns, load {self.load:g} pF]: "
+                f"simulated {self.simulated:.5g} ns, Liberty {self.liberty:.5g} ns, "
+                f"error {self.error * 100:+.1f} %")
+
+
+def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = "cell_rise",
+          slew_index: int = 3, load_index: int = 3, netlist: Path | None = None,
+          related: str | None = None, output: str | None = None) -> Check:
+    lib = Path(lib or (pdk_lib(cell, corner)))
+    spec = load_cell(cell, netlist)
+    k = Bench(spec, CORNERS[corner])
+    parsed = lb.read(lib)
+    # drivers are tuned with the pin capacitance the Liberty file states
+    for p in spec.inputs:
+        rc = lb.pin_attr(parsed, cell, p, "rise_capacitance")
+        fc = lb.pin_attr(parsed, cell, p, "fall_capacitance")
+        k.pincap[p] = {1: rc, 0: fc}
+    arcs_of.probe_delay(k)     # the same time windows as the characterizer
+    oe_name = "rise" if "rise" in table else "fall"
+    arcs = [a for a in arcs_of.find(k) if a[oe_name]
+            and (related is None or a["related"] == related) and (output is None or a["output"] == output)]
+    if not arcs:
+        raise ValueError(f"{cell}: no arc with a {oe_name} output edge")
+    arc = arcs[0]
+    slew, load = SLEW_INDEX[slew_index], LOAD_INDEX[load_index]
+    ref = lb.timing_table(parsed, cell, arc["output"], arc["related"], table, arc["type"])
+    if ref is None:
+        raise ValueError(f"{lib}: {cell} has no {table} for {arc['related']}->{arc['output']}")
+    insts = []
+    for ci, (ins, st, path, rel_edge) in enumerate(arc[oe_name]):
+        inst, ts, tend = arcs_of.arc_inst(k, arc["related"], arc["output"], oe_name, ins, st, path, rel_edge,
+                                         slew, load, ci)
+        insts.append(inst)
+    m = run_insts(spec, CORNERS[corner], insts, f"resim_{table}_{slew_index}_{load_index}")
+    key = "d" if table.startswith("cell_") else "s"
+    vals = [m.get(f"{key}{ci}", np.nan) * 1e9 for ci in range(len(insts))]
+    sim = float(np.nanmax(vals))
+    return Check(cell, corner, f"{arc['related']}->{arc['output']} {arc['type']}", table, slew, load,
+                 sim, float(ref[slew_index, load_index]))
+
+
+def pdk_lib(cell: str, corner: str) -> Path:
+    return pdk.KIT_LIB[corner] if is_kit(cell) else lib_path(corner)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="re-simulate one arc and compare with Liberty")
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--lib", default=None)
+    ap.add_argument("--table", default="cell_rise")
+    ap.add_argument("--slew-index", type=int, default=3)
+    ap.add_argument("--load-index", type=int, default=3)
+    a = ap.parse_args(argv)
+    c = check(a.cell, a.corner, a.lib, a.table, a.slew_index, a.load_index)
+    print(c)
+    sys.exit(0 if c.ok() else 1)
+
+
+if __name__ == "__main__":
+    main()

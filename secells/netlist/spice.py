@@ -1,0 +1,82 @@
+"""ngspice 45 in batch with the kit's .spiceinit and MOS corner library.
+
+One job: write a deck into a run folder, run `ngspice -b`, return the
+`.measure` results and the log.  Benches (what the deck says) live with
+their users; this module only knows how to run a deck at a corner.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from secells.tech import pdk
+from secells.tech.corners import Corner
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def ngspice_env() -> dict:
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk.PDK_ROOT)
+    env["PDK"] = "ihp-sg13g2"          # the machine's default PDK is sky130A
+    env["OMP_WAIT_POLICY"] = "PASSIVE"  # ngspice spin-waits in OpenMP otherwise
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def corner_header(corner: Corner) -> str:
+    """Model library, temperature and supply parameter for a deck."""
+    return (f".lib cornerMOSlv.lib {corner.mos}\n"
+            f".temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g}\n"
+            ".option reltol=1e-4\n")
+
+
+@dataclass
+class SpiceResult:
+    measures: dict[str, float]
+    log: str
+    run_dir: Path
+
+
+_MEAS_RE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck: str, run_dir: Path, name: str = "bench", timeout: int = 600) -> SpiceResult:
+    """Run `deck` (full text, ending in .end) in `run_dir`; parse `.measure` lines."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk.SPICEINIT, run_dir / ".spiceinit")
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=ngspice_env(),
+                          capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SpiceError(f"ngspice failed on {deck_path}:\n{tail}")
+    measures = {}
+    for m in _MEAS_RE.finditer(log):
+        key = m.group(1).lower()
+        try:
+            measures[key] = float(m.group(2))
+        except ValueError:
+            continue
+    return SpiceResult(measures, log, run_dir)
+
+
+def subckt_ports(netlist: Path | str, cell: str) -> list[str]:
+    """Port order of `.subckt cell ...` in a netlist (extracted ones differ from the CDL)."""
+    text = Path(netlist).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise SpiceError(f"{netlist}: no .subckt {cell}")
+    return [p for p in m.group(1).split() if "=" not in p]

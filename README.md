@@ -28,22 +28,22 @@ PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.
 
 ## Layout of the repository
 
-Data flows one way: rules -> template -> cell layout -> GDS -> checks -> views.
+Data flows one way: rules -> template -> cell layout -> GDS -> netlists -> checks -> characterization
+-> views -> course -> flows. `secells/` has one subpackage per stage, in that order; a module imports
+only from its own stage or below (`tests/test_imports.py` holds the order and fails on an import
+circle, an upward import or a module over 500 lines).
 
 | path | job |
 |---|---|
-| `secells/rules.py` | the kit's rule values by rule name (`R["M1.b"]`) from the KLayout deck's JSON; pitches, offsets and the site from the kit's LEF |
-| `secells/template.py` | the row template: rail width, tie strips, NWell and pSD edges, device regions, Metal1/Metal2 track grid — each computed from named rules |
-| `secells/layout.py`, `secells/stick.py` | layout primitives (rectangles on Magic's layers, contacts, vias, wires, the row frame) and the transistor-column placer |
-| `secells/magic.py` | writes a cell as Magic Tcl and runs `magic -dnull -noconsole`; GDS out |
-| `secells/drc.py`, `secells/lvs.py`, `secells/extract.py`, `secells/pex.py` | kit DRC, LVS (run_lvs.py and netgen), Magic extraction (LVS and RC) |
-| `secells/spice.py`, `secells/funcsim.py` | ngspice runner; the same vectors through the Verilog model (Icarus) and the extracted netlist |
-| `secells/characterize.py`, `secells/liberty.py`, `secells/calibrate.py`, `secells/resim.py` | characterization from our own ngspice runs, Liberty writer, calibration against the kit |
-| `secells/lef.py`, `secells/pinaccess.py` | LEF from the GDS; on-grid Via1 pin-access count |
-| `secells/abutment.py`, `secells/kitxor.py` | KLayout-built abutment arrays (with kit cells); XOR against every kit cell |
-| `secells/damage.py` | damaged copies for negative controls |
-| `secells/cells.py`, `secells/build.py` | the cell list and the build driver |
-| `secells/specify.py` | the Verilog models' specify numbers, rewritten by `make` from the typical Liberty (paths stay hand-written) |
+| `secells/paths.py` | where sources and outputs lie (`build/gds/<cell>.gds`, the RC netlists, `lib/`, `reports/`) |
+| `secells/tech/` | the kit: `pdk` (kit paths), `rules` (rule values by name, `R["M1.b"]`, from the KLayout deck's JSON; pitches and site from the tech LEF), `template` (rail width, ties, NWell/pSD edges, device regions, Metal1/Metal2 grid, each from named rules), `corners` (PVT corners, Liberty file names), `lefread`, `libread` (reading LEF and Liberty text) |
+| `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
+| `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction), `spice` (ngspice runner) |
+| `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells), `kitxor` (XOR against every kit cell) |
+| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty) |
+| `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
+| `secells/course/` | `grade` (the lab graders), `submission` (a student's file as GDS, its frame), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls) |
+| `secells/flow/` | `build` (the build driver run by `make`), `block` / `blockverilog` (the all-cells block), `timing` (step timings) |
 | `cells/<cell>/` | one folder per cell: `layout.py`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`, `cell.toml` (pins, Liberty function, test vectors) |
 | `labs/labN/` | handout, pin plan and grader data per lab |
 | `lib/` | `secells.lef`, `secells_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
@@ -76,7 +76,7 @@ enclosure and Mn.b clearance from any internal Metal2.
 
 - Python 3.11; `klayout` (PyPI) for GDS work in our own code; the kit's `run_drc.py`/`run_lvs.py` run
   under the machine's `$PYTHON_EXE`. `pytest` and `pytest-xdist` run the checks.
-- Characterization is our own ngspice 45 driver (`secells/characterize.py`): on PyPI `lctime` is not
+- Characterization is our own ngspice 45 driver (`secells/char/`): on PyPI `lctime` is not
   served and `charlib` does not fit state-holding cells (no OSDI models in its subprocess mode, no
   power or leakage, no C-element), see `../shared/notes/toolchain.md`. Inputs are driven with the
   waveform of a kit inverter loaded to each table slew (a linear ramp is 5-19 % off); setup/hold by
@@ -96,7 +96,7 @@ enclosure and Mn.b clearance from any internal Metal2.
 
 ## Timings on this machine
 
-Per cell and step, medians of 3 runs: `reports/timing.md` (`python3 -m secells.timing`). The
+Per cell and step, medians of 3 runs: `reports/timing.md` (`python3 -m secells.flow.timing`). The
 kit's DRC deck dominates (11-16 s a cell, mostly start-up); Magic drawing, Magic extraction and
 netgen take under 0.5 s, run_lvs.py about 5 s, the functional vectors in ngspice about 1 s.
 From a fresh clone, `make` took 369 s on 6 cores (the Liberty characterization of 6 cells x 3

@@ -1,11 +1,11 @@
 # allcells: every row cell of secells, placed and routed beside kit cells
 
-    python3 -m secells.block          # flow + DRC + LVS + STA + access points -> build/block/, reports/block.md
+    python3 -m secells.flow.block          # flow + DRC + LVS + STA + access points -> build/block/, reports/block.md
     python3 -m pytest tests/test_block.py
 
 | file | what |
 |---|---|
-| `allcells.v` | the block, **generated** by `secells.block.verilog()` from the cell list (do not edit; `test_committed_verilog_is_generated` fails when it is stale: copy `build/block/allcells.v` over it) |
+| `allcells.v` | the block, **generated** by `secells.flow.block.verilog()` from the cell list (do not edit; `test_committed_verilog_is_generated` fails when it is stale: copy `build/block/allcells.v` over it) |
 | `allcells.sdc` | one 10 ns clock, 2 ns input/output delays |
 | `flow.tcl` | the plain OpenROAD Tcl flow (floorplan, tracks, PDN, placement, fillers, routing, extraction) |
 | `access.tcl` | reads the access points that the detailed router's pin access stored in the routed ODB |

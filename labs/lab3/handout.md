@@ -52,7 +52,7 @@ Run `make grade LAB=3 SUBMISSION=path/to/your_cell.tcl` (a `.mag` or a `.gds` al
 | LVS | 20 | Magic extraction + netgen against the CDL, device sizes included; on a mismatch the first difference is said in words |
 | pin access | 10 | per pin: at least two legal on-grid Via1 positions on the plan's crossings (count shown per pin) |
 | area | 10 | full at or below the reference area, falling to 0 at 1.5x (needs a matching LVS) |
-| tau | 20 | 10 at typical (mos_tt, 1.20 V, 25 C), 10 at slow (mos_ss, 1.08 V, 125 C), ngspice on your Magic RC-extracted layout: tau (A 50 % -> X 50 %, mean of rise and fall; A driven by a kit `sg13g2_inv_1`, X loading a kit `sg13g2_inv_1`, `secells/tau.py`) within +-15 % of the reference's tau at that corner |
+| tau | 20 | 10 at typical (mos_tt, 1.20 V, 25 C), 10 at slow (mos_ss, 1.08 V, 125 C), ngspice on your Magic RC-extracted layout: tau (A 50 % -> X 50 %, mean of rise and fall; A driven by a kit `sg13g2_inv_1`, X loading a kit `sg13g2_inv_1`, `secells/char/tau.py`) within +-15 % of the reference's tau at that corner |
 
 A submission the grader cannot take (no such file, Tcl that Magic rejects, a cell of another name)
 scores 0 with the reason on top of the table. Your Tcl's own `gds write` and `quit` lines are ignored:
