@@ -39,7 +39,7 @@ from pathlib import Path
 from secells.char import arcs, constraints, leakage, pincap
 from secells.char.bench import Bench
 from secells.char.deck import FAILURES, log, write_atomic
-from secells.char.settings import CHAR_DIR, SETTINGS
+from secells.char.settings import CHAR_DIR, DEFAULT_METHOD, SETTINGS, Method
 from secells.char.spec import CellSpec, is_kit, load_cell
 from secells.tech.corners import CORNERS, Corner
 
@@ -62,8 +62,10 @@ def result(b: Bench) -> dict:
     for p in b.cell.inputs:
         c = b.pincap.get(p, {})
         r = b.pincap_range.get(p, {})
+        st = getattr(b, "pincap_states", {}).get(p, {})
         pins[p] = {"rise_capacitance": c.get(1), "fall_capacitance": c.get(0),
-                   "rise_capacitance_range": r.get(1), "fall_capacitance_range": r.get(0)}
+                   "rise_capacitance_range": r.get(1), "fall_capacitance_range": r.get(0),
+                   "rise_states": st.get(1, []), "fall_states": st.get(0, [])}
     return {"cell": b.cell.name, "corner": b.corner.name, "pins": pins,
             "leakage": b.leakage, "arcs": b.arcs, "constraints": b.constraints,
             "mpw": b.mpw, "timings": {k: round(v, 1) for k, v in b.timings.items()}}
@@ -110,23 +112,25 @@ def canonical_netlist(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def cache_key(cell: CellSpec, corner: Corner) -> str:
+def cache_key(cell: CellSpec, corner: Corner, method: Method = DEFAULT_METHOD) -> str:
     h = hashlib.sha1()
     h.update(canonical_netlist(Path(cell.netlist).read_text()).encode() if not is_kit(cell.name)
              else cell.name.encode())
     h.update(json.dumps([SETTINGS, corner.__dict__, cell.kind, cell.pins, cell.liberty],
                         sort_keys=True, default=str).encode())
+    h.update(json.dumps(method.key(), sort_keys=True).encode())
     return h.hexdigest()[:16]
 
 
-def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> dict:
+def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True,
+                 method: Method = DEFAULT_METHOD) -> dict:
     spec = cell if isinstance(cell, CellSpec) else load_cell(cell)
     cor = CORNERS[corner]
-    key = cache_key(spec, cor)
+    key = cache_key(spec, cor, method)
     path = CHAR_DIR / spec.name / f"{corner}_{key}.json"
     if use_cache and path.exists():
         return json.loads(path.read_text())
-    log(f"characterize {spec.name} {corner}")
+    log(f"characterize {spec.name} {corner} ({method.name})")
     if not is_kit(spec.name):
         # snapshot the netlist: the layout side may re-extract it while we simulate
         snap = CHAR_DIR / spec.name / f"{spec.name}_{key}.spice"
@@ -135,7 +139,7 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True) -> d
         spec = CellSpec(spec.name, spec.kind, spec.pins, spec.liberty, snap, spec.kit_counterpart)
     fk = (spec.name, corner)
     n_fail = FAILURES.get(fk, 0)
-    res = run(Bench(spec, cor))
+    res = run(Bench(spec, cor, method))
     if FAILURES.get(fk, 0) > n_fail:
         raise RuntimeError(f"{spec.name} {corner}: {FAILURES[fk] - n_fail} ngspice runs failed "
                            f"(see the log); not cached")

@@ -1,11 +1,11 @@
-"""Setup, hold and minimum pulse width by bisection on a 10 % clock-to-output push-out."""
+"""Setup, hold and minimum pulse width on a 10 % clock-to-output push-out (secells.char.search)."""
 from __future__ import annotations
 
 import time
 
-from secells.char.deck import run_insts
 from secells.netlist.logic import Expr
-from secells.char.settings import BISECT_STEPS, CONS_TSTEP, CONSTRAINT_INDEX, GLITCH, MIN_LOAD, PUSHOUT
+from secells.char.search import grid_search
+from secells.char.settings import CONS_TSTEP, CONSTRAINT_INDEX, GLITCH, MIN_LOAD, MPW_SWING, PUSHOUT
 
 
 def find_cases(bench):
@@ -105,22 +105,29 @@ def _constraint_inst(bench, case, param, s_d, s_c, i):
     """Instance for a setup/hold test at offset `param` (ns)."""
     d, clk, cap_edge, v = case["data"], case["clk"], case["cap_edge"], case["v"]
     ins, st, path = case["config"]
-    d_edge = v if case["test"] == "setup" else 1 - v
-    ev, t = bench.timeline(path, 0.7)
-    span = _bracket(bench, s_d, s_c) + 0.3 + bench.full(max(s_d, s_c))
-    T0 = t + span
-    if case["test"] == "setup":
-        td, tc = T0 - param, T0
+    d_edge = v if case["test"] == "setup" else 1 - case["v"]
+    loads = {x: MIN_LOAD for x in bench.cell.outputs}
+    ev, t, pre = bench.start(path, 0.7, loads, CONS_TSTEP)
+    lead = 0.3 + bench.full(max(s_d, s_c))
+    span = _bracket(bench, s_d, s_c) + lead
+    # the data edge leads the clock edge by `param` (setup) or trails it (hold)
+    dt = -param if case["test"] == "setup" else param
+    if bench.method.fitted_windows:
+        # the first edge `lead` after the preamble, the end as long after the last edge
+        T0 = t + lead + max(0.0, -dt)
+        tend = T0 + max(0.0, dt) + lead + 2.0
     else:
-        td, tc = T0 + param, T0
+        # windows for the widest offset the search may try
+        T0 = t + span
+        tend = T0 + span + 2.0
+    td, tc = T0 + dt, T0
     if td < tc:
         bench.pin_events(ev, d, td, d_edge, s_d)
         bench.pin_events(ev, clk, tc, cap_edge, s_c)
     else:
         bench.pin_events(ev, clk, tc, cap_edge, s_c)
         bench.pin_events(ev, d, td, d_edge, s_d)
-    tend = T0 + span + 2.0
-    inst = bench.inst(ev, {x: MIN_LOAD for x in bench.cell.outputs}, tend, tstep=CONS_TSTEP)
+    inst = bench.inst(ev, loads, tend, tstep=CONS_TSTEP, pre=pre)
     edges = {d: (td, d_edge), clk: (tc, cap_edge)}
     _add_check(bench, inst, case, i, [(p, *edges[p]) for p, _ in case["good"]], tend,
                     t_first=min(td, tc))
@@ -146,23 +153,26 @@ def _add_check(bench, inst, case, i, edges, tend, t_first):
 
 
 def _judge(bench, m, case, i, ref=None):
-    """(pass, delay) for instance i."""
+    """(pass, delay, r, c) for instance i: r is the continuous measure the search
+    interpolates (push-out fraction or glitch fraction of VDD), c its criterion."""
     V = bench.vdd
     f = m.get(f"f{i}")
+    crit = PUSHOUT if case["trigger"] is not None else GLITCH
     if f is None or abs(f - V * case["final"]) > 0.5 * V:
-        return False, None
+        return False, None, None, crit
     if case["trigger"] is None:
         g = m.get(f"g{i}")
         if g is None:
-            return False, None
-        return abs(g - V * case["final"]) <= GLITCH * V, None
+            return False, None, None, crit
+        r = abs(g - V * case["final"]) / V
+        return r <= GLITCH, None, r, crit
     tt, tx = m.get(f"e{case['trigger']}_{i}"), m.get(f"x{i}")
     if tt is None or tx is None:
-        return False, None
+        return False, None, None, crit
     dly = tx - tt
     if ref is None:
-        return True, dly
-    return dly <= (1 + PUSHOUT) * ref, dly
+        return True, dly, None, crit
+    return dly <= (1 + PUSHOUT) * ref, dly, dly / ref - 1, crit
 
 
 def _bracket(bench, s_d, s_c):
@@ -170,47 +180,10 @@ def _bracket(bench, s_d, s_c):
     return 0.6 + 0.25 * (bench.full(s_d) + bench.full(s_c))
 
 
-def _bisect(bench, cases_pts, make, lo0, hi0, tag):
-    """Parallel bisection: cases_pts is a list of keys; make(key, param, i) -> Inst.
-
-    Pass is expected at hi (large offset/width) and fail at lo.  Returns key -> param.
-    """
-    # reference run at the safe end
-    def safe(key):
-        if hi0 is not None:
-            return hi0
-        return _bracket(bench, CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
-    insts = [make(key, safe(key), j) for j, key in enumerate(cases_pts)]
-    m = run_insts(bench.cell, bench.corner, insts, f"{tag}_ref")
-    ref, lo, hi, ok, actual = {}, {}, {}, {}, {}
-    for j, key in enumerate(cases_pts):
-        case = key[0]
-        p, dly = _judge(bench, m, case, j)
-        ref[key] = dly
-        ok[key] = p
-        if lo0 is None:
-            b = _bracket(bench, CONSTRAINT_INDEX[key[1]], CONSTRAINT_INDEX[key[2]])
-            lo[key], hi[key] = -b, b
-        else:
-            lo[key], hi[key] = lo0, hi0
-    for step in range(BISECT_STEPS):
-        act = [k for k in cases_pts if ok[k]]
-        if not act:
-            break
-        mids = {k: 0.5 * (lo[k] + hi[k]) for k in act}
-        insts = [make(k, mids[k], j) for j, k in enumerate(act)]
-        m = run_insts(bench.cell, bench.corner, insts, f"{tag}_{step}")
-        for j, k in enumerate(act):
-            p, _ = _judge(bench, m, k[0], j, ref[k])
-            if p:
-                hi[k] = mids[k]
-                e0, e1 = m.get(f"e0_{j}"), m.get(f"e1_{j}")
-                if e0 is not None and e1 is not None:
-                    actual[k] = (e1 - e0) * 1e9
-            else:
-                lo[k] = mids[k]
-    # the value: measured pin-to-pin offset at the last passing run, else the intended one
-    return {k: (actual.get(k, hi[k]) if ok[k] else float("nan")) for k in cases_pts}
+def _search(bench, keys, make, bounds, tag, floor=None):
+    def judge(m, k, i, ref):
+        return _judge(bench, m, k[0], i, ref)
+    return grid_search(bench.run, judge, make, keys, bounds, bench.method.search, tag, floor)
 
 
 def measure(bench):
@@ -239,7 +212,10 @@ def measure(bench):
     def make(k, param, j):
         case, a, b = k
         return _constraint_inst(bench, case, param, CONSTRAINT_INDEX[a], CONSTRAINT_INDEX[b], j)
-    res = _bisect(bench, ks, make, None, None, "cons") if ks else {}
+    def bounds(k):
+        b = _bracket(bench, CONSTRAINT_INDEX[k[1]], CONSTRAINT_INDEX[k[2]])
+        return -b, b
+    res = _search(bench, ks, make, bounds, "cons") if ks else {}
     out = {}
     for k, val in res.items():
         case, a, b = k
@@ -263,12 +239,13 @@ def measure(bench):
         s = CONSTRAINT_INDEX[a]
         clk, hi = case["clk"], case["hi"]
         ins, st, path = case["config"]
-        ev, t = bench.timeline(path, 0.7)
+        loads = {x: MIN_LOAD for x in bench.cell.outputs}
+        ev, t, pre = bench.start(path, 0.7, loads, CONS_TSTEP)
         t1 = t + bench.full(s)
         bench.pin_events(ev, clk, t1, hi, s)
         bench.pin_events(ev, clk, t1 + w, 1 - hi, s)
         tend = t1 + w + bench.full(s) + 2.5
-        inst = bench.inst(ev, {x: MIN_LOAD for x in bench.cell.outputs}, tend, tstep=CONS_TSTEP)
+        inst = bench.inst(ev, loads, tend, tstep=CONS_TSTEP, pre=pre)
         inst.meas.append((f"f{j}", f"FIND v({{{case['out']}}}) AT={tend - 0.02:.6g}n"))
         V = bench.vdd
         e1, e2 = ("RISE", "FALL") if hi else ("FALL", "RISE")
@@ -278,8 +255,17 @@ def measure(bench):
         inst.meas.append((f"x{j}", f"WHEN v({{{case['out']}}})={V / 2:g} {oe}=LAST"))
         return inst
     if mk:
-        hi_w = 2.0 * bench.full(CONSTRAINT_INDEX[-1]) + 2.0
-        res = _bisect(bench, mk, make_mpw, 0.0, hi_w, "mpw")
+        # the widest pulse tried: two full edges at that slew and 2 ns (was the same for
+        # every slew, 2 x full(2.5 ns) + 2: a 41 ps grid for the fastest edge)
+        def bounds(k):
+            return 0.0, 2.0 * bench.full(CONSTRAINT_INDEX[k[1]]) + 2.0
+
+        def floor(k):
+            return MPW_SWING * CONSTRAINT_INDEX[k[1]]
+        res = _search(bench, mk, make_mpw, bounds, "mpw", floor)
+        # a pulse narrower than a full-swing pulse at that slew is not one a driver of that
+        # slew makes: the reported width is at least MPW_SWING x slew (as the kit's are)
+        res = {k: max(v, floor(k)) if v == v else v for k, v in res.items()}
         tabs = {}
         for k, val in res.items():
             case, a, _ = k

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import time
 
-from secells.char.deck import run_insts
 from secells.char.settings import MIN_LOAD
 
 
@@ -16,9 +15,9 @@ def measure(bench):
         # over microseconds (measured on sg13g2_dlhq_1: 7 nW at 5 ns, 0.65 nW at 200 ns,
         # 0.34 nW from 4 us on): average over 8-10 us, in long steps.
         inst = bench.inst(ev, {o: MIN_LOAD for o in bench.cell.outputs}, t + 10000.0, tstep=20)
-        inst.meas.append((f"l{i}", f"AVG i(Vdd{i}) FROM={t + 8000:.6g}n TO={t + 10000:.6g}n"))
+        inst.meas.append((f"l{i}", f"AVG i({{Vdd}}) FROM={t + 8000:.6g}n TO={t + 10000:.6g}n"))
         insts.append(inst)
-    m = run_insts(bench.cell, bench.corner, insts, "leak")
+    m = bench.run(insts, "leak")
     out = []
     for i, (ins, st, path) in enumerate(bench.configs):
         v = m.get(f"l{i}")

@@ -3,6 +3,8 @@
 Part of every cache key (SETTINGS): a change here re-characterizes every cell."""
 from __future__ import annotations
 
+from dataclasses import asdict, dataclass
+
 from secells.paths import BUILD
 
 # Kit indices (sg13g2_stdcell_*.lib, templates TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4).
@@ -14,6 +16,10 @@ CONSTRAINT_INDEX = [0.0186, 0.51636, 2.5074]                             # ns
 MIN_LOAD = 0.001
 MAX_CAP = 0.3
 PUSHOUT = 0.10          # setup/hold/mpw criterion: 10 % clk->Q push-out
+# Minimum pulse width is reported as at least this times the slew: the 50 %-50 % width of a
+# pulse that reaches 99 % of its swing with linear 20-80 % edges (0.99 / 0.6).  The kit's
+# min_pulse_width tables are exactly 1.650 x slew from 0.516 ns up, at every corner and cell.
+MPW_SWING = 0.99 / 0.6
 GLITCH = 0.10           # fraction of VDD an output may move when it must hold
 BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
@@ -22,8 +28,37 @@ DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
 SETTINGS_VERSION = 10   # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
-                glitch=GLITCH, bisect=BISECT_STEPS, tstep=TSTEP, cons_tstep=CONS_TSTEP, drivers=DRIVERS,
-                version=SETTINGS_VERSION)
+                glitch=GLITCH, bisect=BISECT_STEPS, mpw_swing=MPW_SWING, tstep=TSTEP,
+                cons_tstep=CONS_TSTEP, drivers=DRIVERS, version=SETTINGS_VERSION)
+
+
+
+@dataclass(frozen=True)
+class Method:
+    """How the measurements are run (what is measured is the same for every method).
+
+    legacy: one ngspice process per table point, a full settling time after every output
+    change of a preamble, constraint windows sized for the widest search, plain bisection.
+    fast: up to `loop` points one after another in one ngspice process (secells.char.deck),
+    full settling only before the measured edge, constraint windows fitted to each run's
+    offset, and a secant-guided search that ends on the same grid point as the bisection."""
+    name: str
+    loop: int = 0              # points per ngspice process in a .control loop (0: one per process)
+    dc_start: bool = False     # a one-vector path starts at its DC operating point, edges at once
+    fitted_windows: bool = False   # constraint runs start just before their first edge
+    search: str = "bisect"     # "bisect" | "secant" (same grid, fewer runs)
+    reuse_preamble: bool = False   # one preamble run per state, its node voltages start the points
+    stop_early: bool = False   # an arc run ends when its input and output have settled
+
+    def key(self) -> dict:
+        return asdict(self)
+
+
+LEGACY = Method("legacy")
+FAST = Method("fast", loop=40, dc_start=True, fitted_windows=True, search="secant",
+              reuse_preamble=True, stop_early=True)
+METHODS = {m.name: m for m in (LEGACY, FAST)}
+DEFAULT_METHOD = FAST
 
 CHAR_DIR = BUILD / "char"          # caches and ngspice run folders
 PINCAP_SLEW = 0.0966    # ns, input edge used to integrate the pin charge (over the edge only)

@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -48,20 +49,58 @@ class SpiceResult:
 _MEAS_RE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run(deck: str, run_dir: Path, name: str = "bench", timeout: int = 600) -> SpiceResult:
+class Usage:
+    """CPU seconds (user + system) and the number of ngspice processes, summed per tag.
+
+    Each run's CPU is read from the kernel (wait4) for that child alone, so threads
+    running other cells at the same time do not blur the count."""
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs: dict[str, int] = {}
+        self.cpu: dict[str, float] = {}
+        self.trans: dict[str, int] = {}
+
+    def add(self, tag: str, cpu: float, transients: int = 1):
+        with self.lock:
+            self.runs[tag] = self.runs.get(tag, 0) + 1
+            self.cpu[tag] = self.cpu.get(tag, 0.0) + cpu
+            self.trans[tag] = self.trans.get(tag, 0) + transients
+
+    def total(self, prefix: str) -> tuple[float, int, int]:
+        """(CPU s, processes, transients) of every tag starting with prefix."""
+        with self.lock:
+            ks = [k for k in self.cpu if k.startswith(prefix)]
+            return (sum(self.cpu[k] for k in ks), sum(self.runs[k] for k in ks),
+                    sum(self.trans[k] for k in ks))
+
+
+USAGE = Usage()
+
+
+def run(deck: str, run_dir: Path, name: str = "bench", timeout: int = 600,
+        tag: str | None = None, transients: int = 1) -> SpiceResult:
     """Run `deck` (full text, ending in .end) in `run_dir`; parse `.measure` lines."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk.SPICEINIT, run_dir / ".spiceinit")
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=ngspice_env(),
-                          capture_output=True, text=True, timeout=timeout)
-    log = proc.stdout + proc.stderr
-    (run_dir / f"{name}.log").write_text(log)
+    log_path = run_dir / f"{name}.log"
+    with open(log_path, "w") as lf:
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir, env=ngspice_env(),
+                                stdout=lf, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(timeout, proc.kill)
+        timer.start()
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    USAGE.add(tag or name, ru.ru_utime + ru.ru_stime, transients)
+    log = log_path.read_text(errors="replace")
     if proc.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
         tail = "\n".join(log.splitlines()[-15:])
-        raise SpiceError(f"ngspice failed on {deck_path}:\n{tail}")
+        raise SpiceError(f"ngspice failed on {deck_path} (exit {proc.returncode}):\n{tail}")
     measures = {}
     for m in _MEAS_RE.finditer(log):
         key = m.group(1).lower()
