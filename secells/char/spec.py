@@ -27,6 +27,11 @@ cell.toml schema (cells/<cell>/cell.toml)
     # any kind:    complements = { AN = "A" }   # pin AN is always driven as !A
     #              (e.g. an XOR fed true and complement inputs); arcs are then measured
     #              from A with AN switching the other way at the same time.
+    #              network = { Y = "!(A&B | AN&BN)" }   # optional: what the transistors
+    #              compute from every pin; with it, an arc starts at whichever pin of a
+    #              true/complement pair produces the output edge (A in some states, AN in
+    #              others), so STA sees a late complement input.  `functions` stays the
+    #              logic function for legal inputs.
     # optional:    max_capacitance = 0.3 (pF, per cell)
 """
 from __future__ import annotations

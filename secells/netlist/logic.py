@@ -155,6 +155,7 @@ class Behaviour:
     ff: dict | None = None                  # clocked_on, next_state, clear, preset
     statetable: dict | None = None          # inputs (list), internal (name), rows
     complements: dict[str, str] = field(default_factory=dict)  # pin -> pin it is the complement of
+    network: dict[str, Expr] = field(default_factory=dict)    # output -> what the transistors compute
 
     @property
     def state_names(self) -> list[str]:
@@ -267,6 +268,12 @@ class Behaviour:
             out.append((dict(zip(self.inputs, ins)), dict(zip(self.state_names, st)), path))
         return out
 
+    def network_flips(self, inputs: dict, pin: str, output: str) -> bool:
+        """Whether the output's transistor network changes when `pin` alone flips (its
+        complement still at the old level): the pin that produces the output's edge."""
+        f = self.network[output]
+        return f.eval(inputs) != f.eval(dict(inputs, **{pin: 1 - inputs[pin]}))
+
     def run_events(self, inputs: dict, state: dict, events: list[tuple[str, int]]):
         """Apply single-pin events; return list of (inputs, state, outputs) after each."""
         trace = []
@@ -294,4 +301,5 @@ def from_spec(kind: str, pins: dict, lib: dict) -> Behaviour:
     return Behaviour(kind=kind, inputs=inputs, outputs=outputs,
                      functions={o: Expr(funcs[o]) for o in outputs},
                      latch=lib.get("latch"), ff=lib.get("ff"), statetable=st,
-                     complements=dict(lib.get("complements", {})))
+                     complements=dict(lib.get("complements", {})),
+                     network={o: Expr(e) for o, e in lib.get("network", {}).items()})

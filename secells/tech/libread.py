@@ -62,8 +62,9 @@ def leakage(lib, cell: str) -> dict:
 
 
 def arcs_at(lib, cell: str, si: int, li: int) -> list[dict]:
-    """Every delay arc of a cell with its delay, transition and (unconditional) internal energy at
-    table point [si, li]; a conditional (`when`) arc is a row of its own, its condition in "when"."""
+    """Every delay arc of a cell with its delay, transition and internal energy at table point
+    [si, li]; a conditional (`when`) arc is a row of its own, its condition in "when", with the
+    internal power of the same condition where the library has one (else the unconditional)."""
     c = lib.get_group("cell", cell)
     out = []
     for pin in c.get_groups("pin"):
@@ -78,13 +79,15 @@ def arcs_at(lib, cell: str, si: int, li: int) -> list[dict]:
                 g = t.get_groups(n)
                 if g:
                     row[n] = float(np.array(g[0].get_array("values"))[si, li])
-            for ip in pin.get_groups("internal_power"):
-                if _s(ip["related_pin"]) == _s(t["related_pin"]) and ip["when"] is None:
-                    for n in ("rise_power", "fall_power"):
-                        g = ip.get_groups(n)
-                        if g:
-                            a = np.array(g[0].get_array("values"))
-                            if a.ndim == 2:
-                                row[n] = float(a[si, li])
+            # the internal power of the same condition, else the unconditional one
+            ips = [ip for ip in pin.get_groups("internal_power") if _s(ip["related_pin"]) == row["related"]]
+            same = [ip for ip in ips if (_s(ip["when"]) if ip["when"] is not None else None) == row["when"]]
+            for ip in same or [ip for ip in ips if ip["when"] is None]:
+                for n in ("rise_power", "fall_power"):
+                    g = ip.get_groups(n)
+                    if g and n not in row:
+                        a = np.array(g[0].get_array("values"))
+                        if a.ndim == 2:
+                            row[n] = float(a[si, li])
             out.append(row)
     return out

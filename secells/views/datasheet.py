@@ -141,7 +141,8 @@ def write(cell: str) -> Path:
         if not c:
             continue
         for r in lb.arcs_at(lib, c, SI, LI):
-            L.append(f"| {who}: {r['arc']} | " + " | ".join(
+            cond = f" when `{r['when'].replace('|', chr(92) + '|')}`" if r.get("when") else ""
+            L.append(f"| {who}: {r['arc']}{cond} | " + " | ".join(
                 _fmt(r.get(n), scale=1000, nd=1) for n in
                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")) + " |")
     L.append("")

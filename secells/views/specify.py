@@ -64,13 +64,14 @@ def _worst(groups, names, index=None) -> float | None:
 def numbers(cell: str, text: str, lib) -> str:
     """`text` (the model) with every specify number taken from `lib`."""
     from secells.draw.cells import info
-    # a complement input (A_N) switches with its true pin (A); the Liberty arc is the true pin's
+    # a complement input (A_N) with no Liberty arc of its own switches with its true pin (A)
     complements = info(cell).meta.get("liberty", {}).get("complements", {})
 
     def delay(m):
-        src = complements.get(m["src"], m["src"])
-        ts = [t for t in _timings(lib, cell, m["dst"]) if _s(t["related_pin"]) == src
-              and not (_s(t["timing_type"]) or "combinational").startswith(("setup", "hold", "min_pulse"))]
+        def arcs(src):
+            return [t for t in _timings(lib, cell, m["dst"]) if _s(t["related_pin"]) == src
+                    and not (_s(t["timing_type"]) or "combinational").startswith(("setup", "hold", "min_pulse"))]
+        ts = arcs(m["src"]) or arcs(complements.get(m["src"], m["src"]))
         rise = _worst(ts, ["cell_rise"], (SI, LI))
         fall = _worst(ts, ["cell_fall"], (SI, LI))
         if rise is None or fall is None:

@@ -1,0 +1,100 @@
+"""What the characterizer models, checked without simulating: the xor's transistor network
+against its schematic, the arcs it then has, the pin-capacitance convention in the committed
+Liberty, and the datasheets naming the kit's conditional arcs."""
+import itertools
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from secells.char import arcs
+from secells.char.spec import load_cell
+from secells.netlist import cdl
+from secells.paths import CELLS_DIR
+from secells.tech import libread as lb
+from secells.tech.corners import CORNERS, lib_path
+
+XOR = "sec_xor2c_1"
+
+
+def _drive(sub, values):
+    """Switch-level value of every net: 1/0 where a conducting path reaches only VDD/VSS."""
+    on = [d for d in sub.devices
+          if values.get(d.g) == (1 if d.model.endswith("nmos") else 0)]
+    out = {}
+    for net in sub.nets:
+        seen, todo = {net}, [net]
+        while todo:
+            n = todo.pop()
+            for d in on:
+                for a, b in ((d.d, d.s), (d.s, d.d)):
+                    if a == n and b not in seen and b not in values:
+                        seen.add(b)
+                        todo.append(b)
+                    elif a == n and b in ("VDD", "VSS"):
+                        seen.add(b)
+        hi, lo = "VDD" in seen, "VSS" in seen
+        out[net] = 1 if hi and not lo else 0 if lo and not hi else None
+    return out
+
+
+def test_xor_network_is_the_schematic():
+    """cell.toml's network expression equals the CDL's switch-level output wherever the
+    output is driven, for all 16 combinations of A, A_N, B, B_N (legal or not)."""
+    spec = load_cell(XOR, netlist=CELLS_DIR / XOR / f"{XOR}.cdl")
+    sub = cdl.parse(CELLS_DIR / XOR / f"{XOR}.cdl")
+    f = spec.beh.network["X"]
+    driven = 0
+    for bits in itertools.product((0, 1), repeat=4):
+        ins = dict(zip(("A", "A_N", "B", "B_N"), bits))
+        x = _drive(sub, dict(ins, VDD=1, VSS=0))["X"]
+        if x is not None:
+            driven += 1
+            assert f.eval(ins) == x, ins
+    assert driven >= 12
+
+
+def test_xor_arcs_start_at_the_pin_that_switches_the_output():
+    spec = load_cell(XOR, netlist=CELLS_DIR / XOR / f"{XOR}.cdl")
+    b = SimpleNamespace(cell=spec, beh=spec.beh, configs=spec.beh.known_configs())
+    found = {a["related"]: a for a in arcs.find(b)}
+    assert set(found) == {"A", "A_N", "B", "B_N"}
+    for p, a in found.items():
+        assert a["sense"] == "negative_unate"
+        for ins, st, path, rel in a["rise"] + a["fall"]:
+            partner = {"A": "B", "A_N": "B", "B": "A", "B_N": "A"}[p]
+            # A (B) produces the edge while the other true input is 1, A_N (B_N) while it is 0
+            assert ins[partner] == (0 if p.endswith("_N") else 1), (p, ins)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_committed_liberty_has_complement_arcs(corner):
+    text = lib_path(corner).read_text()
+    cell = text[text.index(f"cell ({XOR})"):]
+    cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
+    for p in ("A", "A_N", "B", "B_N"):
+        assert f'related_pin : "{p}";' in cell, p
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_pin_capacitance_is_the_largest_state(corner):
+    """The library's convention: rise/fall_capacitance is the largest over every reachable state
+    (the top of its range), so it never under-states the load in the state timing uses."""
+    lib = lb.read(lib_path(corner))
+    for c in lib.get_groups("cell"):
+        for pin in c.get_groups("pin"):
+            if lb._s(pin["direction"]) != "input":
+                continue
+            for a in ("rise_capacitance", "fall_capacitance"):
+                nominal = float(pin[a])
+                top = float(re.findall(r"[-\d.e]+", str(pin[a + "_range"]))[-1])
+                assert nominal == pytest.approx(top, rel=1e-6), (c.args[0], pin.args[0], a)
+
+
+def test_datasheet_names_the_kits_conditions():
+    """xor2_1's A->X appears with each of its `when` conditions, never twice the same row."""
+    text = (CELLS_DIR / XOR / "datasheet.md").read_text()
+    rows = [r.split("|")[1].strip() for r in text.splitlines() if r.startswith("| kit: A->X")]
+    assert len(rows) == 3
+    assert len(set(rows)) == 3, rows
+    assert sum("when" in r for r in rows) == 2, rows
