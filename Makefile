@@ -1,13 +1,14 @@
 # secells: soft-error-tolerant standard cells for IHP SG13G2.
 #   make            install what is needed, then build every cell and view
 #   make test       install what is needed, then run every check (pytest)
+#   make bench      legacy vs fast characterization, CPU per cell-corner (reports/bench.md)
 #   make grade LAB=N [SUBMISSION=file]
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build gds test calibrate grade clean
+.PHONY: all setup build gds test calibrate bench grade clean
 
 all: build
 
@@ -34,6 +35,10 @@ test: setup
 calibrate: setup
 	SECELLS_FULL_CALIBRATION=1 $(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests/test_calibration.py
 	$(PYTHON) -m secells.char.calibrate
+
+# legacy vs fast characterization of the six cells and sg13g2_dfrbp_1 at one corner: reports/bench.md
+bench: setup
+	$(PYTHON) -m secells.char.benchmark --corner typ --jobs 4
 
 grade: setup
 	$(PYTHON) -m secells.course.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))

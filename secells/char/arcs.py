@@ -8,7 +8,10 @@ import numpy as np
 from secells.char.settings import LOAD_INDEX, MIN_LOAD, SLEW_INDEX
 from secells.netlist.logic import Expr
 
-STOP_TOL = 1e-4   # an early-stopped run waits for the output within this fraction of VDD of its rail
+# An early-stopped run waits for the output within STOP_TOL x VDD of its rail; from STOP_LOAD
+# up the output is far slower than the cell's internal nodes, whose charge is all drawn by the
+# time the output is within STOP_TOL_LOADED (the load's own charge is counted as delivered)
+STOP_TOL, STOP_LOAD, STOP_TOL_LOADED = 1e-4, 0.05, 1e-2
 
 
 def probe_delay(bench):
@@ -136,7 +139,8 @@ def arc_inst(bench, p, o, oe_name, ins, st, path, rel_edge, slew, load, i, use_i
         # counts the load's charge actually delivered (ve - vs) instead of C*VDD^2
         sh = bench.shapes[slew][rel_edge]
         t99 = t + next(x for x, lv in sh if lv >= 0.99)
-        inst.stop = (t99, o, ">" if oe_name == "rise" else "<", (1 - STOP_TOL if oe_name == "rise" else STOP_TOL) * V)
+        tol = STOP_TOL if load < STOP_LOAD else STOP_TOL_LOADED
+        inst.stop = (t99, o, ">" if oe_name == "rise" else "<", (1 - tol if oe_name == "rise" else tol) * V)
         inst.meas += [(f"q{i}", f"INTEG i({{Vdd}}) FROM={ts:.6g}n"),
                       (f"vs{i}", f"FIND v({{{o}}}) AT={ts:.6g}n")]
     else:
@@ -160,9 +164,10 @@ def _energy(m, i, oe_name, load, vdd):
 
 # table points at which a shortcut is checked against the run without it
 CHECKS = {"ic": [(3, 3)], "stop": [(0, 6)]}
-# the energy's tolerance is E_TOL times the delay's: a flip-flop's internal nodes keep drawing
-# ~0.1 % of the event's charge for ns after the output has settled (sg13g2_dfrbp_1, measured)
-E_TOL = 2.5
+# the energy's tolerance relative to the delay's (2.5 let sg13g2_dfrbp_1's falling outputs stop
+# early, and its power table then moved 1.8 % at the smallest load: its internal nodes keep
+# drawing ~0.1 % of the event's charge for ns after the output has fallen)
+E_TOL = 1.0
 
 
 def verify(bench, arcs, tol=1e-3):

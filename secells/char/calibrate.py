@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -27,8 +28,36 @@ from secells.tech import libread as lb
 from secells.tech.corners import CORNERS
 
 CAL_CELLS = ["sg13g2_inv_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"]
+# kit cells whose Liberty books the other output's load charge on each arc (see compare)
+KIT_BOTH_OUTPUTS = {"sg13g2_dfrbp_1"}
 CAL_CORNERS = ["typ", "slow"]
 DELAY_LIMIT = 0.05
+
+# Measured while closing issue 11 (typ, the kit's schematic netlists); the tables above follow them.
+NOTES = [
+    "- Internal power of the kit's flip-flop: with both Q and Q_N loaded by the table load "
+    "(this characterizer's arcs otherwise load only the arc's own output), CLK->Q power moves from "
+    "-65 % to -4 % and CLK->Q_N from -65 % to -5 %: every clock event charges one output's load from "
+    "VDD, and the kit books half of that on each arc. Ours (other outputs at 1 fF, own load's "
+    "C*VDD^2 removed) is compared after adding 0.5*C*VDD^2. Delays fit better with the other output "
+    "at 1 fF (CLK->Q cell_rise -0.6 % against -2.1 % with both loaded), so the kit's timing runs "
+    "did not load it.",
+    "- Minimum pulse width: the kit's tables are 1.650 x slew exactly from 0.516 ns up, for "
+    "sg13g2_dlhq_1 GATE, sg13g2_dfrbp_1 CLK and RESET_B alike, at typ and slow: a full-swing pulse "
+    "(the 50 %-50 % width of a pulse reaching 99 % of VDD with 20-80 % edges of that slew), not "
+    "what the circuit needs (the same for every cell and corner). Only the 0.0186 ns column is a "
+    "circuit measurement. Our tables now report at least 0.99/0.6 x slew as well; the circuit's "
+    "own limit is what the search finds below that.",
+    "- Pin capacitance: the kit's range on sg13g2_inv_1 (one state) is 2.58-3.27 fF: a range over "
+    "input slew, not state; ours over slews 0.0186-0.174 ns is 2.72-3.24. On the latch and flip-flop "
+    "no single measurement of the schematic gives the kit's numbers: integrated to 98 % of the input "
+    "swing at 0.0966 ns, dlhq_1 GATE is 3.15-3.18 fF in every state against the kit's 1.69 (fall) and "
+    "2.58 (rise); to 80 % of the swing 2.15/2.32; dfrbp_1 CLK 3.65-3.70 against 2.54/2.97 and RESET_B "
+    "3.7-4.7 against 5.07/5.21 (ours below the kit there, above it for the clocks); dfrbp_1 D "
+    "depends on the state (0.97-1.70 fF rise) and the kit's 1.42 lies inside that. Our library's "
+    "nominal is the largest state; the table compares the kit's nominal with our median state, "
+    "and the ranges end to end.",
+]
 
 
 def compare(cell: str, corner: str, res: dict) -> list[dict]:
@@ -75,7 +104,13 @@ def compare(cell: str, corner: str, res: dict) -> list[dict]:
                     lb.timing_table(kit, cell, a["output"], a["related"], t, a["type"]))
         for t in ("rise_power", "fall_power"):
             if t in a["tables"]:
-                rel("internal power", f"{nm} {t}", a["tables"][t],
+                ours = np.array(a["tables"][t], dtype=float)
+                if cell in KIT_BOTH_OUTPUTS:
+                    # the kit's flip-flops book the complementary output's load on each arc:
+                    # every event charges one output's load from VDD, half of it is booked
+                    # (measured: both outputs loaded, CLK->Q -65 % becomes -4 %)
+                    ours = ours + 0.5 * np.array(LOAD_INDEX)[None, :] * CORNERS[corner].vdd ** 2
+                rel("internal power", f"{nm} {t}", ours,
                     lb.power_table(kit, cell, a["output"], a["related"], t))
         for t in ("input_slew_rise", "input_slew_fall"):
             if t in a["tables"]:
@@ -92,7 +127,15 @@ def compare(cell: str, corner: str, res: dict) -> list[dict]:
             absd("min pulse width", f"{c['pin']} {t}", tab, None if ref is None else np.ravel(ref))
     for p, pc in res["pins"].items():
         for a in ("rise_capacitance", "fall_capacitance"):
-            rel("pin capacitance", f"{p} {a}", [pc[a]], [lb.pin_attr(kit, cell, p, a)])
+            # our library books the largest state; the kit's nominal is one state's: compared
+            # with the median over our states, and the two ranges end to end
+            st = [c for _, c in pc.get(a.split("_")[0] + "_states", [])] or [pc[a]]
+            rel("pin capacitance", f"{p} {a} (median state)", [float(np.median(st))],
+                [lb.pin_attr(kit, cell, p, a)])
+            kr = kit.get_group("cell", cell).get_group("pin", p)[a + "_range"]
+            if kr is not None and pc.get(a + "_range"):
+                kr = [float(x) for x in re.findall(r"[-\d.eE]+", str(kr))]
+                rel("pin capacitance range", f"{p} {a}_range (min, max)", list(pc[a + "_range"]), kr[-2:])
     kl = lb.leakage(kit, cell)
     # match our states to the kit's `when` strings by the set of literals
     def lits(w):
@@ -165,6 +208,7 @@ def run(cells=CAL_CELLS, corners=CAL_CORNERS, jobs=None) -> str:
     for (c, k), t in times.items():
         out.append(f"| {c} | {k} | {t.get('pincap', '')} | {t.get('leakage', '')} | {t.get('arcs', '')} | "
                    f"{t.get('constraints', '')} | {t.get('total', '')} |")
+    out += ["", "## Conventions and what the kit's numbers are", "", *NOTES, ""]
     bad = [(k, v) for k, v in summary.items() if k[1] == "delay" and abs(v[0]) > DELAY_LIMIT]
     out += ["", "## Verdict", "",
             ("Median delay difference within 5 % at every corner." if not bad else

@@ -20,7 +20,7 @@ import numpy as np
 from secells.char import arcs as arcs_of
 from secells.char.bench import Bench
 from secells.char.deck import run_insts
-from secells.char.settings import LOAD_INDEX, SLEW_INDEX
+from secells.char.settings import LEGACY, LOAD_INDEX, SLEW_INDEX
 from secells.char.spec import is_kit, load_cell
 from secells.tech import libread as lb
 from secells.tech import pdk
@@ -56,7 +56,7 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
           related: str | None = None, output: str | None = None) -> Check:
     lib = Path(lib or (pdk_lib(cell, corner)))
     spec = load_cell(cell, netlist)
-    k = Bench(spec, CORNERS[corner])
+    k = Bench(spec, CORNERS[corner], LEGACY)     # a whole preamble, one process per point
     parsed = lb.read(lib)
     # drivers are tuned with the pin capacitance the Liberty file states
     for p in spec.inputs:

@@ -11,6 +11,7 @@ parasitic extraction, and shipped with LEF, Liberty, a Verilog model and a datas
 make          # installs the Python packages it needs, then builds every cell and view
 make test     # installs what it needs, then runs every check with pytest (what CI runs: .ci/run)
 make calibrate  # the full calibration against the kit (kit flip-flop too), about 3x longer
+make bench      # legacy vs fast characterization side by side: reports/bench.md
 ```
 
 Both check that the EDA tools (Magic, netgen, ngspice, KLayout, Icarus, Verilator, OpenROAD, OpenSTA)
@@ -40,7 +41,7 @@ circle, an upward import or a module over 500 lines).
 | `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
 | `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction), `spice` (ngspice runner) |
 | `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells), `kitxor` (XOR against every kit cell) |
-| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty) |
+| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
 | `secells/course/` | `grade` (the lab graders), `submission` (a student's file as GDS, its frame), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls) |
 | `secells/flow/` | `build` (the build driver run by `make`), `block` / `blockverilog` (the all-cells block), `timing` (step timings) |
@@ -79,18 +80,35 @@ enclosure and Mn.b clearance from any internal Metal2.
 - Characterization is our own ngspice 45 driver (`secells/char/`): on PyPI `lctime` is not
   served and `charlib` does not fit state-holding cells (no OSDI models in its subprocess mode, no
   power or leakage, no C-element), see `../shared/notes/toolchain.md`. Inputs are driven with the
-  waveform of a kit inverter loaded to each table slew (a linear ramp is 5-19 % off); setup/hold by
-  bisection on a 10 % clk->Q push-out. `liberty-parser` (0.0.29, reads the kit's files) is used only to
-  *read* Liberty (calibration, re-simulation, datasheets); our own writer gives byte-stable output.
-  `numpy` holds the tables. `reports/calibration.md` compares the same characterizer on the kit's
-  inv_1, dlhq_1 and dfrbp_1 with the kit's Liberty: median delay difference -1.9 % (typ), -1.4 % (slow).
-  Pin capacitance is the pin's charge over the input transition (until the driver's waveform reaches
-  98 % of its swing) divided by VDD; after that the output's swing adds Miller charge no driver sees
-  as load. Measured on kit inv_1 with ideal ramps: the charge over the ramp alone is 2.66-3.44 fF
-  against the kit's range 2.57-3.27 fF, over the whole edge 3.75 fF. Ours now: inv_1 +2.4/+0.3 % (typ),
-  -2.5/-2.5 % (slow); median over the 12 kit pins +10.9 % (typ, was +22.1 %). Known gap: latch and
-  flip-flop pins stay -24..+87 %; the kit's nominal is the minimum of its range for clock falls, and
-  which input state it takes needs its own study.
+  waveform of a kit inverter loaded to each table slew (a linear ramp is 5-19 % off); setup/hold on
+  a 10 % clk->Q push-out, searched on a 256-point grid. `liberty-parser` (0.0.29, reads the kit's
+  files) is used only to *read* Liberty (calibration, re-simulation, datasheets); our own writer
+  gives byte-stable output. `numpy` holds the tables.
+- Two ways to run the same measurements (`secells/char/settings.py`, part of the cache key):
+  `LEGACY` (one ngspice process per table point, a full preamble per point, bisection) and `FAST`
+  (the default): up to 40 points per process in a `.control` loop (`alter` of the PWL sources and
+  loads; identical numbers), a preamble simulated once per state and its node voltages reused
+  (`.ic`), runs that stop once input and output have settled (the load's delivered charge then
+  counted exactly), constraint windows fitted to each offset and a secant/galloping search that
+  ends on the bisection's grid point. The two shortcuts that can move a number (`.ic`, stop) are
+  checked per configuration against the run without them and dropped where they differ (the xor's
+  floating stack nodes, the flip-flop's falling outputs). `make bench` (`python3 -m
+  secells.char.benchmark`) runs both on the six cells and `sg13g2_dfrbp_1` and writes
+  `reports/bench.md`: CPU per cell-corner, ratio, runs per table, largest table difference.
+- Conventions: a state-dependent input capacitance is booked at its largest state (every reachable
+  state is measured; `*_capacitance_range` gives both ends), so the nominal never under-states the
+  load in the state timing uses (sec_tglat_1's D: open latch). Minimum pulse width is at least
+  0.99/0.6 x slew (a full-swing pulse), as the kit's tables are. Internal power is the supply's
+  energy minus the load charge of the arc's own output (other outputs at 1 fF), rise and fall
+  averaged. An XOR fed true and complement inputs (`complements` + `network` in cell.toml) has
+  arcs from whichever pin of a pair produces the output edge, so STA sees a late complement input.
+- `reports/calibration.md` compares the same characterizer on the kit's inv_1, dlhq_1 and dfrbp_1
+  with the kit's Liberty, and says which kit numbers are conventions rather than what the kit's
+  schematic gives (flip-flop power books the other output's load; pulse width is 1.65 x slew; pin
+  capacitance of latch and flip-flop pins matches no single window or state). Pin capacitance is
+  the pin's charge over the input transition (until the driver's waveform reaches 98 % of its
+  swing) divided by VDD; after that the output's swing adds Miller charge no driver sees as load
+  (kit inv_1 within 2.4 %).
 - The block flow (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
   tracks on the template's Metal2 grid and needs no power ring; see its README.
 
