@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build gds test calibrate grade clean
+.PHONY: all setup build gds test calibrate grade release clean
 
 all: build
 
@@ -34,6 +34,10 @@ test: setup
 calibrate: setup
 	SECELLS_FULL_CALIBRATION=1 $(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests/test_calibration.py
 	$(PYTHON) -m secells.char.calibrate
+
+# refuses, naming the rows, while the figures list (targets.toml, reports/figures.md) has a row not met
+release: setup
+	$(PYTHON) -m secells.flow.release $(VERSION)
 
 grade: setup
 	$(PYTHON) -m secells.course.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))

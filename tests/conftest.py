@@ -3,7 +3,10 @@
 Under pytest-xdist the controller rebuilds every GDS and extracted netlist before
 the workers start, so no two workers write the same build file.
 """
+import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -14,8 +17,10 @@ sys.path.insert(0, str(ROOT))
 from secells.draw.gds import cell_gds  # noqa: E402
 from secells.draw import cells  # noqa: E402
 from secells.netlist import pex  # noqa: E402
+from secells.flow import figures  # noqa: E402
 
 CELLS = cells.names()
+PLANTED = "SECELLS_PLANTED_SESSION"   # a sub-session that runs a planted test: no build, no figures
 
 
 def pytest_report_header(config):
@@ -23,7 +28,7 @@ def pytest_report_header(config):
 
 
 def pytest_configure(config):
-    if hasattr(config, "workerinput"):     # an xdist worker: the controller has built
+    if hasattr(config, "workerinput") or os.environ.get(PLANTED):   # a worker: the controller has built
         return
     for c in CELLS:
         cell_gds(c, force=True)
@@ -34,3 +39,51 @@ def pytest_configure(config):
 def built():
     """GDS of every cell (fresh: rebuilt by pytest_configure)."""
     return {c: cell_gds(c) for c in CELLS}
+
+
+# ------------------------------------------------------------------ the session's end
+# Nothing is skipped: a skipped or xfailed test fails the session.  The figures list (targets.toml)
+# is measured once the session is over (its CI-time row needs the session's own timing) and its
+# NOT MET rows are printed before pytest's summary line; a figure that cannot be measured fails.
+_T0 = time.time()
+_END: dict = {}
+
+
+def _is_controller(config) -> bool:
+    return not hasattr(config, "workerinput")
+
+
+@pytest.hookimpl(trylast=True)
+def pytest_sessionfinish(session, exitstatus):
+    if not _is_controller(session.config):
+        return
+    rep = session.config.pluginmanager.get_plugin("terminalreporter")
+    stats = rep.stats if rep else {}
+    dodged = [r.nodeid for k in ("skipped", "xfailed", "xpassed") for r in stats.get(k, [])]
+    if dodged:
+        _END["dodged"] = dodged
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+    if session.config.getoption("collectonly") or os.environ.get(PLANTED):
+        return
+    cpu = sum(getattr(resource.getrusage(w), f) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+              for f in ("ru_utime", "ru_stime"))
+    figures.session_record(time.time() - _T0, cpu)
+    try:
+        rows = figures.measure(per_run=True)
+        _END["figures"] = figures.not_met_list(rows)
+        figures.REPORT.write_text(figures.report([r for r in rows if r.figure not in figures._per_run_names()]))
+    except figures.FigureError as e:
+        _END["figures"] = f"FIGURES BROKEN: {e}"
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if not _is_controller(config):
+        return
+    if "dodged" in _END:
+        terminalreporter.write_sep("=", "nothing may be skipped", red=True)
+        for n in _END["dodged"]:
+            terminalreporter.write_line(f"skipped or xfailed: {n}")
+    if "figures" in _END:
+        terminalreporter.write_sep("=", "figures list (targets.toml)")
+        terminalreporter.write_line(_END["figures"])

@@ -1,4 +1,5 @@
-"""Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> Verilog specify numbers -> datasheets.
+"""Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> Verilog specify numbers -> datasheets
+-> the figures list (reports/figures.md).
 
     python3 -m secells.flow.build [cells...]       # GDS (Magic), LEF, Liberty, reports
     python3 -m secells.flow.build --gds-only [cells...]
@@ -33,7 +34,8 @@ def main(argv=None) -> int:
     print("Liberty written")
     specify.update(names)       # the models' specify numbers follow the typical Liberty
     datasheet.main(["--cells", *names])
-    return 0
+    from secells.flow import figures
+    return figures.main([])     # reports/figures.md and the rows not met
 
 
 if __name__ == "__main__":

@@ -1,0 +1,286 @@
+"""The figures list: every promise of targets.toml measured from what the build produced.
+
+    python3 -m secells.flow.figures            # write reports/figures.md, print the rows NOT MET
+    python3 -m secells.flow.figures --ci       # also the per-run rows (CI time), from build/ci/session.json
+
+A row not met is listed, never hidden; a row that cannot be measured raises FigureError (a broken
+check: CI fails on it).  Rows marked per_run (CI time) change every run, so they stay out of the
+committed report and are printed by `make test` at the end of its log.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from secells.char.settings import DATASHEET_LOAD_I, DATASHEET_SLEW_I
+from secells.char.spec import cell_area
+from secells.check import pinaccess
+from secells.draw import cells
+from secells.paths import BUILD, REPORTS, ROOT, gds_path
+from secells.tech import libread, pdk
+from secells.tech.corners import lib_path
+
+TARGETS = ROOT / "targets.toml"
+REPORT = REPORTS / "figures.md"
+CI_SESSION = BUILD / "ci" / "session.json"
+PER_RUN = {"ci_minutes"}
+
+
+class FigureError(RuntimeError):
+    """A figure that cannot be measured: its input is missing or unreadable."""
+
+
+@dataclass
+class Row:
+    figure: str
+    subject: str
+    value: float
+    bound: str            # "<= 1.10"
+    unit: str = ""
+    note: str = ""
+
+    @property
+    def met(self) -> bool:
+        op, x = parse_bound(self.bound)
+        return self.value <= x if op == "<=" else self.value >= x
+
+    @property
+    def gap(self) -> str:
+        if self.met:
+            return ""
+        _, x = parse_bound(self.bound)
+        return f"{self.value - x:+.3g}{self.unit}"
+
+
+def parse_bound(b: str) -> tuple[str, float]:
+    m = re.fullmatch(r"\s*(<=|>=)\s*([-+\d.eE]+)\s*", str(b))
+    if not m:
+        raise FigureError(f"{TARGETS}: bound {b!r} is not '<= x' or '>= x'")
+    return m.group(1), float(m.group(2))
+
+
+def load_targets(path: Path = TARGETS) -> list[dict]:
+    try:
+        figs = tomllib.loads(Path(path).read_text())["figure"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as e:
+        raise FigureError(f"{path}: {e}") from None
+    for f in figs:
+        for key in ("name", "measure", "bound"):
+            if key not in f:
+                raise FigureError(f"{path}: figure {f.get('name', '?')!r} has no {key!r}")
+        parse_bound(f["bound"])
+        if f["measure"] not in MEASURES:
+            raise FigureError(f"{path}: figure {f['name']!r}: no measure named {f['measure']!r} "
+                              f"(known: {', '.join(sorted(MEASURES))})")
+    return figs
+
+
+# ------------------------------------------------------------------ what the build produced
+def _lib(corner: str):
+    p = lib_path(corner)
+    if not p.exists():
+        raise FigureError(f"{p} is missing: run `make`")
+    return libread.read(p)
+
+
+def _kit_pairs(fig: dict) -> list[tuple[str, str]]:
+    out = []
+    for c in cells.names():
+        kit = cells.info(c).meta.get("kit_counterpart")
+        if kit and c not in fig.get("exclude", []):
+            out.append((c, kit))
+    return out
+
+
+def _arc_table(lib, cell: str) -> dict[str, dict]:
+    """related->pin -> the worst (max) of each quantity over the arc's conditions."""
+    out: dict[str, dict] = {}
+    for r in libread.arcs_at(lib, cell, DATASHEET_SLEW_I, DATASHEET_LOAD_I):
+        key = f"{r['related']}->{r['pin']}"
+        d = out.setdefault(key, {})
+        for q in ("cell_rise", "cell_fall", "rise_power", "fall_power"):
+            if r.get(q) is not None:
+                d[q] = max(d.get(q, -np.inf), r[q])
+    return out
+
+
+def delay_vs_kit(fig: dict) -> list[Row]:
+    rows = []
+    for corner in fig["corners"]:
+        ours_lib, kit_lib = _lib(corner), libread.read(pdk.KIT_LIB[corner])
+        for cell, kit in _kit_pairs(fig):
+            ours, theirs = _arc_table(ours_lib, cell), _arc_table(kit_lib, kit)
+            ratios = [(ours[a][q] / theirs[a][q], f"{a} {q}") for a in ours if a in theirs
+                      for q in ("cell_rise", "cell_fall") if q in ours[a] and q in theirs[a]]
+            if not ratios:
+                raise FigureError(f"{cell}: no delay arc matches one of {kit} ({corner})")
+            v, arc = max(ratios)
+            rows.append(Row(fig["name"], f"{cell} {corner} vs {kit}", round(v, 3), fig["bound"], "x",
+                            f"worst: {arc}"))
+    return rows
+
+
+def area_vs_kit(fig: dict) -> list[Row]:
+    return [Row(fig["name"], f"{c} vs {k}", round(cell_area(c) / cell_area(k), 3), fig["bound"], "x",
+                f"{cell_area(c):.2f} / {cell_area(k):.2f} um2") for c, k in _kit_pairs(fig)]
+
+
+def leakage_vs_kit(fig: dict) -> list[Row]:
+    rows = []
+    for corner in fig["corners"]:
+        ours_lib, kit_lib = _lib(corner), libread.read(pdk.KIT_LIB[corner])
+        for c, k in _kit_pairs(fig):
+            a = float(ours_lib.get_group("cell", c)["cell_leakage_power"])
+            b = float(kit_lib.get_group("cell", k)["cell_leakage_power"])
+            rows.append(Row(fig["name"], f"{c} {corner} vs {k}", round(a / b, 3), fig["bound"], "x",
+                            f"{a:.1f} / {b:.1f} pW"))
+    return rows
+
+
+def energy_vs_kit(fig: dict) -> list[Row]:
+    rows = []
+    for corner in fig["corners"]:
+        ours_lib, kit_lib = _lib(corner), libread.read(pdk.KIT_LIB[corner])
+        for c, k in _kit_pairs(fig):
+            ours, theirs = _arc_table(ours_lib, c), _arc_table(kit_lib, k)
+            pairs = [(ours[a][q], theirs[a][q]) for a in ours if a in theirs
+                     for q in ("rise_power", "fall_power") if q in ours[a] and q in theirs[a]]
+            if not pairs:
+                raise FigureError(f"{c}: no internal-power arc matches one of {k} ({corner})")
+            a, b = (float(np.mean(x)) for x in zip(*pairs))
+            rows.append(Row(fig["name"], f"{c} {corner} vs {k}", round(a / b, 3), fig["bound"], "x",
+                            f"{a * 1000:.2f} / {b * 1000:.2f} fJ"))
+    return rows
+
+
+def pin_access(fig: dict) -> list[Row]:
+    rows = []
+    for c in cells.names():
+        g = gds_path(c)
+        if not g.exists():
+            raise FigureError(f"{g} is missing: run `make`")
+        acc = pinaccess.count(g, c)
+        pins = [p for p, d in cells.info(c).pins.items() if d in ("input", "output")]
+        missing = [p for p in pins if p not in acc]
+        if missing:
+            raise FigureError(f"{c}: pin(s) {', '.join(missing)} not found in {g}")
+        n, p = min((len(acc[p]), p) for p in pins)
+        rows.append(Row(fig["name"], c, n, fig["bound"], "", f"fewest on {p}"))
+    return rows
+
+
+def calibration(fig: dict) -> list[Row]:
+    path = REPORTS / "calibration.md"
+    if not path.exists():
+        raise FigureError(f"{path} is missing: run `make calibrate`")
+    text = path.read_text()
+    rows = []
+    for corner in fig["corners"]:
+        sec = re.search(rf"^## {corner} \(.*?$(.*?)(?=^## |\Z)", text, re.M | re.S)
+        if not sec:
+            raise FigureError(f"{path}: no section for corner {corner}")
+        for q in fig["quantities"]:
+            m = re.search(rf"^\| {re.escape(q)} \| \d+ \| \d+ \| ([-+\d.]+) (%|ps) \|", sec.group(1), re.M)
+            if not m:
+                raise FigureError(f"{path}: no median for {q!r} at {corner}")
+            unit = m.group(2)
+            bound = fig["bound"] if unit == "%" else fig["bound_ps"]
+            rows.append(Row(fig["name"], f"{q} {corner}", abs(float(m.group(1))), bound, f" {unit}",
+                            f"median {m.group(1)} {unit}"))
+    return rows
+
+
+def ci_minutes(fig: dict) -> list[Row]:
+    if not CI_SESSION.exists():
+        raise FigureError(f"{CI_SESSION} is missing: it is written at the end of `make test`")
+    s = json.loads(CI_SESSION.read_text())
+    if s["cores"] <= 2:
+        v, note = s["wall_s"] / 60, f"wall time on {s['cores']} cores"
+    else:
+        v, note = s["cpu_s"] / 2 / 60, (f"CPU {s['cpu_s'] / 60:.1f} min / 2 (wall {s['wall_s'] / 60:.1f} min "
+                                         f"on {s['cores']} cores)")
+    return [Row(fig["name"], "make test", round(v, 1), fig["bound"], " min", note)]
+
+
+MEASURES = {f.__name__: f for f in (delay_vs_kit, area_vs_kit, leakage_vs_kit, energy_vs_kit, pin_access,
+                                    calibration, ci_minutes)}
+
+
+# ------------------------------------------------------------------ the list
+def measure(per_run: bool = False, targets: Path = TARGETS) -> list[Row]:
+    """Every row; FigureError naming every figure that could not be measured."""
+    rows, broken = [], []
+    for fig in load_targets(targets):
+        if fig["measure"] in PER_RUN and not per_run:
+            continue
+        try:
+            rows += MEASURES[fig["measure"]](fig)
+        except FigureError as e:
+            broken.append(f"{fig['name']}: {e}")
+        except Exception as e:  # noqa: BLE001 - any failure to measure is a broken check, named
+            broken.append(f"{fig['name']}: {type(e).__name__}: {e}")
+    if broken:
+        raise FigureError("figures that cannot be measured:\n  " + "\n  ".join(broken))
+    return rows
+
+
+def not_met(rows: list[Row]) -> list[Row]:
+    return [r for r in rows if not r.met]
+
+
+def report(rows: list[Row]) -> str:
+    bad = not_met(rows)
+    L = ["# Figures", "",
+         "Generated by `python3 -m secells.flow.figures` from targets.toml and what the build produced; "
+         "do not edit. Per-run figures (CI time) are printed at the end of every `make test`.", "",
+         f"{len(rows) - len(bad)} of {len(rows)} rows met; {len(bad)} not met.", "",
+         "| figure | subject | value | bound | met | gap | note |", "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| {r.figure} | {r.subject} | {r.value:g}{r.unit} | {r.bound}{r.unit} | "
+                 f"{'yes' if r.met else 'NO'} | {r.gap} | {r.note} |")
+    return "\n".join(L) + "\n"
+
+
+def not_met_list(rows: list[Row]) -> str:
+    bad = not_met(rows)
+    head = f"FIGURES NOT MET: {len(bad)} of {len(rows)} rows (targets.toml; reports/figures.md)"
+    return "\n".join([head] + [f"  {r.figure} | {r.subject}: {r.value:g}{r.unit}, bound {r.bound}{r.unit}"
+                               f" (gap {r.gap}) {r.note}" for r in bad])
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--ci", action="store_true", help="include the per-run rows (build/ci/session.json)")
+    args = ap.parse_args(argv)
+    try:
+        rows = measure(per_run=args.ci)
+    except FigureError as e:
+        print(f"figures: {e}", file=sys.stderr)
+        return 2
+    REPORT.write_text(report([r for r in rows if r.figure not in _per_run_names()]))
+    print(not_met_list(rows))
+    return 0
+
+
+def _per_run_names() -> set[str]:
+    return {f["name"] for f in load_targets() if f["measure"] in PER_RUN}
+
+
+def session_record(wall_s: float, cpu_s: float) -> Path:
+    """build/ci/session.json: the test session's own timing (for the CI-time figure)."""
+    CI_SESSION.parent.mkdir(parents=True, exist_ok=True)
+    CI_SESSION.write_text(json.dumps({"wall_s": round(wall_s, 1), "cpu_s": round(cpu_s, 1),
+                                      "cores": len(os.sched_getaffinity(0))}))
+    return CI_SESSION
+
+
+if __name__ == "__main__":
+    sys.exit(main())

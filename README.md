@@ -26,6 +26,22 @@ PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.
 | `sec_dly6_1`, `sec_dly8_1`, `sec_dly10_1` | 3 | delay elements of 6/8/10 inverters | `sg13g2_dlygate4sd3_1` |
 | `sec_xor2c_1` | 4 | XOR fed true and complement inputs (paper Fig. 7) | `sg13g2_xor2_1` |
 
+## Figures not yet met, and releases
+
+The library's promises in numbers live in one list, `targets.toml`: delay, area, leakage and
+internal energy against each cell's kit counterpart (typ and slow), on-grid pin access, the
+characterizer's calibration medians, and `make test`'s time on two cores. Each row names the function
+of `secells/flow/figures.py` that measures it from what the build produced. `make` writes
+`reports/figures.md` (met and not met, value, bound, gap); `make test` measures the list again after
+the session and prints the rows NOT MET just above pytest's summary line. A row not met does not fail
+CI; a row that cannot be measured does. Nothing else may be skipped: a skipped or xfailed test fails
+the session (`tests/conftest.py`).
+
+```sh
+make release VERSION=x.y.z   # writes VERSION and a CHANGELOG.md entry; refuses, naming the rows,
+                             # while the figures list has a row (needs a finished make and make test)
+```
+
 ## Layout of the repository
 
 Data flows one way: rules -> template -> cell layout -> GDS -> netlists -> checks -> characterization
@@ -43,7 +59,7 @@ circle, an upward import or a module over 500 lines).
 | `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
 | `secells/course/` | `grade` (the lab graders), `submission` (a student's file as GDS, its frame), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls) |
-| `secells/flow/` | `build` (the build driver run by `make`), `block` / `blockverilog` (the all-cells block), `timing` (step timings) |
+| `secells/flow/` | `build` (the build driver run by `make`), `block` / `blockverilog` (the all-cells block), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
 | `cells/<cell>/` | one folder per cell: `layout.py`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`, `cell.toml` (pins, Liberty function, test vectors) |
 | `labs/labN/` | handout, pin plan and grader data per lab |
 | `lib/` | `secells.lef`, `secells_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
