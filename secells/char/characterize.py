@@ -31,7 +31,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -41,6 +40,7 @@ from secells.char.bench import Bench
 from secells.char.deck import FAILURES, log, write_atomic
 from secells.char.settings import CHAR_DIR, SETTINGS
 from secells.char.spec import CellSpec, is_kit, load_cell
+from secells.netlist.pex import canonical_netlist
 from secells.tech.corners import CORNERS, Corner
 
 
@@ -67,47 +67,6 @@ def result(b: Bench) -> dict:
     return {"cell": b.cell.name, "corner": b.corner.name, "pins": pins,
             "leakage": b.leakage, "arcs": b.arcs, "constraints": b.constraints,
             "mpw": b.mpw, "timings": {k: round(v, 1) for k, v in b.timings.items()}}
-
-
-def canonical_netlist(text: str) -> str:
-    """The extracted netlist with its elements in a canonical order and names.
-
-    Magic writes the same extraction with its coupling capacitors in a different order
-    (and so numbering) from run to run; electrically identical, but ngspice's results
-    then differ in the last digits, and the Liberty file is no longer reproducible byte
-    for byte.  Two-terminal R/C elements get their nodes sorted; elements are sorted and
-    renumbered per type."""
-    text = re.sub(r"\n\+", " ", text)
-    out, elems, inside = [], [], False
-    for line in text.splitlines():
-        ls = line.strip()
-        if not ls or ls.startswith("*"):
-            continue
-        low = ls.lower()
-        if low.startswith(".subckt"):
-            inside = True
-            out.append(ls)
-            continue
-        if low.startswith(".ends"):
-            kinds = {}
-            for typ, rest in sorted(elems):
-                kinds[typ] = kinds.get(typ, 0) + 1
-                out.append(f"{typ}{kinds[typ]} {rest}")
-            out.append(ls)
-            elems, inside = [], False
-            continue
-        if inside and ls[0].upper() in "RCX":
-            f = ls.split()
-            typ = f[0][0].upper()
-            if typ in "RC" and len(f) >= 4:
-                a, b = sorted(f[1:3])
-                rest = " ".join([a, b] + f[3:])
-            else:
-                rest = " ".join(f[1:])
-            elems.append((typ, rest))
-        else:
-            out.append(ls)
-    return "\n".join(out) + "\n"
 
 
 def cache_key(cell: CellSpec, corner: Corner) -> str:

@@ -1,6 +1,8 @@
 """Parasitic-extracted netlist of a cell (Magic RC), built on demand."""
 from __future__ import annotations
 
+import re
+
 from pathlib import Path
 
 from secells.paths import rcx_path
@@ -20,3 +22,44 @@ def extract(cell: str) -> Path:
         if out.exists() and out.stat().st_mtime > gds.stat().st_mtime:
             return out
         return magic_extract.rc_netlist(gds, cell)
+
+
+def canonical_netlist(text: str) -> str:
+    """The extracted netlist with its elements in a canonical order and names.
+
+    Magic writes the same extraction with its coupling capacitors in a different order
+    (and so numbering) from run to run; electrically identical, but ngspice's results
+    then differ in the last digits, and the Liberty file is no longer reproducible byte
+    for byte.  Two-terminal R/C elements get their nodes sorted; elements are sorted and
+    renumbered per type."""
+    text = re.sub(r"\n\+", " ", text)
+    out, elems, inside = [], [], False
+    for line in text.splitlines():
+        ls = line.strip()
+        if not ls or ls.startswith("*"):
+            continue
+        low = ls.lower()
+        if low.startswith(".subckt"):
+            inside = True
+            out.append(ls)
+            continue
+        if low.startswith(".ends"):
+            kinds = {}
+            for typ, rest in sorted(elems):
+                kinds[typ] = kinds.get(typ, 0) + 1
+                out.append(f"{typ}{kinds[typ]} {rest}")
+            out.append(ls)
+            elems, inside = [], False
+            continue
+        if inside and ls[0].upper() in "RCX":
+            f = ls.split()
+            typ = f[0][0].upper()
+            if typ in "RC" and len(f) >= 4:
+                a, b = sorted(f[1:3])
+                rest = " ".join([a, b] + f[3:])
+            else:
+                rest = " ".join(f[1:])
+            elems.append((typ, rest))
+        else:
+            out.append(ls)
+    return "\n".join(out) + "\n"
