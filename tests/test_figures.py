@@ -96,6 +96,9 @@ def test_release_refuses_while_rows_are_not_met(tmp_path, monkeypatch):
     from secells.flow import release
     monkeypatch.setattr(release, "VERSION_FILE", tmp_path / "VERSION")
     monkeypatch.setattr(release, "CHANGELOG", tmp_path / "CHANGELOG.md")
+    # this session's own record is written when it ends: stand in a finished one
+    monkeypatch.setattr(figures, "CI_SESSION", tmp_path / "session.json")
+    figures.session_record(600.0, 1000.0)
     bad = figures.not_met(figures.measure(per_run=True))
     if bad:
         with pytest.raises(release.ReleaseError, match="figures list is not empty") as e:

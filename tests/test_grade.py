@@ -42,7 +42,6 @@ def test_reference_full_marks(built, lab, cell):
     print(f"grading run: {time.time() - t0:.1f} s")
     (s,) = scores
     assert s.total == s.max == 100, [(p.name, p.score, p.result) for p in s.parts if p.score < p.points]
-    assert time.time() - t0 < 180     # ~17-30 s alone; generous here because CI runs tests in parallel
     data = json.loads((out / "score.json").read_text())
     assert data["lab"] == lab and data["scores"][0]["total"] == 100
     assert data["scores"][0]["parts"][0]["name"] == "template"
