@@ -154,6 +154,15 @@ def report(taus: dict[tuple[str, str], Tau]) -> str:
     return "\n".join(rows)
 
 
+def reference_tau(cell: str, corner: str) -> float:
+    """Mean tau (s) of a delay cell at a corner, from reports/tau.md (kept current by tests/test_tau.py)."""
+    text = REPORT.read_text()
+    row = re.search(rf"^\| {re.escape(cell)} \|(.*)$", text, re.M)
+    if not row:
+        raise ValueError(f"{REPORT}: no reference tau for {cell}")
+    return float(row.group(0).strip("|").split("|")[{"typ": 4, "slow": 8}[corner]]) * 1e-12
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=REPORT)
@@ -168,3 +177,4 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+

@@ -147,15 +147,6 @@ class Score:
 
 
 # ------------------------------------------------------------------ the parts
-def reference_tau(cell: str, corner: str) -> float:
-    """Mean tau (s) of the reference, from reports/tau.md (kept current by tests/test_tau.py)."""
-    text = tau.REPORT.read_text()
-    row = re.search(rf"^\| {re.escape(cell)} \|(.*)$", text, re.M)
-    if not row:
-        raise GradeError(f"{tau.REPORT}: no reference tau for {cell}")
-    return float(row.group(0).strip("|").split("|")[{"typ": 4, "slow": 8}[corner]]) * 1e-12
-
-
 # ------------------------------------------------------------------ grading one cell
 def _safe(part: Part, fn, *a):
     try:
@@ -287,7 +278,7 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
 def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path):
     cell = plan.cell
     if plan.lab == 3:
-        ref = reference_tau(cell, corner)
+        ref = tau.reference_tau(cell, corner)
         tag = "_grade_" + re.sub(r"\W", "_", str(work.relative_to(BUILD) if work.is_relative_to(BUILD)
                                                  else work))[-80:]
         try:
