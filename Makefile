@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build gds test calibrate grade release clean
+.PHONY: all setup build gds dist test calibrate grade release clean
 
 all: build
 
@@ -26,6 +26,10 @@ build: setup
 
 gds: setup
 	$(PYTHON) -m secells.flow.build --gds-only
+
+# the library as users take it (kit layout: lef/ lib/ gds/ cdl/ spice/ verilog/ doc/) under build/dist/
+dist: build
+	$(PYTHON) -m secells.flow.dist
 
 test: setup
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup tests
