@@ -6,6 +6,11 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
+# every tool the flow calls (yosys: the block flow's synthesis; bwrap: the graders' sandbox)
+TOOLS := magic netgen ngspice iverilog vvp verilator yosys openroad sta klayout bwrap
+# what $(PYTHON_EXE) imports to run the kit's run_drc.py and run_lvs.py
+KIT_DECK_MODULES := klayout.db
 
 .PHONY: all setup build gds dist test calibrate grade release clean
 
@@ -16,9 +21,16 @@ setup: build/.setup-done
 build/.setup-done: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for t in magic netgen ngspice iverilog verilator openroad sta klayout; do \
+	@command -v bwrap >/dev/null || { apt-get update -qq && apt-get install -y -qq bubblewrap; } \
+	  || { echo "missing tool: bwrap (Debian bubblewrap), needed to sandbox submissions"; exit 1; }
+	@for t in $(TOOLS); do \
 	  command -v $$t >/dev/null || { echo "missing tool on PATH: $$t"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP kit at $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -x "$(PYTHON_EXE)" || { echo "PYTHON_EXE=$(PYTHON_EXE): no such Python (runs the kit's run_drc.py/run_lvs.py)"; exit 1; }
+	@for m in $(KIT_DECK_MODULES); do \
+	  "$(PYTHON_EXE)" -c "import $$m" 2>/dev/null || { echo "$(PYTHON_EXE) cannot import $$m (the kit's DRC/LVS decks need it)"; exit 1; }; done
+	@bwrap --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp --unshare-all --die-with-parent true \
+	  || { echo "bwrap is installed but cannot make a sandbox here"; exit 1; }
 	@touch $@
 
 build: setup

@@ -1,7 +1,8 @@
 """The same vectors through the Verilog model (Icarus) and the extracted netlist (ngspice).
 
 Each vector sets the inputs, waits one step, then samples every output.  The
-samples must agree at each corner; an output the model leaves at x is not compared.
+samples must agree at each corner; an output the model leaves at x is not compared, and a
+comparison of fewer samples than there are vectors is no comparison: TooFewSamples.
 """
 from __future__ import annotations
 
@@ -17,6 +18,10 @@ from secells.tech.corners import CORNERS
 STEP_NS = 2.0      # long enough for the slow corner; edges are EDGE_PS
 EDGE_PS = 50
 LOAD_FF = 5.0
+
+
+class TooFewSamples(RuntimeError):
+    """Fewer samples were compared than there are vectors: the check cannot pass."""
 
 
 @dataclass
@@ -111,13 +116,15 @@ def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
     vectors = _vectors(info)
     model = run_model(info, vectors, verilog, work)
     sp = run_spice(info, vectors, netlist, corner, work)
-    if len(model) != len(vectors):
-        raise RuntimeError(f"{cell}: Icarus gave {len(model)} samples for {len(vectors)} vectors")
-    out = []
+    out, compared = [], 0
     for k, (m, s) in enumerate(zip(model, sp)):
         for p in info.outputs:
-            if m[p] in "xz":
+            if m.get(p, "x") in "xz" or p not in s:
                 continue
+            compared += 1
             if m[p] != s[p]:
                 out.append(Mismatch(k, p, m[p], s[p]))
+    if len(model) != len(vectors) or len(sp) != len(vectors) or compared < len(vectors):
+        raise TooFewSamples(f"{cell} at {corner}: {compared} output sample(s) compared for {len(vectors)} "
+                            f"vectors (model {len(model)} rows, ngspice {len(sp)} rows)")
     return out

@@ -20,12 +20,25 @@ Parts and points (labs/labN/pinplan.toml names the cell, its CDL and its pins):
   function     20  typ 10 + slow 10, ngspice on the Magic RC-extracted netlist:
                    Labs 1, 2, 4 the cell's [test] vectors against its Verilog model;
                    Lab 3 tau (secells.char.tau) within +-15 % of the reference (reports/tau.md)
-A part that cannot be checked (no GDS, wrong cell name, a tool refusing the input) scores
-0 with a message saying why; the grader itself never stops with a traceback.
+A part that cannot be checked (a tool refusing the input) scores 0 with a message saying why;
+the grader itself never stops with a traceback.
+
+Tcl and .mag run in Magic inside a sandbox (secells.course.sandbox: everything read-only but the
+submission's own folder, no network, a time and a memory limit); the lab's reference data are
+read before and checked unchanged after (secells.course.refdata), and graded against those copies.
+The template part reads the geometry of every layer (secells.course.frame): shapes past the
+prBoundary, beyond what the kit's own cells put there, lose the template points, and the area
+score reads the geometry's extent, not the outline.
+
+Exit status: 0 graded with full marks, 1 graded with points lost, 2 not gradable (the message
+names the file and the problem: no such file, an empty file, Tcl that Magic rejects, a cell of
+another name, an unreadable GDS, two top cells, layers the kit does not have, a cell over
+100 sites, a script that loops, runs out of memory or writes outside its folder).
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import re
 import shutil
@@ -39,14 +52,16 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from secells.paths import BUILD, ROOT
+from secells.paths import gds_path
 from secells.draw.gds import cell_gds, gds_labels
 from secells.draw import cells
 from secells.check import drc, funcsim, lvs, pinaccess
 from secells.netlist import extract, spice
 from secells.char import tau
 from secells.check.geometry import read_cell
+from secells.course import frame, refdata, sandbox
 from secells.course.feedback import first_function_mismatch, lvs_words
-from secells.course.submission import GradeError, check_template, gds_cells, to_gds
+from secells.course.submission import GradeError, gds_cells, to_gds
 from secells.tech.template import template
 
 LABS_DIR = ROOT / "labs"
@@ -147,6 +162,17 @@ class Score:
 
 
 # ------------------------------------------------------------------ the parts
+def reference_tau(cell: str, corner: str, text: str | None = None) -> float:
+    """Mean tau (s) of the reference: secells.char.tau.reference_tau, or from `text`, the report
+    (reports/tau.md) as read before the submission ran."""
+    if text is None:
+        return tau.reference_tau(cell, corner)
+    row = re.search(rf"^\| {re.escape(cell)} \|(.*)$", text, re.M)
+    if not row:
+        raise GradeError(f"{tau.REPORT}: no reference tau for {cell}")
+    return float(row.group(0).strip("|").split("|")[{"typ": 4, "slow": 8}[corner]]) * 1e-12
+
+
 # ------------------------------------------------------------------ grading one cell
 def _safe(part: Part, fn, *a):
     try:
@@ -161,7 +187,7 @@ def _safe(part: Part, fn, *a):
 
 
 def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
-              skip: set[str] = frozenset()) -> Score:
+              skip: set[str] = frozenset(), ref: refdata.Snapshot | None = None) -> Score:
     t0 = time.time()
     parts = {n: Part(n, p) for n, p in POINTS.items()}
     if plan.lab == 3:
@@ -171,10 +197,10 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
     lvs_ok, has_devices = threading.Event(), threading.Event()
 
     def p_template(part):
-        ok, bad, _ = check_template(gds, cell)
-        part.score = part.points if ok else 0
-        part.result = "row height, site multiple, rails: ok" if ok else bad[0]
-        part.detail += bad[1:]
+        part.score = part.points if fr.ok else 0
+        part.result = "row height, site multiple, rails, every shape inside the frame: ok" if fr.ok \
+            else fr.problems[0]
+        part.detail += fr.problems[1:]
 
     def p_pins(part):
         labels = gds_labels(gds, cell)
@@ -233,6 +259,8 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
         a, ra = width * height, ref_width * h
         ratio = a / ra
         part.result = f"{width:g} x {height:g} = {a:.3f} um2, {ratio:.2f}x the reference ({ra:.3f} um2)"
+        if (width, height) != (fr.width, fr.height):
+            part.result += f" (the geometry's extent; the outline says {fr.width:g} x {fr.height:g})"
         if not tmpl_ok:
             part.result += "; no points: the cell frame is not a row cell"
         elif not lvs_ok.is_set():
@@ -244,9 +272,10 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
         net = extract.rc_netlist(gds, cell, work / "pex")
         for c in CORNERS:
             part = parts_f[c]
-            _safe(part, _function_corner, plan, net, c, work)
+            _safe(part, _function_corner, plan, net, c, work, ref)
 
-    tmpl_ok, _, (width, height) = check_template(gds, cell)
+    fr = frame.inspect(gds, cell)
+    tmpl_ok, (width, height) = fr.ok, fr.extent
     ref_width = read_cell(ref_gds, cell).width
     with ThreadPoolExecutor(max_workers=2) as ex:
         if "drc" in skip:
@@ -275,14 +304,21 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
     return s
 
 
-def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path):
+def _tau(cell: str, corner: str, net: Path, work: Path) -> tau.Tau:
+    """The Lab 3 tau bench (secells.char.tau.deck), run in the grader's own folder."""
+    res = spice.run(tau.deck(cell, net, corner), work / "tau" / corner, "tau")
+    if "tau_rise" not in res.measures or "tau_fall" not in res.measures:
+        raise spice.SpiceError(f"{cell} at {corner}: X never crossed VDD/2")
+    return tau.Tau(res.measures["tau_rise"], res.measures["tau_fall"])
+
+
+def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path,
+                     snap: refdata.Snapshot | None = None):
     cell = plan.cell
     if plan.lab == 3:
-        ref = tau.reference_tau(cell, corner)
-        tag = "_grade_" + re.sub(r"\W", "_", str(work.relative_to(BUILD) if work.is_relative_to(BUILD)
-                                                 else work))[-80:]
+        ref = reference_tau(cell, corner, snap.text(tau.REPORT) if snap else None)
         try:
-            t = tau.measure(cell, corner, netlist=net, tag=tag)
+            t = _tau(cell, corner, net, work)
         except spice.SpiceError as e:
             part.score = 0
             part.result = (f"no tau: X does not follow A through the extracted cell "
@@ -295,7 +331,12 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path)
                        f"reference {ref * 1e12:.1f} ps: {dev:+.1%} "
                        f"{'within' if ok else 'OUTSIDE'} +-{TAU_BAND:.0%}")
         return
-    bad = funcsim.compare(cell, net, corner, work=work / "sim")
+    verilog = snap.copy(cells.info(cell).verilog, work / "reference") if snap else None
+    try:
+        bad = funcsim.compare(cell, net, corner, verilog=verilog, work=work / "sim")
+    except funcsim.TooFewSamples as e:
+        part.score, part.result = 0, f"not compared: {e}"
+        return
     nvec = len(cells.info(cell).meta["test"]["vectors"])
     what = {1: "latch transparency and hold", 2: "truth table with both hold states",
             4: "XOR table over the legal true/complement inputs"}.get(plan.lab, "vectors")
@@ -316,8 +357,40 @@ def _zero(plan: Plan, submission: str, why: str, t0: float) -> Score:
                  re.sub(r"\s+", " ", why).strip().rstrip(";"))
 
 
+def _reference_gds(cell: str) -> Path:
+    """The reference's GDS, as built (built now only if missing: grading writes nothing else)."""
+    p = gds_path(cell)
+    return p if p.exists() else cell_gds(cell)
+
+
+def _gradable(gds: Path, label: str, lab: int, lab_plans: dict[str, Plan]) -> Plan:
+    """The lab's plan for the submitted cell; GradeError (not gradable) naming the file and why."""
+    tops, all_cells = gds_cells(gds, label)
+    if not tops:
+        raise GradeError(f"{label}: holds no cell")
+    if len(tops) > 1:
+        raise GradeError(f"{label}: has {len(tops)} top cells ({', '.join(sorted(tops))}); a submission "
+                         f"is one cell (with its subcells under it)")
+    names = [n for n in lab_plans if n == tops[0]]
+    if not names:
+        want = " or ".join(lab_plans)
+        raise GradeError(f"{label}: the submission's cell is named {tops[0]}; "
+                         f"Lab {lab} asks for a cell named {want}")
+    fr = frame.inspect(gds, tops[0])
+    if fr.unknown_layers:
+        lds = ", ".join(f"{a}/{b}" for a, b in fr.unknown_layers)
+        raise GradeError(f"{label}: has shapes on layer(s) {lds}, which the SG13G2 kit does not have "
+                         f"(is it a layout for this kit?)")
+    site = template().site_width
+    if fr.extent[0] > frame.MAX_SITES * site + 1e-9:
+        raise GradeError(f"{label}: the cell's geometry is {fr.extent[0]:g} um wide, "
+                         f"{fr.extent[0] / site:.0f} sites; a lab cell is at most {frame.MAX_SITES} sites")
+    return lab_plans[names[0]]
+
+
 def grade(lab: int, submission: Path | None = None, out: Path | None = None,
-          cells_: list[str] | None = None, skip: set[str] = frozenset()) -> list[Score]:
+          cells_: list[str] | None = None, skip: set[str] = frozenset(),
+          limits: sandbox.Limits = sandbox.Limits()) -> list[Score]:
     """Grade a submission (or the lab's reference cells); write <out>/score.json."""
     out = Path(out or BUILD / "grade" / f"lab{lab}").resolve()
     lab_plans = plans(lab)
@@ -336,22 +409,34 @@ def grade(lab: int, submission: Path | None = None, out: Path | None = None,
         sub = Path(submission)
         first = next(iter(lab_plans.values()))
         try:
-            gds = to_gds(sub, out / "submission")
-            tops, all_cells = gds_cells(gds)
-            names = [n for n in lab_plans if n in all_cells]
-            if not names:
-                want = " or ".join(lab_plans)
-                raise GradeError(f"the submission's cell is named {', '.join(tops) or '(none)'}; "
-                                 f"Lab {lab} asks for a cell named {want}")
-            plan = lab_plans[names[0]]
-            scores.append(grade_gds(plan, gds, out / "submission" / plan.cell, sub.name,
-                                    cell_gds(plan.cell), skip))
+            # the lab's reference data, read before the submission runs
+            snap = refdata.take(LABS_DIR / f"lab{lab}" / "pinplan.toml", list(lab_plans),
+                                [p.cdl for p in lab_plans.values()], [tau.REPORT] if lab == 3 else [])
+            work = out / "submission"
+            gds = to_gds(sub, work, limits)
+            changed = snap.changed()
+            if changed:
+                raise GradeError(f"{sub.name}: the lab's reference data changed while it ran "
+                                 f"({', '.join(p.name for p in changed)}): not graded; tell the course staff")
+            plan = _gradable(gds, sub.name, lab, lab_plans)
+            cell_work = work / plan.cell
+            plan = dataclasses.replace(plan, cdl=snap.copy(plan.cdl, cell_work / "reference"))
+            scores.append(grade_gds(plan, gds, cell_work, sub.name, _reference_gds(plan.cell), skip, snap))
         except GradeError as e:
             scores.append(_zero(first, sub.name, str(e), t0))
+        except sandbox.SandboxError as e:
+            scores.append(_zero(first, sub.name, f"not graded: {e}", t0))
     out.mkdir(parents=True, exist_ok=True)
     (out / "score.json").write_text(json.dumps({"lab": lab, "scores": [s.to_json() for s in scores]},
                                                indent=1))
     return scores
+
+
+def exit_code(scores: list[Score]) -> int:
+    """0 every cell graded with full marks, 1 graded with points lost, 2 not gradable."""
+    if not scores or any(s.error for s in scores):
+        return 2
+    return 0 if all(s.total >= s.max for s in scores) else 1
 
 
 def main(argv=None) -> int:
@@ -360,6 +445,10 @@ def main(argv=None) -> int:
     ap.add_argument("--submission", type=Path)
     ap.add_argument("--cell", action="append", help="with no submission: grade only this reference cell")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--time-limit", type=float, default=sandbox.Limits.seconds,
+                    help="seconds Magic may run a submitted script (default %(default)g)")
+    ap.add_argument("--memory-limit", type=int, default=sandbox.Limits.memory_mb,
+                    help="MB of memory a submitted script may use (default %(default)d)")
     ap.add_argument("--plan", action="store_true",
                     help="print the pin plan derived from the lab's reference cell(s) (for maintainers)")
     args = ap.parse_args(argv)
@@ -369,7 +458,8 @@ def main(argv=None) -> int:
                 if cells.info(name).meta.get("lab") == args.lab:
                     print(derive_plan(name))
             return 0
-        scores = grade(args.lab, args.submission, args.out, args.cell)
+        scores = grade(args.lab, args.submission, args.out, args.cell,
+                       limits=sandbox.Limits(args.time_limit, args.memory_limit))
     except GradeError as e:
         print(f"grade: {e}", file=sys.stderr)
         return 2
@@ -378,7 +468,11 @@ def main(argv=None) -> int:
         print()
     out = Path(args.out or BUILD / "grade" / f"lab{args.lab}")
     print(f"score written to {out / 'score.json'}")
-    return 0
+    code = exit_code(scores)
+    for s in scores:
+        if s.error:
+            print(f"grade: {s.error}", file=sys.stderr)
+    return code
 
 
 if __name__ == "__main__":

@@ -74,29 +74,45 @@ _BENIGN = ("Scaled tech values", "Loading", "No cell selected", "is being create
            "Couldn't find def corresponding to box")  # extresist, after the netlist is out
 
 
-def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:
-    """Run a Magic Tcl script in batch; raise MagicError naming the script if Magic rejects it."""
-    script = Path(script).resolve()
-    if not script.exists():
-        raise MagicError(f"{script}: no such Magic script")
-    cwd.mkdir(parents=True, exist_ok=True)
-    # Wrap so a Tcl error ends Magic with a marker instead of waiting at a prompt.
-    cwd = Path(cwd).resolve()
+def wrap_script(script: Path, cwd: Path) -> Path:
+    """A wrapper in `cwd` that sources `script` so a Tcl error ends Magic with a marker
+    instead of waiting at a prompt."""
+    script, cwd = Path(script).resolve(), Path(cwd).resolve()
     wrapper = cwd / f".run_{script.stem}.tcl"
     wrapper.write_text(
         f"if {{[catch {{source {{{script}}}}} secerr]}} {{\n"
         f"  puts \"SECELLS-TCL-ERROR: $secerr\"\n  quit -noprompt\n}}\nquit -noprompt\n")
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.MAGICRC),
-                           str(wrapper)], cwd=cwd, capture_output=True, text=True,
-                          timeout=timeout, stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (cwd / f"{script.stem}.magic.log").write_text(log)
+    return wrapper
+
+
+def argv(wrapper: Path) -> list[str]:
+    """Magic in batch on a script, with the kit's rc file."""
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.MAGICRC), str(wrapper)]
+
+
+def check_log(log: str, script: Path) -> None:
+    """MagicError naming the script if Magic's log says it rejected the script."""
     m = re.search(r"SECELLS-TCL-ERROR: (.*)", log)
     if m:
         raise MagicError(f"{script}: Magic rejected the script: {m.group(1)}")
     bad = [l for l in _ERR.findall(log) if not any(b in l for b in _BENIGN)]
     if bad:
         raise MagicError(f"{script}: Magic reported: " + "; ".join(bad[:5]))
+
+
+def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:
+    """Run a Magic Tcl script in batch; raise MagicError naming the script if Magic rejects it."""
+    script = Path(script).resolve()
+    if not script.exists():
+        raise MagicError(f"{script}: no such Magic script")
+    cwd.mkdir(parents=True, exist_ok=True)
+    cwd = Path(cwd).resolve()
+    wrapper = wrap_script(script, cwd)
+    proc = subprocess.run(argv(wrapper), cwd=cwd, capture_output=True, text=True,
+                          timeout=timeout, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (cwd / f"{script.stem}.magic.log").write_text(log)
+    check_log(log, script)
     return log
 
 
