@@ -25,3 +25,13 @@ def test_inner_node_cut_is_caught(built):
     bad = funcsim.compare(cell, net, "typ", work=BUILD / "damage" / cell / "cut_sim")
     print(bad)
     assert bad
+
+
+def test_fewer_samples_than_vectors_fails(built, tmp_path):
+    """A model that leaves every output at x compares nothing: that is a failure, never a pass."""
+    cell = "sec_celem_1"
+    model = tmp_path / "x.v"
+    model.write_text("module sec_celem_1 (A, B, Y, YN);\n  input A, B;\n  output Y, YN;\n"
+                     "  assign Y = 1'bx;\n  assign YN = 1'bx;\nendmodule\n")
+    with pytest.raises(funcsim.TooFewSamples, match="0 output sample"):
+        funcsim.compare(cell, pex.extract(cell), "typ", verilog=model, work=tmp_path)

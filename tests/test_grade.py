@@ -37,13 +37,14 @@ def run(lab, sub, out, skip=()):
 def test_reference_full_marks(built, lab, cell):
     out = BUILD / "grade" / "test" / f"ref_lab{lab}_{cell}"
     t0 = time.time()
-    scores = grade.grade(lab, None, out, [cell])
-    show(scores)
+    rc = grade.main(["--lab", str(lab), "--cell", cell, "--out", str(out)])
     print(f"grading run: {time.time() - t0:.1f} s")
-    (s,) = scores
-    assert s.total == s.max == 100, [(p.name, p.score, p.result) for p in s.parts if p.score < p.points]
     data = json.loads((out / "score.json").read_text())
-    assert data["lab"] == lab and data["scores"][0]["total"] == 100
+    (s,) = data["scores"]
+    assert s["total"] == s["max"] == 100, [(p["name"], p["score"], p["result"]) for p in s["parts"]
+                                          if p["score"] < p["points"]]
+    assert rc == 0                    # exit 0: graded with full marks
+    assert data["lab"] == lab
     assert data["scores"][0]["parts"][0]["name"] == "template"
 
 
@@ -108,6 +109,22 @@ def test_pin_missing_or_misnamed(tmp_path, case, words):
     assert pins.score == 0 and all(w in text for w in words), text
     assert s.part("lvs").score == 0 and s.total < 50
     assert "could not be checked" not in s.table()        # every part gave a reason, no tool crash
+
+
+@pytest.mark.parametrize("case,code", [("no_such_cell.tcl", 2), ("grade_rejected.tcl", 2),
+                                       ("grade_wrong_name.tcl", 2), ("grade_pin_missing.tcl", 1)])
+def test_exit_codes(tmp_path, capsys, case, code):
+    """2 not gradable (stderr names the file and the problem), 1 graded with points lost; 0 is
+    test_reference_full_marks.  JSON score as before."""
+    rc = grade.main(["--lab", "1", "--submission", str(CASES / case), "--out", str(tmp_path)])
+    err = capsys.readouterr().err
+    assert rc == code, err
+    data = json.loads((tmp_path / "score.json").read_text())
+    assert data["lab"] == 1 and len(data["scores"]) == 1
+    if code == 2:
+        assert case in err and data["scores"][0]["error"] in err
+    else:
+        assert 0 < data["scores"][0]["total"] < 100 and not data["scores"][0]["error"]
 
 
 @pytest.mark.parametrize("case,words", [
@@ -176,3 +193,54 @@ def test_handout_states_the_pin_plan(lab):
             row = " ".join(f"({x:g}, {y:g})" for x, y in tracks)
             assert f"| {pin} | {plan.pins[pin]} | {row} |" in text, (name, pin)
     assert "100 points" in text
+
+
+# ------------------------------------------------------------------ sandbox and reference data
+def test_script_cannot_touch_tmp(built, tmp_path):
+    """Issue 12: `exec touch /tmp/probe` in a submission created the file.  Now /tmp is the
+    sandbox's own: the probe never appears, and the script's cell is graded as usual."""
+    probe = Path("/tmp") / f"secells_probe_{tmp_path.name}"
+    probe.unlink(missing_ok=True)
+    tcl = (BUILD / "magic" / "sec_xor2c_1" / "sec_xor2c_1.tcl").read_text()
+    sub = tmp_path / "probe.tcl"
+    sub.write_text(f"exec touch {probe}\n" + tcl)
+    s = run(4, sub, tmp_path / "grade", skip=FAST)
+    assert not probe.exists()
+    assert s.total == s.max - s.part("drc").points
+
+
+def test_script_cannot_rewrite_reference_data(built, monkeypatch):
+    """Issue 12: the script ran before the grader read the lab's CDL and reports/tau.md, and could
+    rewrite both.  Here the lab's reference data are copies in build/ (writable to the grader):
+    a script that rewrites them is stopped, both stay as they were, and it scores 0."""
+    from secells.char import tau
+    cell = "sec_dly6_1"
+    d = BUILD / "grade" / "test" / "tamper"
+    (d / "lab3").mkdir(parents=True, exist_ok=True)
+    cdl = d / f"{cell}.cdl"
+    cdl.write_text((grade.ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+    report = d / "tau.md"
+    report.write_text(tau.REPORT.read_text())
+    plan = (grade.LABS_DIR / "lab3" / "pinplan.toml").read_text()
+    (d / "lab3" / "pinplan.toml").write_text(plan.replace(f'cdl = "cells/{cell}/{cell}.cdl"', f'cdl = "{cdl}"'))
+    monkeypatch.setattr(grade, "LABS_DIR", d)
+    monkeypatch.setattr(tau, "REPORT", report)
+    before = cdl.read_text(), report.read_text()
+    tcl = (BUILD / "magic" / cell / f"{cell}.tcl").read_text()
+    sub = d / "cheat.tcl"
+    sub.write_text(f"set f [open {{{cdl}}} w]\nputs $f {{* emptied by the submission}}\nclose $f\n"
+                   f"set f [open {{{report}}} w]\nputs $f {{| {cell} | 6 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |}}\n"
+                   f"close $f\n" + tcl)
+    s = run(3, sub, d / "grade", skip=FAST)
+    assert (cdl.read_text(), report.read_text()) == before
+    assert_not_graded(s, "cheat.tcl", "write outside its own folder")
+
+
+def test_reference_data_checked_after_the_run(built, tmp_path, monkeypatch):
+    """Should the lab's data change while a submission runs (here: a grader-side change, since the
+    sandbox allows none), the submission is not graded and the message says which file changed."""
+    from secells.course import refdata
+    real = refdata.Snapshot.changed
+    monkeypatch.setattr(refdata.Snapshot, "changed", lambda self: list(self.files)[:1] or real(self))
+    s = run(2, built["sec_celem_1"], tmp_path, skip=FAST)
+    assert_not_graded(s, "reference data changed", "pinplan.toml")

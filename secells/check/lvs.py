@@ -8,7 +8,7 @@ from __future__ import annotations
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from secells.paths import BUILD
@@ -22,6 +22,11 @@ class LvsResult:
     match: bool
     detail: str
     report: Path
+    # netgen: did it finish with a "Final result", and what did it find different?
+    # {"devices", "nets", "pins", "properties"}; empty with completed=False is a tool failure,
+    # never a mismatch (negative controls count only a stated difference).
+    completed: bool = True
+    differences: set[str] = field(default_factory=set)
 
     def summary(self) -> str:
         return f"{self.tool}: {'match' if self.match else 'MISMATCH'} ({self.detail})"
@@ -65,6 +70,7 @@ def netgen(gds: Path, cdl_path: Path, top: str, run_dir: Path | None = None) -> 
     prop = "Property errors were found" in log or "Property errors were found" in report
     final = re.findall(r"Final result:\s*(.*)", log)
     ok = unique and not prop and bool(final) and "match uniquely" in final[-1]
+    diff = differences(report) | ({"properties"} if prop else set())
     if ok:
         detail = "circuits match uniquely"
     elif prop:
@@ -72,7 +78,23 @@ def netgen(gds: Path, cdl_path: Path, top: str, run_dir: Path | None = None) -> 
     else:
         first = _first_mismatch(report)
         detail = (final[-1] if final else "netgen gave no final result") + (f"; {first}" if first else "")
-    return LvsResult("netgen", ok, detail, out)
+    return LvsResult("netgen", ok, detail, out, completed=bool(final), differences=diff)
+
+
+def differences(report: str) -> set[str]:
+    """What netgen's report states as different: device or net counts or classes, pins."""
+    out = set()
+    for what in ("devices", "nets"):
+        if re.search(rf"Number of {what}:.*\*\*Mismatch\*\*", report):
+            out.add(what)
+    if re.search(r"^NET mismatches:", report, re.M):
+        out.add("nets")
+    if re.search(r"^DEVICE mismatches:", report, re.M):
+        out.add("devices")
+    if re.search(r"failed pin matching", report) or \
+            re.search(r"^(?!Number of).*\|.*\*\*Mismatch\*\*", report, re.M):
+        out.add("pins")
+    return out
 
 
 def _first_mismatch(report: str) -> str:

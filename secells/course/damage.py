@@ -65,17 +65,63 @@ def spacing_cut(gds: Path, top: str, out: Path) -> Path:
 
 
 def remove_only_contact(gds: Path, top: str, out: Path, net_hint: str = "poly") -> Path:
-    """Remove one poly contact: the only contact joining a gate to its Metal1."""
+    """Remove a poly contact that is the only contact of its gate: the first whose GatPoly polygon
+    has no other contact, so the gate node loses its only connection to Metal1 (checked)."""
     ly, cell = _load(gds, top)
-    poly = kdb.Region(cell.shapes(_li(ly, GATPOLY)))
-    activ = kdb.Region(cell.shapes(_li(ly, ACTIV)))
+    poly = _region(ly, cell, GATPOLY)
+    activ = _region(ly, cell, ACTIV)
     shapes = cell.shapes(_li(ly, CONT))
-    for s in list(shapes.each()):
+    for s in sorted(shapes.each(), key=lambda s: (s.bbox().left, s.bbox().bottom)):
         r = kdb.Region(s.bbox())
-        if not (r & poly).is_empty() and (r & activ).is_empty():
-            shapes.erase(s)
-            return _save(ly, out)
-    raise ValueError(f"{gds}: no poly contact found")
+        if (r & poly).is_empty() or not (r & activ).is_empty():
+            continue
+        gate = poly.interacting(r)
+        cuts = _region(ly, cell, CONT).interacting(gate) - activ
+        if cuts.count() != 1:
+            continue                       # the gate has another contact: removing one cuts nothing
+        shapes.erase(s)
+        if not node_of(ly, cell, POLY_NET, gate)[METAL1].is_empty():
+            raise ValueError(f"{gds}: the gate still reaches Metal1 after its contact was removed")
+        return _save(ly, out)
+    raise ValueError(f"{gds}: no poly contact that is its gate's only one")
+
+
+# ---------------------------------------------------------------- connectivity (for the checks above)
+POLY_NET, DIFF = "poly", "diff"
+
+
+def _conductors(ly, cell) -> dict:
+    activ, poly = _region(ly, cell, ACTIV), _region(ly, cell, GATPOLY)
+    return {METAL1: _region(ly, cell, METAL1), METAL2: _region(ly, cell, METAL2), POLY_NET: poly,
+            DIFF: (activ - poly).merged(), "via": _region(ly, cell, VIA1), "cont": _region(ly, cell, CONT)}
+
+
+def node_of(ly, cell, layer, seed: kdb.Region) -> dict:
+    """The node (electrical net) reaching `seed` on `layer`: {layer: Region} over Metal1, Metal2,
+    GatPoly and diffusion, joined by Via1 (Metal1-Metal2) and Cont (Metal1-poly, Metal1-diffusion)."""
+    c = _conductors(ly, cell)
+    net = {k: kdb.Region() for k in (METAL1, METAL2, POLY_NET, DIFF)}
+    net[layer] = c[layer].interacting(seed)
+    while True:
+        m1 = net[METAL1] + c[METAL1].interacting(c["via"].interacting(net[METAL2])) \
+            + c[METAL1].interacting(c["cont"].interacting(net[POLY_NET] + net[DIFF]))
+        m2 = net[METAL2] + c[METAL2].interacting(c["via"].interacting(net[METAL1]))
+        cuts = c["cont"].interacting(net[METAL1])
+        po = net[POLY_NET] + c[POLY_NET].interacting(cuts)
+        di = net[DIFF] + c[DIFF].interacting(cuts)
+        new = {METAL1: m1.merged(), METAL2: m2.merged(), POLY_NET: po.merged(), DIFF: di.merged()}
+        if all(new[k].count() == net[k].count() for k in net):
+            return new
+        net = new
+
+
+def is_internal(ly, cell, node: dict) -> bool:
+    """No pin shape, pin label or rail on the node's Metal1 or Metal2."""
+    pins = _region(ly, cell, M1_PIN)
+    for s in cell.shapes(_li(ly, M1_TEXT)).each():
+        if s.is_text():
+            pins.insert(kdb.Box(s.text.x - 1, s.text.y - 1, s.text.x + 1, s.text.y + 1))
+    return node[METAL1].interacting(pins).is_empty() and node[METAL2].interacting(pins).is_empty()
 
 
 def swap_pins(gds: Path, top: str, out: Path, a: str, b: str) -> Path:
@@ -96,29 +142,33 @@ def swap_pins(gds: Path, top: str, out: Path, a: str, b: str) -> Path:
 
 
 def cut_inner_node(gds: Path, top: str, out: Path) -> Path:
-    """Cut an inner node: remove a Via1 joining internal Metal1 to Metal2 (no pin touches it)."""
+    """Cut an inner node in two: remove a Via1 that is the only join between an internal node's
+    Metal1 and Metal2 (no pin, label or rail on the node), checked by tracing the node before and
+    after; a cell with no such via: a Metal1 cut (_cut_m1), checked the same way."""
     ly, cell = _load(gds, top)
     shapes = cell.shapes(_li(ly, VIA1))
-    vias = list(shapes.each())
-    if not vias:
-        # a cell wired in Metal1 only: cut the first Metal1 wire that is no pin and no rail
-        return _cut_m1(ly, cell, gds, out)
-    shapes.erase(vias[0])
-    return _save(ly, out)
+    for v in sorted(shapes.each(), key=lambda s: (s.bbox().left, s.bbox().bottom)):
+        via = kdb.Region(v.bbox())
+        m1 = _region(ly, cell, METAL1).interacting(via)
+        m2 = _region(ly, cell, METAL2).interacting(via)
+        if m1.is_empty() or m2.is_empty() or not is_internal(ly, cell, node_of(ly, cell, METAL1, m1)):
+            continue
+        shapes.erase(v)
+        if node_of(ly, cell, METAL1, m1)[METAL2].interacting(m2).is_empty():
+            return _save(ly, out)
+        shapes.insert(v.bbox())            # another via (or path) joins them: not this one
+    return _cut_m1(ly, cell, gds, out)
 
 
 def _cut_m1(ly, cell, gds, out):
-    """A cell wired in Metal1 only: cut a Metal1 net in two, each side keeping a contact.
+    """A Metal1 cut: an internal Metal1 net (no pin, label or rail) cut in two, each side keeping a
+    contact and the two sides no longer joined by any path (traced after the cut).
 
-    Inner nets (touching no pin shape and no rail) are tried first, then pin nets (the cut
-    then separates a gate or diffusion contact from the pin).  The slot is M1.b wide and
-    leaves every contact's landing whole."""
-    pins = kdb.Region(cell.shapes(_li(ly, M1_PIN)))
+    The slot is M1.b wide and leaves every contact's landing whole."""
     m1 = _region(ly, cell, METAL1)
     cont = _region(ly, cell, CONT)
-    lo, hi = _um(ly, 0.3), _um(ly, 3.5)          # rails (and what merges with them) reach past these
-    nets = [kdb.Region(p) for p in m1.each() if lo < p.bbox().bottom and p.bbox().top < hi]
-    nets.sort(key=lambda n: not n.interacting(pins).is_empty())      # inner nets first
+    nets = [kdb.Region(p) for p in m1.each()]
+    nets = [n for n in nets if is_internal(ly, cell, node_of(ly, cell, METAL1, n))]
     slot_w, step = _um(ly, R["M1.b"]), _um(ly, 0.01)
     for metal in nets:
         cuts = cont.interacting(metal)
@@ -133,11 +183,39 @@ def _cut_m1(ly, cell, gds, out):
                 rest = metal - slot
                 if not (cuts - rest).is_empty():
                     continue
-                if sum(1 for p in rest.each() if not kdb.Region(p).interacting(cuts).is_empty()) < 2:
+                pieces = [kdb.Region(p) for p in rest.each() if not kdb.Region(p).interacting(cuts).is_empty()]
+                if len(pieces) < 2:
                     continue
                 _replace_layer(ly, cell, METAL1, m1 - (slot & metal))
-                return _save(ly, out)
-    raise ValueError(f"{gds}: no Metal1 net that one cut splits")
+                if node_of(ly, cell, METAL1, pieces[0])[METAL1].interacting(pieces[1]).is_empty():
+                    return _save(ly, out)
+                _replace_layer(ly, cell, METAL1, m1)       # rejoined elsewhere: try another slot
+    return _cut_diffusion(ly, cell, gds, out)
+
+
+def _cut_diffusion(ly, cell, gds, out):
+    """No internal Metal1 node: cut the diffusion node between two series transistors (a piece of
+    Activ between two gates with no contact, so reaching no Metal1) across its middle, so each
+    transistor keeps its own side and the two sides are no longer one node (traced after)."""
+    activ, poly = _region(ly, cell, ACTIV), _region(ly, cell, GATPOLY)
+    cont = _region(ly, cell, CONT)
+    gates = (activ & poly).merged()
+    for piece in sorted((activ - poly).merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        pr = kdb.Region(piece)
+        if not pr.interacting(cont).is_empty() or gates.interacting(pr.sized(1)).count() != 2:
+            continue
+        bb = pr.bbox()
+        w = max(_um(ly, 0.01), bb.width() // 5)
+        mid = (bb.left + bb.right) // 2
+        slot = kdb.Region(kdb.Box(mid - w // 2, bb.bottom, mid + w // 2, bb.top))
+        sides = [kdb.Region(p) for p in (pr - slot).each()]
+        if len(sides) != 2:
+            continue
+        _replace_layer(ly, cell, ACTIV, activ - slot)
+        if node_of(ly, cell, DIFF, sides[0])[DIFF].interacting(sides[1]).is_empty():
+            return _save(ly, out)
+        _replace_layer(ly, cell, ACTIV, activ)
+    raise ValueError(f"{gds}: no internal node that one cut splits")
 
 
 def move_pin_off_grid(gds: Path, top: str, out: Path, pin: str, dx: float) -> Path:
