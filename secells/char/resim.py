@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from secells.char import arcs as arcs_of
+from secells.char import pincap
 from secells.char.bench import Bench
 from secells.char.deck import run_insts
 from secells.char.settings import LOAD_INDEX, SLEW_INDEX
@@ -58,11 +59,9 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
     spec = load_cell(cell, netlist)
     k = Bench(spec, CORNERS[corner])
     parsed = lb.read(lib)
-    # drivers are tuned with the pin capacitance the Liberty file states
-    for p in spec.inputs:
-        rc = lb.pin_attr(parsed, cell, p, "rise_capacitance")
-        fc = lb.pin_attr(parsed, cell, p, "fall_capacitance")
-        k.pincap[p] = {1: rc, 0: fc}
+    # drivers are tuned with the input capacitance measured on the netlist, as the characterizer
+    # does: never with the Liberty under test, whose own numbers must not bend its check
+    pincap.measure(k)
     arcs_of.probe_delay(k)     # the same time windows as the characterizer
     oe_name = "rise" if "rise" in table else "fall"
     arcs = [a for a in arcs_of.find(k) if a[oe_name]
