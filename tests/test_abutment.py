@@ -13,6 +13,7 @@ import pytest
 from conftest import CELLS
 from secells.paths import BUILD
 from secells.check import abutment
+from secells.draw import cells
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -52,3 +53,56 @@ def test_array_geometry(built, cell):
     assert orients[cell] == want, orients[cell]
     for k in abutment.DEFAULT_KIT:
         assert {(0, 0, False), (0, 2, True)} <= orients[k], (k, orients[k])
+
+
+# ------------------------------------------------------------------ the kit's QA arrangement
+def test_kit_qa_arrangement_clean(built):
+    """Every cell of ours against every cell of ours and the kit cells they compete with, arranged
+    as the kit's libs.qa/stdcells/check_abutment.py arranges its own: one run_drc.py --no_density."""
+    ours = cells.names()
+    r = abutment.check_qa(ours)
+    print(f"neighbours: {sorted(ours) + abutment.competitors(ours)}")
+    print(r.summary())
+    assert r.count == 0, r.summary()
+
+
+def test_kit_qa_arrangement_geometry(built):
+    """Each tested cell T with each neighbour N: N|T|N in R0, above it N(R180)|T(MX)|N(R180)
+    sharing the rail, as the kit's script places them; every pair of ours and every competitor."""
+    ours = cells.names()
+    neighbours = sorted(ours) + abutment.competitors(ours)
+    assert {cells.info(c).meta["kit_counterpart"] for c in ours} <= set(neighbours)
+    out = BUILD / "abutment" / "geom" / "qa.gds"
+    top, pl = abutment.build_qa(ours, neighbours, out, "geom_qa")
+    pairs = {(t, n) for *_, t, n in pl}
+    assert pairs == {(t, n) for t in ours for n in neighbours}
+    ly = kdb.Layout()
+    ly.read(str(out))
+    h = round(3.78 / ly.dbu)
+    placed = {}
+    for inst in ly.cell(top).each_inst():
+        b = inst.cell.bbox_per_layer(ly.find_layer(189, 4)).transformed(inst.trans)
+        placed[(inst.cell.name, b.left, b.bottom)] = (inst.trans.angle, inst.trans.is_mirror())
+    for name, orient, x, row, t, n in pl:
+        want = {"R0": (0, False), "R180": (2, False), "MX": (0, True)}[orient]
+        assert placed[(name, x, row * h)] == want, (name, orient, x, row)
+    for k in range(0, len(pl), 3):      # each row: N | T | N edge to edge, T in the middle
+        (ln, _, lx, lr, t, n), (tn, _, tx, tr, *_), (rn, _, rx, rr, *_) = pl[k:k + 3]
+        assert tn == t and ln == rn == n and lr == tr == rr
+        assert lx + round(abutment.boundary(*_cell(n))[0]) == tx
+        assert tx + round(abutment.boundary(*_cell(t))[0]) == rx
+
+
+def _cell(name):
+    ly = kdb.Layout()
+    ly.read(str(abutment.gds_of(name)))
+    return ly, ly.cell(name)
+
+
+def test_kit_qa_shifted_copy_gives_errors(built):
+    """Negative control: the tested cell of one pair moved 0.10 um right: the rule it breaks is named."""
+    c = "sec_xor2c_1"
+    r = abutment.check_qa([c], [c, "sg13g2_inv_1"], perturb={(c, "sg13g2_inv_1"): (100, 0)},
+                          top="abut_qa_shifted")
+    print(r.summary())
+    assert r.count > 0 and all(n > 0 for n in r.by_rule.values()), r.summary()

@@ -251,6 +251,73 @@ def kit_only_rows(kit: list[str]) -> list[list[tuple[str, str]]]:
     return rows
 
 
+# ------------------------------------------------------------------ the kit's own QA arrangement
+# As the kit's libs.qa/stdcells/check_abutment.py arranges its cells (read, not copied or run: it
+# writes into the kit): for each cell under test T and each neighbour N (T itself included), a pair
+# of rows: N | T | N all in R0, and above it, sharing its top rail, N in R180 | T mirrored (MX) |
+# N in R180.  Pairs are stacked (the MX row's top rail is the next pair's bottom rail), one block
+# of pairs per T, the blocks side by side with a gap no rule reaches across.
+QA_GAP_UM = 5.0
+
+
+def competitors(ours: list[str]) -> list[str]:
+    """The kit cells our cells compete with (cell.toml kit_counterpart), and the DEFAULT_KIT ones."""
+    from secells.draw import cells
+    out = set(DEFAULT_KIT)
+    for c in ours:
+        k = cells.info(c).meta.get("kit_counterpart")
+        if k:
+            out.add(k)
+    return sorted(out)
+
+
+def qa_placements(tested: list[str], neighbours: list[str], widths: dict[str, int], h: int,
+                  gap: int) -> list[tuple[str, str, int, int, str, str]]:
+    """[(cell, orient, x, row, tested, neighbour)]: boundary lower-left at (x, row*h) in DBU."""
+    out, xt = [], 0
+    for t in tested:
+        wt = widths[t]
+        left = max(widths[n] for n in neighbours)
+        x0 = xt + left                        # T's origin: room for the widest left neighbour
+        for i, n in enumerate(neighbours):
+            wn = widths[n]
+            out += [(n, "R0", x0 - wn, 2 * i, t, n), (t, "R0", x0, 2 * i, t, n), (n, "R0", x0 + wt, 2 * i, t, n),
+                    (n, "R180", x0 - wn, 2 * i + 1, t, n), (t, "MX", x0, 2 * i + 1, t, n),
+                    (n, "R180", x0 + wt, 2 * i + 1, t, n)]
+        xt = x0 + wt + left + gap
+    return out
+
+
+def build_qa(tested: list[str], neighbours: list[str], out_gds, top: str = "abut_qa",
+             perturb: dict | None = None) -> tuple[str, list]:
+    """Write the kit-style abutment array; `perturb` {(tested, neighbour): (dx, dy) DBU} moves the
+    tested cell of that pair in its R0 row (negative control).  Returns (top, placements)."""
+    b = _Builder(top)
+    for c in {*tested, *neighbours}:
+        b.cell(c)
+    widths = {c: b.size[c][0] for c in b.size}
+    h = b.size[tested[0]][1]
+    skipped = [c for c in b.size if b.size[c][1] != h]
+    if skipped:
+        raise ValueError(f"not row cells of height {h * b.ly.dbu:g} um: {skipped}")
+    pl = qa_placements(tested, neighbours, widths, h, int(round(QA_GAP_UM / b.ly.dbu)))
+    for name, orient, x, row, t, n in pl:
+        dx, dy = (perturb or {}).get((t, n), (0, 0)) if (name == t and orient == "R0") else (0, 0)
+        b.place(name, orient, x, row, dx, dy)
+    b.write(out_gds)
+    return top, pl
+
+
+def check_qa(tested: list[str], neighbours: list[str] | None = None, perturb: dict | None = None,
+             top: str = "abut_qa") -> drc.DrcResult:
+    """Every tested cell against every neighbour (our cells and their kit competitors by default),
+    in the kit's QA arrangement, signed off with run_drc.py --no_density (one run)."""
+    neighbours = neighbours or sorted(set(tested)) + competitors(tested)
+    d = ABUT_DIR / top
+    build_qa(tested, neighbours, d / f"{top}.gds", top, perturb)
+    return drc.run(d / f"{top}.gds", top, d / "drc")
+
+
 if __name__ == "__main__":
     names = sys.argv[1:] or ["sec_tglat_1"]
     for kind, res in check_all(names).items():
