@@ -17,6 +17,40 @@ Both check that the EDA tools (Magic, netgen, ngspice, KLayout, Icarus, Verilato
 and the kit (`$PDK_ROOT/ihp-sg13g2`) are where this machine keeps them; the Python packages come from
 PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.mag|cell.gds]`.
 
+## Graders
+
+`make grade LAB=N SUBMISSION=file` exits **0** when graded with full marks, **1** when graded with points
+lost, **2** when the submission cannot be graded (the message names the file and the problem); the JSON
+score goes to `build/grade/labN/score.json` as before. A Tcl or `.mag` submission runs in Magic inside a
+bwrap sandbox (`secells/course/sandbox.py`; `make setup` installs Debian's `bubblewrap`): the system, the
+repository, the kit and every other student's results are read-only, only the submission's own folder
+is writable, `/tmp` is private, there is no network, and Magic is stopped after `--time-limit` (60 s) or
+`--memory-limit` (2048 MB). The lab's reference data (pin plan, CDL, cell.toml, Verilog model,
+`reports/tau.md`) are read before the submission runs, graded against those copies and checked unchanged
+after. The template part reads every layer: all shapes lie inside the prBoundary except the template's
+own reach past it (NWell NW.e past the sides and over the well tie, pSD's overhang and the substrate tie's
+enclosure, ties and rails centred on the row edges; `secells/course/frame.py` states each with its
+reason), and the area score uses the geometry's extent. A cell over 100 sites is not graded.
+
+The bad-input corpus (`tests/cases/bad/expect.toml`, run by CI through the command line inside a
+read-only harness that lets the grader write only into its output folder):
+
+| case | exit | message |
+|---|---:|---|
+| file that does not exist | 2 | `no_such_cell.tcl: no such file (give a Magic .tcl script, a .mag or a .gds)` |
+| empty file | 2 | `empty.tcl: the file is empty` |
+| Tcl that is not Tcl | 2 | `Magic rejected not_tcl.tcl: Magic rejected the script: missing close-brace` |
+| a cell of another name | 2 | `grade_wrong_name.tcl: the submission's cell is named sec_latch_1; Lab 1 asks for a cell named sec_tglat_1` |
+| truncated GDS | 2 | `truncated.gds: not a readable GDS, truncated or damaged (...)` |
+| GDS with two top cells | 2 | `two_tops.gds: has 2 top cells (sec_scratch, sec_tglat_1); a submission is one cell (with its subcells under it)` |
+| GDS on layers the kit does not have | 2 | `unknown_layers.gds: has shapes on layer(s) 250/0, 1000/7, which the SG13G2 kit does not have (is it a layout for this kit?)` |
+| .mag naming a missing subcell | 2 | `sec_celem_1.mag: uses subcell(s) sec_keeper_1, which are not among the .mag files beside it (submit them together, or flatten the cell)` |
+| Tcl that loops forever | 2 | `loop.tcl: Magic had not finished after 5 s and was stopped (does the script loop forever?)` (CI passes `--time-limit 5`) |
+| Tcl that writes into the repository | 2 | `writes_repo.tcl: the script tried to write outside its own folder (couldn't open ".../labs/lab1/cheat.txt": read-only file system); a submission may only draw its cell` |
+| huge cell (125 sites) | 2 | `huge.tcl: the cell's geometry is 60 um wide, 125 sites; a lab cell is at most 100 sites` |
+| cell drawn mirrored (upside down) | 1 | template 0: `the cell is drawn upside down (mirrored about the x axis): VDD is labelled on the bottom rail and ...` (75/100) |
+| rails, wells, ties stretched 2.4 um past the outline | 1 | template 0: `shapes lie outside the cell's prBoundary: Activ (1/0) reaches 2.4 um further past the right edge than the template allows (...)`; area 0: `6.24 x 3.78 ... 1.63x the reference (the geometry's extent; the outline says 3.84 x 3.78)` (72/100) |
+
 ## Cells
 
 | cell | lab | function | kit counterpart |
@@ -55,10 +89,10 @@ circle, an upward import or a module over 500 lines).
 | `secells/tech/` | the kit: `pdk` (kit paths), `rules` (rule values by name, `R["M1.b"]`, from the KLayout deck's JSON; pitches and site from the tech LEF), `template` (rail width, ties, NWell/pSD edges, device regions, Metal1/Metal2 grid, each from named rules), `corners` (PVT corners, Liberty file names), `lefread`, `libread` (reading LEF and Liberty text) |
 | `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
 | `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction), `spice` (ngspice runner) |
-| `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells), `kitxor` (XOR against every kit cell) |
+| `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells; the kit's own QA arrangement of every cell against every cell and the kit cells they compete with), `kitxor` (XOR against every kit cell: any width, eight orientations, layer by layer, slivers under 20 nm ignored) |
 | `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
-| `secells/course/` | `grade` (the lab graders), `submission` (a student's file as GDS, its frame), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls) |
+| `secells/course/` | `grade` (the lab graders, exit 0/1/2), `sandbox` (bwrap: student input runs with only its folder writable, no network, time and memory limits), `submission` (a student's file as GDS, Magic in the sandbox), `frame` (the cell frame from every layer's geometry, the template's reach past the prBoundary, the extent for the area score), `refdata` (the lab's reference data read before a submission runs, checked after), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls, traced: a gate's only contact, an internal node) |
 | `secells/flow/` | `build` (the build driver run by `make`), `block` / `blockverilog` (the all-cells block), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
 | `cells/<cell>/` | one folder per cell: `layout.py`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`, `cell.toml` (pins, Liberty function, test vectors) |
 | `labs/labN/` | handout, pin plan and grader data per lab |
