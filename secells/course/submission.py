@@ -115,6 +115,6 @@ def gds_cells(gds: Path, label: str | None = None) -> tuple[list[str], list[str]
     try:
         ly.read(str(gds))
     except RuntimeError as e:
-        why = str(e).splitlines()[0]
+        why = re.sub(r",? in file: .*$", "", str(e).splitlines()[0]).replace(" in Layout.read", "")
         raise GradeError(f"{label or gds.name}: not a readable GDS, truncated or damaged ({why[:200]})") from None
     return [c.name for c in ly.top_cells()], [c.name for c in ly.each_cell()]
