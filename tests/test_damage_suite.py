@@ -247,21 +247,15 @@ def test_liberty_delay_halved_is_caught(cell, tmp_path):
     assert not bad.ok()
 
 
-def test_resim_reads_pin_capacitance_from_the_netlist(tmp_path):
-    """The re-simulated arc tunes its input driver with the capacitance measured on the netlist, not
-    with the Liberty under test: scaling every pin capacitance of the cell in a Liberty copy by 10
-    leaves the simulated value unchanged (the Liberty cannot bend its own check)."""
-    cell = CELLS[0]
-    lib = _liberty_case(cell)
-    text = Path(lib).read_text()
-    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
-    nxt = re.compile(r"\n\s*cell\s*\(").search(text, m.end())
-    end = nxt.start() if nxt else len(text)
-    body = re.sub(r"(\b(?:rise_|fall_)?capacitance\s*:\s*)([-\d.eE+]+)",
-                  lambda g: f"{g.group(1)}{float(g.group(2)) * 10:.6g}", text[m.end():end])
-    scaled = tmp_path / "caps_x10.lib"
-    scaled.write_text(text[:m.end()] + body + text[end:])
-    a = resim.check(cell, "typ", lib=lib)
-    b = resim.check(cell, "typ", lib=scaled)
-    print(a, b, sep="\n")
-    assert a.liberty == b.liberty and abs(a.simulated / b.simulated - 1) < 1e-3
+def test_resim_reads_no_pin_capacitance_from_the_liberty(monkeypatch):
+    """The re-simulated arc takes its input capacitance from the netlist (the driver's waveform
+    into the extracted gates), never from the Liberty under test: reading any pin attribute of
+    the Liberty is an error here, and the check still runs and agrees."""
+    from secells.tech import libread
+
+    def refuse(*a, **k):
+        raise AssertionError(f"resim read a pin attribute from the Liberty under test: {a[1:]}")
+    monkeypatch.setattr(libread, "pin_attr", refuse)
+    c = resim.check(CELLS[0], "typ", lib=_liberty_case(CELLS[0]))
+    print(c)
+    assert c.ok()

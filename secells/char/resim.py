@@ -18,7 +18,6 @@ from pathlib import Path
 import numpy as np
 
 from secells.char import arcs as arcs_of
-from secells.char import pincap
 from secells.char.bench import Bench
 from secells.char.deck import run_insts
 from secells.char.settings import LOAD_INDEX, SLEW_INDEX
@@ -59,9 +58,10 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
     spec = load_cell(cell, netlist)
     k = Bench(spec, CORNERS[corner])
     parsed = lb.read(lib)
-    # drivers are tuned with the input capacitance measured on the netlist, as the characterizer
-    # does: never with the Liberty under test, whose own numbers must not bend its check
-    pincap.measure(k)
+    # Nothing is read from the Liberty under test but the table checked.  The input is the kit
+    # driver's waveform replayed as a PWL source (bench.shapes) into the cell's netlist, so the
+    # input capacitance the arc sees is the netlist's own (its extracted gates); the Liberty's
+    # rise/fall_capacitance, read here before, never reached the bench.
     arcs_of.probe_delay(k)     # the same time windows as the characterizer
     oe_name = "rise" if "rise" in table else "fall"
     arcs = [a for a in arcs_of.find(k) if a[oe_name]
