@@ -55,8 +55,10 @@ calibrate: setup
 release: setup
 	$(PYTHON) -m secells.flow.release $(VERSION)
 
+# the grader exits 0 full marks, 1 points lost, 2 not gradable; make itself then exits 0 or 2 and
+# names the grader's code ("Error 1" / "Error 2").  Scripts wanting 0/1/2: python3 -m secells.course.grade
 grade: setup
-	$(PYTHON) -m secells.course.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION))
+	$(PYTHON) -m secells.course.grade --lab $(LAB) $(if $(SUBMISSION),--submission $(SUBMISSION)) $(if $(OUT),--out $(OUT))
 
 clean:
 	rm -rf build

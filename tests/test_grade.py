@@ -244,3 +244,14 @@ def test_reference_data_checked_after_the_run(built, tmp_path, monkeypatch):
     monkeypatch.setattr(refdata.Snapshot, "changed", lambda self: list(self.files)[:1] or real(self))
     s = run(2, built["sec_celem_1"], tmp_path, skip=FAST)
     assert_not_graded(s, "reference data changed", "pinplan.toml")
+
+
+def test_make_grade_fails_for_an_empty_file():
+    """Issue 12: `make grade` exited 0 for a file it could not grade.  make folds a recipe's
+    failure into its own exit 2, and names the grader's code ("Error 2": not gradable,
+    "Error 1": points lost)."""
+    import subprocess
+    r = subprocess.run(["make", "-s", "grade", "LAB=1", f"SUBMISSION={CASES / 'bad' / 'empty.tcl'}",
+                        f"OUT={BUILD / 'grade' / 'test' / 'make_empty'}"], cwd=grade.ROOT,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 2 and "the file is empty" in r.stderr and "Error 2" in r.stderr, r.stderr

@@ -19,9 +19,11 @@ PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.
 
 ## Graders
 
-`make grade LAB=N SUBMISSION=file` exits **0** when graded with full marks, **1** when graded with points
-lost, **2** when the submission cannot be graded (the message names the file and the problem); the JSON
-score goes to `build/grade/labN/score.json` as before. A Tcl or `.mag` submission runs in Magic inside a
+`python3 -m secells.course.grade --lab N --submission file` exits **0** when graded with full marks, **1**
+when graded with points lost, **2** when the submission cannot be graded (the message, on stderr too,
+names the file and the problem); the JSON score goes to `build/grade/labN/score.json` as before.
+`make grade LAB=N SUBMISSION=file [OUT=dir]` runs the same; make itself can only exit 0 or 2, so it exits
+0 for full marks and 2 otherwise, and names the grader's code (`Error 1` / `Error 2`). A Tcl or `.mag` submission runs in Magic inside a
 bwrap sandbox (`secells/course/sandbox.py`; `make setup` installs Debian's `bubblewrap`): the system, the
 repository, the kit and every other student's results are read-only, only the submission's own folder
 is writable, `/tmp` is private, there is no network, and Magic is stopped after `--time-limit` (60 s) or
