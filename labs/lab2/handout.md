@@ -46,8 +46,8 @@ Run `make grade LAB=2 SUBMISSION=path/to/your_cell.tcl` (a `.mag` or a `.gds` al
 A submission the grader cannot take (no such file, an empty file, Tcl that Magic rejects, a cell of
 another name, an unreadable GDS, two top cells, layers the kit does not have, a cell over 100 sites,
 a script that loops, runs out of memory or writes outside its folder) scores 0 with the reason on
-top of the table. The grader exits 0 for full marks, 1 for points lost, 2 for a submission it cannot
-grade. Your script runs in a sandbox: it can write only into its own folder, has no network, and is
+top of the table. The grader (`python3 -m secells.course.grade`) exits 0 for full marks, 1 for points lost, 2 for a
+submission it cannot grade (`make grade` exits 0 or 2 and names the grader's code as `Error 1`/`Error 2`). Your script runs in a sandbox: it can write only into its own folder, has no network, and is
 stopped after 60 s or 2 GB of memory. Your Tcl's own `gds write` and `quit` lines are ignored:
 the grader writes the GDS of the cell your script leaves loaded. Prefer Tcl to `.mag`: Magic 8.3.629
 loses the pSD mask hints when it saves a `.mag`.
