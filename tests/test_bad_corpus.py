@@ -17,6 +17,23 @@ from secells.paths import BUILD, ROOT
 BAD = Path(__file__).parent / "cases" / "bad"
 CASES = tomllib.loads((BAD / "expect.toml").read_text())["case"]
 OUT = BUILD / "grade" / "corpus"
+GENERATED = (".gds", ".mag")      # cases written by make_cases.py from the reference cells (never committed)
+
+
+@pytest.fixture(scope="module")
+def generated(built):
+    """The GDS and .mag cases, written into a folder of this worker's own."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_cases", BAD / "make_cases.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    mod.HERE = BUILD / "cases" / "bad" / os.environ.get("PYTEST_XDIST_WORKER", "main")
+    return mod.write_all()
+
+
+def case_file(case: dict, generated: Path) -> Path:
+    f = case["file"]
+    return (generated if f.endswith(GENERATED) else BAD) / f
 
 
 def harness(argv: list[str], writable: Path) -> list[str]:
@@ -42,7 +59,7 @@ def other_student(built):
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
-def test_bad_input(built, other_student, name):
+def test_bad_input(built, generated, other_student, name):
     case = CASES[name]
     out = OUT / name
     subprocess.run(["rm", "-rf", str(out)], check=True)
@@ -50,7 +67,8 @@ def test_bad_input(built, other_student, name):
     repo_before = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", "labs",
                                   "cells", "reports", "secells", "tests/cases"], cwd=ROOT,
                                  capture_output=True, text=True).stdout
-    sub = (BAD / case["file"]).resolve() if (BAD / case["file"]).exists() else BAD / case["file"]
+    sub = case_file(case, generated)
+    sub = sub.resolve() if sub.exists() else sub
     argv = [sys.executable, "-m", "secells.course.grade", "--lab", str(case["lab"]), "--submission", str(sub),
             "--out", str(out), *case.get("args", [])]
     proc = subprocess.run(harness(argv, out), cwd=ROOT, capture_output=True, text=True, timeout=900,
@@ -84,8 +102,8 @@ def test_bad_input(built, other_student, name):
     assert tree(d) == before
 
 
-def test_corpus_gds_current():
-    """The GDS cases exist (regenerate with tests/cases/bad/make_cases.py)."""
+def test_corpus_generated_cases_exist(generated):
+    """Every GDS and .mag case is written by make_cases.py."""
     for name, case in CASES.items():
-        if case["file"].endswith(".gds"):
-            assert (BAD / case["file"]).stat().st_size > 0, name
+        if case["file"].endswith(GENERATED):
+            assert case_file(case, generated).stat().st_size > 0, name

@@ -1,7 +1,8 @@
 # The bad-input corpus: each case is graded by `python3 -m secells.course.grade --lab LAB --submission FILE`
 # (tests/test_bad_corpus.py runs it with only its output folder writable).  `exit`: 0 full marks,
 # 1 graded with points lost, 2 not gradable.  `message`: words the grader's message must hold
-# (for exit 2 the NOT GRADED line, else the part named by `part`).  GDS cases: make_cases.py.
+# (for exit 2 the NOT GRADED line, else the part named by `part`).  GDS and .mag cases: written by
+# make_cases.py into build/cases/bad/ (never committed).
 
 [case.no_such_file]
 file = "no_such_cell.tcl"

@@ -1,16 +1,35 @@
-"""Regenerate the GDS files of the bad-input corpus from the reference cells (python3 tests/cases/bad/make_cases.py).
+"""Write the GDS and .mag cases of the bad-input corpus from the reference cells into build/cases/bad/
+(GDS and .mag are never committed; tests/test_bad_corpus.py runs this first, or: python3 tests/cases/bad/make_cases.py).
 
-The .tcl and .mag cases beside them are written by hand.  expect.toml says what each case must give.
+The .tcl cases beside this file are written by hand.  expect.toml says what each case must give.
 """
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from secells.draw.gds import cell_gds  # noqa: E402
+from secells.paths import BUILD  # noqa: E402
+
+HERE = BUILD / "cases" / "bad"
+# a Magic cell that uses a subcell no .mag beside it defines
+MISSING_SUBCELL_MAG = """magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1700000000
+<< metal1 >>
+rect 0 -44 768 44
+rect 0 712 768 800
+use sec_keeper_1 keeper0
+timestamp 1700000000
+transform 1 0 192 0 1 0
+box 0 0 384 756
+<< properties >>
+string FIXED_BBOX 0 0 768 756
+<< end >>
+"""
 
 
 def load(cell):
@@ -72,7 +91,17 @@ def mirrored():
     ly.write(str(HERE / "mirrored.gds"))
 
 
-if __name__ == "__main__":
-    for f in (truncated, two_tops, unknown_layers, stretched, mirrored):
+def missing_subcell():
+    (HERE / "missing_subcell").mkdir(exist_ok=True)
+    (HERE / "missing_subcell" / "sec_celem_1.mag").write_text(MISSING_SUBCELL_MAG)
+
+
+def write_all() -> Path:
+    HERE.mkdir(parents=True, exist_ok=True)
+    for f in (truncated, two_tops, unknown_layers, stretched, mirrored, missing_subcell):
         f()
-        print(f.__name__)
+    return HERE
+
+
+if __name__ == "__main__":
+    print(write_all())
