@@ -15,7 +15,7 @@ module sec_ckgate_1 (GATE, CLK, GCLK);
   assign GCLK = CLK & en;
 
   specify
-    (CLK => GCLK) = (0.240, 0.214);
+    (CLK => GCLK) = (0.250, 0.212);
     $setuphold(posedge CLK, GATE, 0.100, 0.050);
     $width(negedge CLK, 0.250);
   endspecify
