@@ -43,6 +43,8 @@ def find(bench):
     for ins, st, path in bench.configs:
         out0 = bench.beh.outputs_of(ins, st)
         for p in bench.beh.free_inputs:
+            if p in L.get("untimed", ()):     # e.g. a clock mux's select: acts only at clock edges
+                continue
             (ni, ns, out1), = bench.beh.run_events(ins, st, [(p, 1 - ins[p])])
             for o in bench.cell.outputs:
                 if out0[o] is None or out1[o] is None or out0[o] == out1[o]:

@@ -28,6 +28,7 @@ cell.toml schema (cells/<cell>/cell.toml)
     #              (e.g. an XOR fed true and complement inputs); arcs are then measured
     #              from A with AN switching the other way at the same time.
     # optional:    max_capacitance = 0.3 (pF, per cell)
+    #              untimed = ["S"]    # inputs with no timing arc (a clock mux's select acts at clock edges)
 """
 from __future__ import annotations
 
