@@ -14,8 +14,9 @@ from secells.tech.template import template
 
 CASES = Path(__file__).parent / "cases"
 LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8_1", "sec_dly10_1"],
-             4: ["sec_xor2c_1"]}
-INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A")}
+             4: ["sec_xor2c_1"], 5: ["sec_ckgate_1", "sec_ckmux2_1"]}
+INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A"),
+         5: ("sec_ckmux2_1", "S")}
 FAST = {"drc"}       # planted faults that DRC is not about: skip the 15 s DRC run
 
 
@@ -181,6 +182,18 @@ def test_xor_true_complement_swapped(built, tmp_path):
     assert s.part("lvs").score == 0
     assert s.part("function typ").score == 0 and s.part("function slow").score == 0
     assert "X should be" in s.part("function typ").result
+
+
+def test_clock_mux_select_swapped_with_a_clock(built, tmp_path):
+    """Lab 5: S and A0 swapped: LVS and the glitch proof turn red at both corners."""
+    cell = "sec_ckmux2_1"
+    bad = damage.swap_pins(built[cell], cell, tmp_path / f"{cell}.gds", "S", "A0")
+    s = run(5, bad, tmp_path / "grade", skip=FAST)
+    assert s.part("lvs").score == 0, s.part("lvs").result
+    for c in ("typ", "slow"):
+        part = s.part(f"function {c}")
+        assert part.score == 0, part.result
+        assert "glitch proof FAILS" in part.result, part.result
 
 
 @pytest.mark.parametrize("lab", sorted(LAB_CELLS))

@@ -154,9 +154,10 @@ def report(taus: dict[tuple[str, str], Tau]) -> str:
     return "\n".join(rows)
 
 
-def reference_tau(cell: str, corner: str) -> float:
-    """Mean tau (s) of a delay cell at a corner, from reports/tau.md (kept current by tests/test_tau.py)."""
-    text = REPORT.read_text()
+def reference_tau(cell: str, corner: str, text: str | None = None) -> float:
+    """Mean tau (s) of a delay cell at a corner, from reports/tau.md (kept current by tests/test_tau.py)
+    or from `text`, that report as read earlier (the grader's copy from before a submission ran)."""
+    text = REPORT.read_text() if text is None else text
     row = re.search(rf"^\| {re.escape(cell)} \|(.*)$", text, re.M)
     if not row:
         raise ValueError(f"{REPORT}: no reference tau for {cell}")

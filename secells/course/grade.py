@@ -55,13 +55,14 @@ from secells.paths import BUILD, ROOT
 from secells.paths import gds_path
 from secells.draw.gds import cell_gds, gds_labels
 from secells.draw import cells
-from secells.check import drc, funcsim, lvs, pinaccess
+from secells.check import drc, funcsim, glitch, lvs, pinaccess
 from secells.netlist import extract, spice
 from secells.char import tau
 from secells.check.geometry import read_cell
 from secells.course import frame, refdata, sandbox
 from secells.course.feedback import first_function_mismatch, lvs_words
 from secells.course.submission import GradeError, gds_cells, to_gds
+from secells.tech.corners import lib_path
 from secells.tech.template import template
 
 LABS_DIR = ROOT / "labs"
@@ -162,17 +163,6 @@ class Score:
 
 
 # ------------------------------------------------------------------ the parts
-def reference_tau(cell: str, corner: str, text: str | None = None) -> float:
-    """Mean tau (s) of the reference: secells.char.tau.reference_tau, or from `text`, the report
-    (reports/tau.md) as read before the submission ran."""
-    if text is None:
-        return tau.reference_tau(cell, corner)
-    row = re.search(rf"^\| {re.escape(cell)} \|(.*)$", text, re.M)
-    if not row:
-        raise GradeError(f"{tau.REPORT}: no reference tau for {cell}")
-    return float(row.group(0).strip("|").split("|")[{"typ": 4, "slow": 8}[corner]]) * 1e-12
-
-
 # ------------------------------------------------------------------ grading one cell
 def _safe(part: Part, fn, *a):
     try:
@@ -316,7 +306,7 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path,
                      snap: refdata.Snapshot | None = None):
     cell = plan.cell
     if plan.lab == 3:
-        ref = reference_tau(cell, corner, snap.text(tau.REPORT) if snap else None)
+        ref = tau.reference_tau(cell, corner, snap.text(tau.REPORT) if snap else None)
         try:
             t = _tau(cell, corner, net, work)
         except spice.SpiceError as e:
@@ -339,11 +329,40 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path,
         return
     nvec = len(cells.info(cell).meta["test"]["vectors"])
     what = {1: "latch transparency and hold", 2: "truth table with both hold states",
-            4: "XOR table over the legal true/complement inputs"}.get(plan.lab, "vectors")
-    if not bad:
-        part.score, part.result = part.points, f"{what}: all {nvec} steps correct"
-    else:
+            4: "XOR table over the legal true/complement inputs", 5: "clock vectors"}.get(plan.lab, "vectors")
+    if bad:
         part.result = f"{what}: {len(bad)} wrong sample(s); first: {first_function_mismatch(cell, bad)}"
+    else:
+        part.score, part.result = part.points, f"{what}: all {nvec} steps correct"
+    if "glitch" in cells.info(cell).meta:      # run whatever the vectors said: both are reported
+        sweeps = _glitch_proof(cell, net, corner, work, snap)
+        failed = [s for s in sweeps if not s.ok]
+        shortest = min((min(p.shortest_high, p.shortest_low) for s in sweeps for p in s.legal), default=float("inf"))
+        if failed:
+            s = failed[0]
+            part.score = 0
+            part.result += (f"; glitch proof FAILS ({s.scenario}, {s.direction}): {s.glitches} switching "
+                            f"phase(s) glitch, shortest pulse {shortest * 1000:.0f} ps")
+        else:
+            part.result += (f"; glitch proof: {sum(len(s.legal) for s in sweeps)} switching phases clean, "
+                            f"shortest pulse {shortest * 1000:.0f} ps")
+
+
+def _reference_reports(lab: int, lab_plans: dict) -> list[Path]:
+    """Reports and Liberty files the lab's function part reads (snapshotted before a submission runs)."""
+    out = [tau.REPORT] if lab == 3 else []
+    if any("glitch" in cells.info(c).meta for c in lab_plans):
+        out += [lib_path(k) for k in CORNERS]        # the clock gate's setup/hold window
+    return out
+
+
+def _glitch_proof(cell: str, net: Path, corner: str, work: Path, snap) -> list:
+    """The clock cells' glitch proof (secells/check/glitch.py) on the student's extracted cell."""
+    spec = cells.info(cell).meta["glitch"]
+    if spec["proof"] == "mux":
+        return glitch.mux_proof(cell, net, corner)
+    lib = snap.copy(lib_path(corner), work / "reference") if snap else lib_path(corner)
+    return glitch.gate_sweep(cell, net, corner, glitch.gate_window(cell, corner, lib))
 
 
 def _zero(plan: Plan, submission: str, why: str, t0: float) -> Score:
@@ -411,7 +430,7 @@ def grade(lab: int, submission: Path | None = None, out: Path | None = None,
         try:
             # the lab's reference data, read before the submission runs
             snap = refdata.take(LABS_DIR / f"lab{lab}" / "pinplan.toml", list(lab_plans),
-                                [p.cdl for p in lab_plans.values()], [tau.REPORT] if lab == 3 else [])
+                                [p.cdl for p in lab_plans.values()], _reference_reports(lab, lab_plans))
             work = out / "submission"
             gds = to_gds(sub, work, limits)
             changed = snap.changed()
