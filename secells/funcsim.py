@@ -13,6 +13,8 @@ from . import BUILD, cells, spice
 from .corners import CORNERS
 
 STEP_NS = 2.0      # long enough for the slow corner; edges are EDGE_PS
+# a cell may ask for a longer step in cell.toml ([test] step_ns): the flip-flops' delay lines
+# alone take up to 1.7 ns at the slow corner
 EDGE_PS = 50
 LOAD_FF = 5.0
 
@@ -36,6 +38,10 @@ def _vectors(info) -> list[dict[str, int]]:
     return vecs
 
 
+def step_ns(info) -> float:
+    return float(info.meta.get("test", {}).get("step_ns", STEP_NS))
+
+
 def _work(info, work: Path | None) -> Path:
     return Path(work) if work else BUILD / "func" / info.name
 
@@ -52,7 +58,7 @@ def run_model(info, vectors, verilog: Path | None = None, work: Path | None = No
     tb.append("  initial begin")
     for k, v in enumerate(vectors):
         tb += [f"    {p} = {v[p]};" for p in ins]
-        tb.append(f"    #{STEP_NS}; $display(\"S {k} {' '.join('%b' for _ in outs)}\", {', '.join(outs)});")
+        tb.append(f"    #{step_ns(info)}; $display(\"S {k} {' '.join('%b' for _ in outs)}\", {', '.join(outs)});")
     tb += ["    $finish;", "  end", "endmodule"]
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     comp = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(verilog)],
@@ -72,7 +78,7 @@ def run_spice(info, vectors, netlist: Path, corner: str, work: Path | None = Non
     c = CORNERS[corner]
     ports = spice.subckt_ports(netlist, info.name)
     ins, outs = info.inputs, info.outputs
-    step, edge = STEP_NS * 1e-9, EDGE_PS * 1e-12
+    step, edge = step_ns(info) * 1e-9, EDGE_PS * 1e-12
     lines = [f"* {info.name} functional vectors at {corner}", spice.corner_header(c),
              f".include {Path(netlist).resolve()}", f"Vdd VDD 0 {c.vdd}", "Vss VSS 0 0",
              f"Xdut {' '.join(ports)} {info.name}"]

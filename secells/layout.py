@@ -56,6 +56,7 @@ class Cell:
     sites: int
     rects: list[Rect] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
+    rows: int = 1        # 2: a double-height cell, the second row mirrored (shared middle rail)
 
     @property
     def width(self) -> float:
@@ -63,7 +64,7 @@ class Cell:
 
     @property
     def height(self) -> float:
-        return T.row_height
+        return snap(self.rows * T.row_height)
 
     def add(self, layer: str, x1: float, y1: float, x2: float, y2: float) -> Rect:
         r = Rect(layer, x1, y1, x2, y2)
@@ -109,10 +110,18 @@ def frame(cell: Cell) -> None:
 
 def psd_hints(cell: Cell) -> list[Rect]:
     """Full-width pSD over the substrate tie and over the pMOS half, as the kit draws it."""
-    W = cell.width
+    W, H = cell.width, T.row_height
     o = T.psd_overhang
-    return [Rect("psd", -o, -T.psd_tie_half, W + o, T.psd_tie_half),
-            Rect("psd", -o, T.psd_bottom, W + o, T.psd_top)]
+    out = []
+    for r in range(cell.rows):     # odd rows are mirrored: their pMOS half lies below
+        y0 = r * H
+        if r % 2 == 0:
+            out += [Rect("psd", -o, y0 - T.psd_tie_half, W + o, y0 + T.psd_tie_half),
+                    Rect("psd", -o, y0 + T.psd_bottom, W + o, y0 + T.psd_top)]
+        else:
+            out += [Rect("psd", -o, y0 + H - T.psd_tie_half, W + o, y0 + H + T.psd_tie_half),
+                    Rect("psd", -o, y0 + H - T.psd_top, W + o, y0 + H - T.psd_bottom)]
+    return out
 
 
 # -- contacts ---------------------------------------------------------------------

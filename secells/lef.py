@@ -29,6 +29,7 @@ LIB_LEF = ROOT / "lib" / "secells.lef"
 L_BOUNDARY = (189, 4)
 L_M1, L_M1PIN, L_M1TXT = (8, 0), (8, 2), (8, 25)
 L_V1, L_M2 = (19, 0), (10, 0)
+L_V2, L_M3 = (29, 0), (30, 0)
 L_ACTIV, L_POLY, L_CONT = (1, 0), (5, 0), (6, 0)
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -61,7 +62,7 @@ def read_cell(gds: str | Path, top: str | None = None) -> CellGeom:
         raise KeyError(f"cell {top} not in {gds}")
     layers: dict[tuple[int, int], kdb.Region] = {}
     labels: list[tuple[str, kdb.Point]] = []
-    for ld in (L_BOUNDARY, L_M1, L_M1PIN, L_V1, L_M2, L_ACTIV, L_POLY, L_CONT, L_M1TXT):
+    for ld in (L_BOUNDARY, L_M1, L_M1PIN, L_V1, L_M2, L_V2, L_M3, L_ACTIV, L_POLY, L_CONT, L_M1TXT):
         li = ly.find_layer(*ld)
         if li is None:
             continue
@@ -82,7 +83,9 @@ def read_cell(gds: str | Path, top: str | None = None) -> CellGeom:
     else:
         bb = cell.bbox()
     width = round(bb.right * ly.dbu, 3)
-    height = core_site()[1]
+    # one row, or a whole number of rows (double-height cells)
+    rows = max(1, round(bb.top * ly.dbu / core_site()[1])) if L_BOUNDARY in layers else 1
+    height = round(rows * core_site()[1], 3)
     return CellGeom(cell.name, ly.dbu, width, height, layers, sorted(labels, key=lambda t: t[0]))
 
 
@@ -177,7 +180,8 @@ def macro(cell: str, directions: dict[str, str], gds: str | Path | None = None) 
         L += ["    END", f"  END {p}"]
         used += pins[p]
     obs_m1 = g.region(L_M1) - used
-    obs = [("Metal1", obs_m1), ("Via1", g.region(L_V1)), ("Metal2", g.region(L_M2))]
+    obs = [("Metal1", obs_m1), ("Via1", g.region(L_V1)), ("Metal2", g.region(L_M2)),
+           ("Via2", g.region(L_V2)), ("Metal3", g.region(L_M3))]
     if any(not r.is_empty() for _, r in obs):
         L.append("  OBS")
         for lname, r in obs:

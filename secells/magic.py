@@ -29,7 +29,7 @@ def _box(x1, y1, x2, y2) -> str:
 
 # Paint order: diffusion before poly (their overlap becomes the device), contacts last.
 _ORDER = ["nwell", "psubdiff", "nsubdiff", "ndiff", "pdiff", "poly",
-          "ndc", "pdc", "pc", "psc", "nsc", "metal1", "via1", "metal2"]
+          "ndc", "pdc", "pc", "psc", "nsc", "metal1", "via1", "metal2", "via2", "metal3"]
 
 
 def to_tcl(cell: Cell, gds_out: Path | None = None) -> str:
@@ -46,7 +46,9 @@ def to_tcl(cell: Cell, gds_out: Path | None = None) -> str:
     unknown = {r.layer for r in cell.rects} - set(_ORDER)
     if unknown:
         raise MagicError(f"{cell.name}: layers Magic is not given here: {sorted(unknown)}")
-    for k, p in enumerate(cell.pins, start=1):
+    index: dict[str, int] = {}     # a pin on several shapes (the two VSS rails of a double-height cell) is one port
+    for p in cell.pins:
+        k = index.setdefault(p.name, len(index) + 1)
         r = p.rect
         lines += [_box(r.x1, r.y1, r.x2, r.y2),
                   f"label {p.name} c metal1",

@@ -66,7 +66,10 @@ def count(gds: str | Path, top: str, pins: dict | None = None) -> dict[str, list
     m2_all, v1_all = g.region(lef.L_M2), _boxes(g.region(lef.L_V1))
     x_max = u(g.width)
     t = template()
-    xs, ys = t.m2_tracks(g.width), t.m1_tracks()
+    xs = t.m2_tracks(g.width)
+    # horizontal tracks over the whole cell (a double-height cell has two rows of them)
+    ys = [round(t.m1_offset + j * t.m1_pitch, 4)
+          for j in range(int(round((g.height - t.m1_offset) / t.m1_pitch)) + 1)]
 
     out: dict[str, list[tuple[float, float]]] = {}
     for name in sorted(pins):

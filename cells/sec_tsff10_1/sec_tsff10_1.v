@@ -1,0 +1,23 @@
+// sec_tsff10_1: time-shifted-output flip-flop (paper Fig. 4), positive edge, delay element of 10 inverters.
+// Q = D at the rising CLK edge.  (The hardware needs D stable for the delay element's tau before
+// the edge, which the setup time carries; the C-elements are not modelled.)
+`timescale 1ns/1ps
+`celldefine
+module sec_tsff10_1 (D, CLK, Q);
+  input D, CLK;
+  output Q;
+  reg q;
+
+  always @(posedge CLK)
+    q <= D;
+
+  assign Q = q;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.000, 0.000);
+    $setuphold(posedge CLK, D, 0.000, 0.000);
+    $width(posedge CLK, 0.000);
+    $width(negedge CLK, 0.000);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,560 @@
+"""Composition of the lab cells into the capstone flip-flops (issue 14).
+
+The flip-flops are built from the Lab 1-4 layouts themselves: each part is a cell's
+layout (the Cell of rectangles its layout.py returns) with its row frame taken off,
+flattened into the flip-flop, translated and, in the second row, mirrored about the
+shared middle rail.  Parts are packed left to right by their drawn geometry, one or
+two rows (a double-height cell: VSS - VDD - VSS, the upper row mirrored so both rows
+share the VDD rail and the NWell in the middle).  The frame (rails, ties, NWell, pSD)
+is drawn once over the whole cell.
+
+Nets between parts are routed over them: a vertical Metal2 stub from a Via1 on the
+part's Metal1 pin (or from a Metal2 pad inside the part) to one horizontal Metal3
+track per net, with a Via2 there.  Stubs keep Mn.b from every other Metal2, Via1s
+V1.b from every other Via1; the tracks are the tech LEF's horizontal grid.  The
+router is greedy (nets in the given order, each on the first track that is clear)
+and raises if a net finds none.
+
+Two parts are drawn here rather than taken from a cell:
+
+* `latch_core`: sec_tglat_1 without its two clock inverters (same columns, sizes and
+  wiring; the clock phases come in on Metal2 pads: `on` makes the latch transparent
+  when high = tglat's gp, `off` = tglat's gn).
+* `clock_buffer`: one clock inverter pair CLK -> cn -> c shared by all latches.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from .layout import CNT, Cell, Pin, Rect, frame, via1
+from .rules import R
+from .stick import Diff, Gate, place
+from .template import snap, snap_up, template
+
+T = template()
+H = T.row_height
+
+# Routing geometry, all from the rules
+V = R["V1.a"]                               # Via1 / Via2 cut (Vn.a is the same)
+M2W = max(R["Mn.a"], V + 2 * R["Mn.c"])     # stub width
+M2S, M3S = R["Mn.b"], R["Mn.b"]
+V1S = R["V1.b"]
+END = V / 2 + R["Mn.c1"]                    # pad half-length past a via centre (Mn.c1 / Vn.c1)
+MIN_LEN = snap_up(R["Mn.d"] / M2W)          # shortest stub / M3 segment with the minimum area
+FRAME_LAYERS = ("psubdiff", "nsubdiff", "psc", "nsc", "nwell")
+
+
+@dataclass
+class Part:
+    """A part: rectangles in its own coordinates (origin at its row's lower left, no frame),
+    its pins (Metal1 rectangles) and Metal2 terminals (points on Metal2 inside the part)."""
+    name: str
+    rects: list[Rect]
+    pins: dict[str, Rect]
+    m2pins: dict[str, tuple[float, float]] = field(default_factory=dict)
+    m2nets: dict[int, str] = field(default_factory=dict)   # id(rect) -> pin it belongs to (Metal2)
+    width: float = 0.0                                     # the cell's own width (for its end margins)
+
+    def extent(self, layers) -> tuple[float, float] | None:
+        rs = [r for r in self.rects if r.layer in layers]
+        if not rs:
+            return None
+        return min(r.x1 for r in rs), max(r.x2 for r in rs)
+
+
+def from_cell(cell: Cell) -> Part:
+    """A lab cell as a part: its layout minus the row frame (drawn once for the whole FF)."""
+    ref = Cell(cell.name, sites=cell.sites)
+    frame(ref)
+    frame_rects = list(ref.rects)
+    rects = []
+    for r in cell.rects:
+        if r in frame_rects:
+            frame_rects.remove(r)
+            continue
+        rects.append(r)
+    pins = {p.name: p.rect for p in cell.pins if p.use == "signal"}
+    return Part(cell.name, rects, pins, width=cell.width)
+
+
+# ---------------------------------------------------------------- parts drawn here
+L_ROW, M_ROW, H_ROW, H2_ROW = 1.36, 1.76, 2.12, 2.18    # sec_tglat_1's band rows
+VIA = 0.48
+
+
+def latch_core() -> Part:
+    """sec_tglat_1 (Lab 1) from its data input on: TG1, TG2, I5, I4, I6, as drawn there.
+
+    D =TG1(n:on, p:off)= X =TG2(n:off, p:on)= F;  X -I4-> XB;  XB -I5-> F;  XB -I6-> Q
+    """
+    c = Cell("latch_core", sites=32)
+    items = [
+        Diff("D", "D", sp=VIA, track=True),                              # 0
+        Gate("on", "off", 0.50, 0.64, pcn=(0, L_ROW), pcp=(0, H_ROW)),   # 1 TG1
+        Diff("X", "X", sp=VIA),                                          # 2
+        Gate("off", "on", 0.42, 0.42, pcp=(0, H2_ROW)),                  # 3 TG2
+        Diff("F", "F", sp=VIA),                                          # 4
+        Gate("XB", "XB", 0.42, 0.42, pc=(0.10, H_ROW)),                  # 5 I5
+        Diff("VSS", "VDD"),                                              # 6
+        Gate("X", "X", 0.50, 0.74, pc=(-0.115, L_ROW)),                  # 7 I4
+        Diff("XB", "XB"),                                                # 8
+        Diff("VSS", "VDD"),                                              # 9
+        Gate("XB", "XB", 0.66, 0.90, pc=(0, H_ROW)),                     # 10 I6
+        Diff("Q", "Q", track=True),                                      # 11
+    ]
+    s = place(c, items, x0=0.48)
+    x = s.x
+    for i in (2, 4, 8):
+        s.wall(c, i, 0.16)
+    m2 = {}
+    # off: TG1's pMOS gate, bent down under X in poly into TG2's nMOS gate; its Metal2 pad is the terminal
+    n0 = len(c.rects)
+    via1(c, x[1], H_ROW, m1_pad=True)
+    for r in c.rects[n0:]:
+        if r.layer == "metal2":
+            m2[id(r)] = "off"
+    c.wire([(x[1], H_ROW), (x[1], M_ROW), (x[3], M_ROW), (x[3], 1.0)], width=0.13, layer="poly")
+    c.add("poly", x[1] - 0.15, M_ROW - 0.065, x[1] + 0.15, H_ROW)
+    # on: TG1's nMOS gate and TG2's pMOS gate joined in Metal2 (as in sec_tglat_1)
+    n0 = len(c.rects)
+    via1(c, x[1], L_ROW, m1_pad=True)
+    via1(c, x[3], H2_ROW, m1_pad=True)
+    xm = (x[1] + x[3]) / 2
+    c.wire([(x[1], L_ROW), (xm, L_ROW), (xm, H2_ROW), (x[3], H2_ROW)], width=0.20, layer="metal2")
+    for r in c.rects[n0:]:
+        if r.layer == "metal2":
+            m2[id(r)] = "on"
+    # X to the I4 gate in Metal2 below the band
+    n0 = len(c.rects)
+    y_x = 0.84
+    via1(c, x[2], y_x)
+    via1(c, x[7] - 0.12, L_ROW, m1_pad=True)
+    c.wire([(x[2], y_x), (x[7] - 0.12, y_x), (x[7] - 0.12, L_ROW)], width=0.20, layer="metal2")
+    for r in c.rects[n0:]:
+        if r.layer == "metal2":
+            m2[id(r)] = "X"
+    # XB to the I5 and I6 gates
+    c.wire([(x[5] + 0.10, H_ROW), (x[10], H_ROW)])
+    d = s.wall(c, 0, 0.22)
+    q = s.wall(c, 11, 0.22)
+    width = T.site_width * math.ceil((s.right + R["Act.b"] / 2) / T.site_width - 1e-9)
+    return Part("latch_core", c.rects, {"D": d, "Q": q},
+                m2pins={"off": (x[1], H_ROW), "on": (x[3], H2_ROW)}, m2nets=m2, width=width)
+
+
+def clock_buffer(wn: float = 0.74, wp: float = 1.12) -> Part:
+    """CLK -I1-> cn -I2-> c, one clock inverter pair for all latches (sizes: see the cells' READMEs).
+
+    VSS/VDD | I1 (CLK) | cn || VSS/VDD | I2 (cn) | c, with a diffusion break after cn: the gate
+    contacts sit on the band row of sec_celem_1's inputs (1.47), between the wider devices, and
+    cn reaches I2's gate over the second rail column."""
+    c = Cell("clock_buffer", sites=16)
+    row = 1.47
+    items = [
+        Diff("VSS", "VDD", sp=0.38),                                # 0
+        Gate("CLK", "CLK", wn, wp, pc=(0, row)),                    # 1 I1
+        Diff("cn", "cn", sp=0.40),                                  # 2
+        Diff("VSS", "VDD", sp=0.38),                                # 3
+        Gate("cn", "cn", wn, wp, pc=(0, row)),                      # 4 I2
+        Diff("c", "c", sp=0.39),                                    # 5
+    ]
+    probe = place(Cell("probe", sites=16), items, x0=0.0)
+    x0_min = CNT / 2 + R["Cnt.c"] + R["Act.b"] / 2 + 0.03   # as secells.delayline
+    x1 = T.m2_pitch * math.ceil((x0_min + probe.x[1]) / T.m2_pitch - 1e-9)
+    s = place(c, items, x0=x1 - probe.x[1])
+    x = s.x
+    cn = s.wall(c, 2, 0.22)
+    ck = s.wall(c, 5, 0.22)
+    c.wire([(x[2], row), (x[4], row)])
+    bar = c.add("metal1", x[1] - 0.105, 1.115, x[1] + 0.105, 1.825)
+    width = T.site_width * math.ceil((s.right + R["Act.b"] / 2 + 0.03) / T.site_width - 1e-9)
+    return Part("clock_buffer", c.rects, {"CLK": bar, "cn": cn, "c": ck}, width=width)
+
+
+# ---------------------------------------------------------------- placement
+# spacing between neighbouring parts, by layer pairs (conservative: x-extents only)
+_SPACE = [
+    (("ndiff", "pdiff"), ("ndiff", "pdiff"), R["Act.b"]),
+    (("poly",), ("poly",), R["Gat.b"]),
+    (("poly",), ("ndiff", "pdiff"), R["Gat.d"]),
+    (("ndiff", "pdiff"), ("poly",), R["Gat.d"]),
+    (("ndc", "pdc", "pc"), ("ndc", "pdc", "pc"), R["Cnt.b"]),
+    (("metal1",), ("metal1",), R["M1.b"]),
+    (("metal2",), ("metal2",), R["Mn.b"]),
+    (("via1",), ("via1",), R["V1.b"]),
+]
+
+
+@dataclass
+class Inst:
+    name: str
+    part: Part
+    conn: dict[str, str]          # part pin -> net of the flip-flop
+    row: int = 0
+    x: float = 0.0
+    track_pins: tuple = ()        # pins that must land on a Metal2 track (the cell's own pins)
+
+    def y(self, v: float) -> float:
+        return v if self.row == 0 else snap(2 * H - v)
+
+    def rect(self, r: Rect) -> Rect:
+        if self.row == 0:
+            return Rect(r.layer, r.x1 + self.x, r.y1, r.x2 + self.x, r.y2)
+        return Rect(r.layer, r.x1 + self.x, 2 * H - r.y2, r.x2 + self.x, 2 * H - r.y1)
+
+
+def _gap(a: Part, b: Part) -> float:
+    """Smallest distance from a's origin to b's origin that keeps every spacing above."""
+    need = 0.0
+    for la, lb, sp in _SPACE:
+        ea, eb = a.extent(la), b.extent(lb)
+        if ea and eb:
+            need = max(need, ea[1] + sp - eb[0])
+    return snap_up(need)
+
+
+def place_rows(rows: list[list[Inst]]) -> float:
+    """Pack each row left to right; return the cell width (whole sites)."""
+    right = 0.0
+    for row in rows:
+        prev = None
+        for inst in row:
+            x = 0.0 if prev is None else prev.x + _gap(prev.part, inst.part)
+            for p in inst.track_pins:       # the cell's own pins sit on Metal2 tracks
+                r = inst.part.pins[p]
+                xc = (r.x1 + r.x2) / 2 + x
+                x += T.m2_pitch * math.ceil(xc / T.m2_pitch - 1e-9) - xc
+            inst.x = snap(x)
+            prev = inst
+        right = max(right, prev.x + prev.part.width)
+    return T.site_width * math.ceil(right / T.site_width - 1e-9)
+
+
+# ---------------------------------------------------------------- routing
+def _dist(a: Rect, b: Rect) -> float:
+    dx = max(0.0, b.x1 - a.x2, a.x1 - b.x2)
+    dy = max(0.0, b.y1 - a.y2, a.y1 - b.y2)
+    return math.hypot(dx, dy)
+
+
+@dataclass
+class _Shape:
+    rect: Rect
+    net: str
+
+
+class Router:
+    def __init__(self, width: float, height: float):
+        self.W, self.H = width, height
+        self.m2: list[_Shape] = []
+        self.v1: list[_Shape] = []
+        self.m3: list[_Shape] = []
+        self.v2: list[_Shape] = []
+        self.out: list[Rect] = []
+        self.tracks = [round(j * T.m1_pitch + T.m1_offset, 4)
+                       for j in range(1, int(round(height / T.m1_pitch)))]
+
+    def clear(self, shapes, rect: Rect, net: str, space: float) -> bool:
+        return all(s.net == net or _dist(s.rect, rect) >= space - 1e-6 for s in shapes)
+
+    def inside(self, r: Rect, margin: float) -> bool:
+        return r.x1 >= margin - 1e-9 and r.x2 <= self.W - margin + 1e-9 and \
+            r.y1 >= margin - 1e-9 and r.y2 <= self.H - margin + 1e-9
+
+    def _stub(self, x: float, ya: float, yb: float) -> Rect:
+        lo, hi = min(ya, yb) - END, max(ya, yb) + END
+        if hi - lo < MIN_LEN:
+            grow = (MIN_LEN - (hi - lo)) / 2
+            lo, hi = lo - grow, hi + grow
+        return Rect("metal2", x - M2W / 2, snap(lo), x + M2W / 2, snap_up(hi))
+
+    def _terminal(self, net, term, t):
+        """Where a terminal reaches track t: (via1 rect or None, stub rect) or None."""
+        kind, x = term[0], term[1]
+        if kind == "m2":
+            y = term[2]
+            st = self._stub(x, y, t)
+            return (None, st) if self._ok_stub(net, st) else None
+        lo, hi = term[2], term[3]
+        # a Via1 on the pin, at least MIN_LEN - 2 END from the track (no stacked vias, M2 area)
+        d_min = max(MIN_LEN - 2 * END, V + R["V1.b"])
+        cands = sorted({min(max(t, lo), hi), t - d_min, t + d_min, lo, hi,
+                        *[lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)]},
+                       key=lambda yv: abs(yv - t))
+        for yv in cands:
+            if yv < lo - 1e-9 or yv > hi + 1e-9 or abs(yv - t) < d_min - 1e-9:
+                continue
+            yv = snap(yv)
+            v1 = Rect("via1", x - V / 2, yv - V / 2, x + V / 2, yv + V / 2)
+            if not self.clear(self.v1, v1, "\0", V1S):
+                continue
+            st = self._stub(x, yv, t)
+            if self._ok_stub(net, st):
+                return v1, st
+        return None
+
+    def _ok_stub(self, net, st: Rect) -> bool:
+        return self.inside(st, M2S / 2) and self.clear(self.m2, st, net, M2S)
+
+    def route(self, net: str, terms: list, prefer: float | None = None) -> float:
+        """Route one net; terms: ("m1", x, ylo, yhi) Via1 centre range on a pin, or ("m2", x, y)."""
+        xs = [t[1] for t in terms]
+        ys = [t[2] if t[0] == "m2" else (t[2] + t[3]) / 2 for t in terms]
+        yc = prefer if prefer is not None else sum(ys) / len(ys)
+        for t in sorted(self.tracks, key=lambda t: abs(t - yc)):
+            x1, x2 = min(xs) - END, max(xs) + END
+            if x2 - x1 < MIN_LEN:
+                g = (MIN_LEN - (x2 - x1)) / 2
+                x1, x2 = x1 - g, x2 + g
+            m3 = Rect("metal3", snap(x1), t - M2W / 2, snap_up(x2), t + M2W / 2)
+            if not self.inside(m3, M3S / 2) or not self.clear(self.m3, m3, net, M3S):
+                continue
+            got = []
+            for term in terms:
+                r = self._terminal(net, term, t)
+                if r is None:
+                    break
+                got.append((term, r))
+                # reserve while trying the rest: two terminals of a net may not clash either
+            else:
+                v2s = [Rect("via2", term[1] - V / 2, t - V / 2, term[1] + V / 2, t + V / 2) for term, _ in got]
+                if not all(self.clear(self.v2, v, "\0", V1S) for v in v2s):
+                    continue
+                if not self._self_clear(got, v2s):
+                    continue
+                self._commit(net, m3, got, v2s)
+                return t
+        raise RuntimeError(f"no track for net {net} (terminals {terms})")
+
+    def _self_clear(self, got, v2s) -> bool:
+        """The terminals of one net among themselves: vias apart, stubs apart (or on one x)."""
+        def apart(rs, space):
+            for i, a in enumerate(rs):
+                for b in rs[i + 1:]:
+                    if _dist(a, b) < space - 1e-6 and abs(a.x1 - b.x1) > 1e-6:
+                        return False
+            return True
+        vias = [v for _, (v, _) in got if v is not None]
+        stubs = [st for _, (_, st) in got]
+        return apart(vias, V1S) and apart(v2s, V1S) and apart(stubs, M2S)
+
+    def _commit(self, net, m3, got, v2s):
+        self.m3.append(_Shape(m3, net))
+        self.out.append(m3)
+        for v in v2s:
+            self.v2.append(_Shape(v, net))
+            self._via_pads(v, via=2)
+        for term, (v1, st) in got:
+            self.m2.append(_Shape(st, net))
+            self.out.append(st)
+            if v1 is not None:
+                self.v1.append(_Shape(v1, net))
+                self._via_pads(v1, via=1)
+
+    def _via_pads(self, v: Rect, via: int):
+        x, y = (v.x1 + v.x2) / 2, (v.y1 + v.y2) / 2
+        a = V / 2 + R["Mn.c"]       # Magic's via area (see secells.layout.via1)
+        self.out.append(Rect("via1" if via == 1 else "via2", x - a, y - a, x + a, y + a))
+        if via == 1:   # Metal1 pad inside the pin (V1.c / V1.c1)
+            self.out.append(Rect("metal1", x - V / 2 - R["V1.c"], y - V / 2 - R["V1.c1"],
+                                 x + V / 2 + R["V1.c"], y + V / 2 + R["V1.c1"]))
+
+
+# ---------------------------------------------------------------- the composed cell
+def double_frame(cell: Cell) -> None:
+    """Two rows, the upper one mirrored: VSS (y=0), VDD (y=H, shared), VSS (y=2H); one NWell."""
+    W, Ht = cell.width, cell.height
+    for yc, layer, cut in ((0.0, "psubdiff", "psc"), (H, "nsubdiff", "nsc"), (Ht, "psubdiff", "psc")):
+        cell.add(layer, 0, yc - T.tie_half, W, yc + T.tie_half)
+        for x in T.tie_cut_centres(W):
+            cell.add(cut, x - CNT / 2, yc - CNT / 2, x + CNT / 2, yc + CNT / 2)
+    vss0 = cell.add("metal1", 0, -T.rail_half, W, T.rail_half)
+    vdd = cell.add("metal1", 0, H - T.rail_half, W, H + T.rail_half)
+    vss1 = cell.add("metal1", 0, Ht - T.rail_half, W, Ht + T.rail_half)
+    cell.add("nwell", -T.nwell_overhang, T.nwell_bottom, W + T.nwell_overhang, Ht - T.nwell_bottom)
+    cell.pin("VDD", "inout", vdd, use="power")
+    cell.pin("VSS", "inout", vss0, use="ground")
+    cell.pin("VSS", "inout", vss1, use="ground")
+
+
+def compose(name: str, rows: list[list[Inst]], nets: list[str], pins: dict[str, tuple[str, str, str]],
+            prefer: dict[str, float] | None = None) -> Cell:
+    """Place `rows` (1 or 2), route `nets` in this order, label `pins`.
+
+    pins: cell pin -> (direction, instance name, part pin) whose Metal1 carries the label.
+    """
+    width = place_rows(rows)
+    nrows = len(rows)
+    cell = Cell(name, sites=int(round(width / T.site_width)), rows=nrows)
+    if nrows == 1:
+        frame(cell)
+    else:
+        double_frame(cell)
+    insts = {i.name: i for row in rows for i in row}
+    rt = Router(cell.width, cell.height)
+    for inst in insts.values():
+        for r in inst.part.rects:
+            pr = inst.rect(r)
+            cell.rects.append(pr)
+            if r.layer == "metal2":
+                local = inst.part.m2nets.get(id(r))
+                net = inst.conn.get(local, f"{inst.name}.{local}") if local else f"{inst.name}.#"
+                rt.m2.append(_Shape(pr, net))
+            elif r.layer == "via1":
+                rt.v1.append(_Shape(pr, f"{inst.name}.#"))
+    # a Metal2 strap joins the two VSS rails (they are one net inside the cell)
+    if nrows == 2:
+        _vss_strap(cell, rt)
+    # terminals of every net
+    terms: dict[str, list] = {n: [] for n in nets}
+    for inst in insts.values():
+        for pin, net in inst.conn.items():
+            if net not in terms:
+                continue
+            if pin in inst.part.m2pins:
+                px, py = inst.part.m2pins[pin]
+                terms[net].append(("m2", snap(px + inst.x), inst.y(py)))
+            else:
+                r = inst.rect(inst.part.pins[pin])
+                lo, hi = r.y1 + V / 2 + R["V1.c1"], r.y2 - V / 2 - R["V1.c1"]
+                terms[net].append(("m1", snap((r.x1 + r.x2) / 2), snap_up(lo), snap(hi)))
+    for n in nets:
+        rt.route(n, terms[n], (prefer or {}).get(n))
+    cell.rects += rt.out
+    for pin, (direction, iname, ppin) in pins.items():
+        cell.pin(pin, direction, insts[iname].rect(insts[iname].part.pins[ppin]))
+    return cell
+
+
+def _vss_strap(cell: Cell, rt: Router) -> None:
+    """A Metal2 strap inside the cell from one VSS rail to the other, at the first x clear of all
+    other Metal2 and Metal1: a Via1 just inside each rail, on a Metal1 tab grown out of the rail."""
+    W, Ht = cell.width, cell.height
+    yv = snap_up(M2S / 2 + END)                        # Via1 centre: its Metal2 pad keeps Mn.b/2 from the edge
+    tab_top = snap_up(yv + V / 2 + R["V1.c1"])         # Metal1 tab from the rail over the via
+    m1 = [r for r in cell.rects if r.layer == "metal1"]
+    for k in range(int(W / 0.005)):
+        x = snap(M2S / 2 + M2W / 2 + k * 0.005)
+        if x + M2W / 2 + M2S / 2 > W:
+            break
+        st = Rect("metal2", x - M2W / 2, yv - END, x + M2W / 2, Ht - yv + END)
+        if not rt.clear(rt.m2, st, "VSS", M2S):
+            continue
+        hw = V / 2 + R["V1.c"]
+        tabs = [Rect("metal1", x - hw, 0, x + hw, tab_top), Rect("metal1", x - hw, Ht - tab_top, x + hw, Ht)]
+        # other Metal1 near a tab (the rails and anything touching them are VSS)
+        if any(_dist(t, r) < R["M1.b"] - 1e-6 for t in tabs for r in m1 if r.w < W - 1e-6):  # all but the rails
+            continue
+        vias = [Rect("via1", x - V / 2, y - V / 2, x + V / 2, y + V / 2) for y in (yv, Ht - yv)]
+        if not all(rt.clear(rt.v1, v, "\0", V1S) for v in vias):
+            continue
+        rt.m2.append(_Shape(st, "VSS"))
+        rt.out += [st] + tabs
+        for v in vias:
+            rt.v1.append(_Shape(v, "VSS"))
+            rt._via_pads(v, via=1)
+        return
+    raise RuntimeError(f"{cell.name}: no room for the VSS strap")
+
+
+# ---------------------------------------------------------------- the capstone flip-flops
+def _lab_part(cell_name: str) -> Part:
+    from . import cells
+    return from_cell(cells.info(cell_name).build_layout())
+
+
+def _delay_part(n: int) -> Part:
+    from .delayline import build_delay
+    return from_cell(build_delay(f"sec_dly{n}_1", n))
+
+
+MASTER = {"on": "cn", "off": "c"}      # transparent while CLK is low
+SLAVE = {"on": "c", "off": "cn"}       # transparent while CLK is high
+
+
+def _best(name, variants, nets, pins, prefer):
+    """The narrowest of several row arrangements that routes."""
+    best, err = None, None
+    for rows in variants:
+        try:
+            c = compose(name, rows, nets, pins, prefer)
+        except RuntimeError as e:
+            err = e
+            continue
+        if best is None or c.sites < best.sites:
+            best = c
+    if best is None:
+        raise err
+    return best
+
+
+def build_tsff(name: str, n: int) -> Cell:
+    """Time-shifted-output flip-flop (paper Fig. 4), delay element of n inverters."""
+    def insts():
+        core, celem = latch_core(), _lab_part("sec_celem_1")
+        return dict(
+            dly=Inst("dly", _delay_part(n), {"A": "D", "X": "dd"}),
+            L1=Inst("L1", core, {"D": "D", "Q": "n1", **MASTER}, track_pins=("D",)),
+            L2=Inst("L2", core, {"D": "dd", "Q": "n2", **MASTER}),
+            C1=Inst("C1", celem, {"A": "n1", "B": "n2", "Y": "n3"}),
+            S1=Inst("S1", core, {"D": "n3", "Q": "s1", **SLAVE}),
+            S2=Inst("S2", core, {"D": "n3", "Q": "s2", **SLAVE}),
+            C2=Inst("C2", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
+            CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
+        )
+
+    def arrangement(k):
+        i = insts()
+        order = [["dly", "L2", "L1", "C1"], ["CK", "S1", "S2", "C2"]] if k == 0 else \
+                [["dly", "L2", "C1"], ["L1", "CK", "S1", "S2", "C2"]]
+        rows = []
+        for r, names in enumerate(order):
+            rows.append([i[nm] for nm in names])
+            for nm in names:
+                i[nm].row = r
+        return rows
+
+    nets = ["c", "cn", "D", "dd", "n1", "n2", "n3", "s1", "s2"]
+    pins = {"D": ("input", "L1", "D"), "CLK": ("input", "CK", "CLK"), "Q": ("output", "C2", "Y")}
+    return _best(name, [arrangement(0), arrangement(1)], nets, pins, {"c": H, "cn": H})
+
+
+def build_wpff(name: str, n: int) -> Cell:
+    """The paper's proposed flip-flop (Fig. 6) with the XOR of Fig. 7, delay elements of n inverters."""
+    def insts():
+        core, celem = latch_core(), _lab_part("sec_celem_1")
+        return dict(
+            dly1=Inst("dly1", _delay_part(n), {"A": "D1", "X": "d1d"}),
+            DL1=Inst("DL1", core, {"D": "d1d", "Q": "dl1", **MASTER}),
+            M1=Inst("M1", core, {"D": "D1", "Q": "m1", **MASTER}, track_pins=("D",)),
+            C1=Inst("C1", celem, {"A": "m1", "B": "dl1", "Y": "N5", "YN": "N5b"}),
+            S1=Inst("S1", core, {"D": "N5", "Q": "s1", **SLAVE}),
+            C3=Inst("C3", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
+            dly2=Inst("dly2", _delay_part(n), {"A": "D2", "X": "d2d"}),
+            DL2=Inst("DL2", core, {"D": "d2d", "Q": "dl2", **MASTER}),
+            M2=Inst("M2", core, {"D": "D2", "Q": "m2", **MASTER}, track_pins=("D",)),
+            C2=Inst("C2", celem, {"A": "m2", "B": "dl2", "Y": "N6", "YN": "N6b"}),
+            S2=Inst("S2", core, {"D": "N6", "Q": "s2", **SLAVE}),
+            X=Inst("X", _lab_part("sec_xor2c_1"), {"A": "N5", "A_N": "N5b", "B": "N6", "B_N": "N6b",
+                                                   "X": "ERROR"}, track_pins=("X",)),
+            CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
+        )
+
+    def arrangement(k):
+        i = insts()
+        order = [["dly1", "DL1", "M1", "C1", "S1", "C3"], ["dly2", "DL2", "M2", "C2", "S2", "X", "CK"]]
+        if k == 1:
+            order = [["dly1", "DL1", "M1", "C1", "X", "C3"], ["dly2", "DL2", "M2", "C2", "S2", "S1", "CK"]]
+        rows = []
+        for r, names in enumerate(order):
+            rows.append([i[nm] for nm in names])
+            for nm in names:
+                i[nm].row = r
+        return rows
+
+    nets = ["c", "cn", "D1", "D2", "d1d", "d2d", "m1", "dl1", "m2", "dl2",
+            "N5", "N5b", "N6", "N6b", "s1", "s2"]
+    pins = {"D1": ("input", "M1", "D"), "D2": ("input", "M2", "D"), "CLK": ("input", "CK", "CLK"),
+            "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
+    return _best(name, [arrangement(0), arrangement(1)], nets, pins, {"c": H, "cn": H})
