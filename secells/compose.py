@@ -24,6 +24,7 @@ Two parts are drawn here rather than taken from a cell:
 """
 from __future__ import annotations
 
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -214,13 +215,13 @@ def _gap(a: Part, b: Part) -> float:
     return snap_up(need)
 
 
-def place_rows(rows: list[list[Inst]]) -> float:
-    """Pack each row left to right; return the cell width (whole sites)."""
+def place_rows(rows: list[list[Inst]], shift: tuple = ()) -> float:
+    """Pack each row left to right, row r starting shift[r] to the right; return the cell width (whole sites)."""
     right = 0.0
-    for row in rows:
+    for r, row in enumerate(rows):
         prev = None
         for inst in row:
-            x = 0.0 if prev is None else prev.x + _gap(prev.part, inst.part)
+            x = (shift[r] if r < len(shift) else 0.0) if prev is None else prev.x + _gap(prev.part, inst.part)
             for p in inst.track_pins:       # the cell's own pins sit on Metal2 tracks
                 r = inst.part.pins[p]
                 xc = (r.x1 + r.x2) / 2 + x
@@ -244,19 +245,45 @@ class _Shape:
     net: str
 
 
+class _Shapes:
+    """Shapes bucketed by x (1 um buckets): a clearance check looks at the neighbourhood only."""
+
+    def __init__(self):
+        self.buckets: dict[int, list[_Shape]] = {}
+
+    def append(self, s: _Shape) -> None:
+        for b in range(int(math.floor(s.rect.x1)), int(math.floor(s.rect.x2)) + 1):
+            self.buckets.setdefault(b, []).append(s)
+
+    def remove(self, s: _Shape) -> None:
+        for b in range(int(math.floor(s.rect.x1)), int(math.floor(s.rect.x2)) + 1):
+            self.buckets[b].remove(s)
+
+    def near(self, r: Rect, margin: float):
+        seen = set()
+        for b in range(int(math.floor(r.x1 - margin)), int(math.floor(r.x2 + margin)) + 1):
+            for s in self.buckets.get(b, ()):
+                if id(s) not in seen:
+                    seen.add(id(s))
+                    yield s
+
+
+class _NoTrack(RuntimeError):
+    def __init__(self, net, msg):
+        super().__init__(msg)
+        self.net = net
+
+
 class Router:
     def __init__(self, width: float, height: float):
         self.W, self.H = width, height
-        self.m2: list[_Shape] = []
-        self.v1: list[_Shape] = []
-        self.m3: list[_Shape] = []
-        self.v2: list[_Shape] = []
+        self.m2, self.v1, self.m3, self.v2 = _Shapes(), _Shapes(), _Shapes(), _Shapes()
         self.out: list[Rect] = []
         self.tracks = [round(j * T.m1_pitch + T.m1_offset, 4)
                        for j in range(1, int(round(height / T.m1_pitch)))]
 
     def clear(self, shapes, rect: Rect, net: str, space: float) -> bool:
-        return all(s.net == net or _dist(s.rect, rect) >= space - 1e-6 for s in shapes)
+        return all(s.net == net or _dist(s.rect, rect) >= space - 1e-6 for s in shapes.near(rect, space))
 
     def inside(self, r: Rect, margin: float) -> bool:
         return r.x1 >= margin - 1e-9 and r.x2 <= self.W - margin + 1e-9 and \
@@ -297,8 +324,9 @@ class Router:
     def _ok_stub(self, net, st: Rect) -> bool:
         return self.inside(st, M2S / 2) and self.clear(self.m2, st, net, M2S)
 
-    def route(self, net: str, terms: list, prefer: float | None = None) -> float:
-        """Route one net; terms: ("m1", x, ylo, yhi) Via1 centre range on a pin, or ("m2", x, y)."""
+    def options(self, net: str, terms: list, prefer: float | None = None):
+        """Feasible ways to route one net, best first: (track, Metal3, [(terminal, (via1, stub))], via2s).
+        terms: ("m1", x, ylo, yhi) a Via1 centre range on a Metal1 pin, or ("m2", x, y) a Metal2 pad."""
         xs = [t[1] for t in terms]
         ys = [t[2] if t[0] == "m2" else (t[2] + t[3]) / 2 for t in terms]
         yc = prefer if prefer is not None else sum(ys) / len(ys)
@@ -316,41 +344,86 @@ class Router:
                 if r is None:
                     break
                 got.append((term, r))
-                # reserve while trying the rest: two terminals of a net may not clash either
             else:
-                v2s = [Rect("via2", term[1] - V / 2, t - V / 2, term[1] + V / 2, t + V / 2) for term, _ in got]
+                v2s, bridges, merged = self._merge(got, t)
                 if not all(self.clear(self.v2, v, "\0", V1S) for v in v2s):
                     continue
-                if not self._self_clear(got, v2s):
+                if not all(self.clear(self.m2, b, net, M2S) for b in bridges):
                     continue
-                self._commit(net, m3, got, v2s)
-                return t
-        raise RuntimeError(f"no track for net {net} (terminals {terms})")
+                if not self._self_clear(got, v2s, merged):
+                    continue
+                yield t, m3, got, v2s + bridges
 
-    def _self_clear(self, got, v2s) -> bool:
-        """The terminals of one net among themselves: vias apart, stubs apart (or on one x)."""
-        def apart(rs, space):
+    def route(self, net: str, terms: list, prefer: float | None = None) -> float:
+        """Route one net on its first feasible track."""
+        for t, m3, got, v2s in self.options(net, terms, prefer):
+            self._commit(net, m3, got, v2s)
+            return t
+        raise _NoTrack(net, f"no track for net {net} (terminals {terms})")
+
+    def _merge(self, got, t):
+        """Via2s on the track, one per stub; two stubs of the net closer than Mn.b share one Via2
+        and are bridged in Metal2 across the track (no notch, no Via2 pair below V2.b)."""
+        order = sorted(range(len(got)), key=lambda i: got[i][0][1])
+        v2s, bridges, merged = [], [], set()
+        last = None
+        for i in order:
+            x = got[i][0][1]
+            st = got[i][1][1]
+            if last is not None and x - last[0] < M2W + M2S - 1e-6:
+                a = got[last[1]][1][1]
+                bridges.append(Rect("metal2", min(a.x1, st.x1), t - END, max(a.x2, st.x2), t + END))
+                merged.add(frozenset((last[1], i)))
+                continue
+            v2s.append(Rect("via2", x - V / 2, t - V / 2, x + V / 2, t + V / 2))
+            last = (x, i)
+        return v2s, bridges, merged
+
+    def _self_clear(self, got, v2s, merged=()) -> bool:
+        """The terminals of one net among themselves: vias apart, stubs apart (or on one x, or bridged)."""
+        def apart(rs, space, keys=None):
             for i, a in enumerate(rs):
-                for b in rs[i + 1:]:
+                for j in range(i + 1, len(rs)):
+                    b = rs[j]
+                    if keys is not None and frozenset((keys[i], keys[j])) in merged:
+                        continue
                     if _dist(a, b) < space - 1e-6 and abs(a.x1 - b.x1) > 1e-6:
                         return False
             return True
         vias = [v for _, (v, _) in got if v is not None]
         stubs = [st for _, (_, st) in got]
-        return apart(vias, V1S) and apart(v2s, V1S) and apart(stubs, M2S)
+        return apart(vias, V1S) and apart(v2s, V1S) and apart(stubs, M2S, list(range(len(got))))
 
     def _commit(self, net, m3, got, v2s):
-        self.m3.append(_Shape(m3, net))
+        """Add one net's routing; returns what undo() needs to take it out again."""
+        n_out, added = len(self.out), []
+
+        def add(where, rect):
+            sh = _Shape(rect, net)
+            where.append(sh)
+            added.append((where, sh))
+        add(self.m3, m3)
         self.out.append(m3)
         for v in v2s:
-            self.v2.append(_Shape(v, net))
+            if v.layer == "metal2":      # a bridge between two close stubs of the net
+                add(self.m2, v)
+                self.out.append(v)
+                continue
+            add(self.v2, v)
             self._via_pads(v, via=2)
         for term, (v1, st) in got:
-            self.m2.append(_Shape(st, net))
+            add(self.m2, st)
             self.out.append(st)
             if v1 is not None:
-                self.v1.append(_Shape(v1, net))
+                add(self.v1, v1)
                 self._via_pads(v1, via=1)
+        return n_out, added
+
+    def undo(self, token) -> None:
+        n_out, added = token
+        del self.out[n_out:]
+        for where, sh in added:
+            where.remove(sh)
 
     def _via_pads(self, v: Rect, via: int):
         x, y = (v.x1 + v.x2) / 2, (v.y1 + v.y2) / 2
@@ -379,12 +452,12 @@ def double_frame(cell: Cell) -> None:
 
 
 def compose(name: str, rows: list[list[Inst]], nets: list[str], pins: dict[str, tuple[str, str, str]],
-            prefer: dict[str, float] | None = None) -> Cell:
+            prefer: dict[str, float] | None = None, shift: tuple = ()) -> Cell:
     """Place `rows` (1 or 2), route `nets` in this order, label `pins`.
 
     pins: cell pin -> (direction, instance name, part pin) whose Metal1 carries the label.
     """
-    width = place_rows(rows)
+    width = place_rows(rows, shift)
     nrows = len(rows)
     cell = Cell(name, sites=int(round(width / T.site_width)), rows=nrows)
     if nrows == 1:
@@ -403,9 +476,6 @@ def compose(name: str, rows: list[list[Inst]], nets: list[str], pins: dict[str, 
                 rt.m2.append(_Shape(pr, net))
             elif r.layer == "via1":
                 rt.v1.append(_Shape(pr, f"{inst.name}.#"))
-    # a Metal2 strap joins the two VSS rails (they are one net inside the cell)
-    if nrows == 2:
-        _vss_strap(cell, rt)
     # terminals of every net
     terms: dict[str, list] = {n: [] for n in nets}
     for inst in insts.values():
@@ -419,12 +489,56 @@ def compose(name: str, rows: list[list[Inst]], nets: list[str], pins: dict[str, 
                 r = inst.rect(inst.part.pins[pin])
                 lo, hi = r.y1 + V / 2 + R["V1.c1"], r.y2 - V / 2 - R["V1.c1"]
                 terms[net].append(("m1", snap((r.x1 + r.x2) / 2), snap_up(lo), snap(hi)))
-    for n in nets:
-        rt.route(n, terms[n], (prefer or {}).get(n))
+    # keep other nets' Metal2 off the cell's own pins: a Via1 column along each pin stays free
+    for pin, (direction, iname, ppin) in pins.items():
+        inst = insts[iname]
+        r = inst.rect(inst.part.pins[ppin])
+        xc = snap((r.x1 + r.x2) / 2)
+        lo, hi = r.y1 + V / 2 + R["V1.c1"], r.y2 - V / 2 - R["V1.c1"]
+        net = inst.conn.get(ppin, pin)
+        rt.m2.append(_Shape(Rect("metal2", xc - M2W / 2, lo - END, xc + M2W / 2, hi + END), net))
+    rt = _search(rt, list(nets), terms, prefer or {})
+    # a Metal2 strap joins the two VSS rails (one net inside the cell), where the routing left room
+    if nrows == 2:
+        _vss_strap(cell, rt)
     cell.rects += rt.out
     for pin, (direction, iname, ppin) in pins.items():
         cell.pin(pin, direction, insts[iname].rect(insts[iname].part.pins[ppin]))
     return cell
+
+
+def _search(rt: Router, nets: list[str], terms: dict, prefer: dict, branch: int = 4,
+            budget: int = 500) -> Router:
+    """Every net on one Metal3 track: depth-first with backtracking, the most constrained net
+    (fewest feasible tracks) next, each net on one of its `branch` best tracks."""
+    left = [budget]
+
+    def opts(n):
+        out = []
+        for o in rt.options(n, terms[n], prefer.get(n)):
+            out.append(o)
+            if len(out) >= branch:
+                break
+        return out
+
+    def dfs(todo: list[str]) -> bool:
+        if not todo:
+            return True
+        left[0] -= 1
+        if left[0] <= 0:
+            return False
+        cands = {n: opts(n) for n in todo}
+        n = min(todo, key=lambda m: (len(cands[m]), todo.index(m)))
+        for t, m3, got, v2s in cands[n]:
+            token = rt._commit(n, m3, got, v2s)
+            if dfs([m for m in todo if m != n]):
+                return True
+            rt.undo(token)
+        return False
+
+    if not dfs(list(nets)):
+        raise _NoTrack(nets[0], f"no routing of nets {nets} found ({budget - left[0]} tries)")
+    return rt
 
 
 def _vss_strap(cell: Cell, rt: Router) -> None:
@@ -455,7 +569,7 @@ def _vss_strap(cell: Cell, rt: Router) -> None:
             rt.v1.append(_Shape(v, "VSS"))
             rt._via_pads(v, via=1)
         return
-    raise RuntimeError(f"{cell.name}: no room for the VSS strap")
+    raise _NoTrack("VSS", f"{cell.name}: no room for the VSS strap")
 
 
 # ---------------------------------------------------------------- the capstone flip-flops
@@ -473,12 +587,17 @@ MASTER = {"on": "cn", "off": "c"}      # transparent while CLK is low
 SLAVE = {"on": "c", "off": "cn"}       # transparent while CLK is high
 
 
+SHIFTS = [(), (0.0, T.site_width), (T.site_width, 0.0), (0.0, 2 * T.site_width), (2 * T.site_width, 0.0)]
+
+
 def _best(name, variants, nets, pins, prefer):
-    """The narrowest of several row arrangements that routes."""
+    """The narrowest of several row arrangements (and start offsets of the rows) that routes.
+    Offsets matter: two latch cores stacked with their clock pads nearly on one x cannot take
+    both clock phases past each other."""
     best, err = None, None
-    for rows in variants:
+    for rows, shift in ((rows, sh) for rows in variants for sh in SHIFTS):
         try:
-            c = compose(name, rows, nets, pins, prefer)
+            c = compose(name, rows, nets, pins, prefer, shift)
         except RuntimeError as e:
             err = e
             continue

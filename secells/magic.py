@@ -73,7 +73,8 @@ _ERR = re.compile(r"(?im)^(.*(?:unrecognized|unknown|not found|invalid|error|can
                   r"bad |expected|no such|wrong # args).*)$")
 _BENIGN = ("Scaled tech values", "Loading", "No cell selected", "is being created",
            "Cell has no", "Error while reading cell", "DRC style",
-           "Couldn't find def corresponding to box")  # extresist, after the netlist is out
+           "Couldn't find def corresponding to box",  # extresist, after the netlist is out
+           "; Tnew = ")   # extresist's "Adding <node>; Tnew = ..." (a node may be named ERROR)
 
 
 def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:
