@@ -206,12 +206,25 @@ class Inst:
 
 
 def _gap(a: Part, b: Part) -> float:
-    """Smallest distance from a's origin to b's origin that keeps every spacing above."""
+    """Smallest distance from a's origin to b's origin that keeps every spacing above between
+    any rectangle of a and any of b (Euclidean, as the deck measures)."""
     need = 0.0
     for la, lb, sp in _SPACE:
-        ea, eb = a.extent(la), b.extent(lb)
-        if ea and eb:
-            need = max(need, ea[1] + sp - eb[0])
+        ra = [r for r in a.rects if r.layer in la]
+        rb = [r for r in b.rects if r.layer in lb]
+        # only a's right-most and b's left-most shapes can bind
+        if not ra or not rb:
+            continue
+        amax = max(r.x2 for r in ra)
+        bmin = min(r.x1 for r in rb)
+        ra = [r for r in ra if r.x2 > amax - 3.0]
+        rb = [r for r in rb if r.x1 < bmin + 3.0]
+        for p in ra:
+            for q in rb:
+                dy = max(0.0, q.y1 - p.y2, p.y1 - q.y2)
+                if dy >= sp:
+                    continue
+                need = max(need, p.x2 - q.x1 + math.sqrt(sp * sp - dy * dy))
     return snap_up(need)
 
 
@@ -289,36 +302,39 @@ class Router:
         return r.x1 >= margin - 1e-9 and r.x2 <= self.W - margin + 1e-9 and \
             r.y1 >= margin - 1e-9 and r.y2 <= self.H - margin + 1e-9
 
-    def _stub(self, x: float, ya: float, yb: float) -> Rect:
+    def _stubs(self, x: float, ya: float, yb: float) -> list[Rect]:
+        """The Metal2 from a pin's via (or pad) at ya to the track at yb; a short one is grown to
+        the Mn.d minimum area, evenly or to one side."""
         lo, hi = min(ya, yb) - END, max(ya, yb) + END
-        if hi - lo < MIN_LEN:
-            grow = (MIN_LEN - (hi - lo)) / 2
-            lo, hi = lo - grow, hi + grow
-        return Rect("metal2", x - M2W / 2, snap(lo), x + M2W / 2, snap_up(hi))
+        if hi - lo >= MIN_LEN:
+            return [Rect("metal2", x - M2W / 2, snap(lo), x + M2W / 2, snap_up(hi))]
+        grow = MIN_LEN - (hi - lo)
+        return [Rect("metal2", x - M2W / 2, snap(lo - a), x + M2W / 2, snap_up(hi + grow - a))
+                for a in (grow / 2, 0.0, grow)]
 
     def _terminal(self, net, term, t):
-        """Where a terminal reaches track t: (via1 rect or None, stub rect) or None."""
+        """Where a terminal reaches track t: (via1 rect or None, stub rect) or None.
+        The Via1 may sit right under the Via2 (stacked vias: the kit's deck has no rule against them)."""
         kind, x = term[0], term[1]
         if kind == "m2":
-            y = term[2]
-            st = self._stub(x, y, t)
-            return (None, st) if self._ok_stub(net, st) else None
+            for st in self._stubs(x, term[2], t):
+                if self._ok_stub(net, st):
+                    return None, st
+            return None
         lo, hi = term[2], term[3]
-        # a Via1 on the pin, at least MIN_LEN - 2 END from the track (no stacked vias, M2 area)
-        d_min = max(MIN_LEN - 2 * END, V + R["V1.b"])
-        cands = sorted({min(max(t, lo), hi), t - d_min, t + d_min, lo, hi,
+        cands = sorted({min(max(t, lo), hi), lo, hi,
                         *[lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)]},
                        key=lambda yv: abs(yv - t))
         for yv in cands:
-            if yv < lo - 1e-9 or yv > hi + 1e-9 or abs(yv - t) < d_min - 1e-9:
+            if yv < lo - 1e-9 or yv > hi + 1e-9:
                 continue
             yv = snap(yv)
             v1 = Rect("via1", x - V / 2, yv - V / 2, x + V / 2, yv + V / 2)
             if not self.clear(self.v1, v1, "\0", V1S):
                 continue
-            st = self._stub(x, yv, t)
-            if self._ok_stub(net, st):
-                return v1, st
+            for st in self._stubs(x, yv, t):
+                if self._ok_stub(net, st):
+                    return v1, st
         return None
 
     def _ok_stub(self, net, st: Rect) -> bool:
@@ -476,6 +492,10 @@ def compose(name: str, rows: list[list[Inst]], nets: list[str], pins: dict[str, 
                 rt.m2.append(_Shape(pr, net))
             elif r.layer == "via1":
                 rt.v1.append(_Shape(pr, f"{inst.name}.#"))
+            elif r.layer == "metal3":
+                rt.m3.append(_Shape(pr, f"{inst.name}.#"))
+            elif r.layer == "via2":
+                rt.v2.append(_Shape(pr, f"{inst.name}.#"))
     # terminals of every net
     terms: dict[str, list] = {n: [] for n in nets}
     for inst in insts.values():
@@ -578,6 +598,28 @@ def _lab_part(cell_name: str) -> Part:
     return from_cell(cells.info(cell_name).build_layout())
 
 
+def xor_part() -> Part:
+    """sec_xor2c_1 (Lab 4) with its p1 wire (the pMOS pair's far node, over the cell) lifted
+    from Metal2 to Metal3: same devices and nodes; the stubs of the nets around the XOR can then
+    cross it in Metal2.  The Via1 pads at both ends stay, grown to the Mn.d area, with a Via2 on each."""
+    p = _lab_part("sec_xor2c_1")
+    wires = [r for r in p.rects if r.layer == "metal2" and r.w > 1.0]
+    assert len(wires) == 1, wires
+    w = wires[0]
+    yc = (w.y1 + w.y2) / 2
+    p.rects.remove(w)
+    p.rects.append(Rect("metal3", w.x1, w.y1, w.x2, w.y2))
+    for v in [r for r in p.rects if r.layer == "via1" and r.y1 < yc < r.y2]:
+        x = (v.x1 + v.x2) / 2
+        for r in [r for r in p.rects if r.layer == "metal2" and r.x1 < x < r.x2 and r.y1 < yc < r.y2]:
+            p.rects.remove(r)
+        half = MIN_LEN / 2
+        p.rects += [Rect("via2", v.x1, v.y1, v.x2, v.y2),
+                    Rect("metal2", x - M2W / 2, yc - half, x + M2W / 2, yc + half),
+                    Rect("metal3", x - M2W / 2, yc - END, x + M2W / 2, yc + END)]   # Mn.c1 end-caps
+    return p
+
+
 def _delay_part(n: int) -> Part:
     from .delayline import build_delay
     return from_cell(build_delay(f"sec_dly{n}_1", n))
@@ -590,22 +632,39 @@ SLAVE = {"on": "c", "off": "cn"}       # transparent while CLK is high
 SHIFTS = [(), (0.0, T.site_width), (T.site_width, 0.0), (0.0, 2 * T.site_width), (2 * T.site_width, 0.0)]
 
 
-def _best(name, variants, nets, pins, prefer):
-    """The narrowest of several row arrangements (and start offsets of the rows) that routes.
-    Offsets matter: two latch cores stacked with their clock pads nearly on one x cannot take
-    both clock phases past each other."""
-    best, err = None, None
-    for rows, shift in ((rows, sh) for rows in variants for sh in SHIFTS):
+def _arrangements(make, fixed: list[list[str]], floating: list[str]):
+    """Row contents: `fixed` parts stay in their row, each `floating` part goes to the end of
+    either row (in the order given).  Yields (rows of Insts, shift) for every choice and offset."""
+    import itertools
+    for choice in itertools.product(range(len(fixed)), repeat=len(floating)):
+        for shift in SHIFTS:
+            order = [list(r) for r in fixed]
+            for name, r in zip(floating, choice):
+                order[r].append(name)
+            i = make()
+            rows = []
+            for r, names in enumerate(order):
+                rows.append([i[nm] for nm in names])
+                for nm in names:
+                    i[nm].row = r
+            yield rows, shift
+
+
+def _best(name, candidates, nets, pins, prefer):
+    """The narrowest row arrangement that routes: candidates sorted by their packed width,
+    routed in that order, the first that routes wins.  Offsets matter: two latch cores stacked
+    with their clock pads nearly on one x cannot take both clock phases past each other."""
+    sized = []
+    for k, (rows, shift) in enumerate(candidates):
+        sized.append((place_rows(rows, shift), k, rows, shift))
+    sized.sort(key=lambda t: (t[0], t[1]))
+    err = None
+    for width, _, rows, shift in sized:
         try:
-            c = compose(name, rows, nets, pins, prefer, shift)
-        except RuntimeError as e:
+            return compose(name, rows, nets, pins, prefer, shift)
+        except _NoTrack as e:
             err = e
-            continue
-        if best is None or c.sites < best.sites:
-            best = c
-    if best is None:
-        raise err
-    return best
+    raise err
 
 
 def build_tsff(name: str, n: int) -> Cell:
@@ -623,20 +682,10 @@ def build_tsff(name: str, n: int) -> Cell:
             CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
         )
 
-    def arrangement(k):
-        i = insts()
-        order = [["dly", "L2", "L1", "C1"], ["CK", "S1", "S2", "C2"]] if k == 0 else \
-                [["dly", "L2", "C1"], ["L1", "CK", "S1", "S2", "C2"]]
-        rows = []
-        for r, names in enumerate(order):
-            rows.append([i[nm] for nm in names])
-            for nm in names:
-                i[nm].row = r
-        return rows
-
     nets = ["c", "cn", "D", "dd", "n1", "n2", "n3", "s1", "s2"]
     pins = {"D": ("input", "L1", "D"), "CLK": ("input", "CK", "CLK"), "Q": ("output", "C2", "Y")}
-    return _best(name, [arrangement(0), arrangement(1)], nets, pins, {"c": H, "cn": H})
+    cands = _arrangements(insts, [["dly", "L2"], ["L1"]], ["C1", "S1", "S2", "C2", "CK"])
+    return _best(name, cands, nets, pins, {"c": H, "cn": H})
 
 
 def build_wpff(name: str, n: int) -> Cell:
@@ -655,25 +704,15 @@ def build_wpff(name: str, n: int) -> Cell:
             M2=Inst("M2", core, {"D": "D2", "Q": "m2", **MASTER}, track_pins=("D",)),
             C2=Inst("C2", celem, {"A": "m2", "B": "dl2", "Y": "N6", "YN": "N6b"}),
             S2=Inst("S2", core, {"D": "N6", "Q": "s2", **SLAVE}),
-            X=Inst("X", _lab_part("sec_xor2c_1"), {"A": "N5", "A_N": "N5b", "B": "N6", "B_N": "N6b",
+            X=Inst("X", xor_part(), {"A": "N5", "A_N": "N5b", "B": "N6", "B_N": "N6b",
                                                    "X": "ERROR"}, track_pins=("X",)),
             CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
         )
-
-    def arrangement(k):
-        i = insts()
-        order = [["dly1", "DL1", "M1", "C1", "S1", "C3"], ["dly2", "DL2", "M2", "C2", "S2", "X", "CK"]]
-        if k == 1:
-            order = [["dly1", "DL1", "M1", "C1", "X", "C3"], ["dly2", "DL2", "M2", "C2", "S2", "S1", "CK"]]
-        rows = []
-        for r, names in enumerate(order):
-            rows.append([i[nm] for nm in names])
-            for nm in names:
-                i[nm].row = r
-        return rows
 
     nets = ["c", "cn", "D1", "D2", "d1d", "d2d", "m1", "dl1", "m2", "dl2",
             "N5", "N5b", "N6", "N6b", "s1", "s2"]
     pins = {"D1": ("input", "M1", "D"), "D2": ("input", "M2", "D"), "CLK": ("input", "CK", "CLK"),
             "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
-    return _best(name, [arrangement(0), arrangement(1)], nets, pins, {"c": H, "cn": H})
+    cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]],
+                          ["S1", "S2", "X", "C3", "CK"])
+    return _best(name, cands, nets, pins, {"c": H, "cn": H})
