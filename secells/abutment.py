@@ -43,6 +43,8 @@ ABUT_DIR = BUILD / "abutment"
 KIT_PREFIX = "sg13g2_"
 DEFAULT_KIT = ("sg13g2_inv_1", "sg13g2_dlhq_1")
 BOUNDARY = (189, 4)
+ROW_H = 3780          # DBU: one row (the kit's CoreSite height)
+GAP = "__gap__"
 
 # Measured here (kit_only_rows(DEFAULT_KIT), run_drc.py --no_density, KLayout 0.30.8):
 # a row of inv_1/dlhq_1 in R0 and MY side by side, and the same three rows mirrored
@@ -101,6 +103,7 @@ class _Builder:
         self.top = self.ly.create_cell(top)
         self.cells: dict[str, object] = {}
         self.size: dict[str, tuple[int, int]] = {}
+        self.row_h = ROW_H
 
     def cell(self, name: str, path: Path | None = None):
         if name not in self.cells:
@@ -125,18 +128,24 @@ class _Builder:
         c = self.cell(name)
         w, h = self.size[name]
         code, sx, sy = _ORIENT[orient]
-        t = kdb.Trans(code % 4, code >= 4, x + (w if sx else 0) + dx, row * h + (h if sy else 0) + dy)
+        y0 = row * self.row_h        # rows are one site high; a double-height cell spans two
+        t = kdb.Trans(code % 4, code >= 4, x + (w if sx else 0) + dx, y0 + (h if sy else 0) + dy)
         self.top.insert(kdb.CellInstArray(c.cell_index(), t))
         # the boundary must land where asked: a wrong transformation is a silent overlap
         li = self.ly.find_layer(*BOUNDARY)
         got = c.bbox_per_layer(li).transformed(t)
-        want = kdb.Box(x + dx, row * h + dy, x + dx + w, row * h + dy + h)
+        want = kdb.Box(x + dx, y0 + dy, x + dx + w, y0 + dy + h)
         assert got == want, (name, orient, got, want)
         return w
 
     def row(self, r: int, seq: list[tuple[str, str]], perturb: dict | None = None) -> None:
+        """Cells left to right; a (GAP, width in DBU) entry leaves room (a double-height cell
+        of the row below reaches up there)."""
         x = 0
         for col, (name, orient) in enumerate(seq):
+            if name == GAP:
+                x += orient
+                continue
             dx, dy = (perturb or {}).get((r, col), (0, 0))
             x += self.place(name, orient, x, r, dx, dy)
 
@@ -227,7 +236,8 @@ def cell_rows(cell: str, kit: list[str] = DEFAULT_KIT) -> list[list[tuple[str, s
 
 def check_cell(cell: str, kit: list[str] = DEFAULT_KIT) -> drc.DrcResult:
     """Self and mixed abutment of one cell, in one array and one DRC run."""
-    return check([cell, *kit], top=f"abut_{cell}", rows=cell_rows(cell, kit))
+    rows = double_rows(cell, kit) if rows_of(cell) == 2 else cell_rows(cell, kit)
+    return check([cell, *kit], top=f"abut_{cell}", rows=rows)
 
 
 def check_all(ours: list[str], kit: list[str] = DEFAULT_KIT) -> dict[str, drc.DrcResult]:
@@ -236,6 +246,56 @@ def check_all(ours: list[str], kit: list[str] = DEFAULT_KIT) -> dict[str, drc.Dr
     with ThreadPoolExecutor(len(jobs)) as ex:
         futs = {k: ex.submit(check, v) for k, v in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
+
+
+# ---------------------------------------------------------------- double-height cells
+def rows_of(cell: str) -> int:
+    """1 for a row cell, 2 for a double-height cell (from its prBoundary)."""
+    b = _Builder("probe")
+    b.cell(cell)
+    return round(b.size[cell][1] / ROW_H)
+
+
+def _pair_rows(pair: list[tuple], width: dict[str, int]) -> list[list[tuple]]:
+    """Two placer rows from columns: ("D", cell, orient) a double-height cell over both rows,
+    ("S", (cell, orient), (cell, orient)) a row cell in each (the same cell: equal widths)."""
+    lo, hi = [], []
+    for col in pair:
+        if col[0] == "D":
+            lo.append((col[1], col[2]))
+            hi.append((GAP, width[col[1]]))
+        else:
+            lo.append(col[1])
+            hi.append(col[2])
+    return [lo, hi]
+
+
+def double_rows(cell: str, kit: list[str] = DEFAULT_KIT) -> list[list[tuple]]:
+    """The abutment array of a double-height cell (VSS - VDD - VSS: it sits on even rows, in
+    any of R0, MY, MX, R180).  Rows 0-3: copies of the cell side by side in every left/right
+    pairing, and stacked on each other across the shared VSS rail in every up/down pairing.
+    Rows 4-7: the cell between kit row cells (each kit cell in R0 and MY below, MX and R180 in
+    the row above, so kit cells meet both halves of both our edges), then the same rotated by
+    one column so that kit cells stand on our top edge and we stand on theirs."""
+    b = _Builder("probe")
+    width = {c: b.size[c][0] for c in [cell, *kit] if b.cell(c) is not None}
+    D = lambda o: ("D", cell, o)                                   # noqa: E731
+    S = lambda k, o: ("S", (k, o), (k, _MIRROR_ROW[o]))           # noqa: E731
+    p0 = [D("R0"), D("R0"), D("MY"), D("MY"), D("R0")]
+    p1 = [D("MX"), D("R180"), D("R180"), D("MX"), D("MX")]
+    p2 = []
+    i = 0
+    for korient in ("R0", "MY"):
+        for k in kit:
+            p2 += [D("R0" if i % 2 == 0 else "MY"), S(k, korient)]
+            i += 1
+    p2.append(D("R0" if i % 2 == 0 else "MY"))
+    flip = {"R0": "MX", "MY": "R180"}
+    p3 = [(c[0], c[1], flip[c[2]]) if c[0] == "D" else c for c in p2[1:] + p2[:1]]
+    rows = []
+    for pair in (p0, p1, p2, p3):
+        rows += _pair_rows(pair, width)
+    return rows
 
 
 def kit_only_rows(kit: list[str]) -> list[list[tuple[str, str]]]:

@@ -528,7 +528,7 @@ def compose(name: str, rows: list[list[Inst]], nets: list[str], pins: dict[str, 
 
 
 def _search(rt: Router, nets: list[str], terms: dict, prefer: dict, branch: int = 4,
-            budget: int = 500) -> Router:
+            budget: int = 150) -> Router:
     """Every net on one Metal3 track: depth-first with backtracking, the most constrained net
     (fewest feasible tracks) next, each net on one of its `branch` best tracks."""
     left = [budget]
