@@ -21,11 +21,14 @@ module sec_wpff10_1 (D1, D2, CLK, Q, ERROR);
   assign ERROR = err;
 
   specify
-    (posedge CLK => (Q +: D1)) = (0.000, 0.000);
-    (D1 => ERROR) = (0.000, 0.000);
-    (D2 => ERROR) = (0.000, 0.000);
-    $setuphold(posedge CLK, D1, 0.000, 0.000);
-    $setuphold(posedge CLK, D2, 0.000, 0.000);
+    // provisional numbers until the Liberty exists (make rewrites them): RC-extracted netlist, typ,
+    // 50 ps edges, 5 fF on each output; setup = latest D edge before CLK that is still captured;
+    // hold and pulse widths not measured (0); D -> ERROR: the rise, used for both edges.
+    (posedge CLK => (Q +: D1)) = (0.473, 0.358);
+    (D1 => ERROR) = (1.547, 1.547);
+    (D2 => ERROR) = (1.547, 1.547);
+    $setuphold(posedge CLK, D1, 0.932, 0.000);
+    $setuphold(posedge CLK, D2, 0.932, 0.000);
     $width(posedge CLK, 0.000);
     $width(negedge CLK, 0.000);
   endspecify
