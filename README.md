@@ -25,6 +25,8 @@ PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.
 | `sec_celem_1` | 2 | inverting C-element with weak long-channel keeper | — |
 | `sec_dly6_1`, `sec_dly8_1`, `sec_dly10_1` | 3 | delay elements of 6/8/10 inverters | `sg13g2_dlygate4sd3_1` |
 | `sec_xor2c_1` | 4 | XOR fed true and complement inputs (paper Fig. 7) | `sg13g2_xor2_1` |
+| `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
+| `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
 ## Layout of the repository
 
@@ -35,6 +37,7 @@ Data flows one way: rules -> template -> cell layout -> GDS -> checks -> views.
 | `secells/rules.py` | the kit's rule values by rule name (`R["M1.b"]`) from the KLayout deck's JSON; pitches, offsets and the site from the kit's LEF |
 | `secells/template.py` | the row template: rail width, tie strips, NWell and pSD edges, device regions, Metal1/Metal2 track grid — each computed from named rules |
 | `secells/layout.py`, `secells/stick.py` | layout primitives (rectangles on Magic's layers, contacts, vias, wires, the row frame) and the transistor-column placer |
+| `secells/compose.py` | the Lab 6 flip-flops: Lab cell layouts placed (frames off, second row mirrored) in one or two rows and routed in Metal2 stubs / Metal3 tracks |
 | `secells/magic.py` | writes a cell as Magic Tcl and runs `magic -dnull -noconsole`; GDS out |
 | `secells/drc.py`, `secells/lvs.py`, `secells/extract.py`, `secells/pex.py` | kit DRC, LVS (run_lvs.py and netgen), Magic extraction (LVS and RC) |
 | `secells/spice.py`, `secells/funcsim.py` | ngspice runner; the same vectors through the Verilog model (Icarus) and the extracted netlist |
