@@ -66,7 +66,8 @@ def macro(cell: str, directions: dict[str, str], gds: str | Path | None = None) 
         L += ["    END", f"  END {p}"]
         used += pins[p]
     obs_m1 = g.region(geometry.L_M1) - used
-    obs = [("Metal1", obs_m1), ("Via1", g.region(geometry.L_V1)), ("Metal2", g.region(geometry.L_M2))]
+    obs = [("Metal1", obs_m1), ("Via1", g.region(geometry.L_V1)), ("Metal2", g.region(geometry.L_M2)),
+           ("Via2", g.region(geometry.L_V2)), ("Metal3", g.region(geometry.L_M3))]
     if any(not r.is_empty() for _, r in obs):
         L.append("  OBS")
         for lname, r in obs:

@@ -1,0 +1,132 @@
+"""The capstone flip-flops (Lab 6) composed from the Lab 1-4 layouts: the time-shifted-output
+flip-flop (paper Fig. 4) and the wide-pulse-detecting flip-flop (paper Fig. 6/7)."""
+from __future__ import annotations
+
+from secells.draw.layout import Cell, Rect
+from secells.draw.compose import H, T, Inst, Part, clock_buffer, compose, from_cell, latch_core, place_rows
+from secells.draw.router import END, M2W, MIN_LEN, _NoTrack
+
+
+def _lab_part(cell_name: str) -> Part:
+    from secells.draw import cells
+    return from_cell(cells.info(cell_name).build_layout())
+
+
+def xor_part() -> Part:
+    """sec_xor2c_1 (Lab 4) with its p1 wire (the pMOS pair's far node, over the cell) lifted
+    from Metal2 to Metal3: same devices and nodes; the stubs of the nets around the XOR can then
+    cross it in Metal2.  The Via1 pads at both ends stay, grown to the Mn.d area, with a Via2 on each."""
+    p = _lab_part("sec_xor2c_1")
+    wires = [r for r in p.rects if r.layer == "metal2" and r.w > 1.0]
+    assert len(wires) == 1, wires
+    w = wires[0]
+    yc = (w.y1 + w.y2) / 2
+    p.rects.remove(w)
+    p.rects.append(Rect("metal3", w.x1, w.y1, w.x2, w.y2))
+    for v in [r for r in p.rects if r.layer == "via1" and r.y1 < yc < r.y2]:
+        x = (v.x1 + v.x2) / 2
+        for r in [r for r in p.rects if r.layer == "metal2" and r.x1 < x < r.x2 and r.y1 < yc < r.y2]:
+            p.rects.remove(r)
+        half = MIN_LEN / 2
+        p.rects += [Rect("via2", v.x1, v.y1, v.x2, v.y2),
+                    Rect("metal2", x - M2W / 2, yc - half, x + M2W / 2, yc + half),
+                    Rect("metal3", x - M2W / 2, yc - END, x + M2W / 2, yc + END)]   # Mn.c1 end-caps
+    return p
+
+
+def _delay_part(n: int) -> Part:
+    from secells.draw.delayline import build_delay
+    return from_cell(build_delay(f"sec_dly{n}_1", n))
+
+
+MASTER = {"on": "cn", "off": "c"}      # transparent while CLK is low
+SLAVE = {"on": "c", "off": "cn"}       # transparent while CLK is high
+
+
+SHIFTS = [(), (0.0, T.site_width), (T.site_width, 0.0), (0.0, 2 * T.site_width), (2 * T.site_width, 0.0)]
+
+
+def _arrangements(make, fixed: list[list[str]], floating: list[str]):
+    """Row contents: `fixed` parts stay in their row, each `floating` part goes to the end of
+    either row (in the order given).  Yields (rows of Insts, shift) for every choice and offset."""
+    import itertools
+    for choice in itertools.product(range(len(fixed)), repeat=len(floating)):
+        for shift in SHIFTS:
+            order = [list(r) for r in fixed]
+            for name, r in zip(floating, choice):
+                order[r].append(name)
+            i = make()
+            rows = []
+            for r, names in enumerate(order):
+                rows.append([i[nm] for nm in names])
+                for nm in names:
+                    i[nm].row = r
+            yield rows, shift
+
+
+def _best(name, candidates, nets, pins, prefer):
+    """The narrowest row arrangement that routes: candidates sorted by their packed width,
+    routed in that order, the first that routes wins.  Offsets matter: two latch cores stacked
+    with their clock pads nearly on one x cannot take both clock phases past each other."""
+    sized = []
+    for k, (rows, shift) in enumerate(candidates):
+        sized.append((place_rows(rows, shift), k, rows, shift))
+    sized.sort(key=lambda t: (t[0], t[1]))
+    err = None
+    for width, _, rows, shift in sized:
+        try:
+            return compose(name, rows, nets, pins, prefer, shift)
+        except _NoTrack as e:
+            err = e
+    raise err
+
+
+def build_tsff(name: str, n: int) -> Cell:
+    """Time-shifted-output flip-flop (paper Fig. 4), delay element of n inverters."""
+    def insts():
+        core, celem = latch_core(), _lab_part("sec_celem_1")
+        return dict(
+            dly=Inst("dly", _delay_part(n), {"A": "D", "X": "dd"}),
+            L1=Inst("L1", core, {"D": "D", "Q": "n1", **MASTER}, track_pins=("D",)),
+            L2=Inst("L2", core, {"D": "dd", "Q": "n2", **MASTER}),
+            C1=Inst("C1", celem, {"A": "n1", "B": "n2", "Y": "n3"}),
+            S1=Inst("S1", core, {"D": "n3", "Q": "s1", **SLAVE}),
+            S2=Inst("S2", core, {"D": "n3", "Q": "s2", **SLAVE}),
+            C2=Inst("C2", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
+            CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
+        )
+
+    nets = ["c", "cn", "D", "dd", "n1", "n2", "n3", "s1", "s2"]
+    pins = {"D": ("input", "L1", "D"), "CLK": ("input", "CK", "CLK"), "Q": ("output", "C2", "Y")}
+    cands = _arrangements(insts, [["dly", "L2"], ["L1"]], ["C1", "S1", "S2", "C2", "CK"])
+    return _best(name, cands, nets, pins, {"c": H, "cn": H})
+
+
+def build_wpff(name: str, n: int) -> Cell:
+    """The paper's proposed flip-flop (Fig. 6) with the XOR of Fig. 7, delay elements of n inverters."""
+    def insts():
+        core, celem = latch_core(), _lab_part("sec_celem_1")
+        return dict(
+            dly1=Inst("dly1", _delay_part(n), {"A": "D1", "X": "d1d"}),
+            DL1=Inst("DL1", core, {"D": "d1d", "Q": "dl1", **MASTER}),
+            M1=Inst("M1", core, {"D": "D1", "Q": "m1", **MASTER}, track_pins=("D",)),
+            C1=Inst("C1", celem, {"A": "m1", "B": "dl1", "Y": "N5", "YN": "N5b"}),
+            S1=Inst("S1", core, {"D": "N5", "Q": "s1", **SLAVE}),
+            C3=Inst("C3", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
+            dly2=Inst("dly2", _delay_part(n), {"A": "D2", "X": "d2d"}),
+            DL2=Inst("DL2", core, {"D": "d2d", "Q": "dl2", **MASTER}),
+            M2=Inst("M2", core, {"D": "D2", "Q": "m2", **MASTER}, track_pins=("D",)),
+            C2=Inst("C2", celem, {"A": "m2", "B": "dl2", "Y": "N6", "YN": "N6b"}),
+            S2=Inst("S2", core, {"D": "N6", "Q": "s2", **SLAVE}),
+            X=Inst("X", xor_part(), {"A": "N5", "A_N": "N5b", "B": "N6", "B_N": "N6b",
+                                                   "X": "ERROR"}, track_pins=("X",)),
+            CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
+        )
+
+    nets = ["c", "cn", "D1", "D2", "d1d", "d2d", "m1", "dl1", "m2", "dl2",
+            "N5", "N5b", "N6", "N6b", "s1", "s2"]
+    pins = {"D1": ("input", "M1", "D"), "D2": ("input", "M2", "D"), "CLK": ("input", "CK", "CLK"),
+            "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
+    cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]],
+                          ["S1", "S2", "X", "C3", "CK"])
+    return _best(name, cands, nets, pins, {"c": H, "cn": H})

@@ -61,6 +61,10 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_celem_1` | 2 | inverting C-element with weak long-channel keeper | — |
 | `sec_dly6_1`, `sec_dly8_1`, `sec_dly10_1` | 3 | delay elements of 6/8/10 inverters | `sg13g2_dlygate4sd3_1` |
 | `sec_xor2c_1` | 4 | XOR fed true and complement inputs (paper Fig. 7) | `sg13g2_xor2_1` |
+| `sec_ckgate_1` | 5 | latch-based integrated clock gate | `sg13g2_lgcp_1` |
+| `sec_ckmux2_1` | 5 | glitch-free clock multiplexer (a flip-flop per clock, cross-coupled enables) | `sg13g2_mux2_1` |
+| `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
+| `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
 ## Figures not yet met, and releases
 
@@ -89,7 +93,7 @@ circle, an upward import or a module over 500 lines).
 |---|---|
 | `secells/paths.py` | where sources and outputs lie (`build/gds/<cell>.gds`, the RC netlists, `lib/`, `reports/`) |
 | `secells/tech/` | the kit: `pdk` (kit paths), `rules` (rule values by name, `R["M1.b"]`, from the KLayout deck's JSON; pitches and site from the tech LEF), `template` (rail width, ties, NWell/pSD edges, device regions, Metal1/Metal2 grid, each from named rules), `corners` (PVT corners, Liberty file names), `lefread`, `libread` (reading LEF and Liberty text) |
-| `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
+| `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `compose` (the Lab 6 flip-flops: Lab cell layouts placed in one or two rows, second row mirrored, routed in Metal2 stubs and Metal3 tracks), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
 | `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction), `spice` (ngspice runner) |
 | `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells; the kit's own QA arrangement of every cell against every cell and the kit cells they compete with), `kitxor` (XOR against every kit cell: any width, eight orientations, layer by layer, slivers under 20 nm ignored) |
 | `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty) |
