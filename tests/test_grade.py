@@ -14,9 +14,10 @@ from secells.tech.template import template
 
 CASES = Path(__file__).parent / "cases"
 LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8_1", "sec_dly10_1"],
-             4: ["sec_xor2c_1"], 5: ["sec_ckgate_1", "sec_ckmux2_1"]}
+             4: ["sec_xor2c_1"], 5: ["sec_ckgate_1", "sec_ckmux2_1"],
+             6: ["sec_tsff6_1", "sec_tsff8_1", "sec_tsff10_1", "sec_wpff6_1", "sec_wpff8_1", "sec_wpff10_1"]}
 INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A"),
-         5: ("sec_ckmux2_1", "S")}
+         5: ("sec_ckmux2_1", "S"), 6: ("sec_wpff6_1", "D2")}
 FAST = {"drc"}       # planted faults that DRC is not about: skip the 15 s DRC run
 
 
@@ -194,6 +195,17 @@ def test_clock_mux_select_swapped_with_a_clock(built, tmp_path):
         part = s.part(f"function {c}")
         assert part.score == 0, part.result
         assert "glitch proof FAILS" in part.result, part.result
+
+
+@pytest.mark.parametrize("cell", ["sec_tsff6_1", "sec_wpff6_1"])
+def test_capstone_delay_bypassed(built, cell, tmp_path):
+    """Lab 6: the delay element bypassed: the narrow-pulse test fails at both corners, LVS too."""
+    bad = damage.bypass_capstone_delay(cell, tmp_path / "damaged")
+    s = run(6, bad, tmp_path / "grade", skip=FAST)
+    assert s.part("lvs").score == 0, s.part("lvs").result
+    for c in ("typ", "slow"):
+        part = s.part(f"function {c}")
+        assert part.score == 0 and "pulse test FAILS" in part.result, part.result
 
 
 @pytest.mark.parametrize("lab", sorted(LAB_CELLS))

@@ -111,7 +111,7 @@ def _pwl(name: str, node: str, pts: list[tuple[float, float]]) -> str:
 
 
 def run(cell: str, netlist: Path, corner: str, tau: float, v: int, pins: dict[str, str],
-        w_factors=W_FACTORS, p_factors=P_FACTORS) -> list[Point]:
+        w_factors=W_FACTORS, p_factors=P_FACTORS, stuck: bool = True) -> list[Point]:
     """One deck: every (w, p) point for correct value v, then the stuck-input check.
     pins: role -> pin name, roles D1, D2 (absent for a TFF), CLK, Q, ERROR (absent for a TFF)."""
     c = CORNERS[corner]
@@ -144,7 +144,7 @@ def run(cell: str, netlist: Path, corner: str, tau: float, v: int, pins: dict[st
                        (end - EDGE / 2, hi(1 - v)), (end + EDGE / 2, hi(v))])
             cycle(low, high)
             samples.append((t - 0.1, round(w, 4), round(p, 4), False))
-    if "ERROR" in pins:     # D1 stuck at !v for two whole cycles (a TFF cannot tell it from new data)
+    if stuck and "ERROR" in pins:   # D1 stuck at !v for two whole cycles (a TFF cannot tell it from new data)
         cycle(tau + SETTLE, SETTLE)
         d1.extend([(t - EDGE / 2, hi(v)), (t + EDGE / 2, hi(1 - v))])
         for _ in range(2):

@@ -369,6 +369,17 @@ def bypass_delay(gds: Path, top: str, out: Path, a: str = "A", x: str = "X") -> 
     return _save(ly, out)
 
 
+def bypass_capstone_delay(cell: str, out_dir: Path) -> Path:
+    """Lab 6's planted fault: the capstone flip-flop redrawn with its (first) delay element bypassed
+    (the delayed master latch takes the data pin directly; the delay element dangles).  The same
+    generator draws it as the reference, so only the fault differs; out_dir/gds/<cell>.gds."""
+    from secells.draw import capstone, cells, magic
+    info = cells.info(cell)
+    n = int(info.meta["pulse"]["delay"].removeprefix("sec_dly").removesuffix("_1"))
+    build = capstone.build_wpff if "D1" in info.pins else capstone.build_tsff
+    return magic.write_gds(build(cell, n, bypass_delay=True), Path(out_dir))
+
+
 # ---------------------------------------------------------------- Liberty
 def halve_liberty_delay(lib: Path, cell: str, out: Path, table: str = "cell_rise") -> Path:
     """A copy of a Liberty file with every value of the cell's `table` groups halved."""

@@ -48,13 +48,16 @@ def layer_name(ld: tuple[int, int]) -> str:
     return f"{NAMES[ld]} ({ld[0]}/{ld[1]})" if ld in NAMES else f"layer {ld[0]}/{ld[1]}"
 
 
-def reach() -> dict[tuple[int, int], tuple[float, float, float]]:
-    """Layer -> (past the left and right edges, below the bottom edge, above the top edge), um."""
+def reach(rows: int = 1) -> dict[tuple[int, int], tuple[float, float, float]]:
+    """Layer -> (past the left and right edges, below the bottom edge, above the top edge), um.
+    A double-height cell (VSS - VDD - VSS, the upper row mirrored) has the substrate tie on both
+    its top and bottom edges: NWell stays inside, pSD reaches past both."""
     t = template()
     rail = (0.0, t.rail_half, t.rail_half)
     tie = (0.0, t.tie_half, t.tie_half)
-    return {(31, 0): (t.nwell_overhang, 0.0, round(t.nwell_top - t.row_height, 4)),
-            (14, 0): (t.psd_overhang, t.psd_tie_half, 0.0),
+    single = rows == 1
+    return {(31, 0): (t.nwell_overhang, 0.0, round(t.nwell_top - t.row_height, 4) if single else 0.0),
+            (14, 0): (t.psd_overhang, t.psd_tie_half, 0.0 if single else t.psd_tie_half),
             (1, 0): tie, (6, 0): tie,
             (8, 0): rail, (8, 2): rail, (8, 25): rail}
 
@@ -102,8 +105,9 @@ def _fmt(v: float) -> str:
     return f"{v:.3f}".rstrip("0").rstrip(".")
 
 
-def inspect(gds: Path, top: str) -> Frame:
-    """The frame of `top` in `gds`: boundary, row height, sites, rails, reach, orientation, extent."""
+def inspect(gds: Path, top: str, rows: int = 1) -> Frame:
+    """The frame of `top` in `gds`: boundary, row height, sites, rails, reach, orientation, extent.
+    rows: 1 for a row cell, 2 for a double-height cell (VSS - VDD - VSS)."""
     import klayout.db as kdb
     t = template()
     ly = kdb.Layout()
@@ -131,23 +135,25 @@ def inspect(gds: Path, top: str) -> Frame:
     bad = []
     if (x1, y1) != (0, 0):
         bad.append(f"the boundary starts at ({x1:g}, {y1:g}); it must start at (0, 0)")
-    if abs(h - t.row_height) > 1e-6:
-        bad.append(f"the cell is {h:g} um high, off the row height: a row cell is {t.row_height:g} um")
+    if abs(h - rows * t.row_height) > 1e-6:
+        what = "a row cell" if rows == 1 else f"this lab's cell ({rows} rows)"
+        bad.append(f"the cell is {h:g} um high, off the row height: {what} is {rows * t.row_height:g} um")
     sites = w / t.site_width
     if abs(sites - round(sites)) > 1e-6 or w <= 0:
         bad.append(f"the cell is {w:g} um wide, {sites:.3f} sites: not a multiple of the "
                    f"{t.site_width:g} um site (try {max(1, round(sites)) * t.site_width:g} um)")
     m1 = layers.get((8, 0), (kdb.Region(), []))[0]
-    for rail, yc in (("VSS", 0.0), ("VDD", t.row_height)):
+    for k in range(rows + 1):
+        rail, yc = ("VSS" if k % 2 == 0 else "VDD"), k * t.row_height
         want = kdb.Region(kdb.Box(b.left, b.bottom + u(yc - t.rail_half), b.right, b.bottom + u(yc + t.rail_half)))
         if not (want - m1).is_empty():
             bad.append(f"the {rail} rail does not cover y {yc - t.rail_half:g}..{yc + t.rail_half:g} um "
                        f"across the whole cell in Metal1")
-    bad += _upside_down(ly, cell, layers, b, dbu)
+    bad += _upside_down(ly, cell, layers, b, dbu) if rows == 1 else []
     # every shape inside the boundary, but for the template's stated reach
     outside = []
     ext = kdb.Box(b)
-    allowed = reach()
+    allowed = reach(rows)
     for ld, (reg, pts) in sorted(layers.items()):
         if ld == BOUNDARY:
             continue

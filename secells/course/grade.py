@@ -55,14 +55,13 @@ from secells.paths import BUILD, ROOT
 from secells.paths import gds_path
 from secells.draw.gds import cell_gds, gds_labels
 from secells.draw import cells
-from secells.check import drc, funcsim, glitch, lvs, pinaccess
+from secells.check import drc, funcsim, lvs, pinaccess
 from secells.netlist import extract, spice
 from secells.char import tau
 from secells.check.geometry import read_cell
-from secells.course import frame, refdata, sandbox
+from secells.course import frame, proofs, refdata, sandbox
 from secells.course.feedback import first_function_mismatch, lvs_words
 from secells.course.submission import GradeError, gds_cells, to_gds
-from secells.tech.corners import lib_path
 from secells.tech.template import template
 
 LABS_DIR = ROOT / "labs"
@@ -244,9 +243,8 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
         part.score = round(part.points * good / len(plan.pins), 1)
         part.result = f"{good}/{len(plan.pins)} pins reachable on the plan's Metal2 tracks"
 
-    def p_area(part, tmpl_ok, width, height, ref_width):
-        h = template().row_height
-        a, ra = width * height, ref_width * h
+    def p_area(part, tmpl_ok, width, height, ref_width, ref_height):
+        a, ra = width * height, ref_width * ref_height
         ratio = a / ra
         part.result = f"{width:g} x {height:g} = {a:.3f} um2, {ratio:.2f}x the reference ({ra:.3f} um2)"
         if (width, height) != (fr.width, fr.height):
@@ -264,9 +262,11 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
             part = parts_f[c]
             _safe(part, _function_corner, plan, net, c, work, ref)
 
-    fr = frame.inspect(gds, cell)
+    ref_geom = read_cell(ref_gds, cell)
+    rows = round(ref_geom.height / template().row_height)      # Lab 6: double height
+    fr = frame.inspect(gds, cell, rows)
     tmpl_ok, (width, height) = fr.ok, fr.extent
-    ref_width = read_cell(ref_gds, cell).width
+    ref_width, ref_height = ref_geom.width, ref_geom.height
     with ThreadPoolExecutor(max_workers=2) as ex:
         if "drc" in skip:
             parts["drc"].result = "skipped (by request)"
@@ -278,7 +278,7 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
         _safe(parts["pins"], p_pins)
         _safe(parts["lvs"], p_lvs)
         _safe(parts["pin access"], p_access)
-        _safe(parts["area"], p_area, tmpl_ok, width, height, ref_width)
+        _safe(parts["area"], p_area, tmpl_ok, width, height, ref_width, ref_height)
         fparts = {c: parts[f"function {c}"] for c in CORNERS}
         try:
             p_function(fparts)
@@ -329,40 +329,17 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path,
         return
     nvec = len(cells.info(cell).meta["test"]["vectors"])
     what = {1: "latch transparency and hold", 2: "truth table with both hold states",
-            4: "XOR table over the legal true/complement inputs", 5: "clock vectors"}.get(plan.lab, "vectors")
+            4: "XOR table over the legal true/complement inputs", 5: "clock vectors",
+            6: "flip-flop vectors"}.get(plan.lab, "vectors")
     if bad:
         part.result = f"{what}: {len(bad)} wrong sample(s); first: {first_function_mismatch(cell, bad)}"
     else:
         part.score, part.result = part.points, f"{what}: all {nvec} steps correct"
-    if "glitch" in cells.info(cell).meta:      # run whatever the vectors said: both are reported
-        sweeps = _glitch_proof(cell, net, corner, work, snap)
-        failed = [s for s in sweeps if not s.ok]
-        shortest = min((min(p.shortest_high, p.shortest_low) for s in sweeps for p in s.legal), default=float("inf"))
-        if failed:
-            s = failed[0]
+    for check in proofs.for_cell(cell):        # run whatever the vectors said: all are reported
+        ok, words = check(cell, net, corner, work, snap)
+        part.result += f"; {words}"
+        if not ok:
             part.score = 0
-            part.result += (f"; glitch proof FAILS ({s.scenario}, {s.direction}): {s.glitches} switching "
-                            f"phase(s) glitch, shortest pulse {shortest * 1000:.0f} ps")
-        else:
-            part.result += (f"; glitch proof: {sum(len(s.legal) for s in sweeps)} switching phases clean, "
-                            f"shortest pulse {shortest * 1000:.0f} ps")
-
-
-def _reference_reports(lab: int, lab_plans: dict) -> list[Path]:
-    """Reports and Liberty files the lab's function part reads (snapshotted before a submission runs)."""
-    out = [tau.REPORT] if lab == 3 else []
-    if any("glitch" in cells.info(c).meta for c in lab_plans):
-        out += [lib_path(k) for k in CORNERS]        # the clock gate's setup/hold window
-    return out
-
-
-def _glitch_proof(cell: str, net: Path, corner: str, work: Path, snap) -> list:
-    """The clock cells' glitch proof (secells/check/glitch.py) on the student's extracted cell."""
-    spec = cells.info(cell).meta["glitch"]
-    if spec["proof"] == "mux":
-        return glitch.mux_proof(cell, net, corner)
-    lib = snap.copy(lib_path(corner), work / "reference") if snap else lib_path(corner)
-    return glitch.gate_sweep(cell, net, corner, glitch.gate_window(cell, corner, lib))
 
 
 def _zero(plan: Plan, submission: str, why: str, t0: float) -> Score:
@@ -430,7 +407,7 @@ def grade(lab: int, submission: Path | None = None, out: Path | None = None,
         try:
             # the lab's reference data, read before the submission runs
             snap = refdata.take(LABS_DIR / f"lab{lab}" / "pinplan.toml", list(lab_plans),
-                                [p.cdl for p in lab_plans.values()], _reference_reports(lab, lab_plans))
+                                [p.cdl for p in lab_plans.values()], proofs.reference_files(lab, list(lab_plans)))
             work = out / "submission"
             gds = to_gds(sub, work, limits)
             changed = snap.changed()

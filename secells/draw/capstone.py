@@ -81,14 +81,15 @@ def _best(name, candidates, nets, pins, prefer):
     raise err
 
 
-def build_tsff(name: str, n: int) -> Cell:
-    """Time-shifted-output flip-flop (paper Fig. 4), delay element of n inverters."""
+def build_tsff(name: str, n: int, bypass_delay: bool = False) -> Cell:
+    """Time-shifted-output flip-flop (paper Fig. 4), delay element of n inverters.  bypass_delay: the
+    planted fault of Lab 6 (the delayed master takes D directly; the delay element dangles)."""
     def insts():
         core, celem = latch_core(), _lab_part("sec_celem_1")
         return dict(
             dly=Inst("dly", _delay_part(n), {"A": "D", "X": "dd"}),
             L1=Inst("L1", core, {"D": "D", "Q": "n1", **MASTER}, track_pins=("D",)),
-            L2=Inst("L2", core, {"D": "dd", "Q": "n2", **MASTER}),
+            L2=Inst("L2", core, {"D": "D" if bypass_delay else "dd", "Q": "n2", **MASTER}),
             C1=Inst("C1", celem, {"A": "n1", "B": "n2", "Y": "n3"}),
             S1=Inst("S1", core, {"D": "n3", "Q": "s1", **SLAVE}),
             S2=Inst("S2", core, {"D": "n3", "Q": "s2", **SLAVE}),
@@ -96,19 +97,20 @@ def build_tsff(name: str, n: int) -> Cell:
             CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
         )
 
-    nets = ["c", "cn", "D", "dd", "n1", "n2", "n3", "s1", "s2"]
+    nets = ["c", "cn", "D", "n1", "n2", "n3", "s1", "s2"] + ([] if bypass_delay else ["dd"])
     pins = {"D": ("input", "L1", "D"), "CLK": ("input", "CK", "CLK"), "Q": ("output", "C2", "Y")}
     cands = _arrangements(insts, [["dly", "L2"], ["L1"]], ["C1", "S1", "S2", "C2", "CK"])
     return _best(name, cands, nets, pins, {"c": H, "cn": H})
 
 
-def build_wpff(name: str, n: int) -> Cell:
-    """The paper's proposed flip-flop (Fig. 6) with the XOR of Fig. 7, delay elements of n inverters."""
+def build_wpff(name: str, n: int, bypass_delay: bool = False) -> Cell:
+    """The paper's proposed flip-flop (Fig. 6) with the XOR of Fig. 7, delay elements of n inverters.
+    bypass_delay: the planted fault of Lab 6 (DL1 takes D1 directly; the first delay element dangles)."""
     def insts():
         core, celem = latch_core(), _lab_part("sec_celem_1")
         return dict(
             dly1=Inst("dly1", _delay_part(n), {"A": "D1", "X": "d1d"}),
-            DL1=Inst("DL1", core, {"D": "d1d", "Q": "dl1", **MASTER}),
+            DL1=Inst("DL1", core, {"D": "D1" if bypass_delay else "d1d", "Q": "dl1", **MASTER}),
             M1=Inst("M1", core, {"D": "D1", "Q": "m1", **MASTER}, track_pins=("D",)),
             C1=Inst("C1", celem, {"A": "m1", "B": "dl1", "Y": "N5", "YN": "N5b"}),
             S1=Inst("S1", core, {"D": "N5", "Q": "s1", **SLAVE}),
@@ -123,8 +125,8 @@ def build_wpff(name: str, n: int) -> Cell:
             CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
         )
 
-    nets = ["c", "cn", "D1", "D2", "d1d", "d2d", "m1", "dl1", "m2", "dl2",
-            "N5", "N5b", "N6", "N6b", "s1", "s2"]
+    nets = ["c", "cn", "D1", "D2", "d2d", "m1", "dl1", "m2", "dl2",
+            "N5", "N5b", "N6", "N6b", "s1", "s2"] + ([] if bypass_delay else ["d1d"])
     pins = {"D1": ("input", "M1", "D"), "D2": ("input", "M2", "D"), "CLK": ("input", "CK", "CLK"),
             "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
     cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]],
