@@ -30,6 +30,9 @@ from secells.tech.corners import CORNERS
 # (finer around tau, where W lies; the positions span the masters' capture window and past the edge)
 W_FACTORS = (0.3, 0.6, 0.8, 0.9, 1.0, 1.1, 1.3, 1.7, 2.5)
 P_FACTORS = (-2.0, -1.4, -1.0, -0.7, -0.4, -0.15, 0.0, 0.3)
+# the TFF's sweep only has to show narrow pulses corrected and the silent region of wide ones
+TFF_W_FACTORS = (0.5, 0.9, 1.3, 2.5)
+TFF_P_FACTORS = (-1.4, -0.7, -0.15, 0.0, 0.3)
 EDGE = 0.05          # ns, data and clock edges (linear ramps)
 SETTLE = 0.8         # ns, margins around the pulse and after the edge
 LOAD_F = 5e-15
@@ -209,17 +212,20 @@ def roles(cell: str) -> dict[str, str]:
     return r
 
 
-def sweep(cell: str, corner: str, w_factors=W_FACTORS, p_factors=P_FACTORS) -> Sweep:
+def sweep(cell: str, corner: str) -> Sweep:
     tau = taus.reference_tau(pulse_cells()[cell]["delay"], corner) * 1e9
     net = pex.extract(cell)
+    r = roles(cell)
+    grid = (W_FACTORS, P_FACTORS) if "ERROR" in r else (TFF_W_FACTORS, TFF_P_FACTORS)
     s = Sweep(cell, corner, tau)
     for v in (0, 1):
-        s.points += run(cell, net, corner, tau, v, roles(cell), w_factors, p_factors)
+        s.points += run(cell, net, corner, tau, v, r, *grid)
     return s
 
 
 def run_all(corners=CORNER_NAMES, jobs: int = 4) -> list[Sweep]:
-    work = [(c, k) for c in pulse_cells() for k in corners]
+    # the PFFs first: their sweeps are the long ones
+    work = sorted(((c, k) for c in pulse_cells() for k in corners), key=lambda a: ("D" in cells.info(a[0]).pins, a))
     with ThreadPoolExecutor(jobs) as ex:
         return list(ex.map(lambda a: sweep(*a), work))
 

@@ -210,8 +210,51 @@ def ci_minutes(fig: dict) -> list[Row]:
     return [Row(fig["name"], "make test", round(v, 1), fig["bound"], " min", note)]
 
 
+def _report_rows(name: str, first_col: str) -> list[list[str]]:
+    """The table rows of a committed report whose first column starts with `first_col`."""
+    path = REPORTS / name
+    if not path.exists():
+        raise FigureError(f"{path} is missing: run `make`")
+    rows = [[c.strip() for c in line.strip().strip("|").split("|")] for line in path.read_text().splitlines()
+            if line.startswith(f"| {first_col}")]
+    if not rows:
+        raise FigureError(f"{path}: no rows for {first_col}")
+    return rows
+
+
+def glitch_proof(fig: dict) -> list[Row]:
+    """Switching phases that glitch or follow late, per clock cell, corner and sweep (reports/glitch.md)."""
+    out = []
+    for c in fig["cells"]:
+        for r in _report_rows("glitch.md", c):
+            cell, corner, scen, direction, phases, glitches = r[0], r[1], r[2], r[3], int(r[4]), int(r[10])
+            out.append(Row(fig["name"], f"{cell} {corner} {scen} {direction}", 0 if r[12] == "pass" else
+                           max(glitches, 1), fig["bound"], "", f"{phases} phases, {glitches} glitching, "
+                           f"shortest pulse {r[5]} / {r[6]} ps, follows from edge {r[9]}"))
+    return out
+
+
+def pulse_silent(fig: dict) -> list[Row]:
+    """Silent points of the pulse experiment per capstone cell and corner (reports/pulse.md)."""
+    return [Row(fig["name"], f"{r[0]} {r[1]}", int(r[7]), fig["bound"], "", f"{r[5]} corrected, {r[6]} detected")
+            for r in _report_rows("pulse.md", fig["prefix"])]
+
+
+def pulse_width(fig: dict) -> list[Row]:
+    """W(n) / tau(n): the widest pulse corrected at every position, per PFF and corner (reports/pulse.md)."""
+    return [Row(fig["name"], f"{r[0]} {r[1]}", float(r[4]), fig["bound"], "", f"W {r[3]} ps, tau {r[2]} ps")
+            for r in _report_rows("pulse.md", fig["prefix"])]
+
+
+def area_vs(fig: dict) -> list[Row]:
+    """Cell area against a named kit cell (the capstone against sg13g2_dfrbp_1)."""
+    k = fig["kit"]
+    return [Row(fig["name"], f"{c} vs {k}", round(cell_area(c) / cell_area(k), 3), fig["bound"], "x",
+                f"{cell_area(c):.2f} / {cell_area(k):.2f} um2") for c in cells.names() if c.startswith(fig["prefix"])]
+
+
 MEASURES = {f.__name__: f for f in (delay_vs_kit, area_vs_kit, leakage_vs_kit, energy_vs_kit, pin_access,
-                                    calibration, ci_minutes)}
+                                    calibration, ci_minutes, glitch_proof, pulse_silent, pulse_width, area_vs)}
 
 
 # ------------------------------------------------------------------ the list
