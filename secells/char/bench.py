@@ -16,7 +16,11 @@ class Bench:
         self.vdd = corner.vdd
         self.shapes = driver_shapes(corner)
         self.beh = cell.beh
-        self.configs = self.beh.known_configs()
+        # a cell whose state the behaviour model does not hold (a clock mux's enables) gets its
+        # [liberty] settle vectors before every path: e.g. clock edges that set the enables
+        settle = cell.liberty.get("settle", [])
+        self.configs = [(ins, st, [dict(path[0], **s) for s in settle] + path)
+                        for ins, st, path in self.beh.known_configs()]
         self.pincap = {}
         self.timings = {}
         self.extra = 0.0   # ns added to settling/measure windows: slow cells (delay lines)

@@ -29,6 +29,8 @@ cell.toml schema (cells/<cell>/cell.toml)
     #              from A with AN switching the other way at the same time.
     # optional:    max_capacitance = 0.3 (pF, per cell)
     #              untimed = ["S"]    # inputs with no timing arc (a clock mux's select acts at clock edges)
+    #              settle = [{ A0 = 1 }, { A0 = 0 }]   # input steps before every state's path (state the
+    #                                                  # behaviour model does not hold, e.g. a mux's enables)
 """
 from __future__ import annotations
 
