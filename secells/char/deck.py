@@ -45,7 +45,8 @@ SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
 
 
 def _pwl(points):
-    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+    # fixed decimals: 6 significant digits merge points 0.1 ps apart once t passes 10 ns
+    return "PWL(" + " ".join(f"{t:.5f}n {v:.6g}" for t, v in points) + ")"
 
 
 def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: float, ports: list[str],
