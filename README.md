@@ -66,6 +66,24 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
+## The proofs
+
+- **Glitch proof** (`secells/check/glitch.py`, `reports/glitch.md`): the clock mux on its extracted
+  netlist at typ and slow, clocks at unrelated periods (2.0 / 2.74 ns) and at equal periods with an
+  offset, S switched 40 times each way at phases spread over both periods (a golden-ratio sequence in
+  one long run); every pulse at X measured; pass: none shorter than the shorter half-period less 5 %,
+  no runt, X reproducing the new clock from its third rising edge at the latest. The kit's plain
+  `sg13g2_mux2_1` under the same sweep is the negative control (it glitches). The clock gate: GATE
+  toggled over CLK's phases; GCLK pulses are whole CLK high phases or absent; GATE edges inside the
+  cell's own setup/hold window (its Liberty) are listed apart, as for the kit's `lgcp_1`.
+- **Pulse experiment** (`secells/char/pulse.py`, `reports/pulse.md`): the paper's experiment on the
+  extracted capstone flip-flops at typ and slow: a pulse of width w on D1 only (TFF: on D) ending at p
+  from the clock edge, both polarities, a (w, p) grid in units of the measured tau of that length and
+  corner; every point corrected, detected or silent; W(n), the widest pulse corrected everywhere; a
+  stuck D1. `reports/capstone.md` (`secells/char/capstone.py`) sets the six flip-flops beside
+  `sg13g2_dfrbp_1`: clock-to-Q, setup, hold, area, internal energy, leakage and the paper's average
+  power over 3.5 cycles of a 4 ns clock.
+
 ## Figures not yet met, and releases
 
 The library's promises in numbers live in one list, `targets.toml`: delay, area, leakage and
