@@ -232,7 +232,7 @@ def _liberty_case(cell):
     return lib
 
 
-@pytest.mark.parametrize("cell", CELLS + ["sg13g2_inv_1", "sg13g2_dlhq_1"])
+@pytest.mark.parametrize("cell", cells.characterized() + ["sg13g2_inv_1", "sg13g2_dlhq_1"])
 def test_liberty_delay_halved_is_caught(cell, tmp_path):
     """Every cell_rise value of the cell halved in a copy of its Liberty: the re-simulation check
     (secells/resim.py, within 10 %) fails on the copy and passes on the original."""

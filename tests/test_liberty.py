@@ -13,7 +13,7 @@ from secells.views.liberty import write_lib_files
 from secells.char import resim
 from secells.tech.corners import CORNERS, lib_path
 
-CELLS = cells.names()
+CELLS = cells.characterized()      # cells with a Liberty view (the rest: the figures list, "views")
 LIBS = [lib_path(k) for k in CORNERS]
 pytestmark = pytest.mark.xdist_group("liberty")
 
@@ -31,6 +31,14 @@ def test_committed_liberty_equals_regenerated(regenerated):
         old = LIB_DIR / new.name
         assert old.exists(), f"{old} is not committed"
         assert old.read_bytes() == new.read_bytes(), f"{old} differs from the regenerated file"
+
+
+def test_a_cell_without_liberty_is_in_the_figures_list():
+    """A cell without a Liberty view is not silently left out: the figures list names it."""
+    from secells.flow import figures
+    rows = {r.subject: r for r in figures.views({"name": "views", "bound": "<= 0"})}
+    for c in cells.names():
+        assert rows[c].met == (c in CELLS), c
 
 
 def test_every_cell_in_every_library():

@@ -34,8 +34,9 @@ def test_specify_timing_compiles(cell, tmp_path):
 
 
 def test_specify_numbers_follow_typical_liberty():
-    """The committed models' specify numbers are the typical Liberty's (make rewrites them)."""
-    assert specify.update(CELLS, check=True) == []
+    """The committed models' specify numbers are the typical Liberty's (make rewrites them); a cell
+    with no Liberty yet keeps provisional numbers and stands in the figures list ("views")."""
+    assert specify.update(cells.characterized(), check=True) == []
 
 
 def test_specify_numbers_catch_a_changed_liberty(tmp_path):

@@ -1,10 +1,8 @@
 """reports/capstone.md: the capstone flip-flops beside sg13g2_dfrbp_1, at typ and slow.
 
-Clock-to-Q, setup and hold from the Liberty files (ours from our ngspice runs on the extracted
-cells, the kit's as shipped) at the datasheet point; area from the LEF; internal energy and leakage
-from the Liberty; and the paper's power figure: the average supply power over 3.5 cycles of a
-4.0 ns clock with the data toggling every cycle (Ruan, Namba, Ito 2009, Sec. 4.4), simulated on our
-extracted cells and on the kit's schematic netlist.
+Clock-to-Q, the paper's power figure (the average supply power over 3.5 cycles of a 4.0 ns clock
+with the data toggling every cycle, Ruan, Namba, Ito 2009, Sec. 4.3) and leakage, simulated with one
+bench on our extracted cells and on the kit's schematic netlist; area from the LEF files.
 
     python3 -m secells.char.capstone
 """
@@ -15,15 +13,12 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from secells.char.settings import CONSTRAINT_INDEX, DATASHEET_LOAD_I, DATASHEET_SLEW_I
 from secells.char.spec import cell_area
 from secells.draw import cells
 from secells.netlist import pex, spice
 from secells.paths import BUILD, REPORTS
-from secells.tech import libread, pdk
-from secells.tech.corners import CORNERS, lib_path
+from secells.tech import pdk
+from secells.tech.corners import CORNERS
 
 KIT = "sg13g2_dfrbp_1"
 REPORT = REPORTS / "capstone.md"
@@ -31,6 +26,7 @@ PERIOD = 4.0            # ns, the paper's clock
 CYCLES = 3.5
 EDGE = 0.05
 LOAD_F = 5e-15
+DATA_AFTER = 0.5         # ns after the clock rises
 CORNER_NAMES = ("typ", "slow")
 
 
@@ -38,102 +34,78 @@ def capstone_cells() -> list[str]:
     return [c for c in cells.names() if cells.info(c).meta.get("lab") == 6]
 
 
-def _point(tab) -> float | None:
-    return None if tab is None else float(np.array(tab)[DATASHEET_SLEW_I, DATASHEET_LOAD_I])
-
-
-def _constraint(lib, cell: str, pin: str, ttype: str) -> float | None:
-    """The worst (largest) of the rise/fall constraint at the middle slews, ns."""
-    vals = []
-    for t in ("rise_constraint", "fall_constraint"):
-        tab = libread.timing_table(lib, cell, pin, "CLK", t, ttype)
-        if tab is not None:
-            a = np.array(tab)
-            vals.append(float(a[min(1, a.shape[0] - 1), min(1, a.shape[1] - 1)]))
-    return max(vals) if vals else None
-
-
-def liberty_row(cell: str, corner: str) -> dict:
-    lib = libread.read(pdk.KIT_LIB[corner] if cell == KIT else lib_path(corner))
-    data = "D" if "D" in cells_pins(cell) else "D1"
-    clk_q = {t: _point(libread.timing_table(lib, cell, "Q", "CLK", t, "rising_edge"))
-             for t in ("cell_rise", "cell_fall")}
-    energy = [_point(libread.power_table(lib, cell, "Q", "CLK", t)) for t in ("rise_power", "fall_power")]
-    c = lib.get_group("cell", cell)
-    return {"clk_q_rise": clk_q["cell_rise"], "clk_q_fall": clk_q["cell_fall"],
-            "setup": _constraint(lib, cell, data, "setup_rising"),
-            "hold": _constraint(lib, cell, data, "hold_rising"),
-            "energy": float(np.mean([e for e in energy if e is not None])) if any(e is not None for e in energy) else None,
-            "leakage": float(c["cell_leakage_power"]), "area": cell_area(cell)}
-
-
-def cells_pins(cell: str) -> dict:
-    if cell == KIT:
-        return {"Q": "output", "Q_N": "output", "CLK": "input", "D": "input", "RESET_B": "input"}
-    return cells.info(cell).pins
-
-
-def average_power(cell: str, corner: str) -> float:
-    """W: supply power averaged over CYCLES clock cycles, data toggling every cycle."""
+def _deck(cell: str, corner: str, sources: list[str], meas: list[str], tstop: float) -> dict:
     c = CORNERS[corner]
-    vdd = c.vdd
     net = pdk.KIT_SPICE if cell == KIT else pex.extract(cell)
     ports = spice.subckt_ports(net, cell)
-    t0 = 2 * PERIOD                       # two settling cycles first
-    clk = f"PULSE(0 {vdd:g} {PERIOD / 2 - EDGE / 2:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)"
-    # data changes a quarter period after each clock fall: 0, 1, 0, 1, ...
-    pts, level, t = ["0 0"], 0, PERIOD / 4
-    while t < t0 + (CYCLES + 1) * PERIOD:
+    nodes = {"CLK": "clk", "D": "d", "D1": "d", "D2": "d", "RESET_B": "vdd"}
+    conn = ["vdd" if p.upper() == "VDD" else "0" if p.upper() == "VSS" else nodes.get(p, f"o_{p}") for p in ports]
+    deck = [f"* capstone bench {cell} {corner}", spice.corner_header(c).rstrip(), f".include {net}",
+            f"Vdd vdd 0 {c.vdd:g}", *sources, f"X0 {' '.join(conn)} {cell}"]
+    deck += [f"C_{p} o_{p} 0 {LOAD_F:g}" for p in ports if f"o_{p}" in conn]
+    deck += meas + [f".tran 10p {tstop:g}n 0 50p", ".end"]
+    work = BUILD / "capstone" / cell
+    work.mkdir(parents=True, exist_ok=True)
+    return spice.run("\n".join(deck) + "\n", Path(tempfile.mkdtemp(prefix=f"{corner}_", dir=work)), "bench").measures
+
+
+def _clock(vdd: float) -> str:
+    return f"Vclk clk 0 PULSE(0 {vdd:g} {PERIOD / 2 - EDGE / 2:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)"
+
+
+def _data(vdd: float, t_end: float) -> str:
+    """Data (both copies) changing DATA_AFTER past each clock rise (the longest setup the period
+    leaves, a delay element's tau included): 1, 0, 1, 0, ... from the first rise on."""
+    pts, level, t = ["0 0"], 0, PERIOD / 2 + DATA_AFTER
+    while t < t_end:
         pts += [f"{t:.4f}n {level:g}", f"{t + EDGE:.4f}n {vdd - level:g}"]
         level = vdd - level
         t += PERIOD
-    nodes = {"CLK": "clk", "D": "d", "D1": "d", "D2": "d", "RESET_B": "vdd"}
-    conn = []
-    for p in ports:
-        u = p.upper()
-        conn.append("vdd" if u == "VDD" else "0" if u == "VSS" else nodes.get(p, f"o_{p}"))
-    deck = [f"* average power {cell} {corner}", spice.corner_header(c).rstrip(), f".include {net}",
-            f"Vdd vdd 0 {vdd:g}", f"Vclk clk 0 {clk}", f"Vd d 0 PWL({' '.join(pts)})",
-            f"X0 {' '.join(conn)} {cell}"]
-    deck += [f"C_{p} o_{p} 0 {LOAD_F:g}" for p in ports if f"o_{p}" in conn]
+    return f"Vd d 0 PWL({' '.join(pts)})"
+
+
+def bench(cell: str, corner: str) -> dict:
+    """Clock-to-Q (rise, fall; ns), average power (W) over CYCLES clock cycles with the data toggling
+    every cycle, and leakage (W) with the clock stopped low, on the extracted cell (the kit's:
+    its schematic netlist)."""
+    vdd = CORNERS[corner].vdd
+    t0 = 2 * PERIOD                       # two settling cycles first (Q = 1 from the capture at 1.5 T)
     t1 = t0 + CYCLES * PERIOD
-    deck += [f".meas tran iavg AVG i(Vdd) FROM={t0:g}n TO={t1:g}n", f".tran 10p {t1 + 0.1:g}n 0 50p", ".end"]
-    work = BUILD / "capstone" / cell
-    work.mkdir(parents=True, exist_ok=True)
-    res = spice.run("\n".join(deck) + "\n", Path(tempfile.mkdtemp(prefix=f"{corner}_", dir=work)), "power")
-    return abs(res.measures["iavg"]) * vdd
-
-
-def _f(v, scale=1000.0, nd=0):
-    return "-" if v is None else f"{v * scale:.{nd}f}"
+    half = vdd / 2
+    m = _deck(cell, corner, [_clock(vdd), _data(vdd, t1 + PERIOD)], [
+        f".meas tran iavg AVG i(Vdd) FROM={t0:g}n TO={t1:g}n",
+        # after t0 the first capture takes a 0 (Q falls), the next a 1 (Q rises)
+        f".meas tran cq_fall TRIG v(clk) VAL={half:g} RISE=1 TD={t0:g}n TARG v(o_Q) VAL={half:g} FALL=1 TD={t0:g}n",
+        f".meas tran cq_rise TRIG v(clk) VAL={half:g} RISE=2 TD={t0:g}n TARG v(o_Q) VAL={half:g} RISE=1 TD={t0:g}n"],
+        t1 + 0.1)
+    lk = _deck(cell, corner, ["Vclk clk 0 0", "Vd d 0 0"], [".meas tran ileak AVG i(Vdd) FROM=800n TO=1000n"], 1000)
+    return {"clk_q_rise": m["cq_rise"] * 1e9, "clk_q_fall": m["cq_fall"] * 1e9,
+            "power": abs(m["iavg"]) * vdd, "leakage": abs(lk["ileak"]) * vdd}
 
 
 def report() -> str:
     names = capstone_cells() + [KIT]
     work = [(n, k) for k in CORNER_NAMES for n in names]
     with ThreadPoolExecutor(4) as ex:
-        power = dict(zip(work, ex.map(lambda a: average_power(*a), work)))
+        res = dict(zip(work, ex.map(lambda a: bench(*a), work)))
     L = ["# The capstone flip-flops beside sg13g2_dfrbp_1", "",
          "Generated by `python3 -m secells.char.capstone` (secells/char/capstone.py); do not edit.", "",
-         f"Clock-to-Q at input slew {0.174} ns and load 39 fF, setup and hold (the worst of rise and fall) at "
-         f"data and clock slews {CONSTRAINT_INDEX[1]} ns, internal energy of the CLK->Q arc (mean of rise and "
-         "fall) and leakage from the Liberty files (ours from our ngspice runs on the Magic RC-extracted "
-         "cells, the kit's as shipped). Average power: ngspice over 3.5 cycles of a 4.0 ns clock with the "
-         "data (both copies) toggling every cycle and 5 fF on each output, as the paper measures it (ours "
-         "extracted, the kit's schematic netlist). Setup and hold are the data pin's (D1 for the PFF; D2 is "
-         "the same circuit).", ""]
+         "ngspice on our Magic RC-extracted cells and on the kit's schematic netlist, the same bench for "
+         f"both: a {PERIOD:g} ns clock with {EDGE * 1000:g} ps edges, the data (both copies of a PFF) "
+         f"toggling every cycle {DATA_AFTER:g} ns after the clock rises, {LOAD_F * 1e15:g} fF on every "
+         "output. Clock-to-Q: clock 50 % to Q 50 % at the captures of a 1 and of a 0. Average power: "
+         f"over {CYCLES:g} cycles after two settling ones, as the paper measures it. Leakage: the "
+         "clock stopped low, data low, averaged 0.8-1 us. Area from the LEF files. Setup and hold "
+         "come with the flip-flops' Liberty, which they do not have yet (the figures list, \"views\").", ""]
     for k in CORNER_NAMES:
-        kit = liberty_row(KIT, k)
+        kit, ka = res[(KIT, k)], cell_area(KIT)
         L += [f"## {k} ({CORNERS[k].mos}, {CORNERS[k].vdd:g} V, {CORNERS[k].temp:g} C)", "",
-              "| cell | area (um2) | area ratio | clk->Q rise (ps) | clk->Q fall (ps) | setup (ps) | hold (ps) "
-              "| CLK->Q energy (fJ) | leakage (pW) | average power (uW) | power ratio |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| cell | area (um2) | area ratio | clk->Q rise (ps) | clk->Q fall (ps) | average power (uW) "
+              "| power ratio | leakage (pW) |", "|---|---|---|---|---|---|---|---|"]
         for n in names:
-            r = kit if n == KIT else liberty_row(n, k)
-            p = power[(n, k)]
-            L.append(f"| {n} | {r['area']:.2f} | {r['area'] / kit['area']:.2f} | {_f(r['clk_q_rise'])} | "
-                     f"{_f(r['clk_q_fall'])} | {_f(r['setup'])} | {_f(r['hold'])} | {_f(r['energy'], 1e3, 1)} | "
-                     f"{r['leakage']:.0f} | {p * 1e6:.2f} | {p / power[(KIT, k)]:.2f} |")
+            r, a = res[(n, k)], cell_area(n)
+            L.append(f"| {n} | {a:.2f} | {a / ka:.2f} | {r['clk_q_rise'] * 1000:.0f} | {r['clk_q_fall'] * 1000:.0f} | "
+                     f"{r['power'] * 1e6:.2f} | {r['power'] / kit['power']:.2f} | {r['leakage'] * 1e12:.0f} |")
         L.append("")
     L += ["## The paper's numbers (0.18 um, 1.8 V, 4.0 ns clock): context, not targets", "",
           "Table 3 (ns; clock-to-Q rising / falling, setup, hold): Dual FF 0.275 / 0.243, 0.069, -0.067; "

@@ -40,6 +40,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from secells.char.settings import MAX_CAP
+from secells.draw import cells
 from secells.netlist import pex
 from secells.netlist.logic import Behaviour, from_spec
 from secells.paths import CELLS_DIR
@@ -123,4 +124,4 @@ def cell_area(cell: str) -> float:
 
 
 def default_cells() -> list[str]:
-    return sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.toml"))
+    return cells.characterized()

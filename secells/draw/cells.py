@@ -60,6 +60,12 @@ def names() -> list[str]:
     return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "cell.toml").exists())
 
 
+def characterized() -> list[str]:
+    """Cells with a Liberty view.  A cell whose cell.toml says `[views] liberty = false` has none yet:
+    the figures list shows it (targets.toml, "views"), and no release is cut while it does."""
+    return [n for n in names() if info(n).meta.get("views", {}).get("liberty", True)]
+
+
 @lru_cache(maxsize=None)
 def info(name: str) -> CellInfo:
     folder = CELLS_DIR / name

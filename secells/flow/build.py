@@ -30,10 +30,11 @@ def main(argv=None) -> int:
     lef.write_lef({n: cells.info(n).pins for n in names}, LIB_DIR / "secells.lef")
     print(f"LEF  {LIB_DIR / 'secells.lef'}")
     tau.main([])
-    liberty.write_lib_files(names)
+    timed = [n for n in names if n in cells.characterized()]     # the rest: [views] liberty = false
+    liberty.write_lib_files(timed)
     print("Liberty written")
-    specify.update(names)       # the models' specify numbers follow the typical Liberty
-    datasheet.main(["--cells", *names])
+    specify.update(timed)       # the models' specify numbers follow the typical Liberty
+    datasheet.main(["--cells", *timed])
     from secells.char import capstone, pulse
     from secells.check import glitch
     glitch.main([])             # reports/glitch.md: the clock cells' proof

@@ -253,7 +253,13 @@ def area_vs(fig: dict) -> list[Row]:
                 f"{cell_area(c):.2f} / {cell_area(k):.2f} um2") for c in cells.names() if c.startswith(fig["prefix"])]
 
 
-MEASURES = {f.__name__: f for f in (delay_vs_kit, area_vs_kit, leakage_vs_kit, energy_vs_kit, pin_access,
+def views(fig: dict) -> list[Row]:
+    """Cells without a Liberty view (cell.toml [views] liberty = false), one row each."""
+    return [Row(fig["name"], c, 0 if c in cells.characterized() else 1, fig["bound"], "",
+                "" if c in cells.characterized() else "no Liberty yet") for c in cells.names()]
+
+
+MEASURES = {f.__name__: f for f in (views, delay_vs_kit, area_vs_kit, leakage_vs_kit, energy_vs_kit, pin_access,
                                     calibration, ci_minutes, glitch_proof, pulse_silent, pulse_width, area_vs)}
 
 
