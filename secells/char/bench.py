@@ -17,9 +17,10 @@ class Bench:
         self.shapes = driver_shapes(corner)
         self.beh = cell.beh
         # a cell whose state the behaviour model does not hold (a clock mux's enables) gets its
-        # [liberty] settle vectors before every path: e.g. clock edges that set the enables
+        # [liberty] settle steps at the end of every path, with the state's own inputs around them
+        # (e.g. clock edges with S at its final value), then the state's inputs again
         settle = cell.liberty.get("settle", [])
-        self.configs = [(ins, st, [dict(path[0], **s) for s in settle] + path)
+        self.configs = [(ins, st, path + [dict(path[-1], **s) for s in settle] + [path[-1]] if settle else path)
                         for ins, st, path in self.beh.known_configs()]
         self.pincap = {}
         self.timings = {}
