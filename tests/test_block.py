@@ -36,9 +36,14 @@ def test_every_row_cell_twice(blk):
 
 
 def test_row_cells_are_all_single_height_cells(blk):
+    """Every one-row cell with a Liberty view is in the block; one without is in the figures list."""
+    from secells.draw import cells
+    from secells.flow import figures
+    missing = {r.subject for r in figures.views({"name": "views", "bound": "<= 0"}) if not r.met}
     for c in re.findall(r"^MACRO\s+(\S+)", (blk.work / "secells.lef").read_text(), re.M):
         if abs(lefread.cell_size(c, blk.work / "secells.lef")[1] - blockverilog.ROW_HEIGHT) < 1e-6:
-            assert c in blk.cells
+            assert (c in blk.cells) == (c in cells.characterized()), c
+            assert c in blk.cells or c in missing, c
 
 
 def test_kept_through_synthesis(blk):

@@ -2,13 +2,12 @@
 // Every row cell of the secells library twice, between kit flip-flops.
 module allcells (clk, rst_n, din, dout);
   input clk, rst_n;
-  input [2:0] din;
-  output [7:0] dout;
-  wire [2:0] q, qn;
+  input [1:0] din;
+  output [6:0] dout;
+  wire [1:0] q, qn;
 
   (* keep *) sg13g2_dfrbp_1 launch_0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(q[0]), .Q_N(qn[0]));
   (* keep *) sg13g2_dfrbp_1 launch_1 (.CLK(clk), .RESET_B(rst_n), .D(din[1]), .Q(q[1]), .Q_N(qn[1]));
-  (* keep *) sg13g2_dfrbp_1 launch_2 (.CLK(clk), .RESET_B(rst_n), .D(din[2]), .Q(q[2]), .Q_N(qn[2]));
 
   wire sec_celem_1_0_Y;
   wire sec_celem_1_0_YN;
@@ -16,7 +15,7 @@ module allcells (clk, rst_n, din, dout);
   wire sec_celem_1_1_A_b;
   (* keep *) sg13g2_buf_1 buf_sec_celem_1_1_A (.A(q[1]), .X(sec_celem_1_1_A_b));
   wire sec_celem_1_1_B_b;
-  (* keep *) sg13g2_buf_1 buf_sec_celem_1_1_B (.A(q[2]), .X(sec_celem_1_1_B_b));
+  (* keep *) sg13g2_buf_1 buf_sec_celem_1_1_B (.A(q[0]), .X(sec_celem_1_1_B_b));
   wire sec_celem_1_1_Y;
   wire sec_celem_1_1_YN;
   (* keep *) sec_celem_1 u_sec_celem_1_1 (.A(sec_celem_1_1_A_b), .B(sec_celem_1_1_B_b), .Y(sec_celem_1_1_Y), .YN(sec_celem_1_1_YN));
@@ -29,30 +28,16 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sg13g2_dfrbp_1 capture_sec_celem_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_celem_1_x1_0), .Q(dout[0]));
 
   wire sec_ckgate_1_0_GCLK;
-  (* keep *) sec_ckgate_1 u_sec_ckgate_1_0 (.GATE(q[1]), .CLK(q[2]), .GCLK(sec_ckgate_1_0_GCLK));
+  (* keep *) sec_ckgate_1 u_sec_ckgate_1_0 (.GATE(q[1]), .CLK(q[0]), .GCLK(sec_ckgate_1_0_GCLK));
   wire sec_ckgate_1_1_GATE_b;
-  (* keep *) sg13g2_buf_1 buf_sec_ckgate_1_1_GATE (.A(q[2]), .X(sec_ckgate_1_1_GATE_b));
+  (* keep *) sg13g2_buf_1 buf_sec_ckgate_1_1_GATE (.A(q[0]), .X(sec_ckgate_1_1_GATE_b));
   wire sec_ckgate_1_1_CLK_b;
-  (* keep *) sg13g2_buf_1 buf_sec_ckgate_1_1_CLK (.A(q[0]), .X(sec_ckgate_1_1_CLK_b));
+  (* keep *) sg13g2_buf_1 buf_sec_ckgate_1_1_CLK (.A(q[1]), .X(sec_ckgate_1_1_CLK_b));
   wire sec_ckgate_1_1_GCLK;
   (* keep *) sec_ckgate_1 u_sec_ckgate_1_1 (.GATE(sec_ckgate_1_1_GATE_b), .CLK(sec_ckgate_1_1_CLK_b), .GCLK(sec_ckgate_1_1_GCLK));
   wire sec_ckgate_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_ckgate_1_0_0 (.A(sec_ckgate_1_0_GCLK), .B(sec_ckgate_1_1_GCLK), .X(sec_ckgate_1_x0_0));
   (* keep *) sg13g2_dfrbp_1 capture_sec_ckgate_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_ckgate_1_x0_0), .Q(dout[1]));
-
-  wire sec_ckmux2_1_0_X;
-  (* keep *) sec_ckmux2_1 u_sec_ckmux2_1_0 (.A0(q[2]), .A1(q[0]), .S(q[1]), .X(sec_ckmux2_1_0_X));
-  wire sec_ckmux2_1_1_A0_b;
-  (* keep *) sg13g2_buf_1 buf_sec_ckmux2_1_1_A0 (.A(q[0]), .X(sec_ckmux2_1_1_A0_b));
-  wire sec_ckmux2_1_1_A1_b;
-  (* keep *) sg13g2_buf_1 buf_sec_ckmux2_1_1_A1 (.A(q[1]), .X(sec_ckmux2_1_1_A1_b));
-  wire sec_ckmux2_1_1_S_b;
-  (* keep *) sg13g2_buf_1 buf_sec_ckmux2_1_1_S (.A(q[2]), .X(sec_ckmux2_1_1_S_b));
-  wire sec_ckmux2_1_1_X;
-  (* keep *) sec_ckmux2_1 u_sec_ckmux2_1_1 (.A0(sec_ckmux2_1_1_A0_b), .A1(sec_ckmux2_1_1_A1_b), .S(sec_ckmux2_1_1_S_b), .X(sec_ckmux2_1_1_X));
-  wire sec_ckmux2_1_x0_0;
-  (* keep *) sg13g2_xor2_1 xor_sec_ckmux2_1_0_0 (.A(sec_ckmux2_1_0_X), .B(sec_ckmux2_1_1_X), .X(sec_ckmux2_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_ckmux2_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_ckmux2_1_x0_0), .Q(dout[2]));
 
   wire sec_dly10_1_0_X;
   (* keep *) sec_dly10_1 u_sec_dly10_1_0 (.A(q[0]), .X(sec_dly10_1_0_X));
@@ -62,46 +47,46 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_dly10_1 u_sec_dly10_1_1 (.A(sec_dly10_1_1_A_b), .X(sec_dly10_1_1_X));
   wire sec_dly10_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly10_1_0_0 (.A(sec_dly10_1_0_X), .B(sec_dly10_1_1_X), .X(sec_dly10_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly10_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly10_1_x0_0), .Q(dout[3]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly10_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly10_1_x0_0), .Q(dout[2]));
 
   wire sec_dly6_1_0_X;
   (* keep *) sec_dly6_1 u_sec_dly6_1_0 (.A(q[1]), .X(sec_dly6_1_0_X));
   wire sec_dly6_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_dly6_1_1_A (.A(q[2]), .X(sec_dly6_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_dly6_1_1_A (.A(q[0]), .X(sec_dly6_1_1_A_b));
   wire sec_dly6_1_1_X;
   (* keep *) sec_dly6_1 u_sec_dly6_1_1 (.A(sec_dly6_1_1_A_b), .X(sec_dly6_1_1_X));
   wire sec_dly6_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly6_1_0_0 (.A(sec_dly6_1_0_X), .B(sec_dly6_1_1_X), .X(sec_dly6_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly6_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly6_1_x0_0), .Q(dout[4]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly6_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly6_1_x0_0), .Q(dout[3]));
 
   wire sec_dly8_1_0_X;
-  (* keep *) sec_dly8_1 u_sec_dly8_1_0 (.A(q[2]), .X(sec_dly8_1_0_X));
+  (* keep *) sec_dly8_1 u_sec_dly8_1_0 (.A(q[0]), .X(sec_dly8_1_0_X));
   wire sec_dly8_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_dly8_1_1_A (.A(q[0]), .X(sec_dly8_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_dly8_1_1_A (.A(q[1]), .X(sec_dly8_1_1_A_b));
   wire sec_dly8_1_1_X;
   (* keep *) sec_dly8_1 u_sec_dly8_1_1 (.A(sec_dly8_1_1_A_b), .X(sec_dly8_1_1_X));
   wire sec_dly8_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly8_1_0_0 (.A(sec_dly8_1_0_X), .B(sec_dly8_1_1_X), .X(sec_dly8_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly8_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly8_1_x0_0), .Q(dout[5]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly8_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly8_1_x0_0), .Q(dout[4]));
 
   wire sec_tglat_1_0_Q;
-  (* keep *) sec_tglat_1 u_sec_tglat_1_0 (.D(q[0]), .GATE(q[1]), .Q(sec_tglat_1_0_Q));
+  (* keep *) sec_tglat_1 u_sec_tglat_1_0 (.D(q[1]), .GATE(q[0]), .Q(sec_tglat_1_0_Q));
   wire sec_tglat_1_1_D_b;
-  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_D (.A(q[1]), .X(sec_tglat_1_1_D_b));
+  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_D (.A(q[0]), .X(sec_tglat_1_1_D_b));
   wire sec_tglat_1_1_GATE_b;
-  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_GATE (.A(q[2]), .X(sec_tglat_1_1_GATE_b));
+  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_GATE (.A(q[1]), .X(sec_tglat_1_1_GATE_b));
   wire sec_tglat_1_1_Q;
   (* keep *) sec_tglat_1 u_sec_tglat_1_1 (.D(sec_tglat_1_1_D_b), .GATE(sec_tglat_1_1_GATE_b), .Q(sec_tglat_1_1_Q));
   wire sec_tglat_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_tglat_1_0_0 (.A(sec_tglat_1_0_Q), .B(sec_tglat_1_1_Q), .X(sec_tglat_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_tglat_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_tglat_1_x0_0), .Q(dout[6]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_tglat_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_tglat_1_x0_0), .Q(dout[5]));
 
   wire sec_xor2c_1_0_X;
-  (* keep *) sec_xor2c_1 u_sec_xor2c_1_0 (.A(q[1]), .A_N(qn[1]), .B(q[2]), .B_N(qn[2]), .X(sec_xor2c_1_0_X));
+  (* keep *) sec_xor2c_1 u_sec_xor2c_1_0 (.A(q[0]), .A_N(qn[0]), .B(q[1]), .B_N(qn[1]), .X(sec_xor2c_1_0_X));
   wire sec_xor2c_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A (.A(q[2]), .X(sec_xor2c_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A (.A(q[1]), .X(sec_xor2c_1_1_A_b));
   wire sec_xor2c_1_1_A_N_b;
-  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A_N (.A(qn[2]), .X(sec_xor2c_1_1_A_N_b));
+  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A_N (.A(qn[1]), .X(sec_xor2c_1_1_A_N_b));
   wire sec_xor2c_1_1_B_b;
   (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_B (.A(q[0]), .X(sec_xor2c_1_1_B_b));
   wire sec_xor2c_1_1_B_N_b;
@@ -110,6 +95,6 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sec_xor2c_1 u_sec_xor2c_1_1 (.A(sec_xor2c_1_1_A_b), .A_N(sec_xor2c_1_1_A_N_b), .B(sec_xor2c_1_1_B_b), .B_N(sec_xor2c_1_1_B_N_b), .X(sec_xor2c_1_1_X));
   wire sec_xor2c_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_xor2c_1_0_0 (.A(sec_xor2c_1_0_X), .B(sec_xor2c_1_1_X), .X(sec_xor2c_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_xor2c_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_xor2c_1_x0_0), .Q(dout[7]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_xor2c_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_xor2c_1_x0_0), .Q(dout[6]));
 
 endmodule

@@ -2,6 +2,7 @@
 # Driven by secells/flow/block.py, which passes every path through environment variables:
 #   TECH_LEF KIT_LEF OUR_LEF  NETLIST (synthesised Verilog)  SDC  LIBS (space-separated, may be empty)
 #   DIE_W DIE_H CORE_MARGIN  RCX_RULES  SETRC  OUT (output folder)  THREADS
+#   COMMON_TCL (blocks/common: the PDN via clean-up)
 # Routing tracks are made on the template's grid (the tech LEF's): Metal2/Metal4 vertical
 # pitch 0.48 offset 0; Metal1/Metal3/Metal5 horizontal pitch 0.42 offset 0.
 proc env_or {name default} {
@@ -56,6 +57,8 @@ check_placement -verbose
 
 # ---------------------------------------------------------------- routing
 global_route -allow_congestion
+# the power grid's via stacks off our cells' own Metal2/Metal3 on the rails
+source $::env(COMMON_TCL)/pdn_clear.tcl
 detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter 64
 check_antennas
 

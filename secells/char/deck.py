@@ -45,8 +45,16 @@ SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
 
 
 def _pwl(points):
-    # fixed decimals: 6 significant digits merge points 0.1 ps apart once t passes 10 ns
-    return "PWL(" + " ".join(f"{t:.5f}n {v:.6g}" for t, v in points) + ")"
+    # 6 significant digits, as always; more where they would merge two points (0.1 ps apart past
+    # 10 ns), which gives a non-increasing PWL that ngspice aborts on
+    out, last = [], None
+    for t, v in points:
+        s = f"{t:.6g}"
+        if last is not None and float(s) <= last:
+            s = f"{t:.10g}"
+        last = float(s)
+        out.append(f"{s}n {v:.6g}")
+    return "PWL(" + " ".join(out) + ")"
 
 
 def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: float, ports: list[str],

@@ -106,7 +106,8 @@ def place_and_route(work: Path, our_lef: Path, netlist: Path) -> str:
                NETLIST=str(netlist), SDC=str(BLOCK_DIR / f"{TOP}.sdc"), LIBS=" ".join(libs),
                DIE_W=f"{die_w:.2f}", DIE_H=f"{die_h:.2f}", CORE_MARGIN=f"{2 * ROW_HEIGHT:.2f}",
                RCX_RULES=str(PLATFORM / "IHP_rcx_patterns.rules"), SETRC=str(PLATFORM / "setRC.tcl"),
-               OUT=str(work), THREADS=os.environ.get("BLOCK_THREADS", "2"))
+               COMMON_TCL=str(ROOT / "blocks" / "common"), OUT=str(work),
+               THREADS=os.environ.get("BLOCK_THREADS", "2"))
     log = _run(["openroad", "-no_init", "-no_splash", "-exit", str(BLOCK_DIR / "flow.tcl")],
                work / "openroad.log", work, env=env)
     if "FLOW DONE" not in log:

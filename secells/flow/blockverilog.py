@@ -17,10 +17,11 @@ class BlockError(RuntimeError):
 
 
 def row_cells(lef_path: Path | None = None) -> list[str]:
-    """Our cells one row high (3.78 um) in the library LEF: the cells the block must use."""
+    """Our cells one row high (3.78 um) in the library LEF that have a Liberty view (the block is
+    timed with it): the cells the block must use.  The rest stand in the figures list ("views")."""
     lef_path = Path(lef_path or LIB_DIR / "secells.lef")
     out = []
-    for c in cells.names():
+    for c in cells.characterized():
         try:
             _, h = lefread.cell_size(c, lef_path)
         except KeyError:

@@ -3,7 +3,7 @@
 Glitch-free clock multiplexer: X follows A0 while S=0 and A1 while S=1; S is asynchronous to both clocks.
 
 Kit counterpart: `sg13g2_mux2_1`. This page is a placeholder until the cell is characterized:
-`make` (secells.datasheet) rewrites it from the typical Liberty. Numbers measured so far are in
+`make` (secells.views.datasheet) rewrites it once the cell has a Liberty view (see cell.toml [views]) from the typical Liberty. Numbers measured so far are in
 README.md.
 
 ## Area
