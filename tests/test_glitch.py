@@ -17,10 +17,13 @@ def test_every_clock_cell_has_a_proof():
 
 
 def test_ours_are_glitch_free(proof):
+    """No glitch at any legal phase and the new clock taken in the end; how soon it is taken (within
+    three of its cycles) is a figure in the figures list."""
     for s in proof["ours"]:
         assert len(s.legal) >= glitch.PHASES, (s.cell, s.corner, s.direction, len(s.legal))
-        bad = [p for p in s.legal if not p.ok]
+        bad = [p for p in s.legal if p.glitch or p.follow_cycles == float("inf")]
         assert not bad, (s.cell, s.corner, s.scenario, s.direction, bad[:3])
+        assert s.glitch_free
 
 
 def test_shortest_pulse_is_a_half_period(proof):

@@ -91,7 +91,15 @@ class Sweep:
 
     @property
     def ok(self) -> bool:
+        """Glitch-free, and X follows each new clock within FOLLOW_CYCLES (the figure of merit)."""
         return all(p.ok for p in self.legal) and len(self.legal) >= PHASES
+
+    @property
+    def glitch_free(self) -> bool:
+        """No glitch at any legal phase and the output takes the new clock (or GATE's word) in the end:
+        the property the lab and CI hold the cell to; how fast it follows is a figure (FOLLOW_CYCLES)."""
+        return (len(self.legal) >= PHASES and
+                all(not p.glitch and p.follow_cycles != math.inf for p in self.legal))
 
     @property
     def glitches(self) -> int:

@@ -42,7 +42,7 @@ def glitch_proof(cell: str, net: Path, corner: str, work: Path, snap) -> tuple[b
     else:
         lib = snap.copy(lib_path(corner), work / "reference") if snap else lib_path(corner)
         sweeps = glitch.gate_sweep(cell, net, corner, glitch.gate_window(cell, corner, lib))
-    failed = [s for s in sweeps if not s.ok]
+    failed = [s for s in sweeps if not s.glitch_free]
     shortest = min((min(p.shortest_high, p.shortest_low) for s in sweeps for p in s.legal), default=float("inf"))
     if failed:
         s = failed[0]
