@@ -66,6 +66,11 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
+Not every cell has every view yet: `sec_ckmux2_1` and the six capstone flip-flops have no Liberty
+(their `cell.toml` says `[views] liberty = false` and why); the figures list names them, the Liberty,
+specify and datasheet steps and the all-cells block take only the cells that have one, and no release
+is cut while the list holds them.
+
 ## The proofs
 
 - **Glitch proof** (`secells/check/glitch.py`, `reports/glitch.md`): the clock mux on its extracted
