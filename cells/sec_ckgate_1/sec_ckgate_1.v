@@ -15,9 +15,9 @@ module sec_ckgate_1 (GATE, CLK, GCLK);
   assign GCLK = CLK & en;
 
   specify
-    (CLK => GCLK) = (0.250, 0.212);
-    $setuphold(posedge CLK, GATE, 0.100, 0.050);
-    $width(negedge CLK, 0.250);
+    (CLK => GCLK) = (0.257, 0.217);
+    $setuphold(posedge CLK, GATE, 0.507, 0.016);
+    $width(negedge CLK, 0.526);
   endspecify
 endmodule
 /* verilator lint_on SPECIFYIGN */
