@@ -92,8 +92,9 @@ def _lib(corner: str):
 
 
 def _kit_pairs(fig: dict) -> list[tuple[str, str]]:
+    """(cell, kit counterpart) of the cells with a Liberty view (the rest: the "views" rows)."""
     out = []
-    for c in cells.names():
+    for c in cells.characterized():
         kit = cells.info(c).meta.get("kit_counterpart")
         if kit and c not in fig.get("exclude", []):
             out.append((c, kit))
