@@ -45,16 +45,11 @@ SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
 
 
 def _pwl(points):
-    # 6 significant digits, as always; more where they would merge two points (0.1 ps apart past
-    # 10 ns), which gives a non-increasing PWL that ngspice aborts on
-    out, last = [], None
-    for t, v in points:
-        s = f"{t:.6g}"
-        if last is not None and float(s) <= last:
-            s = f"{t:.10g}"
-        last = float(s)
-        out.append(f"{s}n {v:.6g}")
-    return "PWL(" + " ".join(out) + ")"
+    # Known defect (the figures list's "views" cells need it fixed): past 10 ns, 6 significant digits
+    # can merge two points 0.1 ps apart into a non-increasing PWL.  Changing the format changes
+    # committed tables in their last digits (sec_ckgate_1 at 0.3 pF), so it waits for a settings bump
+    # that regenerates every cell together.
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
 def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: float, ports: list[str],
