@@ -61,10 +61,18 @@ def test_array_geometry(built, cell):
 
 
 # ------------------------------------------------------------------ the kit's QA arrangement
+def one_row() -> list[str]:
+    from secells.check.geometry import read_cell
+    from secells.draw.gds import cell_gds
+    return [c for c in cells.names() if abs(read_cell(cell_gds(c), c).height - 3.78) < 1e-6]
+
+
 def test_kit_qa_arrangement_clean(built):
     """Every cell of ours against every cell of ours and the kit cells they compete with, arranged
-    as the kit's libs.qa/stdcells/check_abutment.py arranges its own: one run_drc.py --no_density."""
-    ours = cells.names()
+    as the kit's libs.qa/stdcells/check_abutment.py arranges its own: one run_drc.py --no_density.
+    One-row cells (the arrangement is the kit's, for row cells); the double-height flip-flops are
+    abutted with themselves and the kit's cells in test_abutment_clean's arrays."""
+    ours = one_row()
     r = abutment.check_qa(ours)
     print(f"neighbours: {sorted(ours) + abutment.competitors(ours)}")
     print(r.summary())
@@ -74,7 +82,7 @@ def test_kit_qa_arrangement_clean(built):
 def test_kit_qa_arrangement_geometry(built):
     """Each tested cell T with each neighbour N: N|T|N in R0, above it N(R180)|T(MX)|N(R180)
     sharing the rail, as the kit's script places them; every pair of ours and every competitor."""
-    ours = cells.names()
+    ours = one_row()
     neighbours = sorted(ours) + abutment.competitors(ours)
     assert {cells.info(c).meta["kit_counterpart"] for c in ours} <= set(neighbours)
     out = BUILD / "abutment" / "geom" / "qa.gds"
