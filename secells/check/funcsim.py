@@ -1,8 +1,9 @@
 """The same vectors through the Verilog model (Icarus) and the extracted netlist (ngspice).
 
 Each vector sets the inputs, waits one step, then samples every output.  The
-samples must agree at each corner; an output the model leaves at x is not compared, and a
-comparison of fewer samples than there are vectors is no comparison: TooFewSamples.
+samples must agree at each corner; an output the model leaves at x is not compared (a sequential
+cell's leading samples before its state is set, at most a quarter of the vectors), and a comparison
+of fewer samples than that is no comparison: TooFewSamples.
 """
 from __future__ import annotations
 
@@ -123,6 +124,10 @@ def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
     model = run_model(info, vectors, verilog, work)
     sp = run_spice(info, vectors, netlist, corner, work)
     out, compared = [], 0
+    # a sequential cell's model is x until its clock edges set the state: x samples in the first
+    # quarter of the vectors are not compared; every later sample must be
+    settle = len(vectors) // 4
+    early_x = sum(1 for k, m in enumerate(model[:settle]) for p in info.outputs if m.get(p, "x") in "xz")
     for k, (m, s) in enumerate(zip(model, sp)):
         for p in info.outputs:
             if m.get(p, "x") in "xz" or p not in s:
@@ -130,7 +135,9 @@ def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
             compared += 1
             if m[p] != s[p]:
                 out.append(Mismatch(k, p, m[p], s[p]))
-    if len(model) != len(vectors) or len(sp) != len(vectors) or compared < len(vectors):
+    expected = len(vectors) * len(info.outputs) - early_x
+    if len(model) != len(vectors) or len(sp) != len(vectors) or compared < expected:
         raise TooFewSamples(f"{cell} at {corner}: {compared} output sample(s) compared for {len(vectors)} "
-                            f"vectors (model {len(model)} rows, ngspice {len(sp)} rows)")
+                            f"vectors x {len(info.outputs)} outputs ({early_x} unset in the model's first "
+                            f"{settle} steps; model {len(model)} rows, ngspice {len(sp)} rows)")
     return out
