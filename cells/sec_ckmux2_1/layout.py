@@ -151,7 +151,7 @@ def m2(c, pts):
 
 
 def build() -> Cell:
-    c = Cell("sec_ckmux2_1", sites=46)
+    c = Cell("sec_ckmux2_1", sites=47)   # one site past the last pMOS: its pSD enclosure stays within the template's reach
     frame(c)
     g0 = Group(c, [D("c0", "VSS", "X"), G("y1", "y1", "y1", 0.90, 1.12, pc=(0, OUT_ROW)),
                    D("c2", "", "VDD"), G("y0", "y0", "y0", 0.90, 1.12, pc=(0, OUT_ROW)),

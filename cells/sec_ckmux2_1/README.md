@@ -55,7 +55,7 @@ except inverter pMOS 0.64), and the input gate: `d0 = NOR(S, s1)` in domain 0 (s
 
 ## Layout
 
-46 sites (22.08 x 3.78 um = 83.46 um2; `sg13g2_mux2_1` is 18.14 um2), one row of seven
+47 sites (22.08 x 3.78 um = 85.28 um2; `sg13g2_mux2_1` is 18.14 um2), one row of seven
 column groups:
 
     NANDout | NANDa(A0, s0b) | !A0 | slave0 master0 (mirrored) NOR0 | S pin |

@@ -33,7 +33,7 @@ the cell origin), at least two of them. VDD and VSS are the rails.
 | CLK | input | (4.32, 0.84) (4.32, 1.26) |
 | GCLK | output | (6.24, 0.84) (6.24, 1.26) (6.24, 1.68) (6.24, 2.1) (6.24, 2.52) (6.24, 2.94) |
 
-**sec_ckmux2_1** (reference width 22.08 um = 46 sites)
+**sec_ckmux2_1** (reference width 22.56 um = 47 sites)
 
 | pin | direction | Via1 crossings (x, y) um |
 |---|---|---|
