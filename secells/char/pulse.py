@@ -13,6 +13,9 @@ narrower grid width, and itself, is corrected at every position.
 """
 from __future__ import annotations
 
+import hashlib
+import os
+
 import math
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -96,11 +99,14 @@ class Sweep:
 
 
 def _netlist(cell: str, netlist: Path) -> Path:
-    out = BUILD / "pulse" / cell / f"{cell}_canonical.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
+    # named by its content: a grader's student netlist and the reference never share a file
     text = canonical_netlist(Path(netlist).read_text())
-    if not out.exists() or out.read_text() != text:
-        out.write_text(text)
+    out = BUILD / "pulse" / cell / f"{cell}_{hashlib.sha1(text.encode()).hexdigest()[:12]}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.exists():
+        tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+        tmp.write_text(text)
+        os.replace(tmp, out)
     return out
 
 

@@ -16,6 +16,9 @@ while GATE is held high and stops while it is held low.
 """
 from __future__ import annotations
 
+import hashlib
+import os
+
 import math
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -158,11 +161,14 @@ def _netlist(cell: str, netlist: Path) -> Path:
     """A canonical copy of an extracted netlist (element order fixed: results repeat exactly)."""
     if Path(netlist) == pdk.KIT_SPICE:
         return pdk.KIT_SPICE
-    out = BUILD / "glitch" / cell / f"{cell}_canonical.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
+    # named by its content: a grader's student netlist and the reference never share a file
     text = canonical_netlist(Path(netlist).read_text())
-    if not out.exists() or out.read_text() != text:
-        out.write_text(text)
+    out = BUILD / "glitch" / cell / f"{cell}_{hashlib.sha1(text.encode()).hexdigest()[:12]}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.exists():
+        tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+        tmp.write_text(text)
+        os.replace(tmp, out)
     return out
 
 
