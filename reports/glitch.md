@@ -10,10 +10,10 @@ ngspice on the Magic RC-extracted netlist (kit cells: the kit's schematic netlis
 | sec_ckgate_1 | typ | CLK period 2 ns | GATE 1 -> 0 | 45 | 985 | 1014 | 1000 / 1000 | 0 | as GATE says | 0 | 3 (1) | pass |
 | sec_ckgate_1 | slow | CLK period 2 ns | GATE 0 -> 1 | 43 | 970 | 1025 | 1000 / 1000 | 0 | as GATE says | 0 | 5 (2) | pass |
 | sec_ckgate_1 | slow | CLK period 2 ns | GATE 1 -> 0 | 45 | 973 | 1025 | 1000 / 1000 | 0 | as GATE says | 0 | 3 (2) | pass |
-| sec_ckmux2_1 | typ | unrelated periods 1 : 1.37 | A0 -> A1 | 40 | 1008 | 990 | 1000 / 1370 | 0 | 3 | 0 | 0 (0) | pass |
+| sec_ckmux2_1 | typ | unrelated periods 1 : 1.37 | A0 -> A1 | 40 | 1008 | 989 | 1000 / 1370 | 0 | 3 | 0 | 0 (0) | pass |
 | sec_ckmux2_1 | typ | unrelated periods 1 : 1.37 | A1 -> A0 | 40 | 1008 | 989 | 1000 / 1370 | 0 | 4 | 0 | 0 (0) | FAIL |
 | sec_ckmux2_1 | typ | equal periods, A1 offset by 0.35 T | A0 -> A1 | 40 | 1007 | 987 | 1000 / 1000 | 0 | 2 | 0 | 0 (0) | pass |
-| sec_ckmux2_1 | typ | equal periods, A1 offset by 0.35 T | A1 -> A0 | 40 | 1008 | 986 | 1000 / 1000 | 0 | 3 | 0 | 0 (0) | pass |
+| sec_ckmux2_1 | typ | equal periods, A1 offset by 0.35 T | A1 -> A0 | 40 | 1008 | 985 | 1000 / 1000 | 0 | 3 | 0 | 0 (0) | pass |
 | sec_ckmux2_1 | slow | unrelated periods 1 : 1.37 | A0 -> A1 | 40 | 1009 | 986 | 1000 / 1370 | 0 | 3 | 0 | 0 (0) | pass |
 | sec_ckmux2_1 | slow | unrelated periods 1 : 1.37 | A1 -> A0 | 40 | 1009 | 986 | 1000 / 1370 | 0 | 4 | 0 | 0 (0) | FAIL |
 | sec_ckmux2_1 | slow | equal periods, A1 offset by 0.35 T | A0 -> A1 | 40 | 1010 | 982 | 1000 / 1000 | 0 | 2 | 0 | 0 (0) | pass |
