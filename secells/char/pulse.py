@@ -13,8 +13,6 @@ narrower grid width, and itself, is corrected at every position.
 """
 from __future__ import annotations
 
-import hashlib
-import os
 
 import math
 import tempfile
@@ -25,7 +23,7 @@ from pathlib import Path
 from secells.char import tau as taus
 from secells.draw import cells
 from secells.netlist import pex, spice
-from secells.netlist.pex import canonical_netlist
+from secells.netlist.pex import canonical_copy
 from secells.paths import BUILD, REPORTS
 from secells.tech.corners import CORNERS
 
@@ -99,15 +97,7 @@ class Sweep:
 
 
 def _netlist(cell: str, netlist: Path) -> Path:
-    # named by its content: a grader's student netlist and the reference never share a file
-    text = canonical_netlist(Path(netlist).read_text())
-    out = BUILD / "pulse" / cell / f"{cell}_{hashlib.sha1(text.encode()).hexdigest()[:12]}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if not out.exists():
-        tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
-        tmp.write_text(text)
-        os.replace(tmp, out)
-    return out
+    return canonical_copy(netlist, BUILD / "pulse" / cell, cell)
 
 
 def _pwl(name: str, node: str, pts: list[tuple[float, float]]) -> str:

@@ -16,8 +16,6 @@ while GATE is held high and stops while it is held low.
 """
 from __future__ import annotations
 
-import hashlib
-import os
 
 import math
 import tempfile
@@ -29,7 +27,7 @@ import numpy as np
 
 from secells.draw import cells
 from secells.netlist import pex, spice, waves
-from secells.netlist.pex import canonical_netlist
+from secells.netlist.pex import canonical_copy
 from secells.paths import BUILD, REPORTS
 from secells.tech import libread, pdk
 from secells.tech.corners import CORNERS, lib_path
@@ -161,15 +159,7 @@ def _netlist(cell: str, netlist: Path) -> Path:
     """A canonical copy of an extracted netlist (element order fixed: results repeat exactly)."""
     if Path(netlist) == pdk.KIT_SPICE:
         return pdk.KIT_SPICE
-    # named by its content: a grader's student netlist and the reference never share a file
-    text = canonical_netlist(Path(netlist).read_text())
-    out = BUILD / "glitch" / cell / f"{cell}_{hashlib.sha1(text.encode()).hexdigest()[:12]}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if not out.exists():
-        tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
-        tmp.write_text(text)
-        os.replace(tmp, out)
-    return out
+    return canonical_copy(netlist, BUILD / "glitch" / cell, cell)
 
 
 def _phase_result(t, v, vdd, t_switch, t_from, new_rises, new_period, half_bound) -> PhaseResult:

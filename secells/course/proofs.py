@@ -16,7 +16,8 @@ from secells.tech.corners import lib_path
 
 CORNERS = ("typ", "slow")
 NARROW, WIDE = 0.5, 2.5             # pulse widths in units of tau
-NARROW_AT = (-1.0, -0.4, 0.0)       # narrow pulse ends, tau from the clock's rising edge
+NARROW_AT = (-1.0, -0.4, 0.0, 0.3)  # narrow pulse ends, tau from the clock's rising edge; +0.3 straddles
+                                    # the edge: only the delayed copy tells it from data (a bypass fails it)
 WIDE_AT = (0.3,)                    # a wide pulse over the edge
 
 

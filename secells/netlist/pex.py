@@ -1,7 +1,10 @@
 """Parasitic-extracted netlist of a cell (Magic RC), built on demand."""
 from __future__ import annotations
 
+import hashlib
+import os
 import re
+import tempfile
 
 from pathlib import Path
 
@@ -63,3 +66,19 @@ def canonical_netlist(text: str) -> str:
         else:
             out.append(ls)
     return "\n".join(out) + "\n"
+
+
+def canonical_copy(netlist: Path, folder: Path, stem: str) -> Path:
+    """A canonical copy of an extracted netlist in `folder`, named by its content.
+
+    A grader's student netlist and the reference never share a file; concurrent writers
+    (threads of one process, or several processes) each write a file of their own and rename it."""
+    text = canonical_netlist(Path(netlist).read_text())
+    out = Path(folder) / f"{stem}_{hashlib.sha1(text.encode()).hexdigest()[:12]}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.exists():
+        fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".tmp", dir=out.parent)
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, out)
+    return out

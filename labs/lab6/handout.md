@@ -88,7 +88,8 @@ the cell origin), at least two of them. VDD and VSS are the rails.
 
 On your extracted flip-flop at both corners, with tau the measured delay of the Lab 3 element of your
 length at that corner (`reports/tau.md`): with the data at the right value, a pulse of 0.5 tau on D1 (the
-TFF: on D) ending 1.0, 0.4 and 0 tau before the clock's rising edge must be corrected (Q right, ERROR
+TFF: on D) ending 1.0, 0.4 and 0 tau before the clock's rising edge and 0.3 tau after it (a pulse over
+the edge) must be corrected (Q right, ERROR
 low), both polarities. For the PFF also: a pulse of 2.5 tau over the edge, and D1 stuck at the wrong
 value for two cycles, must raise ERROR. `reports/pulse.md` runs the paper's whole experiment on the
 references. A flip-flop whose delay element is bypassed fails this test.
