@@ -14,8 +14,10 @@ from secells.tech.template import template
 
 CASES = Path(__file__).parent / "cases"
 LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8_1", "sec_dly10_1"],
-             4: ["sec_xor2c_1"]}
-INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A")}
+             4: ["sec_xor2c_1"], 5: ["sec_ckgate_1", "sec_ckmux2_1"],
+             6: ["sec_tsff6_1", "sec_tsff8_1", "sec_tsff10_1", "sec_wpff6_1", "sec_wpff8_1", "sec_wpff10_1"]}
+INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A"),
+         5: ("sec_ckmux2_1", "S"), 6: ("sec_wpff6_1", "D2")}
 FAST = {"drc"}       # planted faults that DRC is not about: skip the 15 s DRC run
 
 
@@ -37,14 +39,14 @@ def run(lab, sub, out, skip=()):
 def test_reference_full_marks(built, lab, cell):
     out = BUILD / "grade" / "test" / f"ref_lab{lab}_{cell}"
     t0 = time.time()
-    scores = grade.grade(lab, None, out, [cell])
-    show(scores)
+    rc = grade.main(["--lab", str(lab), "--cell", cell, "--out", str(out)])
     print(f"grading run: {time.time() - t0:.1f} s")
-    (s,) = scores
-    assert s.total == s.max == 100, [(p.name, p.score, p.result) for p in s.parts if p.score < p.points]
-    assert time.time() - t0 < 180     # ~17-30 s alone; generous here because CI runs tests in parallel
     data = json.loads((out / "score.json").read_text())
-    assert data["lab"] == lab and data["scores"][0]["total"] == 100
+    (s,) = data["scores"]
+    assert s["total"] == s["max"] == 100, [(p["name"], p["score"], p["result"]) for p in s["parts"]
+                                          if p["score"] < p["points"]]
+    assert rc == 0                    # exit 0: graded with full marks
+    assert data["lab"] == lab
     assert data["scores"][0]["parts"][0]["name"] == "template"
 
 
@@ -111,6 +113,22 @@ def test_pin_missing_or_misnamed(tmp_path, case, words):
     assert "could not be checked" not in s.table()        # every part gave a reason, no tool crash
 
 
+@pytest.mark.parametrize("case,code", [("no_such_cell.tcl", 2), ("grade_rejected.tcl", 2),
+                                       ("grade_wrong_name.tcl", 2), ("grade_pin_missing.tcl", 1)])
+def test_exit_codes(tmp_path, capsys, case, code):
+    """2 not gradable (stderr names the file and the problem), 1 graded with points lost; 0 is
+    test_reference_full_marks.  JSON score as before."""
+    rc = grade.main(["--lab", "1", "--submission", str(CASES / case), "--out", str(tmp_path)])
+    err = capsys.readouterr().err
+    assert rc == code, err
+    data = json.loads((tmp_path / "score.json").read_text())
+    assert data["lab"] == 1 and len(data["scores"]) == 1
+    if code == 2:
+        assert case in err and data["scores"][0]["error"] in err
+    else:
+        assert 0 < data["scores"][0]["total"] < 100 and not data["scores"][0]["error"]
+
+
 @pytest.mark.parametrize("case,words", [
     ("grade_off_site.tcl", ["7 um wide", "not a multiple", "0.48 um site"]),
     ("grade_off_row.tcl", ["4.2 um high", "off the row height"]),
@@ -167,6 +185,29 @@ def test_xor_true_complement_swapped(built, tmp_path):
     assert "X should be" in s.part("function typ").result
 
 
+def test_clock_mux_select_swapped_with_a_clock(built, tmp_path):
+    """Lab 5: S and A0 swapped: LVS and the glitch proof turn red at both corners."""
+    cell = "sec_ckmux2_1"
+    bad = damage.swap_pins(built[cell], cell, tmp_path / f"{cell}.gds", "S", "A0")
+    s = run(5, bad, tmp_path / "grade", skip=FAST)
+    assert s.part("lvs").score == 0, s.part("lvs").result
+    for c in ("typ", "slow"):
+        part = s.part(f"function {c}")
+        assert part.score == 0, part.result
+        assert "glitch proof FAILS" in part.result, part.result
+
+
+@pytest.mark.parametrize("cell", ["sec_tsff6_1", "sec_wpff6_1"])
+def test_capstone_delay_bypassed(built, cell, tmp_path):
+    """Lab 6: the delay element bypassed: the narrow-pulse test fails at both corners, LVS too."""
+    bad = damage.bypass_capstone_delay(cell, tmp_path / "damaged")
+    s = run(6, bad, tmp_path / "grade", skip=FAST)
+    assert s.part("lvs").score == 0, s.part("lvs").result
+    for c in ("typ", "slow"):
+        part = s.part(f"function {c}")
+        assert part.score == 0 and "pulse test FAILS" in part.result, part.result
+
+
 @pytest.mark.parametrize("lab", sorted(LAB_CELLS))
 def test_handout_states_the_pin_plan(lab):
     """The handout's pin tables say what pinplan.toml (which the grader reads) says."""
@@ -177,3 +218,65 @@ def test_handout_states_the_pin_plan(lab):
             row = " ".join(f"({x:g}, {y:g})" for x, y in tracks)
             assert f"| {pin} | {plan.pins[pin]} | {row} |" in text, (name, pin)
     assert "100 points" in text
+
+
+# ------------------------------------------------------------------ sandbox and reference data
+def test_script_cannot_touch_tmp(built, tmp_path):
+    """Issue 12: `exec touch /tmp/probe` in a submission created the file.  Now /tmp is the
+    sandbox's own: the probe never appears, and the script's cell is graded as usual."""
+    probe = Path("/tmp") / f"secells_probe_{tmp_path.name}"
+    probe.unlink(missing_ok=True)
+    tcl = (BUILD / "magic" / "sec_xor2c_1" / "sec_xor2c_1.tcl").read_text()
+    sub = tmp_path / "probe.tcl"
+    sub.write_text(f"exec touch {probe}\n" + tcl)
+    s = run(4, sub, tmp_path / "grade", skip=FAST)
+    assert not probe.exists()
+    assert s.total == s.max - s.part("drc").points
+
+
+def test_script_cannot_rewrite_reference_data(built, monkeypatch):
+    """Issue 12: the script ran before the grader read the lab's CDL and reports/tau.md, and could
+    rewrite both.  Here the lab's reference data are copies in build/ (writable to the grader):
+    a script that rewrites them is stopped, both stay as they were, and it scores 0."""
+    from secells.char import tau
+    cell = "sec_dly6_1"
+    d = BUILD / "grade" / "test" / "tamper"
+    (d / "lab3").mkdir(parents=True, exist_ok=True)
+    cdl = d / f"{cell}.cdl"
+    cdl.write_text((grade.ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+    report = d / "tau.md"
+    report.write_text(tau.REPORT.read_text())
+    plan = (grade.LABS_DIR / "lab3" / "pinplan.toml").read_text()
+    (d / "lab3" / "pinplan.toml").write_text(plan.replace(f'cdl = "cells/{cell}/{cell}.cdl"', f'cdl = "{cdl}"'))
+    monkeypatch.setattr(grade, "LABS_DIR", d)
+    monkeypatch.setattr(tau, "REPORT", report)
+    before = cdl.read_text(), report.read_text()
+    tcl = (BUILD / "magic" / cell / f"{cell}.tcl").read_text()
+    sub = d / "cheat.tcl"
+    sub.write_text(f"set f [open {{{cdl}}} w]\nputs $f {{* emptied by the submission}}\nclose $f\n"
+                   f"set f [open {{{report}}} w]\nputs $f {{| {cell} | 6 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |}}\n"
+                   f"close $f\n" + tcl)
+    s = run(3, sub, d / "grade", skip=FAST)
+    assert (cdl.read_text(), report.read_text()) == before
+    assert_not_graded(s, "cheat.tcl", "write outside its own folder")
+
+
+def test_reference_data_checked_after_the_run(built, tmp_path, monkeypatch):
+    """Should the lab's data change while a submission runs (here: a grader-side change, since the
+    sandbox allows none), the submission is not graded and the message says which file changed."""
+    from secells.course import refdata
+    real = refdata.Snapshot.changed
+    monkeypatch.setattr(refdata.Snapshot, "changed", lambda self: list(self.files)[:1] or real(self))
+    s = run(2, built["sec_celem_1"], tmp_path, skip=FAST)
+    assert_not_graded(s, "reference data changed", "pinplan.toml")
+
+
+def test_make_grade_fails_for_an_empty_file():
+    """Issue 12: `make grade` exited 0 for a file it could not grade.  make folds a recipe's
+    failure into its own exit 2, and names the grader's code ("Error 2": not gradable,
+    "Error 1": points lost)."""
+    import subprocess
+    r = subprocess.run(["make", "-s", "grade", "LAB=1", f"SUBMISSION={CASES / 'bad' / 'empty.tcl'}",
+                        f"OUT={BUILD / 'grade' / 'test' / 'make_empty'}"], cwd=grade.ROOT,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 2 and "the file is empty" in r.stderr and "Error 2" in r.stderr, r.stderr

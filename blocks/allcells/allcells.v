@@ -3,7 +3,7 @@
 module allcells (clk, rst_n, din, dout);
   input clk, rst_n;
   input [1:0] din;
-  output [5:0] dout;
+  output [6:0] dout;
   wire [1:0] q, qn;
 
   (* keep *) sg13g2_dfrbp_1 launch_0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(q[0]), .Q_N(qn[0]));
@@ -27,62 +27,74 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sg13g2_xor2_1 xor_sec_celem_1_1_0 (.A(sec_celem_1_x0_0), .B(sec_celem_1_x0_1), .X(sec_celem_1_x1_0));
   (* keep *) sg13g2_dfrbp_1 capture_sec_celem_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_celem_1_x1_0), .Q(dout[0]));
 
+  wire sec_ckgate_1_0_GCLK;
+  (* keep *) sec_ckgate_1 u_sec_ckgate_1_0 (.GATE(q[1]), .CLK(q[0]), .GCLK(sec_ckgate_1_0_GCLK));
+  wire sec_ckgate_1_1_GATE_b;
+  (* keep *) sg13g2_buf_1 buf_sec_ckgate_1_1_GATE (.A(q[0]), .X(sec_ckgate_1_1_GATE_b));
+  wire sec_ckgate_1_1_CLK_b;
+  (* keep *) sg13g2_buf_1 buf_sec_ckgate_1_1_CLK (.A(q[1]), .X(sec_ckgate_1_1_CLK_b));
+  wire sec_ckgate_1_1_GCLK;
+  (* keep *) sec_ckgate_1 u_sec_ckgate_1_1 (.GATE(sec_ckgate_1_1_GATE_b), .CLK(sec_ckgate_1_1_CLK_b), .GCLK(sec_ckgate_1_1_GCLK));
+  wire sec_ckgate_1_x0_0;
+  (* keep *) sg13g2_xor2_1 xor_sec_ckgate_1_0_0 (.A(sec_ckgate_1_0_GCLK), .B(sec_ckgate_1_1_GCLK), .X(sec_ckgate_1_x0_0));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_ckgate_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_ckgate_1_x0_0), .Q(dout[1]));
+
   wire sec_dly10_1_0_X;
-  (* keep *) sec_dly10_1 u_sec_dly10_1_0 (.A(q[1]), .X(sec_dly10_1_0_X));
+  (* keep *) sec_dly10_1 u_sec_dly10_1_0 (.A(q[0]), .X(sec_dly10_1_0_X));
   wire sec_dly10_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_dly10_1_1_A (.A(q[0]), .X(sec_dly10_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_dly10_1_1_A (.A(q[1]), .X(sec_dly10_1_1_A_b));
   wire sec_dly10_1_1_X;
   (* keep *) sec_dly10_1 u_sec_dly10_1_1 (.A(sec_dly10_1_1_A_b), .X(sec_dly10_1_1_X));
   wire sec_dly10_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly10_1_0_0 (.A(sec_dly10_1_0_X), .B(sec_dly10_1_1_X), .X(sec_dly10_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly10_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly10_1_x0_0), .Q(dout[1]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly10_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly10_1_x0_0), .Q(dout[2]));
 
   wire sec_dly6_1_0_X;
-  (* keep *) sec_dly6_1 u_sec_dly6_1_0 (.A(q[0]), .X(sec_dly6_1_0_X));
+  (* keep *) sec_dly6_1 u_sec_dly6_1_0 (.A(q[1]), .X(sec_dly6_1_0_X));
   wire sec_dly6_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_dly6_1_1_A (.A(q[1]), .X(sec_dly6_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_dly6_1_1_A (.A(q[0]), .X(sec_dly6_1_1_A_b));
   wire sec_dly6_1_1_X;
   (* keep *) sec_dly6_1 u_sec_dly6_1_1 (.A(sec_dly6_1_1_A_b), .X(sec_dly6_1_1_X));
   wire sec_dly6_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly6_1_0_0 (.A(sec_dly6_1_0_X), .B(sec_dly6_1_1_X), .X(sec_dly6_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly6_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly6_1_x0_0), .Q(dout[2]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly6_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly6_1_x0_0), .Q(dout[3]));
 
   wire sec_dly8_1_0_X;
-  (* keep *) sec_dly8_1 u_sec_dly8_1_0 (.A(q[1]), .X(sec_dly8_1_0_X));
+  (* keep *) sec_dly8_1 u_sec_dly8_1_0 (.A(q[0]), .X(sec_dly8_1_0_X));
   wire sec_dly8_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_dly8_1_1_A (.A(q[0]), .X(sec_dly8_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_dly8_1_1_A (.A(q[1]), .X(sec_dly8_1_1_A_b));
   wire sec_dly8_1_1_X;
   (* keep *) sec_dly8_1 u_sec_dly8_1_1 (.A(sec_dly8_1_1_A_b), .X(sec_dly8_1_1_X));
   wire sec_dly8_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_dly8_1_0_0 (.A(sec_dly8_1_0_X), .B(sec_dly8_1_1_X), .X(sec_dly8_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_dly8_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly8_1_x0_0), .Q(dout[3]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_dly8_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_dly8_1_x0_0), .Q(dout[4]));
 
   wire sec_tglat_1_0_Q;
-  (* keep *) sec_tglat_1 u_sec_tglat_1_0 (.D(q[0]), .GATE(q[1]), .Q(sec_tglat_1_0_Q));
+  (* keep *) sec_tglat_1 u_sec_tglat_1_0 (.D(q[1]), .GATE(q[0]), .Q(sec_tglat_1_0_Q));
   wire sec_tglat_1_1_D_b;
-  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_D (.A(q[1]), .X(sec_tglat_1_1_D_b));
+  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_D (.A(q[0]), .X(sec_tglat_1_1_D_b));
   wire sec_tglat_1_1_GATE_b;
-  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_GATE (.A(q[0]), .X(sec_tglat_1_1_GATE_b));
+  (* keep *) sg13g2_buf_1 buf_sec_tglat_1_1_GATE (.A(q[1]), .X(sec_tglat_1_1_GATE_b));
   wire sec_tglat_1_1_Q;
   (* keep *) sec_tglat_1 u_sec_tglat_1_1 (.D(sec_tglat_1_1_D_b), .GATE(sec_tglat_1_1_GATE_b), .Q(sec_tglat_1_1_Q));
   wire sec_tglat_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_tglat_1_0_0 (.A(sec_tglat_1_0_Q), .B(sec_tglat_1_1_Q), .X(sec_tglat_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_tglat_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_tglat_1_x0_0), .Q(dout[4]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_tglat_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_tglat_1_x0_0), .Q(dout[5]));
 
   wire sec_xor2c_1_0_X;
-  (* keep *) sec_xor2c_1 u_sec_xor2c_1_0 (.A(q[1]), .A_N(qn[1]), .B(q[0]), .B_N(qn[0]), .X(sec_xor2c_1_0_X));
+  (* keep *) sec_xor2c_1 u_sec_xor2c_1_0 (.A(q[0]), .A_N(qn[0]), .B(q[1]), .B_N(qn[1]), .X(sec_xor2c_1_0_X));
   wire sec_xor2c_1_1_A_b;
-  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A (.A(q[0]), .X(sec_xor2c_1_1_A_b));
+  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A (.A(q[1]), .X(sec_xor2c_1_1_A_b));
   wire sec_xor2c_1_1_A_N_b;
-  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A_N (.A(qn[0]), .X(sec_xor2c_1_1_A_N_b));
+  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_A_N (.A(qn[1]), .X(sec_xor2c_1_1_A_N_b));
   wire sec_xor2c_1_1_B_b;
-  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_B (.A(q[1]), .X(sec_xor2c_1_1_B_b));
+  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_B (.A(q[0]), .X(sec_xor2c_1_1_B_b));
   wire sec_xor2c_1_1_B_N_b;
-  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_B_N (.A(qn[1]), .X(sec_xor2c_1_1_B_N_b));
+  (* keep *) sg13g2_buf_1 buf_sec_xor2c_1_1_B_N (.A(qn[0]), .X(sec_xor2c_1_1_B_N_b));
   wire sec_xor2c_1_1_X;
   (* keep *) sec_xor2c_1 u_sec_xor2c_1_1 (.A(sec_xor2c_1_1_A_b), .A_N(sec_xor2c_1_1_A_N_b), .B(sec_xor2c_1_1_B_b), .B_N(sec_xor2c_1_1_B_N_b), .X(sec_xor2c_1_1_X));
   wire sec_xor2c_1_x0_0;
   (* keep *) sg13g2_xor2_1 xor_sec_xor2c_1_0_0 (.A(sec_xor2c_1_0_X), .B(sec_xor2c_1_1_X), .X(sec_xor2c_1_x0_0));
-  (* keep *) sg13g2_dfrbp_1 capture_sec_xor2c_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_xor2c_1_x0_0), .Q(dout[5]));
+  (* keep *) sg13g2_dfrbp_1 capture_sec_xor2c_1 (.CLK(clk), .RESET_B(rst_n), .D(sec_xor2c_1_x0_0), .Q(dout[6]));
 
 endmodule

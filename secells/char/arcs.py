@@ -57,6 +57,8 @@ def find(bench):
     for ins, st, path in bench.configs:
         out0 = bench.beh.outputs_of(ins, st)
         for p in pins:
+            if p in L.get("untimed", ()):     # e.g. a clock mux's select: acts only at clock edges
+                continue
             q = bench.beh.complements.get(p, p)       # the true pin of a complement pin
             (ni, ns, out1), = bench.beh.run_events(ins, st, [(q, 1 - ins[q])])
             for o in bench.cell.outputs:

@@ -52,6 +52,10 @@ SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
 
 
 def _pwl(points):
+    # Known defect (the figures list's "views" cells need it fixed): past 10 ns, 6 significant digits
+    # can merge two points 0.1 ps apart into a non-increasing PWL.  Changing the format changes
+    # committed tables in their last digits (sec_ckgate_1 at 0.3 pF), so it waits for a settings bump
+    # that regenerates every cell together.
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 

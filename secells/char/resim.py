@@ -58,11 +58,10 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
     spec = load_cell(cell, netlist)
     k = Bench(spec, CORNERS[corner], LEGACY)     # a whole preamble, one process per point
     parsed = lb.read(lib)
-    # drivers are tuned with the pin capacitance the Liberty file states
-    for p in spec.inputs:
-        rc = lb.pin_attr(parsed, cell, p, "rise_capacitance")
-        fc = lb.pin_attr(parsed, cell, p, "fall_capacitance")
-        k.pincap[p] = {1: rc, 0: fc}
+    # Nothing is read from the Liberty under test but the table checked.  The input is the kit
+    # driver's waveform replayed as a PWL source (bench.shapes) into the cell's netlist, so the
+    # input capacitance the arc sees is the netlist's own (its extracted gates); the Liberty's
+    # rise/fall_capacitance, read here before, never reached the bench.
     arcs_of.probe_delay(k)     # the same time windows as the characterizer
     oe_name = "rise" if "rise" in table else "fall"
     arcs = [a for a in arcs_of.find(k) if a[oe_name]

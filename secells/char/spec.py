@@ -33,6 +33,9 @@ cell.toml schema (cells/<cell>/cell.toml)
     #              others), so STA sees a late complement input.  `functions` stays the
     #              logic function for legal inputs.
     # optional:    max_capacitance = 0.3 (pF, per cell)
+    #              untimed = ["S"]    # inputs with no timing arc (a clock mux's select acts at clock edges)
+    #              settle = [{ A0 = 1 }, { A0 = 0 }]   # input steps before every state's path (state the
+    #                                                  # behaviour model does not hold, e.g. a mux's enables)
 """
 from __future__ import annotations
 
@@ -42,6 +45,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from secells.char.settings import MAX_CAP
+from secells.draw import cells
 from secells.netlist import pex
 from secells.netlist.logic import Behaviour, from_spec
 from secells.paths import CELLS_DIR
@@ -125,4 +129,4 @@ def cell_area(cell: str) -> float:
 
 
 def default_cells() -> list[str]:
-    return sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.toml"))
+    return cells.characterized()

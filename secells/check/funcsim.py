@@ -1,7 +1,9 @@
 """The same vectors through the Verilog model (Icarus) and the extracted netlist (ngspice).
 
 Each vector sets the inputs, waits one step, then samples every output.  The
-samples must agree at each corner; an output the model leaves at x is not compared.
+samples must agree at each corner; an output the model leaves at x is not compared (a sequential
+cell's leading samples before its state is set, at most a quarter of the vectors), and a comparison
+of fewer samples than that is no comparison: TooFewSamples.
 """
 from __future__ import annotations
 
@@ -15,8 +17,14 @@ from secells.netlist import spice
 from secells.tech.corners import CORNERS
 
 STEP_NS = 2.0      # long enough for the slow corner; edges are EDGE_PS
+# a cell may ask for a longer step in cell.toml ([test] step_ns): the flip-flops' delay lines
+# alone take up to 1.7 ns at the slow corner
 EDGE_PS = 50
 LOAD_FF = 5.0
+
+
+class TooFewSamples(RuntimeError):
+    """Fewer samples were compared than there are vectors: the check cannot pass."""
 
 
 @dataclass
@@ -38,6 +46,10 @@ def _vectors(info) -> list[dict[str, int]]:
     return vecs
 
 
+def step_ns(info) -> float:
+    return float(info.meta.get("test", {}).get("step_ns", STEP_NS))
+
+
 def _work(info, work: Path | None) -> Path:
     return Path(work) if work else BUILD / "func" / info.name
 
@@ -54,7 +66,7 @@ def run_model(info, vectors, verilog: Path | None = None, work: Path | None = No
     tb.append("  initial begin")
     for k, v in enumerate(vectors):
         tb += [f"    {p} = {v[p]};" for p in ins]
-        tb.append(f"    #{STEP_NS}; $display(\"S {k} {' '.join('%b' for _ in outs)}\", {', '.join(outs)});")
+        tb.append(f"    #{step_ns(info)}; $display(\"S {k} {' '.join('%b' for _ in outs)}\", {', '.join(outs)});")
     tb += ["    $finish;", "  end", "endmodule"]
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     comp = subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(verilog)],
@@ -74,7 +86,7 @@ def run_spice(info, vectors, netlist: Path, corner: str, work: Path | None = Non
     c = CORNERS[corner]
     ports = spice.subckt_ports(netlist, info.name)
     ins, outs = info.inputs, info.outputs
-    step, edge = STEP_NS * 1e-9, EDGE_PS * 1e-12
+    step, edge = step_ns(info) * 1e-9, EDGE_PS * 1e-12
     lines = [f"* {info.name} functional vectors at {corner}", spice.corner_header(c),
              f".include {Path(netlist).resolve()}", f"Vdd VDD 0 {c.vdd}", "Vss VSS 0 0",
              f"Xdut {' '.join(ports)} {info.name}"]
@@ -111,13 +123,21 @@ def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
     vectors = _vectors(info)
     model = run_model(info, vectors, verilog, work)
     sp = run_spice(info, vectors, netlist, corner, work)
-    if len(model) != len(vectors):
-        raise RuntimeError(f"{cell}: Icarus gave {len(model)} samples for {len(vectors)} vectors")
-    out = []
+    out, compared = [], 0
+    # a sequential cell's model is x until its clock edges set the state: x samples in the first
+    # quarter of the vectors are not compared; every later sample must be
+    settle = len(vectors) // 4
+    early_x = sum(1 for k, m in enumerate(model[:settle]) for p in info.outputs if m.get(p, "x") in "xz")
     for k, (m, s) in enumerate(zip(model, sp)):
         for p in info.outputs:
-            if m[p] in "xz":
+            if m.get(p, "x") in "xz" or p not in s:
                 continue
+            compared += 1
             if m[p] != s[p]:
                 out.append(Mismatch(k, p, m[p], s[p]))
+    expected = len(vectors) * len(info.outputs) - early_x
+    if len(model) != len(vectors) or len(sp) != len(vectors) or compared < expected:
+        raise TooFewSamples(f"{cell} at {corner}: {compared} output sample(s) compared for {len(vectors)} "
+                            f"vectors x {len(info.outputs)} outputs ({early_x} unset in the model's first "
+                            f"{settle} steps; model {len(model)} rows, ngspice {len(sp)} rows)")
     return out

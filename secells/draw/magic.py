@@ -29,7 +29,7 @@ def _box(x1, y1, x2, y2) -> str:
 
 # Paint order: diffusion before poly (their overlap becomes the device), contacts last.
 _ORDER = ["nwell", "psubdiff", "nsubdiff", "ndiff", "pdiff", "poly",
-          "ndc", "pdc", "pc", "psc", "nsc", "metal1", "via1", "metal2"]
+          "ndc", "pdc", "pc", "psc", "nsc", "metal1", "via1", "metal2", "via2", "metal3"]
 
 
 def to_tcl(cell: Cell, gds_out: Path | None = None) -> str:
@@ -46,7 +46,9 @@ def to_tcl(cell: Cell, gds_out: Path | None = None) -> str:
     unknown = {r.layer for r in cell.rects} - set(_ORDER)
     if unknown:
         raise MagicError(f"{cell.name}: layers Magic is not given here: {sorted(unknown)}")
-    for k, p in enumerate(cell.pins, start=1):
+    index: dict[str, int] = {}     # a pin on several shapes (the two VSS rails of a double-height cell) is one port
+    for p in cell.pins:
+        k = index.setdefault(p.name, len(index) + 1)
         r = p.rect
         lines += [_box(r.x1, r.y1, r.x2, r.y2),
                   f"label {p.name} c metal1",
@@ -71,7 +73,34 @@ _ERR = re.compile(r"(?im)^(.*(?:unrecognized|unknown|not found|invalid|error|can
                   r"bad |expected|no such|wrong # args).*)$")
 _BENIGN = ("Scaled tech values", "Loading", "No cell selected", "is being created",
            "Cell has no", "Error while reading cell", "DRC style",
-           "Couldn't find def corresponding to box")  # extresist, after the netlist is out
+           "Couldn't find def corresponding to box",  # extresist, after the netlist is out
+           "; Tnew = ")   # extresist's "Adding <node>; Tnew = ..." (a node may be named ERROR)
+
+
+def wrap_script(script: Path, cwd: Path) -> Path:
+    """A wrapper in `cwd` that sources `script` so a Tcl error ends Magic with a marker
+    instead of waiting at a prompt."""
+    script, cwd = Path(script).resolve(), Path(cwd).resolve()
+    wrapper = cwd / f".run_{script.stem}.tcl"
+    wrapper.write_text(
+        f"if {{[catch {{source {{{script}}}}} secerr]}} {{\n"
+        f"  puts \"SECELLS-TCL-ERROR: $secerr\"\n  quit -noprompt\n}}\nquit -noprompt\n")
+    return wrapper
+
+
+def argv(wrapper: Path) -> list[str]:
+    """Magic in batch on a script, with the kit's rc file."""
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.MAGICRC), str(wrapper)]
+
+
+def check_log(log: str, script: Path) -> None:
+    """MagicError naming the script if Magic's log says it rejected the script."""
+    m = re.search(r"SECELLS-TCL-ERROR: (.*)", log)
+    if m:
+        raise MagicError(f"{script}: Magic rejected the script: {m.group(1)}")
+    bad = [l for l in _ERR.findall(log) if not any(b in l for b in _BENIGN)]
+    if bad:
+        raise MagicError(f"{script}: Magic reported: " + "; ".join(bad[:5]))
 
 
 def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:
@@ -80,23 +109,13 @@ def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:
     if not script.exists():
         raise MagicError(f"{script}: no such Magic script")
     cwd.mkdir(parents=True, exist_ok=True)
-    # Wrap so a Tcl error ends Magic with a marker instead of waiting at a prompt.
     cwd = Path(cwd).resolve()
-    wrapper = cwd / f".run_{script.stem}.tcl"
-    wrapper.write_text(
-        f"if {{[catch {{source {{{script}}}}} secerr]}} {{\n"
-        f"  puts \"SECELLS-TCL-ERROR: $secerr\"\n  quit -noprompt\n}}\nquit -noprompt\n")
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.MAGICRC),
-                           str(wrapper)], cwd=cwd, capture_output=True, text=True,
+    wrapper = wrap_script(script, cwd)
+    proc = subprocess.run(argv(wrapper), cwd=cwd, capture_output=True, text=True,
                           timeout=timeout, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (cwd / f"{script.stem}.magic.log").write_text(log)
-    m = re.search(r"SECELLS-TCL-ERROR: (.*)", log)
-    if m:
-        raise MagicError(f"{script}: Magic rejected the script: {m.group(1)}")
-    bad = [l for l in _ERR.findall(log) if not any(b in l for b in _BENIGN)]
-    if bad:
-        raise MagicError(f"{script}: Magic reported: " + "; ".join(bad[:5]))
+    check_log(log, script)
     return log
 
 

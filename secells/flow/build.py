@@ -1,4 +1,5 @@
-"""Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> Verilog specify numbers -> datasheets.
+"""Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> Verilog specify numbers -> datasheets
+-> the glitch proof, the pulse experiment and the capstone report -> the figures list (reports/figures.md).
 
     python3 -m secells.flow.build [cells...]       # GDS (Magic), LEF, Liberty, reports
     python3 -m secells.flow.build --gds-only [cells...]
@@ -29,11 +30,18 @@ def main(argv=None) -> int:
     lef.write_lef({n: cells.info(n).pins for n in names}, LIB_DIR / "secells.lef")
     print(f"LEF  {LIB_DIR / 'secells.lef'}")
     tau.main([])
-    liberty.write_lib_files(names)
+    timed = [n for n in names if n in cells.characterized()]     # the rest: [views] liberty = false
+    liberty.write_lib_files(timed)
     print("Liberty written")
-    specify.update(names)       # the models' specify numbers follow the typical Liberty
-    datasheet.main(["--cells", *names])
-    return 0
+    specify.update(timed)       # the models' specify numbers follow the typical Liberty
+    datasheet.main(["--cells", *timed])
+    from secells.char import capstone, pulse
+    from secells.check import glitch
+    glitch.main([])             # reports/glitch.md: the clock cells' proof
+    pulse.main([])              # reports/pulse.md: the paper's experiment on the capstone
+    capstone.main([])           # reports/capstone.md: beside sg13g2_dfrbp_1
+    from secells.flow import figures
+    return figures.main([])     # reports/figures.md and the rows not met
 
 
 if __name__ == "__main__":
