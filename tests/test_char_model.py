@@ -9,6 +9,7 @@ import pytest
 
 from secells.char import arcs
 from secells.char.spec import load_cell
+from secells.draw import cells
 from secells.netlist import cdl
 from secells.paths import CELLS_DIR
 from secells.tech import libread as lb
@@ -98,3 +99,35 @@ def test_datasheet_names_the_kits_conditions():
     assert len(rows) == 3
     assert len(set(rows)) == 3, rows
     assert sum("when" in r for r in rows) == 2, rows
+
+
+# ------------------------------------------------------------------ per-cell table grids
+def test_grid_must_be_a_subset_of_the_kit_index():
+    """A cell's [char] grid off the kit's indices, without its ends or without the datasheet
+    point is refused, naming the file."""
+    from secells.char.settings import Grid
+    assert Grid.from_toml({}, "x").is_default
+    assert Grid.from_toml({"slew": [0.0186, 0.174, 2.5074]}, "x").slew == (0.0186, 0.174, 2.5074)
+    for bad in ({"slew": [0.0186, 0.2, 2.5074]}, {"load": [0.001, 0.039]},
+                {"slew": [0.0186, 0.3294, 2.5074]}, {"cons": [2.5074, 0.0186]}):
+        with pytest.raises(ValueError, match="cell.toml.*must be an ascending subset"):
+            Grid.from_toml(bad, "cells/x/cell.toml")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_a_grid_cell_tables_are_on_its_grid(corner):
+    """Every table of a cell with a [char] grid has the grid's indices and size (and its
+    template is declared with the same indices)."""
+    text = lib_path(corner).read_text()
+    grid_cells = [c for c in cells.characterized() if not load_cell(c).grid.is_default]
+    assert grid_cells
+    for c in grid_cells:
+        g = load_cell(c).grid
+        body = text[text.index(f"cell ({c})"):]
+        body = body[:body.find("\n  cell (") if "\n  cell (" in body else len(body)]
+        for m in re.finditer(r"(cell_rise|rise_transition|rise_power) \((\w+)\) \{\s*index_1 \(\"([^\"]+)\"\);"
+                             r"\s*index_2 \(\"([^\"]+)\"\);", body):
+            assert [float(x) for x in m.group(3).split(",")] == list(g.slew), (c, m.group(0))
+            assert [float(x) for x in m.group(4).split(",")] == list(g.load), (c, m.group(0))
+            assert re.search(rf"template \({m.group(2)}\) \{{[^}}]*index_1 \(\"{re.escape(m.group(3))}\"\)",
+                             text.replace("lu_table_template", "template").replace("power_lut_template", "template"))

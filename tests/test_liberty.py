@@ -99,7 +99,7 @@ def test_opensta_reads_and_reports(corner, tmp_path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_one_arc_resimulates_within_10_percent(cell):
-    c = resim.check(cell, "typ", lib_path("typ"), table="cell_rise", slew_index=3, load_index=3)
+    c = resim.check(cell, "typ", lib_path("typ"), table="cell_rise")   # at the table's middle
     assert c.ok(0.10), str(c)
 
 

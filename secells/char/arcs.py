@@ -228,8 +228,8 @@ def measure(bench):
         for oe_name in ("rise", "fall"):
             for ci, (ins, st, path, rel_edge) in enumerate(arc[oe_name]):
                 f = flags.get((ai, oe_name, ci), {})
-                for si, slew in enumerate(SLEW_INDEX):
-                    for li, load in enumerate(LOAD_INDEX):
+                for si, slew in enumerate(bench.cell.grid.slew):
+                    for li, load in enumerate(bench.cell.grid.load):
                         i = len(insts)
                         inst, ts, tend = arc_inst(bench, p, o, oe_name, ins, st, path, rel_edge, slew, load, i,
                                                   f.get("ic", True), f.get("stop", True))
@@ -244,13 +244,13 @@ def measure(bench):
             ins, st, path, rel_edge = arcs[ai][oe_name][ci]
             f = flags.get((ai, oe_name, ci), {})
             inst, _, _ = arc_inst(bench, arcs[ai]["related"], arcs[ai]["output"], oe_name, ins, st, path,
-                                  rel_edge, SLEW_INDEX[si], load, i, f.get("ic", True), False)
+                                  rel_edge, bench.cell.grid.slew[si], load, i, f.get("ic", True), False)
             again.append(inst)
             for q in ("d", "s", "si", "q", "vs", "ve"):
                 m.pop(f"{q}{i}", None)
     if again:
         m.update(bench.run(again, "arcs_again"))
-    nS, nL = len(SLEW_INDEX), len(LOAD_INDEX)
+    nS, nL = len(bench.cell.grid.slew), len(bench.cell.grid.load)
     res = []
     for ai, arc in enumerate(arcs):
         tabs = {}

@@ -162,7 +162,6 @@ def run(cells=CAL_CELLS, corners=CAL_CORNERS, jobs=None) -> str:
     times = {}
 
     def one(ck):
-        t = time.time()
         r = characterize(load_cell(ck[0]), ck[1])
         times[ck] = r.get("timings", {})
         return r

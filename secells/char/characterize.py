@@ -29,6 +29,7 @@ bench, pincap, leakage, arcs, constraints.  This module runs them and caches the
 """
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 import time
@@ -75,7 +76,8 @@ def cache_key(cell: CellSpec, corner: Corner, method: Method = DEFAULT_METHOD) -
     h = hashlib.sha1()
     h.update(canonical_netlist(Path(cell.netlist).read_text()).encode() if not is_kit(cell.name)
              else cell.name.encode())
-    h.update(json.dumps([SETTINGS, corner.__dict__, cell.kind, cell.pins, cell.liberty],
+    h.update(json.dumps([SETTINGS, corner.__dict__, cell.kind, cell.pins, cell.liberty]
+                        + ([] if cell.grid.is_default else [dataclasses.asdict(cell.grid)]),
                         sort_keys=True, default=str).encode())
     h.update(json.dumps(method.key(), sort_keys=True).encode())
     return h.hexdigest()[:16]
@@ -95,7 +97,7 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True,
         snap = CHAR_DIR / spec.name / f"{spec.name}_{key}.spice"
         snap.parent.mkdir(parents=True, exist_ok=True)
         write_atomic(snap, canonical_netlist(Path(spec.netlist).read_text()))
-        spec = CellSpec(spec.name, spec.kind, spec.pins, spec.liberty, snap, spec.kit_counterpart)
+        spec = dataclasses.replace(spec, netlist=snap)
     fk = (spec.name, corner)
     n_fail = FAILURES.get(fk, 0)
     res = run(Bench(spec, cor, method))

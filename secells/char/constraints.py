@@ -5,7 +5,7 @@ import time
 
 from secells.netlist.logic import Expr
 from secells.char.search import grid_search
-from secells.char.settings import CONS_TSTEP, CONSTRAINT_INDEX, GLITCH, MIN_LOAD, MPW_SWING, PUSHOUT
+from secells.char.settings import CONS_TSTEP, GLITCH, MIN_LOAD, MPW_SWING, PUSHOUT
 
 
 def find_cases(bench):
@@ -15,7 +15,7 @@ def find_cases(bench):
     if kind == "ff":
         clk = sorted(Expr(L["ff"]["clocked_on"]).names())[0]
         cap_edge = 0 if L["ff"]["clocked_on"].strip().startswith("!") else 1
-        data = sorted(Expr(L["ff"]["next_state"]).names() - {clk})
+        data = sorted((Expr(L["ff"]["next_state"]).names() & set(bench.cell.inputs)) - {clk})
     elif kind == "latch":
         clk = sorted(Expr(L["latch"]["enable"]).names())[0]
         cap_edge = 1 if L["latch"]["enable"].strip().startswith("!") else 0   # closing edge
@@ -188,14 +188,15 @@ def _search(bench, keys, make, bounds, tag, floor=None):
 
 def measure(bench):
     t0 = time.time()
+    cons_index = bench.cell.grid.cons
     cases, mpw, clkinfo = find_cases(bench)
     bench.constraints, bench.mpw = [], []
     if not cases and not mpw:
         return
     keys = []
     for case in cases:
-        for a, s_d in enumerate(CONSTRAINT_INDEX):
-            for b, s_c in enumerate(CONSTRAINT_INDEX):
+        for a, s_d in enumerate(cons_index):
+            for b, s_c in enumerate(cons_index):
                 keys.append((id(case), a, b))
     bycase = {id(c): c for c in cases}
     ks = [(bycase[k[0]], k[1], k[2]) for k in keys]
@@ -211,9 +212,9 @@ def measure(bench):
 
     def make(k, param, j):
         case, a, b = k
-        return _constraint_inst(bench, case, param, CONSTRAINT_INDEX[a], CONSTRAINT_INDEX[b], j)
+        return _constraint_inst(bench, case, param, cons_index[a], cons_index[b], j)
     def bounds(k):
-        b = _bracket(bench, CONSTRAINT_INDEX[k[1]], CONSTRAINT_INDEX[k[2]])
+        b = _bracket(bench, cons_index[k[1]], cons_index[k[2]])
         return -b, b
     res = _search(bench, ks, make, bounds, "cons") if ks else {}
     out = {}
@@ -224,19 +225,19 @@ def measure(bench):
         # rise_constraint: the constrained (data) pin's edge that is timed rises
         d_edge = case["v"] if case["test"] == "setup" else 1 - case["v"]
         tab = ent.setdefault("rise_constraint" if d_edge else "fall_constraint",
-                             [[None] * len(CONSTRAINT_INDEX) for _ in CONSTRAINT_INDEX])
+                             [[None] * len(cons_index) for _ in cons_index])
         tab[a][b] = val
     for (d, c, typ), tabs in sorted(out.items()):
         bench.constraints.append({"pin": d, "related": c, "type": typ, "tables": tabs})
     # min pulse width
     mk = []
     for case in mpw:
-        for a, s in enumerate(CONSTRAINT_INDEX):
+        for a, s in enumerate(cons_index):
             mk.append(K((case, a, 0)))
 
     def make_mpw(k, w, j):
         case, a, _ = k
-        s = CONSTRAINT_INDEX[a]
+        s = cons_index[a]
         clk, hi = case["clk"], case["hi"]
         ins, st, path = case["config"]
         loads = {x: MIN_LOAD for x in bench.cell.outputs}
@@ -258,10 +259,10 @@ def measure(bench):
         # the widest pulse tried: two full edges at that slew and 2 ns (was the same for
         # every slew, 2 x full(2.5 ns) + 2: a 41 ps grid for the fastest edge)
         def bounds(k):
-            return 0.0, 2.0 * bench.full(CONSTRAINT_INDEX[k[1]]) + 2.0
+            return 0.0, 2.0 * bench.full(cons_index[k[1]]) + 2.0
 
         def floor(k):
-            return MPW_SWING * CONSTRAINT_INDEX[k[1]]
+            return MPW_SWING * cons_index[k[1]]
         res = _search(bench, mk, make_mpw, bounds, "mpw", floor)
         # a pulse narrower than a full-swing pulse at that slew is not one a driver of that
         # slew makes: the reported width is at least MPW_SWING x slew (as the kit's are)
@@ -270,7 +271,7 @@ def measure(bench):
         for k, val in res.items():
             case, a, _ = k
             tab = tabs.setdefault("rise_constraint" if case["hi"] else "fall_constraint",
-                                  [None] * len(CONSTRAINT_INDEX))
+                                  [None] * len(cons_index))
             tab[a] = val
         bench.mpw.append({"pin": mpw[0]["clk"], "tables": tabs})
     bench.timings["constraints"] = time.time() - t0

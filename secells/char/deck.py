@@ -51,12 +51,13 @@ class Inst:
 SIDE_RAMP = 0.02  # ns, full swing of ideal side-input sources
 
 
+def _t(t: float) -> str:
+    """A PWL time in ns to 1 fs: %g's six digits merged points 0.1 ps apart beyond 10 ns."""
+    return f"{t:.6f}".rstrip("0").rstrip(".")
+
+
 def _pwl(points):
-    # Known defect (the figures list's "views" cells need it fixed): past 10 ns, 6 significant digits
-    # can merge two points 0.1 ps apart into a non-increasing PWL.  Changing the format changes
-    # committed tables in their last digits (sec_ckgate_1 at 0.3 pF), so it waits for a settings bump
-    # that regenerates every cell together.
-    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+    return "PWL(" + " ".join(f"{_t(t)}n {v:.6g}" for t, v in points) + ")"
 
 
 def _sources(ins: Inst, vdd: float) -> dict:
@@ -152,7 +153,7 @@ def _loop_deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], po
             for o, c in ins.loads.items():
                 L.append(f"alter C0_{o} {c * 1e-12:.6g}")
             for p, pts in _sources(ins, corner.vdd).items():
-                L.append(f"alter @Vi0_{p}[pwl] = [ " + " ".join(f"{t:.6g}e-9 {v:.6g}" for t, v in pts) + " ]")
+                L.append(f"alter @Vi0_{p}[pwl] = [ " + " ".join(f"{_t(t)}e-9 {v:.6g}" for t, v in pts) + " ]")
         if ins.stop:
             # the three conditions together; `time <` keeps a condition that is only met at
             # the very end from leaving a pause behind that would stop the next run at once

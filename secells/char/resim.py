@@ -20,7 +20,7 @@ import numpy as np
 from secells.char import arcs as arcs_of
 from secells.char.bench import Bench
 from secells.char.deck import run_insts
-from secells.char.settings import LEGACY, LOAD_INDEX, SLEW_INDEX
+from secells.char.settings import LEGACY
 from secells.char.spec import is_kit, load_cell
 from secells.tech import libread as lb
 from secells.tech import pdk
@@ -52,7 +52,7 @@ class Check:
 
 
 def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = "cell_rise",
-          slew_index: int = 3, load_index: int = 3, netlist: Path | None = None,
+          slew_index: int | None = None, load_index: int | None = None, netlist: Path | None = None,
           related: str | None = None, output: str | None = None) -> Check:
     lib = Path(lib or (pdk_lib(cell, corner)))
     spec = load_cell(cell, netlist)
@@ -69,7 +69,10 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
     if not arcs:
         raise ValueError(f"{cell}: no arc with a {oe_name} output edge")
     arc = arcs[0]
-    slew, load = SLEW_INDEX[slew_index], LOAD_INDEX[load_index]
+    g = k.cell.grid          # default: the middle of the cell's table (index 3 of the kit's seven)
+    slew_index = len(g.slew) // 2 if slew_index is None else slew_index
+    load_index = len(g.load) // 2 if load_index is None else load_index
+    slew, load = g.slew[slew_index], g.load[load_index]
     ref = lb.timing_table(parsed, cell, arc["output"], arc["related"], table, arc["type"])
     if ref is None:
         raise ValueError(f"{lib}: {cell} has no {table} for {arc['related']}->{arc['output']}")
@@ -96,8 +99,8 @@ def main(argv=None):
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--lib", default=None)
     ap.add_argument("--table", default="cell_rise")
-    ap.add_argument("--slew-index", type=int, default=3)
-    ap.add_argument("--load-index", type=int, default=3)
+    ap.add_argument("--slew-index", type=int, default=None, help="default: the table's middle")
+    ap.add_argument("--load-index", type=int, default=None, help="default: the table's middle")
     a = ap.parse_args(argv)
     c = check(a.cell, a.corner, a.lib, a.table, a.slew_index, a.load_index)
     print(c)

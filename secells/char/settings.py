@@ -25,7 +25,7 @@ BISECT_STEPS = 8
 TSTEP = "5p"            # arcs with fast edges; slower points use 10/25 ps
 CONS_TSTEP = 0.02       # ns, constraint/pulse-width runs (crossing times, not slews)
 DRIVERS = (1, 2, 4, 8)  # kit inverter strengths used as input drivers
-SETTINGS_VERSION = 10   # bump to invalidate caches when the method changes (part of the key)
+SETTINGS_VERSION = 11   # bump to invalidate caches when the method changes (part of the key)
 
 SETTINGS = dict(slew=SLEW_INDEX, load=LOAD_INDEX, cons=CONSTRAINT_INDEX, pushout=PUSHOUT,
                 glitch=GLITCH, bisect=BISECT_STEPS, mpw_swing=MPW_SWING, tstep=TSTEP,
@@ -67,5 +67,34 @@ PINCAP_LOAD = 0.0648    # pF on the outputs while the pin charge is integrated
 
 # The datasheet and Verilog specify point: SLEW_INDEX[2] = 0.174 ns, LOAD_INDEX[2] = 0.039 pF
 DATASHEET_SLEW_I, DATASHEET_LOAD_I = 2, 2
+DATASHEET_SLEW, DATASHEET_LOAD = SLEW_INDEX[DATASHEET_SLEW_I], LOAD_INDEX[DATASHEET_LOAD_I]
+
+
+@dataclass(frozen=True)
+class Grid:
+    """A cell's table indices (ns, pF): the kit's by default; a large cell may take a subset of
+    them (cell.toml [char]) that keeps the first and last points and the datasheet point."""
+    slew: tuple = tuple(SLEW_INDEX)
+    load: tuple = tuple(LOAD_INDEX)
+    cons: tuple = tuple(CONSTRAINT_INDEX)
+
+    @classmethod
+    def from_toml(cls, d: dict, where: str) -> "Grid":
+        g = cls(*(tuple(float(x) for x in d.get(k, getattr(cls, k))) for k in ("slew", "load", "cons")))
+        for k, full, must in (("slew", SLEW_INDEX, DATASHEET_SLEW), ("load", LOAD_INDEX, DATASHEET_LOAD),
+                              ("cons", CONSTRAINT_INDEX, None)):
+            v = getattr(g, k)
+            if (not set(v) <= set(full) or list(v) != sorted(set(v)) or v[0] != full[0]
+                    or v[-1] != full[-1] or (must is not None and must not in v)):
+                raise ValueError(f"{where}: [char] {k} = {list(v)} must be an ascending subset of "
+                                 f"{full} with its first and last point" + (f" and {must}" if must else ""))
+        return g
+
+    @property
+    def is_default(self) -> bool:
+        return self == Grid()
+
+
+DEFAULT_GRID = Grid()
 # The kit's four constraint indices (CONSTRAINT_4x4), for reading its tables
 KIT_CONSTRAINT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]

@@ -44,7 +44,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from secells.char.settings import MAX_CAP
+from secells.char.settings import DEFAULT_GRID, MAX_CAP, Grid
 from secells.draw import cells
 from secells.netlist import pex
 from secells.netlist.logic import Behaviour, from_spec
@@ -81,6 +81,7 @@ class CellSpec:
     liberty: dict
     netlist: Path
     kit_counterpart: str | None = None
+    grid: Grid = DEFAULT_GRID          # table indices (cell.toml [char])
     beh: Behaviour = field(init=False)
 
     def __post_init__(self):
@@ -114,9 +115,11 @@ def load_cell(cell: str, netlist: Path | None = None) -> CellSpec:
         d = KIT_CELLS[cell]
         return CellSpec(cell, d["kind"], dict(d["pins"]), dict(d["liberty"]),
                         Path(netlist or pdk.KIT_SPICE))
-    t = tomllib.loads((CELLS_DIR / cell / "cell.toml").read_text())
+    toml = CELLS_DIR / cell / "cell.toml"
+    t = tomllib.loads(toml.read_text())
     return CellSpec(cell, t["kind"], dict(t["pins"]), dict(t.get("liberty", {})),
-                    Path(netlist or netlist_of(cell)), t.get("kit_counterpart"))
+                    Path(netlist or netlist_of(cell)), t.get("kit_counterpart"),
+                    Grid.from_toml(t.get("char", {}), str(toml)))
 
 
 def cell_area(cell: str) -> float:

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from secells.char.settings import DATASHEET_LOAD_I, DATASHEET_SLEW_I
+from secells.char.settings import DATASHEET_LOAD, DATASHEET_SLEW
 from secells.char.spec import cell_area
 from secells.check import pinaccess
 from secells.draw import cells
@@ -104,7 +104,7 @@ def _kit_pairs(fig: dict) -> list[tuple[str, str]]:
 def _arc_table(lib, cell: str) -> dict[str, dict]:
     """related->pin -> the worst (max) of each quantity over the arc's conditions."""
     out: dict[str, dict] = {}
-    for r in libread.arcs_at(lib, cell, DATASHEET_SLEW_I, DATASHEET_LOAD_I):
+    for r in libread.arcs_at(lib, cell, DATASHEET_SLEW, DATASHEET_LOAD):
         key = f"{r['related']}->{r['pin']}"
         d = out.setdefault(key, {})
         for q in ("cell_rise", "cell_fall", "rise_power", "fall_power"):

@@ -158,9 +158,17 @@ class Behaviour:
     network: dict[str, Expr] = field(default_factory=dict)    # output -> what the transistors compute
 
     @property
+    def latch_state(self) -> str:
+        """The latch's state variable: IQ, or its own name beside a flip-flop's IQ."""
+        return (self.latch or {}).get("state", "IQ")
+
+    @property
     def state_names(self) -> list[str]:
-        if self.kind in ("latch", "ff"):
-            return ["IQ"]
+        if self.kind == "latch":
+            return [self.latch_state]
+        if self.kind == "ff":
+            # a flip-flop may hold a second output in a latch of its own (the PFF's ERROR)
+            return ["IQ"] + ([self.latch_state] if self.latch else [])
         if self.statetable:
             return [self.statetable["internal"]]
         return []
@@ -185,21 +193,22 @@ class Behaviour:
     def step(self, old: dict, new: dict, state: dict) -> dict:
         """Next state after inputs change from `old` to `new` (one pin, or a pin and its complement)."""
         st = dict(state)
-        if self.kind == "latch":
-            L = self.latch
-            en = Expr(L["enable"]).eval(new)
-            if en == 1:
-                st["IQ"] = Expr(L["data_in"]).eval(new)
-            elif en is None and Expr(L["data_in"]).eval(new) != st.get("IQ"):
-                st["IQ"] = None
-            st = self._async(L, new, st)
-        elif self.kind == "ff":
+        if self.kind == "ff":
             F = self.ff
             ck = Expr(F["clocked_on"])
             c0, c1 = ck.eval(old), ck.eval(new)
             if c0 == 0 and c1 == 1:
-                st["IQ"] = Expr(F["next_state"]).eval(old)
+                st["IQ"] = Expr(F["next_state"]).eval(self._env(old, state))
             st = self._async(F, new, st)
+        if self.kind in ("latch", "ff") and self.latch:
+            L, q = self.latch, self.latch_state
+            en = Expr(L["enable"]).eval(new)
+            if en == 1:
+                st[q] = Expr(L["data_in"]).eval(new)
+            elif en is None and Expr(L["data_in"]).eval(new) != st.get(q):
+                st[q] = None
+            if self.kind == "latch":
+                st = self._async(L, new, st)
         elif self.statetable:
             S = self.statetable
             name = S["internal"]

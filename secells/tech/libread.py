@@ -61,9 +61,22 @@ def leakage(lib, cell: str) -> dict:
     return {_s(g["when"]): float(g["value"]) for g in c.get_groups("leakage_power")}
 
 
-def arcs_at(lib, cell: str, si: int, li: int) -> list[dict]:
+def value_at(g, slew: float, load: float) -> float:
+    """A 2-D table group's value at index point (slew, load), both on its own indices."""
+    a = np.array(g.get_array("values"), dtype=float)
+    pos = []
+    for k, x in (("index_1", slew), ("index_2", load)):
+        idx = np.array(g.get_array(k), dtype=float).ravel()
+        hit = np.flatnonzero(np.isclose(idx, x, rtol=0, atol=1e-9))
+        if not hit.size:
+            raise ValueError(f"table {g.args}: {x} is not on its {k} {idx.tolist()}")
+        pos.append(int(hit[0]))
+    return float(a[pos[0], pos[1]])
+
+
+def arcs_at(lib, cell: str, slew: float, load: float) -> list[dict]:
     """Every delay arc of a cell with its delay, transition and internal energy at table point
-    [si, li]; a conditional (`when`) arc is a row of its own, its condition in "when", with the
+    (slew, load); a conditional (`when`) arc is a row of its own, its condition in "when", with the
     internal power of the same condition where the library has one (else the unconditional)."""
     c = lib.get_group("cell", cell)
     out = []
@@ -78,7 +91,7 @@ def arcs_at(lib, cell: str, si: int, li: int) -> list[dict]:
             for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 g = t.get_groups(n)
                 if g:
-                    row[n] = float(np.array(g[0].get_array("values"))[si, li])
+                    row[n] = value_at(g[0], slew, load)
             # the internal power of the same condition, else the unconditional one
             ips = [ip for ip in pin.get_groups("internal_power") if _s(ip["related_pin"]) == row["related"]]
             same = [ip for ip in ips if (_s(ip["when"]) if ip["when"] is not None else None) == row["when"]]
@@ -86,8 +99,7 @@ def arcs_at(lib, cell: str, si: int, li: int) -> list[dict]:
                 for n in ("rise_power", "fall_power"):
                     g = ip.get_groups(n)
                     if g and n not in row:
-                        a = np.array(g[0].get_array("values"))
-                        if a.ndim == 2:
-                            row[n] = float(a[si, li])
+                        if np.array(g[0].get_array("values")).ndim == 2:
+                            row[n] = value_at(g[0], slew, load)
             out.append(row)
     return out

@@ -18,9 +18,7 @@ import numpy as np
 
 from secells.paths import CELLS_DIR
 from secells.tech import pdk
-from secells.char.settings import DATASHEET_LOAD_I as LI
-from secells.char.settings import DATASHEET_SLEW_I as SI
-from secells.char.settings import LOAD_INDEX, SLEW_INDEX
+from secells.char.settings import DATASHEET_LOAD, DATASHEET_SLEW
 from secells.char.spec import cell_area, default_cells
 from secells.tech import libread as lb
 from secells.tech.corners import lib_path
@@ -84,7 +82,7 @@ def write(cell: str) -> Path:
     folder = CELLS_DIR / cell
     L = [f"# {cell}", "", meta.get("description", ""), "",
          f"Kit counterpart: `{kit}`. Typical corner (mos_tt, 1.20 V, 25 C); timing at input slew "
-         f"{SLEW_INDEX[SI]} ns and load {LOAD_INDEX[LI]} pF; our numbers from the extracted "
+         f"{DATASHEET_SLEW} ns and load {DATASHEET_LOAD} pF; our numbers from the extracted "
          f"(Magic RC) netlist via `secells.characterize`, the kit's from its Liberty.", ""]
     # function
     lib_spec = meta.get("liberty", {})
@@ -140,7 +138,7 @@ def write(cell: str) -> Path:
     for who, lib, c in (("ours", ours_lib, cell), ("kit", kit_lib, kit)):
         if not c:
             continue
-        for r in lb.arcs_at(lib, c, SI, LI):
+        for r in lb.arcs_at(lib, c, DATASHEET_SLEW, DATASHEET_LOAD):
             cond = f" when `{r['when'].replace('|', chr(92) + '|')}`" if r.get("when") else ""
             L.append(f"| {who}: {r['arc']}{cond} | " + " | ".join(
                 _fmt(r.get(n), scale=1000, nd=1) for n in

@@ -22,14 +22,10 @@ import numpy as np
 
 from secells.char import deck
 from secells.char.characterize import characterize
-from secells.char.settings import CONSTRAINT_INDEX, LOAD_INDEX, MIN_LOAD, SLEW_INDEX
+from secells.char.settings import DEFAULT_GRID, MIN_LOAD, SLEW_INDEX, Grid
 from secells.char.spec import CellSpec, cell_area, default_cells, load_cell
 from secells.tech.corners import CORNERS, Corner, lib_path
 
-DELAY_T = "secells_delay_7x7"
-POWER_T = "secells_power_7x7"
-CONS_T = "secells_constraint_3x3"
-MPW_T = "secells_mpw_3"
 
 
 def _f(x: float) -> str:
@@ -99,7 +95,7 @@ def _when(d: dict, order: list[str]) -> str:
     return "&".join(("" if d[p] else "!") + p for p in order if p in d and d[p] is not None)
 
 
-def header(w: W, corner: Corner, name: str):
+def header(w: W, corner: Corner, name: str, grids=(DEFAULT_GRID,)):
     w.open(f"library ({name})")
     for s in [
         'comment : "secells: characterized with ngspice 45 by secells.characterize";',
@@ -140,32 +136,47 @@ def header(w: W, corner: Corner, name: str):
     w.a(f"voltage : {_f(corner.vdd)};")
     w.close()
     w.a(f"default_operating_conditions : {name};")
-    w.open(f"lu_table_template ({DELAY_T})")
+    for g in grids:
+        _templates(w, g)
+
+
+def _names(g: Grid) -> tuple[str, str, str, str]:
+    """Template names of a grid: delay, power, constraint, min pulse width."""
+    n, m, k = len(g.slew), len(g.load), len(g.cons)
+    return (f"secells_delay_{n}x{m}", f"secells_power_{n}x{m}", f"secells_constraint_{k}x{k}",
+            f"secells_mpw_{k}")
+
+
+def _templates(w: W, g: Grid):
+    delay_t, power_t, cons_t, mpw_t = _names(g)
+    w.open(f"lu_table_template ({delay_t})")
     w.a("variable_1 : input_net_transition;")
     w.a("variable_2 : total_output_net_capacitance;")
-    w.a(f"index_1 ({_list(SLEW_INDEX)});")
-    w.a(f"index_2 ({_list(LOAD_INDEX)});")
+    w.a(f"index_1 ({_list(g.slew)});")
+    w.a(f"index_2 ({_list(g.load)});")
     w.close()
-    w.open(f"power_lut_template ({POWER_T})")
+    w.open(f"power_lut_template ({power_t})")
     w.a("variable_1 : input_transition_time;")
     w.a("variable_2 : total_output_net_capacitance;")
-    w.a(f"index_1 ({_list(SLEW_INDEX)});")
-    w.a(f"index_2 ({_list(LOAD_INDEX)});")
+    w.a(f"index_1 ({_list(g.slew)});")
+    w.a(f"index_2 ({_list(g.load)});")
     w.close()
-    w.open(f"lu_table_template ({CONS_T})")
+    w.open(f"lu_table_template ({cons_t})")
     w.a("variable_1 : constrained_pin_transition;")
     w.a("variable_2 : related_pin_transition;")
-    w.a(f"index_1 ({_list(CONSTRAINT_INDEX)});")
-    w.a(f"index_2 ({_list(CONSTRAINT_INDEX)});")
+    w.a(f"index_1 ({_list(g.cons)});")
+    w.a(f"index_2 ({_list(g.cons)});")
     w.close()
-    w.open(f"lu_table_template ({MPW_T})")
+    w.open(f"lu_table_template ({mpw_t})")
     w.a("variable_1 : constrained_pin_transition;")
-    w.a(f"index_1 ({_list(CONSTRAINT_INDEX)});")
+    w.a(f"index_1 ({_list(g.cons)});")
     w.close()
 
 
 def write_cell(w: W, spec: CellSpec, res: dict, area: float):
     L = spec.liberty
+    g = spec.grid
+    delay_t, power_t, cons_t, mpw_t = _names(g)
     w.open(f"cell ({spec.name})")
     w.a(f"area : {_f(area)};")
     fp = L.get("footprint") or spec.name.rsplit("_", 1)[0]
@@ -199,9 +210,10 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
             if F.get(k):
                 w.a(f'{k} : "{F[k]}";')
         w.close()
-    elif spec.kind == "latch":
+    if spec.kind in ("ff", "latch") and L.get("latch"):
         La = L["latch"]
-        w.open("latch (IQ,IQN)")
+        q = La.get("state", "IQ")      # beside a flip-flop: a state of its own (the PFF's ERROR)
+        w.open(f"latch ({q},{q}N)")
         for k in ("clear", "preset", "data_in", "enable"):
             if La.get(k):
                 w.a(f'{k} : "{La[k]}";')
@@ -241,7 +253,7 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
             w.a(f"timing_type : {a['type']};")
             for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if n in t:
-                    w.table(n, DELAY_T, t[n], SLEW_INDEX, LOAD_INDEX)
+                    w.table(n, delay_t, t[n], g.slew, g.load)
             w.close()
         for a in arcs:
             t = a["tables"]
@@ -249,7 +261,7 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
             w.a(f'related_pin : "{a["related"]}";')
             for n in ("rise_power", "fall_power"):
                 if n in t:
-                    w.table(n, POWER_T, t[n], SLEW_INDEX, LOAD_INDEX)
+                    w.table(n, power_t, t[n], g.slew, g.load)
             w.close()
         w.close()
     clocks = set()
@@ -283,7 +295,7 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
             w.a(f"timing_type : {c['type']};")
             for n in ("rise_constraint", "fall_constraint"):
                 if n in c["tables"]:
-                    w.table(n, CONS_T, c["tables"][n], CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+                    w.table(n, cons_t, c["tables"][n], g.cons, g.cons)
             w.close()
         for c in res["mpw"]:
             if c["pin"] != p:
@@ -293,7 +305,7 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
             w.a("timing_type : min_pulse_width;")
             for n in ("rise_constraint", "fall_constraint"):
                 if n in c["tables"]:
-                    w.table(n, MPW_T, c["tables"][n], CONSTRAINT_INDEX)
+                    w.table(n, mpw_t, c["tables"][n], g.cons)
             w.close()
         w.close()
     w.close()
@@ -301,7 +313,8 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
 
 def write_library(corner: Corner, cells: list[tuple[CellSpec, dict, float]]) -> str:
     w = W()
-    header(w, corner, corner.liberty_name)
+    grids = [DEFAULT_GRID] + sorted({c[0].grid for c in cells} - {DEFAULT_GRID}, key=_names)
+    header(w, corner, corner.liberty_name, grids)
     for spec, res, area in sorted(cells, key=lambda c: c[0].name):
         write_cell(w, spec, res, area)
     w.close()

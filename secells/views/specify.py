@@ -18,9 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from secells.paths import CELLS_DIR, LIB_DIR
-from secells.char.settings import DATASHEET_LOAD_I as LI
-from secells.char.settings import DATASHEET_SLEW_I as SI
-from secells.tech.libread import _s, read
+from secells.char.settings import DATASHEET_LOAD, DATASHEET_SLEW
+from secells.tech.libread import _s, read, value_at
 
 TYP_LIB = LIB_DIR / "secells_typ_1p20V_25C.lib"
 
@@ -51,13 +50,13 @@ def _timings(lib, cell: str, pin: str):
     return p.get_groups("timing")
 
 
-def _worst(groups, names, index=None) -> float | None:
+def _worst(groups, names, point=None) -> float | None:
     vals = []
     for t in groups:
         for n in names:
             for g in t.get_groups(n):
                 a = np.array(g.get_array("values"), dtype=float)
-                vals.append(float(a[index]) if index is not None else float(a.flat[a.size // 2]))
+                vals.append(value_at(g, *point) if point is not None else float(a.flat[a.size // 2]))
     return max(vals) if vals else None
 
 
@@ -72,8 +71,8 @@ def numbers(cell: str, text: str, lib) -> str:
             return [t for t in _timings(lib, cell, m["dst"]) if _s(t["related_pin"]) == src
                     and not (_s(t["timing_type"]) or "combinational").startswith(("setup", "hold", "min_pulse"))]
         ts = arcs(m["src"]) or arcs(complements.get(m["src"], m["src"]))
-        rise = _worst(ts, ["cell_rise"], (SI, LI))
-        fall = _worst(ts, ["cell_fall"], (SI, LI))
+        rise = _worst(ts, ["cell_rise"], (DATASHEET_SLEW, DATASHEET_LOAD))
+        fall = _worst(ts, ["cell_fall"], (DATASHEET_SLEW, DATASHEET_LOAD))
         if rise is None or fall is None:
             raise SpecifyError(f"{cell}: specify path {m['src']} -> {m['dst']} has no Liberty arc in {TYP_LIB}")
         return f"{m['lead']}({_ns(rise)}, {_ns(fall)});"
