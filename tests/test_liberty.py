@@ -14,7 +14,6 @@ from secells.char import resim
 from secells.tech.corners import CORNERS, lib_path
 
 CELLS = cells.characterized()      # cells with a Liberty view (the rest: the figures list, "views")
-LIBS = [lib_path(k) for k in CORNERS]
 pytestmark = pytest.mark.xdist_group("liberty")
 
 
@@ -42,10 +41,14 @@ def test_a_cell_without_liberty_is_in_the_figures_list():
 
 
 def test_every_cell_in_every_library():
-    for lib in LIBS:
-        text = lib.read_text()
+    """Each cell is in the Liberty file of each of its corners (typ and slow at least), and in no other."""
+    for k in CORNERS:
+        text = lib_path(k).read_text()
         for c in CELLS:
-            assert re.search(rf"^\s*cell \({c}\)", text, re.M), f"{c} missing from {lib}"
+            there = bool(re.search(rf"^\s*cell \({c}\)", text, re.M))
+            assert there == (k in cells.liberty_corners(c)), f"{c} {'missing from' if not there else 'in'} {lib_path(k)}"
+    for c in CELLS:
+        assert {"typ", "slow"} <= set(cells.liberty_corners(c)), c
 
 
 def _verilog(cells_):

@@ -92,7 +92,7 @@ def find(bench):
         else:
             sense = "non_unate"
         out.append({"related": p, "output": o, "type": ttype, "sense": sense,
-                    "rise": a["rise"][:3], "fall": a["fall"][:3]})
+                    "rise": a["rise"][:bench.cell.grid.arc_states], "fall": a["fall"][:bench.cell.grid.arc_states]})
     return out
 
 

@@ -38,8 +38,8 @@ class Bench:
     def timeline(self, path, settle=0.7):
         """Events for the preamble path (list of input dicts): returns (events, t_after).
 
-        Preamble edges are fast ideal ramps.  Steps are 0.6 ns apart (internal nodes
-        settle); an output that moves gets `settle` (its load) before the next step, and
+        Preamble edges are fast ideal ramps.  Steps are the cell's grid.step apart (0.6 ns:
+        internal nodes settle; a flip-flop with a delay element in its data path: more); an output that moves gets `settle` (its load) before the next step, and
         the last step is followed by `settle` too.  With method.dc_start a one-vector path
         (the DC operating point of its inputs: nothing to settle) ends at 0.2 ns."""
         ev = {p: [(0.0, path[0][p])] for p in self.cell.inputs}
@@ -48,7 +48,7 @@ class Bench:
             return ev, t
         st = self.beh.step(path[0], path[0], {n: None for n in self.beh.state_names})
         outs = self.beh.outputs_of(path[0], st)
-        gap = 0.6
+        gap = step = self.cell.grid.step
         for prev, vec in zip(path, path[1:]):
             ch = [p for p in self.cell.inputs if vec[p] != ev[p][-1][1]]
             t += gap
@@ -58,9 +58,9 @@ class Bench:
             new = self.beh.outputs_of(vec, st)
             # an output that moved may be the storage node itself (no output buffer):
             # give it its full settling time before the next step
-            gap = max(settle, 0.6) if new != outs else 0.6
+            gap = max(settle, step) if new != outs else step
             outs = new
-        return ev, t + max(settle, 0.6)
+        return ev, t + max(settle, step)
 
     @staticmethod
     def full(slew):

@@ -176,8 +176,9 @@ def _judge(bench, m, case, i, ref=None):
 
 
 def _bracket(bench, s_d, s_c):
-    """Half-width (ns) of the setup/hold search: internal delays plus the input edges."""
-    return 0.6 + 0.25 * (bench.full(s_d) + bench.full(s_c))
+    """Half-width (ns) of the setup/hold search: internal delays (the cell's preamble step: a
+    flip-flop with a delay element in its data path needs more) plus the input edges."""
+    return bench.cell.grid.step + 0.25 * (bench.full(s_d) + bench.full(s_c))
 
 
 def _search(bench, keys, make, bounds, tag, floor=None):

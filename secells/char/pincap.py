@@ -7,7 +7,8 @@ from secells.char.settings import PINCAP_END_LEVEL, PINCAP_LOAD, PINCAP_SLEW
 
 
 def measure(bench):
-    """Every reachable input and state combination, each edge of every input.
+    """Every reachable input and state combination, each edge of every input (a cell with
+    [char] arc_states = n: the first n reachable states of each input combination).
 
     The library's convention for a pin whose load depends on the state (a latch's D is a
     transmission gate into the storage node while the latch is open, one gate while it is
@@ -17,11 +18,16 @@ def measure(bench):
     give the smallest and largest.  bench.pincap_states keeps every state's value."""
     t0 = time.time()
     insts, keys = [], []
+    seen = {}       # (pin, edge, inputs) -> states measured: at most grid.arc_states per input vector
     for p in bench.beh.free_inputs + list(bench.beh.complements):
         for ins, st, path in bench.configs:
             for edge in (0, 1):
                 if ins[p] == edge:
                     continue  # need p at the opposite level before the edge
+                k = (p, edge, tuple(sorted(ins.items())))
+                seen[k] = seen.get(k, 0) + 1
+                if seen[k] > bench.cell.grid.arc_states:
+                    continue
                 ev, t = bench.timeline(path, 1.0)
                 i = len(insts)
                 # a driver-shaped edge on p; everything else static

@@ -77,10 +77,19 @@ class Grid:
     slew: tuple = tuple(SLEW_INDEX)
     load: tuple = tuple(LOAD_INDEX)
     cons: tuple = tuple(CONSTRAINT_INDEX)
+    # reachable states an arc is measured in per output edge (the worst is kept), and pin
+    # capacitance per input combination (the default 3 covers every state of the small cells)
+    arc_states: int = 3
+    # ns between a preamble's input steps, and the setup/hold search's reach: the internal
+    # settling time (longer in a flip-flop whose data path holds a delay element)
+    step: float = 0.6
 
     @classmethod
     def from_toml(cls, d: dict, where: str) -> "Grid":
-        g = cls(*(tuple(float(x) for x in d.get(k, getattr(cls, k))) for k in ("slew", "load", "cons")))
+        g = cls(*(tuple(float(x) for x in d.get(k, getattr(cls, k))) for k in ("slew", "load", "cons")),
+                int(d.get("arc_states", cls.arc_states)), float(d.get("step", cls.step)))
+        if not 1 <= g.arc_states <= 3:
+            raise ValueError(f"{where}: [char] arc_states = {g.arc_states} must be 1, 2 or 3")
         for k, full, must in (("slew", SLEW_INDEX, DATASHEET_SLEW), ("load", LOAD_INDEX, DATASHEET_LOAD),
                               ("cons", CONSTRAINT_INDEX, None)):
             v = getattr(g, k)

@@ -66,6 +66,21 @@ def characterized() -> list[str]:
     return [n for n in names() if info(n).meta.get("views", {}).get("liberty", True)]
 
 
+LIBERTY_CORNERS = ("typ", "slow", "fast")
+
+
+def liberty_corners(name: str) -> tuple[str, ...]:
+    """The corners whose Liberty file holds the cell: all three unless cell.toml's
+    `[views] liberty_corners` names fewer (typ and slow at least; the figures list shows the rest)."""
+    if name not in characterized():
+        return ()
+    ks = tuple(info(name).meta.get("views", {}).get("liberty_corners", LIBERTY_CORNERS))
+    if not {"typ", "slow"} <= set(ks) <= set(LIBERTY_CORNERS):
+        raise CellError(f"{CELLS_DIR / name / 'cell.toml'}: [views] liberty_corners = {list(ks)} must hold "
+                        f"typ and slow, from {list(LIBERTY_CORNERS)}")
+    return tuple(k for k in LIBERTY_CORNERS if k in ks)
+
+
 @lru_cache(maxsize=None)
 def info(name: str) -> CellInfo:
     folder = CELLS_DIR / name

@@ -255,9 +255,15 @@ def area_vs(fig: dict) -> list[Row]:
 
 
 def views(fig: dict) -> list[Row]:
-    """Cells without a Liberty view (cell.toml [views] liberty = false), one row each."""
-    return [Row(fig["name"], c, 0 if c in cells.characterized() else 1, fig["bound"], "",
-                "" if c in cells.characterized() else "no Liberty yet") for c in cells.names()]
+    """Cells without a Liberty view (cell.toml [views] liberty = false) or without one at some
+    corner ([views] liberty_corners), one row each: the corners missing."""
+    rows = []
+    for c in cells.names():
+        missing = [k for k in cells.LIBERTY_CORNERS if k not in cells.liberty_corners(c)]
+        note = ("no Liberty yet" if c not in cells.characterized()
+                else f"no {', '.join(missing)} Liberty" if missing else "")
+        rows.append(Row(fig["name"], c, len(missing), fig["bound"], "", note))
+    return rows
 
 
 MEASURES = {f.__name__: f for f in (views, delay_vs_kit, area_vs_kit, leakage_vs_kit, energy_vs_kit, pin_access,

@@ -23,7 +23,8 @@ import numpy as np
 from secells.char import deck
 from secells.char.characterize import characterize
 from secells.char.settings import DEFAULT_GRID, MIN_LOAD, SLEW_INDEX, Grid
-from secells.char.spec import CellSpec, cell_area, default_cells, load_cell
+from secells.char.spec import CellSpec, cell_area, default_cells, is_kit, load_cell
+from secells.draw.cells import liberty_corners
 from secells.tech.corners import CORNERS, Corner, lib_path
 
 
@@ -327,12 +328,14 @@ def write_lib_files(cells: list[str], corners=("typ", "slow", "fast"), jobs: int
     if jobs:
         deck.set_jobs(jobs)
     specs = {c: load_cell(c) for c in cells}
-    work = [(c, k) for k in corners for c in cells]
+    # a cell whose cell.toml leaves a corner out (`[views] liberty_corners`) is not in that file
+    work = [(c, k) for k in corners for c in cells if is_kit(c) or k in liberty_corners(c)]
     with ThreadPoolExecutor(max(1, len(work))) as ex:
         results = dict(zip(work, ex.map(lambda ck: characterize(specs[ck[0]], ck[1]), work)))
     paths = []
     for k in corners:
-        text = write_library(CORNERS[k], [(specs[c], results[(c, k)], cell_area(c)) for c in cells])
+        text = write_library(CORNERS[k], [(specs[c], results[(c, k)], cell_area(c)) for c in cells
+                                          if (c, k) in results])
         p = lib_path(k, out_dir)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(text)

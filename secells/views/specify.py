@@ -2,8 +2,9 @@
 
 Each cell's hand-written Verilog model keeps its specify *paths*; only their numbers are
 written here: a path's (rise, fall) delay is the Liberty cell_rise/cell_fall at the datasheet's
-typical point (slew index 2, load index 2); $setuphold and $width take the constraint
-tables' middle point (both slews 0.516 ns), the worst of rise and fall.  A specify path with no Liberty arc
+typical point (0.174 ns, 0.039 pF); $setuphold and $width take the constraint tables' point
+nearest both slews 0.516 ns (the middle of the 3-point grid; a flip-flop's 2-point grid: 2.5 ns),
+the worst of rise and fall.  A specify path with no Liberty arc
 behind it is an error: the model and the Liberty must name the same arcs.
 
     python -m secells.views.specify [--check] [cell ...]
@@ -18,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from secells.paths import CELLS_DIR, LIB_DIR
-from secells.char.settings import DATASHEET_LOAD, DATASHEET_SLEW
+from secells.char.settings import CONSTRAINT_INDEX, DATASHEET_LOAD, DATASHEET_SLEW
 from secells.tech.libread import _s, read, value_at
 
 TYP_LIB = LIB_DIR / "secells_typ_1p20V_25C.lib"
@@ -30,6 +31,9 @@ _SETUPHOLD = re.compile(r"^(?P<lead>\s*\$setuphold\(\s*(?P<edge>posedge|negedge)
                         r"(?P<data>\w+)\s*,\s*)(?P<nums>[^)]*)\);", re.M)
 _WIDTH = re.compile(r"^(?P<lead>\s*\$width\(\s*(?P<edge>posedge|negedge)\s+(?P<pin>\w+)\s*,\s*)"
                     r"(?P<nums>[^)]*)\);", re.M)
+
+
+CONSTRAINT_MIDDLE = CONSTRAINT_INDEX[len(CONSTRAINT_INDEX) // 2]    # 0.51636 ns
 
 
 class SpecifyError(Exception):
@@ -50,13 +54,27 @@ def _timings(lib, cell: str, pin: str):
     return p.get_groups("timing")
 
 
+def _nearest(g, k: str, x: float) -> int:
+    """The index point of table g's index k nearest x on a log scale."""
+    idx = np.array(g.get_array(k), dtype=float).ravel()
+    return int(np.argmin(np.abs(np.log(idx / x))))
+
+
 def _worst(groups, names, point=None) -> float | None:
+    """The worst value of the named tables at `point` (slew, load), or, for constraint tables, at
+    the index point nearest CONSTRAINT_MIDDLE on each axis (the kit's 3-point grid: its middle)."""
     vals = []
     for t in groups:
         for n in names:
             for g in t.get_groups(n):
                 a = np.array(g.get_array("values"), dtype=float)
-                vals.append(value_at(g, *point) if point is not None else float(a.flat[a.size // 2]))
+                if point is not None:
+                    vals.append(value_at(g, *point))
+                elif g["index_2"] is None:     # a 1-D table (min pulse width)
+                    vals.append(float(a.ravel()[_nearest(g, "index_1", CONSTRAINT_MIDDLE)]))
+                else:
+                    vals.append(float(a[_nearest(g, "index_1", CONSTRAINT_MIDDLE),
+                                        _nearest(g, "index_2", CONSTRAINT_MIDDLE)]))
     return max(vals) if vals else None
 
 

@@ -68,10 +68,10 @@ the parts was re-routed.
 | pin access (on-grid Via1) | CLK 2, D 5, Q 6 |
 | abutment (self rows, kit inv_1/dlhq_1 beside and over it) | 0 DRC errors |
 | function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 19 vectors agree (4 ns steps: `step_ns` in cell.toml) |
-| timing (provisional, typ, RC-extracted, 50 ps edges, 5 fF) | CLK->Q rise 0.481 ns / fall 0.391 ns; setup 0.932 ns (latest D edge still captured) |
 
-Not done here: Liberty characterization (and with it the specify numbers, which `make` rewrites;
-the ones in the model are the provisional ones above), the datasheet, `lib/secells.views.lef`.
+Liberty (typ and slow, 3x3 tables, 2x2 constraints: not in this release, see cell.toml), the specify
+numbers and the datasheet will come from
+`make` (see the repository README).
 
 The CDL is flat: written from the Lab CDLs (`sec_tglat_1` minus MN1/MP1/MN2/MP2, `sec_celem_1`,
 `sec_dly10_1`) with their nets renamed and prefixed per instance, never from the layout.

@@ -18,9 +18,8 @@ Masters M1, D1, M2, D2 are transparent while CLK = 0, slaves S1, S2 while CLK = 
 - **ERROR** = N5 ^ N6 = D1 ^ D2 as the masters see them: it follows (after tau) while CLK = 0 and is
   held while CLK = 1, so after a rising edge it is high for the whole high phase when the copies
   were captured different.  It is a latch output, not a registered one: sample it while CLK is high
-  (or at the falling edge).  The Liberty view in cell.toml gives only its transparent function
-  `D1^D2`: the single `ff` group of our Liberty writer cannot also describe a latch; the Verilog
-  model has the latch behaviour.
+  (or at the falling edge).  Its cell.toml describes it so for the Liberty: a `latch (IE,IEN)` group beside the `ff`
+  (enable `!CLK`, data `D1^D2`), ERROR = IE, with D1/D2->ERROR and CLK(fall)->ERROR arcs.
 
 ## Parts and what was shared
 
@@ -80,10 +79,10 @@ XOR's p1 (above), nothing inside the parts was re-routed.
 | pin access (on-grid Via1) | CLK 2, D1 5, D2 5, ERROR 3, Q 6 |
 | abutment (self rows, kit inv_1/dlhq_1 beside and over it) | 0 DRC errors |
 | function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 27 vectors agree (4 ns steps: `step_ns` in cell.toml) |
-| timing (provisional, typ, RC-extracted, 50 ps edges, 5 fF) | CLK->Q rise 0.473 ns / fall 0.358 ns; setup 0.709 ns (latest D edge still captured); D -> ERROR (rise) 1.321 ns |
 
-Not done here: Liberty characterization (and with it the specify numbers, which `make` rewrites;
-the ones in the model are the provisional ones above), the datasheet, `lib/secells.views.lef`.
+Liberty (typ and slow, 3x3 tables, 2x2 constraints: not in this release, see cell.toml), the specify
+numbers and the datasheet will come from
+`make` (see the repository README).
 
 The CDL is flat: written from the Lab CDLs (`sec_tglat_1` minus MN1/MP1/MN2/MP2, `sec_celem_1`,
 `sec_dly8_1`, `sec_xor2c_1`) with their nets renamed and prefixed per instance, never from the layout.
