@@ -173,8 +173,10 @@ class Access:
     drt: dict[str, int]                          # the detailed router's own summary (#stdCellPinNoAp ...)
 
 
-def access_points(work: Path, route_log: str) -> Access:
-    env = dict(os.environ, ODB=str(work / f"{TOP}.odb"))
+def access_points(work: Path, route_log: str, odb: Path | None = None) -> Access:
+    """Access points per pin from a routed ODB (default: the allcells block's), with the detailed
+    router's summary parsed from its log."""
+    env = dict(os.environ, ODB=str(odb or work / f"{TOP}.odb"))
     text = _run(["openroad", "-no_init", "-no_splash", "-exit", str(BLOCK_DIR / "access.tcl")],
                 work / "access.log", work, env=env)
     counts: dict[tuple[str, str], int] = {}
