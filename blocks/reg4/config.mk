@@ -39,3 +39,5 @@ export PLACE_DENSITY = 0.55
 export USE_FILL = 0
 # our double-height flip-flops on rows whose rails match (see place_double_height.tcl)
 export PRE_DETAIL_PLACE_TCL = $(REG4_DIR)/place_double_height.tcl
+# the power grid's via stacks off cells with their own Metal2/Metal3 on the rails (see pdn_clear.tcl)
+export PRE_DETAIL_ROUTE_TCL = $(REG4_DIR)/pdn_clear.tcl

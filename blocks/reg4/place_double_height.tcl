@@ -54,3 +54,4 @@ foreach inst [$block getInsts] {
   incr n
 }
 puts "double-height cells placed on R0 rows: $n"
+
