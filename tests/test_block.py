@@ -27,23 +27,48 @@ def test_committed_verilog_is_generated(blk):
         "blocks/allcells/allcells.v is stale: copy build/block/allcells.v over it"
 
 
-def test_every_row_cell_twice(blk):
-    assert blk.cells, "no row cells found in the LEF"
+def test_every_cell_twice(blk):
+    assert blk.cells, "no cells found in the LEF"
     for c in blk.cells:
         assert blk.instances.get(c, 0) >= blockverilog.COPIES, f"{c}: {blk.instances.get(c, 0)} instances after routing"
     kit = [m for m in blk.instances if m.startswith("sg13g2_")]
     assert len(kit) >= 2, "the block must mix kit cells with ours"
 
 
-def test_row_cells_are_all_single_height_cells(blk):
-    """Every one-row cell with a Liberty view is in the block; one without is in the figures list."""
-    from secells.draw import cells
-    from secells.flow import figures
-    missing = {r.subject for r in figures.views({"name": "views", "bound": "<= 0"}) if not r.met}
-    for c in re.findall(r"^MACRO\s+(\S+)", (blk.work / "secells.lef").read_text(), re.M):
-        if abs(lefread.cell_size(c, blk.work / "secells.lef")[1] - blockverilog.ROW_HEIGHT) < 1e-6:
-            assert (c in blk.cells) == (c in cells.characterized()), c
-            assert c in blk.cells or c in missing, c
+def library_cells(lef_path) -> set[str]:
+    """The library as it ships: every cell folder (cells/) and every MACRO of the LEF."""
+    return set(block.cells.names()) | set(re.findall(r"^MACRO\s+(\S+)", lef_path.read_text(), re.M))
+
+
+def test_block_has_every_cell_of_the_library(blk):
+    """The routed block's cells of ours against the library's cell list (double height included):
+    a cell missing from the block fails here by name."""
+    routed = {m for m in blk.instances if m.startswith("sec_")}
+    missing = sorted(library_cells(blk.work / "secells.lef") - routed)
+    assert not missing, f"cells of the library missing from the routed block: {missing}"
+    tall = [c for c in routed if lefread.cell_size(c, blk.work / "secells.lef")[1] > blockverilog.ROW_HEIGHT + 1e-6]
+    assert tall, "no double-height cell in the block"
+
+
+def test_library_comparison_names_a_missing_cell(blk):
+    """Negative control of the comparison above: a library with one more cell than the block."""
+    routed = {m for m in blk.instances if m.startswith("sec_")}
+    lib = library_cells(blk.work / "secells.lef") | {"sec_notinblock_1"}
+    assert sorted(lib - routed) == ["sec_notinblock_1"]
+
+
+def test_double_height_cells_on_matching_rails(blk):
+    """Each double-height cell's lower row is an N row (VSS at its bottom and top, VDD in the middle)."""
+    text = (blk.work / "allcells.def").read_text()
+    rows = {int(y): o for y, o in re.findall(r"^ROW \S+ \S+ \d+ (\d+) (\S+)", text, re.M)}
+    seen = 0
+    for c in blk.cells:
+        if lefread.cell_size(c, blk.work / "secells.lef")[1] <= blockverilog.ROW_HEIGHT + 1e-6:
+            continue
+        for name, y in re.findall(rf"^\s*- (\S+) {c} .*?\( -?\d+ (-?\d+) \)", text, re.M):
+            seen += 1
+            assert rows.get(int(y)) == "N", f"{name} ({c}) at y={y}: lower row {rows.get(int(y))}"
+    assert seen
 
 
 def test_kept_through_synthesis(blk):

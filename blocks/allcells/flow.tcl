@@ -2,7 +2,7 @@
 # Driven by secells/flow/block.py, which passes every path through environment variables:
 #   TECH_LEF KIT_LEF OUR_LEF  NETLIST (synthesised Verilog)  SDC  LIBS (space-separated, may be empty)
 #   DIE_W DIE_H CORE_MARGIN  RCX_RULES  SETRC  OUT (output folder)  THREADS
-#   COMMON_TCL (blocks/common: the PDN via clean-up)
+#   COMMON_TCL (blocks/common: the double-height placement and the PDN via clean-up, shared with reg4)
 # Routing tracks are made on the template's grid (the tech LEF's): Metal2/Metal4 vertical
 # pitch 0.48 offset 0; Metal1/Metal3/Metal5 horizontal pitch 0.42 offset 0.
 proc env_or {name default} {
@@ -49,6 +49,8 @@ pdngen
 
 # ---------------------------------------------------------------- placement
 global_placement -density 0.6
+# our double-height cells on rows whose rails match, fixed, before the single-row cells are legalized
+source $::env(COMMON_TCL)/place_double_height.tcl
 detailed_placement
 check_placement -verbose
 filler_placement {sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1}

@@ -3,6 +3,7 @@
 # Our library is taken as users take it: the files `make dist` writes, unchanged
 # (SECELLS_DIST, default <repo>/build/dist/secells).
 REG4_DIR     := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+COMMON_DIR   := $(abspath $(REG4_DIR)/../common)
 SECELLS_DIST ?= $(abspath $(REG4_DIR)/../../build/dist/secells)
 
 export DESIGN_NAME     = reg4
@@ -37,7 +38,7 @@ export PDN_TCL   = $(REG4_DIR)/pdn.tcl
 export PLACE_DENSITY = 0.55
 # no metal fill: DRC is run with --no_density
 export USE_FILL = 0
-# our double-height flip-flops on rows whose rails match (see place_double_height.tcl)
-export PRE_DETAIL_PLACE_TCL = $(REG4_DIR)/place_double_height.tcl
-# the power grid's via stacks off cells with their own Metal2/Metal3 on the rails (see pdn_clear.tcl)
-export PRE_DETAIL_ROUTE_TCL = $(REG4_DIR)/pdn_clear.tcl
+# our double-height flip-flops on rows whose rails match (blocks/common/place_double_height.tcl)
+export PRE_DETAIL_PLACE_TCL = $(COMMON_DIR)/place_double_height.tcl
+# the power grid's via stacks off cells with their own Metal2/Metal3 on the rails (blocks/common/pdn_clear.tcl)
+export PRE_DETAIL_ROUTE_TCL = $(COMMON_DIR)/pdn_clear.tcl

@@ -1,7 +1,6 @@
-"""reports/reg4.md from a reg4 run (secells.flow.reg4)."""
+"""reports/reg4.md from a reg4 run (a secells.flow.reg4.Reg4Result; no import of it, which imports this)."""
 from __future__ import annotations
 
-from secells.flow.reg4 import CLOCKS, CORNERS, Reg4Result
 from secells.paths import ROOT
 
 
@@ -16,7 +15,7 @@ def _ns(v) -> str:
     return "n/a" if v is None else f"{v:.3f}"
 
 
-def report(r: Reg4Result) -> str:
+def report(r) -> str:
     f = r.floor
     ours = {m: n for m, n in f.instances.items() if m.startswith("sec_")}
     kit = {m: n for m, n in f.instances.items() if not m.startswith("sec_")}
@@ -66,11 +65,8 @@ def report(r: Reg4Result) -> str:
           "The SPEF is ORFS's one extraction (OpenRCX, typical rules) used at both corners.", "",
           "| corner | clock | worst setup | worst hold | setup into D1/D2 | hold into D1/D2 | gating setup (GATE) |",
           "|---|---|---:|---:|---:|---:|---:|"]
-    for corner in CORNERS:
-        s = r.sta.get(corner)
-        if s is None:
-            continue
-        for clk in CLOCKS:
+    for corner, s in r.sta.items():
+        for clk in sorted(s.setup):
             L.append(f"| {corner} | {clk} | {_ns(s.setup.get(clk))} | {_ns(s.hold.get(clk))} | "
                      f"{_ns(s.reg_setup.get(clk))} | {_ns(s.reg_hold.get(clk))} | {_ns(s.gating.get(clk))} |")
     for corner, s in r.sta.items():

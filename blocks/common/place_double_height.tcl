@@ -1,4 +1,4 @@
-# PRE_DETAIL_PLACE_TCL: put our double-height cells on rows whose rails match, and fix them there.
+# Before detailed placement (reg4: PRE_DETAIL_PLACE_TCL; allcells: flow.tcl): put our double-height cells on rows whose rails match, and fix them there.
 #
 # sec_wpff*/sec_tsff* span two rows with VSS at the bottom and the top and VDD in the middle, so
 # their lower row must be an R0 (N) row: kit cells in R0 have VSS at the bottom. OpenROAD 26Q2's
