@@ -7,6 +7,8 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
+# OpenROAD-flow-scripts (blocks/reg4 runs through it)
+export FLOW_HOME ?= /opt/orfs/flow
 # every tool the flow calls (yosys: the block flow's synthesis; bwrap: the graders' sandbox)
 TOOLS := magic netgen ngspice iverilog vvp verilator yosys openroad sta klayout bwrap
 # what $(PYTHON_EXE) imports to run the kit's run_drc.py and run_lvs.py
@@ -26,6 +28,8 @@ build/.setup-done: requirements.txt
 	@for t in $(TOOLS); do \
 	  command -v $$t >/dev/null || { echo "missing tool on PATH: $$t"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP kit at $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile -a -d $(FLOW_HOME)/platforms/ihp-sg13g2 \
+	  || { echo "FLOW_HOME=$(FLOW_HOME): no OpenROAD-flow-scripts with the ihp-sg13g2 platform (blocks/reg4 needs it)"; exit 1; }
 	@test -x "$(PYTHON_EXE)" || { echo "PYTHON_EXE=$(PYTHON_EXE): no such Python (runs the kit's run_drc.py/run_lvs.py)"; exit 1; }
 	@for m in $(KIT_DECK_MODULES); do \
 	  "$(PYTHON_EXE)" -c "import $$m" 2>/dev/null || { echo "$(PYTHON_EXE) cannot import $$m (the kit's DRC/LVS decks need it)"; exit 1; }; done

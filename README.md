@@ -122,11 +122,12 @@ circle, an upward import or a module over 500 lines).
 | `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints` (one job each), `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
 | `secells/course/` | `grade` (the lab graders, exit 0/1/2), `sandbox` (bwrap: student input runs with only its folder writable, no network, time and memory limits), `submission` (a student's file as GDS, Magic in the sandbox), `frame` (the cell frame from every layer's geometry, the template's reach past the prBoundary, the extent for the area score), `refdata` (the lab's reference data read before a submission runs, checked after), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls, traced: a gate's only contact, an internal node) |
-| `secells/flow/` | `build` (the build driver run by `make`), `block` / `blockverilog` (the all-cells block), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
+| `secells/flow/` | `build` (the build driver run by `make`), `dist` (`make dist`: the library as users take it), `block` / `blockverilog` (the all-cells block), `reg4` / `reg4report` (the ORFS block of issue 15 and its checks), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
+| `blocks/` | `allcells/` (every cell twice, plain OpenROAD Tcl), `reg4/` (a four-bit register of `sec_wpff10_1` through ORFS, our views from `make dist`), `common/` (Tcl both use: double-height placement, PDN via clean-up) |
 | `cells/<cell>/` | one folder per cell: `layout.py`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`, `cell.toml` (pins, Liberty function, test vectors) |
 | `labs/labN/` | handout, pin plan and grader data per lab |
 | `lib/` | `secells.lef`, `secells_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
-| `reports/` | short generated reports (tau, calibration, block) |
+| `reports/` | short generated reports (tau, calibration, block, reg4) |
 | `tests/` | pytest checks; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs taken from elsewhere |
 
 Build output (GDS, Magic files, extraction netlists, simulation output, routed results) goes to `build/`,
@@ -170,8 +171,11 @@ enclosure and Mn.b clearance from any internal Metal2.
   -2.5/-2.5 % (slow); median over the 12 kit pins +10.9 % (typ, was +22.1 %). Known gap: latch and
   flip-flop pins stay -24..+87 %; the kit's nominal is the minimum of its range for clock falls, and
   which input state it takes needs its own study.
-- The block flow (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
-  tracks on the template's Metal2 grid and needs no power ring; see its README.
+- The all-cells block (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
+  tracks on the template's Metal2 grid and needs no power ring; see its README. The register block
+  (`blocks/reg4/`) goes through ORFS at `$FLOW_HOME` as a user's design would, with our views from
+  `make dist` unchanged; `make test` runs both flows and their checks (`tests/test_block.py`,
+  `tests/test_reg4.py`, one xdist group each). Results: `reports/block.md`, `reports/reg4.md`.
 
 ## Timings on this machine
 

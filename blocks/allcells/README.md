@@ -1,4 +1,4 @@
-# allcells: every row cell of secells, placed and routed beside kit cells
+# allcells: every cell of secells, placed and routed beside kit cells
 
     python3 -m secells.flow.block          # flow + DRC + LVS + STA + access points -> build/block/, reports/block.md
     python3 -m pytest tests/test_block.py
@@ -12,8 +12,9 @@
 
 ## The block
 
-Every cell of the library whose LEF is one row high (3.78 um) appears twice (`COPIES`), each
-instance `(* keep *)`. Kit `sg13g2_dfrbp_1` launch flops drive the inputs (Q, and Q_N for an `X_N`
+Every cell of the library appears twice (`COPIES`), double-height flip-flops included, each
+instance `(* keep *)`; `secells.flow.blockverilog.block_cells()` takes the cell list and fails on
+a cell missing from the LEF or not a whole number of rows high. Kit `sg13g2_dfrbp_1` launch flops drive the inputs (Q, and Q_N for an `X_N`
 input whose `X` is also an input, as `sec_xor2c_1` takes them); the second copy of each cell is
 fed through kit `sg13g2_buf_1`s; each cell's outputs are XOR-ed with kit `sg13g2_xor2_1` into a
 kit capture flop whose Q is a block output. So every pin of our cells is on a timed flop-to-flop
@@ -46,12 +47,30 @@ more robust one for this job:
 * **Fewer moving parts.** No Makefile variables whose names change between ORFS versions, and all
   output goes to `build/block/` (git-ignored).
 
+## Double-height cells
+
+Two steps from `blocks/common/`, shared with `blocks/reg4` (its ORFS hooks):
+
+* `place_double_height.tcl`, after global placement: OpenROAD 26Q2's detailed placement snaps a
+  two-row cell to the nearest row pair of either parity without looking at the rails, which put
+  our flip-flops' middle VDD rail on VSS followpins. The script moves each two-row cell to the
+  nearest N row pair (and site) free of the others, and fixes it (odb FIRM); detailed placement
+  then legalizes the rest.
+* `pdn_clear.tcl`, after global routing: the PDN's via stacks (followpin to Metal4 strap) are made
+  before placement and land on any cell; ours have Metal2/Metal3 on their rails (the flip-flops'
+  VSS strap and Metal3 tracks, sec_ckmux2_1's Metal2 nets over both rails). Every stack within
+  0.25 um of such a shape is removed (vias and its Metal2/Metal3 pads); every followpin must
+  keep a via.
+
 Known order constraints (see shared notes): DEF/ODB are written **before** `extract_parasitics`
 (it drops min-area patches), and `global_connect` runs again after `filler_placement`.
 
 ## Checks (tests/test_block.py, one flow per module, xdist group `block`)
 
-* the routed block has every row cell at least twice and kit cells, with 0 detailed-route violations;
+* the routed block has every cell at least twice and kit cells, with 0 detailed-route violations;
+* its cells of ours equal the library's (the cell folders and the LEF's MACROs): a missing cell
+  fails by name (a negative control adds a cell the block lacks); at least one is double height;
+* every double-height cell's lower row is an N row (VSS at its bottom and top, VDD in the middle);
 * the merged GDS (DEF merged with the kit's GDS and ours in KLayout, with the ORFS platform layer map)
   is clean under the kit's `run_drc.py --no_density`;
 * the kit's `run_lvs.py --run_mode=deep` matches it against `write_cdl -include_fillers -masters
