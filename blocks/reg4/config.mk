@@ -10,7 +10,9 @@ export DESIGN_NAME     = reg4
 export DESIGN_NICKNAME = reg4
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(REG4_DIR)/reg4.v
+# SECELLS_BLACKBOXES_V: black boxes (pins only) for our cells the dist's Liberty lacks, written by
+# secells.flow.reg4; empty once every cell the design uses has a Liberty view
+export VERILOG_FILES = $(REG4_DIR)/reg4.v $(SECELLS_BLACKBOXES_V)
 export SDC_FILE      = $(REG4_DIR)/constraint.sdc
 
 # our views, as they ship

@@ -31,6 +31,7 @@ from secells.check import drc, lvs
 from secells.draw import cells
 from secells.flow import dist as distmod
 from secells.flow.block import Access, _run, access_points
+from secells.flow.blockverilog import blackboxes
 from secells.paths import BUILD, REPORTS, ROOT
 from secells.tech import pdk
 
@@ -54,14 +55,35 @@ def logs_dir(work: Path) -> Path:
 
 
 # ---------------------------------------------------------------- ORFS
+def used_cells() -> list[str]:
+    """Our cells that reg4.v instantiates."""
+    return sorted(set(re.findall(r"^\s*\(\* keep \*\)\s+(sec_\w+)\s", (REG4_DIR / f"{TOP}.v").read_text(), re.M)))
+
+
+def missing_liberty(dist: Path) -> list[str]:
+    """Our cells in the design that the dist's Liberty (any corner) does not have."""
+    libs = [Path(dist) / "lib" / f"secells_{c}.lib" for c in CORNERS.values()]
+    have = [set(re.findall(r"^\s*cell \((\w+)\)", p.read_text(), re.M)) if p.exists() else set() for p in libs]
+    return [c for c in used_cells() if not all(c in h for h in have)]
+
+
 def orfs(work: Path, dist: Path, cores: int = 2) -> tuple[float, dict[str, float]]:
     """The whole ORFS flow (synthesis to the final GDS) from scratch; wall time and ORFS's own
-    per-step times (seconds)."""
+    per-step times (seconds). Our cells without a Liberty view (cell.toml [views] liberty = false,
+    or not characterized yet) reach Yosys as black boxes declared from their pins
+    (SECELLS_BLACKBOXES_V); OpenROAD places and routes them from the LEF, and nothing is timed
+    through them."""
     orfs_home = Path(work) / "orfs"
     if orfs_home.exists():
         shutil.rmtree(orfs_home)
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={REG4_DIR / 'config.mk'}",
            f"WORK_HOME={orfs_home}", f"SECELLS_DIST={Path(dist).resolve()}", f"NUM_CORES={cores}"]
+    missing = missing_liberty(dist)
+    if missing:
+        bb = Path(work) / "no_liberty_bb.v"
+        bb.write_text("// our cells without a Liberty view: black boxes for Yosys (secells.flow.reg4)\n"
+                      + blackboxes(missing))
+        cmd.append(f"SECELLS_BLACKBOXES_V={bb}")
     t0 = time.time()
     log = _run(cmd, Path(work) / "orfs.log", Path(work), timeout=3600)
     seconds = time.time() - t0
@@ -322,6 +344,7 @@ class Reg4Result:
     floor: Floor
     route_violations: int | None
     copies: Copies
+    no_liberty: list[str] = field(default_factory=list)   # our cells in the design without a Liberty view
     seconds: dict[str, float] = field(default_factory=dict)
     drc: drc.DrcResult | None = None
     lvs: lvs.LvsResult | None = None
@@ -355,7 +378,7 @@ def run(work: Path = WORK, dist: Path | None = None, checks=("drc", "lvs", "sta"
     res = results_dir(work)
     sizes = lef_sizes([pdk.KIT_LEF, dist / "lef" / "secells.lef"])
     r = Reg4Result(work, dist, flow_s, steps, floor(res / "6_final.def", sizes), route_violations(work),
-                   copies(res / "6_final.v"))
+                   copies(res / "6_final.v"), missing_liberty(dist))
     t = r.seconds
     if "lvs" in checks:
         t0 = time.time()

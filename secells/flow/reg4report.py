@@ -62,7 +62,13 @@ def report(r) -> str:
     L += ["## Timing (OpenSTA, our Liberty and the kit's, the routed netlist, the block's SPEF)", "",
           "Clocks: clk0 10 ns, clk1 16 ns, logically exclusive (only one passes the mux); propagated through",
           "sec_ckmux2_1 and sec_ckgate_1 and the CTS buffers; inputs and outputs at 20 % of each clock's period.",
-          "The SPEF is ORFS's one extraction (OpenRCX, typical rules) used at both corners.", "",
+          "The SPEF is ORFS's one extraction (OpenRCX, typical rules) used at both corners.", ""]
+    if r.no_liberty:
+        L += [f"**Not timed: {', '.join(r.no_liberty)} ha{'s' if len(r.no_liberty) == 1 else 've'} no Liberty view in the "
+              "dist** (cell.toml `[views] liberty = false`, or not characterized yet). ORFS took "
+              "them as black boxes (pins only) and OpenSTA links them as black boxes: no path "
+              "crosses them, so the slacks below are empty where they would be (n/a).", ""]
+    L += [
           "| corner | clock | worst setup | worst hold | setup into D1/D2 | hold into D1/D2 | gating setup (GATE) |",
           "|---|---|---:|---:|---:|---:|---:|"]
     for corner, s in r.sta.items():
