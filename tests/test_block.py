@@ -103,7 +103,9 @@ def test_no_pin_without_access_point(blk):
 def test_sta_typ_with_spef(blk):
     assert block.have_liberty(), "our Liberty (lib/secells_{typ,slow,fast}*.lib) is missing: run `make`"
     s = blk.sta
-    assert s.unlinked == [], s.unlinked
+    # unlinked: only the cells the library declares without a Liberty view (cell.toml
+    # [views] liberty = false, named in the figures list); OpenSTA makes black boxes of them
+    assert set(s.unlinked) == {c for c in blk.cells if c not in block.cells.characterized()}, s.unlinked
     assert s.unannotated == 0
     assert s.worst_slack is not None and s.worst_slack > 0, s.worst_slack
     assert s.worst_hold is not None and s.worst_hold >= 0, s.worst_hold
