@@ -59,12 +59,22 @@ WORK_HOME=$PWD/build/reg4/orfs NUM_CORES=2` (after `make dist`; `SECELLS_DIST=di
 The pulse experiment (`reports/pulse.md`) measured the widest pulse on one data copy that each
 wide-pulse flip-flop corrects at every position: W = 1.10 tau, that is 607 / 854 / 1101 ps (typ) and
 986 / 1389 / 1791 ps (slow) for PFF6 / PFF8 / PFF10; wider pulses are detected (ERROR), none is
-silent. The price of a longer delay element is time, not function: the data must settle about tau
-earlier before the clock edge (setup) and ERROR follows D1/D2 about tau later. This block's
-clocks are slow (10 and 16 ns), so the longest element costs little of the period: see the setup
-slack per corner in `reports/reg4.md`. So the widest protection, PFF10, at 70 sites against 62
-for PFF6 (+13 % flip-flop area). A block clocked near the flip-flop's own limits would take PFF6
-or PFF8.
+silent. The price of a longer delay element is time, not function: the data must settle earlier
+before the edge and ERROR follows the copies later. The cells' provisional numbers (typ, extracted,
+their READMEs; no Liberty yet): setup 0.480 / 0.709 / 0.932 ns, D -> ERROR 1.095 / 1.321 / 1.547 ns,
+CLK -> Q 0.47 ns for all three. This block's budget:
+
+* setup: CLK -> Q + next-state logic (a few kit gates, about 0.3 ns) + setup = about 1.7 ns with
+  PFF10 at typ (about 2.8 ns at slow, scaling by the slow/typ tau ratio 1.63) against 10 ns (clk0);
+* ERROR: it must settle within the high phase after the edge (the copies change after CLK -> Q and
+  the logic, then D -> ERROR): about 0.8 + 1.55 = 2.4 ns typ, 3.8 ns slow, against the 5 ns high
+  phase of clk0.
+
+Both fit with margin, so the widest protection wins: PFF10, at 70 sites against 62 for PFF6 (+13 %
+flip-flop area, 254 against 225 um2). By the same estimate at slow, ERROR needs a high phase of
+about 3.8 / 3.5 / 3.1 ns for PFF10 / PFF8 / PFF6, so a 50 % clock faster than about 7.6 ns would take
+PFF8, faster than about 6.9 ns PFF6. (Estimates from the provisional numbers; the STA of this block
+will give the real ones once the flip-flops have a Liberty view.)
 
 ## Flow decisions
 
