@@ -80,17 +80,19 @@ def test_no_liberty_is_a_declared_gap(r4):
 @pytest.mark.parametrize("corner", list(reg4.CORNERS))
 def test_sta(r4, corner):
     """OpenSTA at typ and slow with the SPEF: no unannotated net; no unlinked cell but those without a
-    Liberty view (above); both clocks and the clock gate's check timed, the flip-flops' clock through
-    the mux and the gate. While sec_wpff10_1 has no Liberty (cell.toml [views] liberty = false) no path
+    Liberty view (above); the clock gate's enable check timed at both clocks (while sec_ckmux2_1 has no
+    Liberty, on the clocks defined again at the gate's input, reg4.MUX_CLOCKS); the flip-flops' clock
+    through the mux and the gate. While sec_wpff10_1 has no Liberty (cell.toml [views] liberty = false) no path
     reaches a flip-flop and the clock-path and slack checks that need one cannot be made: the
     figures list's 'views' row for it is NOT MET, and this test demands them once it has one."""
     s = r4.sta[corner]
     assert set(s.unlinked) == set(r4.no_liberty), s.unlinked
     assert s.unannotated == 0
     assert s.power.get("Total", 0) > 0, s.power
-    if "sec_ckgate_1" not in r4.no_liberty and "sec_ckmux2_1" not in r4.no_liberty:
-        for clk in reg4.CLOCKS:
+    if "sec_ckgate_1" not in r4.no_liberty:     # the clock gate's enable check, at both clocks
+        for clk in reg4.gate_clocks(r4.no_liberty):
             assert s.gating.get(clk) is not None and s.gating[clk] > 0, ("clock gating check", clk, s.gating)
+            assert s.hold.get(clk) is not None and s.hold[clk] >= 0, (clk, s.hold)
     if not r4.no_liberty:
         for clk in reg4.CLOCKS:
             assert s.setup.get(clk) is not None and s.setup[clk] > 0, (clk, s.setup)

@@ -255,13 +255,31 @@ class Sta:
     log: str
 
 
+# While sec_ckmux2_1 has no Liberty view it is a black box and no clock passes it; the sign-off STA
+# then defines both clocks again on its output (same periods, -add; each in its source's group), so
+# the clock gate and what follows are still timed, without the mux's insertion delay. A generated
+# clock would need a path through the mux. (Not in the design's SDC: ORFS's CTS refuses two clocks
+# on one net, "CTS-0114 Clock gclk1 overlaps a previous clock".)
+MUX_CLOCKS = [
+    "create_clock -name gclk0 -period [get_property [get_clocks clk0] period] [get_pins u_ckgate/CLK]",
+    "create_clock -name gclk1 -period [get_property [get_clocks clk1] period] -add [get_pins u_ckgate/CLK]",
+    "set_clock_groups -logically_exclusive -group {clk0 gclk0} -group {clk1 gclk1}",
+]
+
+
+def gate_clocks(no_liberty: list[str]) -> tuple[str, ...]:
+    """The clocks that reach sec_ckgate_1/CLK: through the mux, or MUX_CLOCKS while it is a black box."""
+    return ("gclk0", "gclk1") if "sec_ckmux2_1" in no_liberty else CLOCKS
+
+
 def sta(work: Path, dist: Path, corner: str) -> Sta:
     res = results_dir(work)
     tcl = Path(work) / f"sta_{corner}.tcl"
     ours = Path(dist) / "lib" / f"secells_{CORNERS[corner]}.lib"
+    mux_clocks = MUX_CLOCKS if "sec_ckmux2_1" in missing_liberty(dist) else []
     lines = [f"read_liberty {pdk.KIT_LIB[corner]}", f"read_liberty {ours}",
              f"read_verilog {res / '6_final.v'}", f"link_design {TOP}",
-             f"read_sdc {REG4_DIR / 'constraint.sdc'}", f"read_spef {res / '6_final.spef'}",
+             f"read_sdc {REG4_DIR / 'constraint.sdc'}", *mux_clocks, f"read_spef {res / '6_final.spef'}",
              "set_propagated_clock [all_clocks]",
              "report_parasitic_annotation -report_unannotated",
              "report_checks -path_delay max -group_path_count 1 -format full_clock_expanded -digits 3",

@@ -67,9 +67,13 @@ def report(r) -> str:
         L += [f"**Not timed: {', '.join(r.no_liberty)} ha{'s' if len(r.no_liberty) == 1 else 've'} no Liberty view in the "
               "dist** (cell.toml `[views] liberty = false`, or not characterized yet). ORFS took "
               "them as black boxes (pins only) and OpenSTA links them as black boxes: no path "
-              "crosses them, so the slacks below are empty where they would be (n/a).", ""]
+              "crosses them, so the slacks are n/a where they would be."
+              + (" No clock passes the black-box mux, so the sign-off STA defines both clocks again at "
+                 "`u_ckgate/CLK` (gclk0 10 ns, gclk1 16 ns, each in its source's exclusive group; the "
+                 "mux's insertion delay is left out): the clock gate's enable check is timed on them."
+                 if "sec_ckmux2_1" in r.no_liberty else ""), ""]
     L += [
-          "| corner | clock | worst setup | worst hold | setup into D1/D2 | hold into D1/D2 | gating setup (GATE) |",
+          "| corner | clock (path group) | worst setup | worst hold | setup into D1/D2 | hold into D1/D2 | gating setup (GATE) |",
           "|---|---|---:|---:|---:|---:|---:|"]
     for corner, s in r.sta.items():
         for clk in sorted(s.setup):
