@@ -37,10 +37,15 @@ proc shape_boxes {inst} {
   }
   return $out
 }
-set cell_shapes {}
+# the shapes by layer and by bucket of BIN dbu in y (a via looks only at the buckets it reaches)
+set BIN [ord::microns_to_dbu 2.0]
+array set shapes {}
 foreach inst [$block getInsts] {
   if {![[$inst getMaster] isCore] || ![$inst isPlaced]} continue
-  lappend cell_shapes {*}[shape_boxes $inst]
+  foreach s [shape_boxes $inst] {
+    lassign $s l x0 y0 x1 y1
+    for {set k [expr {$y0 / $BIN}]} {$k <= $y1 / $BIN} {incr k} { lappend shapes($l,$k) [list $x0 $y0 $x1 $y1] }
+  }
 }
 set removed 0
 foreach netname {VDD VSS} {
@@ -52,13 +57,19 @@ foreach netname {VDD VSS} {
       if {$v eq "NULL" || $v eq ""} continue
       set layers {}
       foreach b [$v getBoxes] { lappend layers [[$b getTechLayer] getName] }
-      set layers [lsort -unique $layers]
+      set vx0 [expr {[$sb xMin] - $SPACE}]; set vx1 [expr {[$sb xMax] + $SPACE}]
+      set vy0 [expr {[$sb yMin] - $SPACE}]; set vy1 [expr {[$sb yMax] + $SPACE}]
       set hit 0
-      foreach s $cell_shapes {
-        lassign $s l x0 y0 x1 y1
-        if {$l eq "Metal1" || [lsearch -exact $layers $l] < 0} continue
-        if {$x0 < [$sb xMax] + $SPACE && [$sb xMin] - $SPACE < $x1 &&
-            $y0 < [$sb yMax] + $SPACE && [$sb yMin] - $SPACE < $y1} { set hit 1; break }
+      foreach l [lsort -unique $layers] {
+        if {$l eq "Metal1"} continue
+        for {set k [expr {$vy0 / $BIN}]} {$k <= $vy1 / $BIN && !$hit} {incr k} {
+          if {![info exists shapes($l,$k)]} continue
+          foreach s $shapes($l,$k) {
+            lassign $s x0 y0 x1 y1
+            if {$x0 < $vx1 && $vx0 < $x1 && $y0 < $vy1 && $vy0 < $y1} { set hit 1; break }
+          }
+        }
+        if {$hit} break
       }
       if {$hit} {
         # the whole stack at this spot: every via of the net at the same centre

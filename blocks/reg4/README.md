@@ -97,6 +97,17 @@ will give the real ones once the flip-flops have a Liberty view.)
   the kit's `run_lvs.py --run_mode=deep` and `run_drc.py --no_density` on ORFS's `6_final.gds`;
   OpenSTA with the kit's Liberty (`$PDK_ROOT`) and ours (the dist), `6_final.v`, the block's own
   SDC and ORFS's `6_final.spef` (one OpenRCX extraction, used at typ and slow).
+* **Cells without a Liberty view** (`sec_ckmux2_1` and the capstone flip-flops today: their
+  `cell.toml` says `[views] liberty = false`): `secells.flow.reg4` hands them to ORFS as black
+  boxes declared from their pins (`SECELLS_BLACKBOXES_V`); OpenROAD places and routes them from
+  the LEF, and DRC, LVS, access points and the simulation cover them as any other cell. STA
+  cannot time through them: OpenSTA links them as black boxes, no path reaches a flip-flop, and
+  no clock passes the mux, so the sign-off STA defines both clocks again at `u_ckgate/CLK`
+  (`reg4.MUX_CLOCKS`; a generated clock would need a path through the mux, and ORFS's CTS refuses
+  two clocks on one net, so this is not in the design's SDC): the clock gate's enable check is
+  timed at both clocks. `tests/test_reg4.py` accepts exactly the cells the library declares
+  without a Liberty and demands the flip-flop paths and the clock path through the mux and the
+  gate as soon as they have one.
 
 ## Gate-level simulation
 
