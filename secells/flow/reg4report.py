@@ -46,7 +46,7 @@ def report(r) -> str:
          ""]
     L += ["## Double-height cells on matching rails", "",
           "Each two-row flip-flop's lower row must be an N (R0) row: VSS at its bottom and top, VDD in the middle",
-          "(`blocks/reg4/place_double_height.tcl` does it before detailed placement).", "",
+          "(`blocks/common/place_double_height.tcl` does it before detailed placement).", "",
           "| instance | cell | y (um) | lower row |", "|---|---|---:|---|"]
     L += [f"| {i} | {m} | {y:.2f} | {o} |" for i, m, y, o in f.double_height]
     c = r.copies
@@ -83,8 +83,11 @@ def report(r) -> str:
         L.append(f"\n{corner}: unannotated nets {s.unannotated}, unlinked cells {len(s.unlinked)}"
                  + (f" ({', '.join(s.unlinked)})" if s.unlinked else "")
                  + f"; capture clock path to a flip-flop: {' -> '.join(s.clock_path) or 'not found'}.")
-    L += ["", "## Power (OpenSTA report_power, default activities: inputs 0.1, clocks at their period)", "",
-          "| corner | sequential | combinational | clock | total |", "|---|---:|---:|---:|---:|"]
+    L += ["", "## Power (OpenSTA report_power, default activities: inputs 0.1, clocks at their period)", ""]
+    if r.no_liberty:
+        L += [f"Without a Liberty view {', '.join(r.no_liberty)} count{'s' if len(r.no_liberty) == 1 else ''} for nothing "
+              "here (no internal power, no leakage, no activity through them): a lower bound.", ""]
+    L += ["| corner | sequential | combinational | clock | total |", "|---|---:|---:|---:|---:|"]
     for corner, s in r.sta.items():
         p = s.power
         L.append(f"| {corner} | " + " | ".join(f"{1e6 * p.get(k, 0):.2f} uW" for k in
