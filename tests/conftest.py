@@ -30,6 +30,7 @@ def pytest_report_header(config):
 def pytest_configure(config):
     if hasattr(config, "workerinput") or os.environ.get(PLANTED):   # a worker: the controller has built
         return
+    figures.test_cpu_reset()
     for c in CELLS:
         cell_gds(c, force=True)
         pex.extract(c)
@@ -39,6 +40,22 @@ def pytest_configure(config):
 def built():
     """GDS of every cell (fresh: rebuilt by pytest_configure)."""
     return {c: cell_gds(c) for c in CELLS}
+
+
+# ------------------------------------------------------------------ where the CPU goes
+def _cpu() -> float:
+    return sum(getattr(resource.getrusage(w), f) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for f in ("ru_utime", "ru_stime"))
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """Each test's CPU (its process and the tools it ran, setup included) into build/ci/cpu/:
+    the CI-time figure names the test files that cost most."""
+    t0 = _cpu()
+    yield
+    if not os.environ.get(PLANTED):
+        figures.test_cpu_record(item.nodeid, _cpu() - t0)
 
 
 # ------------------------------------------------------------------ the session's end
@@ -65,9 +82,7 @@ def pytest_sessionfinish(session, exitstatus):
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
     if session.config.getoption("collectonly") or os.environ.get(PLANTED):
         return
-    cpu = sum(getattr(resource.getrusage(w), f) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
-              for f in ("ru_utime", "ru_stime"))
-    figures.session_record(time.time() - _T0, cpu)
+    figures.session_record(time.time() - _T0, _cpu())
     try:
         rows = figures.measure(per_run=True)
         _END["figures"] = figures.not_met_list(rows)

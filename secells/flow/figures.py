@@ -31,6 +31,7 @@ from secells.tech.corners import lib_path
 TARGETS = ROOT / "targets.toml"
 REPORT = REPORTS / "figures.md"
 CI_SESSION = BUILD / "ci" / "session.json"
+CI_TEST_CPU = BUILD / "ci" / "cpu"          # per-test CPU of the last session, one file per process
 PER_RUN = {"ci_minutes"}
 
 
@@ -208,6 +209,9 @@ def ci_minutes(fig: dict) -> list[Row]:
     else:
         v, note = s["cpu_s"] / 2 / 60, (f"CPU {s['cpu_s'] / 60:.1f} min / 2 (wall {s['wall_s'] / 60:.1f} min "
                                          f"on {s['cores']} cores)")
+    top = list(s.get("cpu_by_file", {}).items())[:4]
+    if top:
+        note += "; most CPU: " + ", ".join(f"{k} {v / 60:.0f} min" for k, v in top)
     return [Row(fig["name"], "make test", round(v, 1), fig["bound"], " min", note)]
 
 
@@ -324,11 +328,35 @@ def _per_run_names() -> set[str]:
     return {f["name"] for f in load_targets() if f["measure"] in PER_RUN}
 
 
+def test_cpu_reset():
+    for f in CI_TEST_CPU.glob("*.jsonl"):
+        f.unlink()
+
+
+def test_cpu_record(nodeid: str, cpu_s: float):
+    """One test's CPU seconds, appended to this process's file (pytest workers write their own)."""
+    CI_TEST_CPU.mkdir(parents=True, exist_ok=True)
+    with open(CI_TEST_CPU / f"{os.getpid()}.jsonl", "a") as f:
+        f.write(json.dumps({"test": nodeid, "cpu_s": round(cpu_s, 1)}) + "\n")
+
+
+def cpu_by_file() -> dict[str, float]:
+    """CPU seconds per test file in the last session, largest first."""
+    tot: dict[str, float] = {}
+    for f in CI_TEST_CPU.glob("*.jsonl"):
+        for line in f.read_text().splitlines():
+            r = json.loads(line)
+            k = r["test"].split("::")[0].removeprefix("tests/")
+            tot[k] = tot.get(k, 0.0) + r["cpu_s"]
+    return dict(sorted(tot.items(), key=lambda kv: -kv[1]))
+
+
 def session_record(wall_s: float, cpu_s: float) -> Path:
     """build/ci/session.json: the test session's own timing (for the CI-time figure)."""
     CI_SESSION.parent.mkdir(parents=True, exist_ok=True)
     CI_SESSION.write_text(json.dumps({"wall_s": round(wall_s, 1), "cpu_s": round(cpu_s, 1),
-                                      "cores": len(os.sched_getaffinity(0))}))
+                                      "cores": len(os.sched_getaffinity(0)),
+                                      "cpu_by_file": {k: round(v) for k, v in cpu_by_file().items()}}))
     return CI_SESSION
 
 
