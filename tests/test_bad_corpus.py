@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from secells.course import sandbox
 from secells.paths import BUILD, ROOT
 
 BAD = Path(__file__).parent / "cases" / "bad"
@@ -40,7 +41,7 @@ def harness(argv: list[str], writable: Path) -> list[str]:
     """argv with the whole system read-only but `writable` (and a private /tmp).  No user namespace
     and all capabilities kept, so that the grader can make its own sandbox inside this one."""
     return ["bwrap", "--ro-bind", "/", "/", "--dev", "/dev", "--proc", "/proc", "--tmpfs", "/tmp",
-            "--bind", str(writable), str(writable), "--unshare-pid", "--unshare-ipc", "--unshare-uts",
+            *sandbox.keep_under_tmp(), "--bind", str(writable), str(writable), "--unshare-pid", "--unshare-ipc", "--unshare-uts",
             "--cap-add", "ALL", "--die-with-parent", "--", *argv]
 
 

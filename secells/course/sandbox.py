@@ -20,6 +20,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from secells.paths import ROOT
 from secells.tech import pdk
 
 
@@ -57,11 +58,17 @@ def available() -> bool:
     return shutil.which("bwrap") is not None
 
 
+def keep_under_tmp() -> list[str]:
+    """A checkout under /tmp stays visible (read-only) beneath the sandbox's private /tmp."""
+    root = ROOT.resolve()
+    return ["--ro-bind", str(root), str(root)] if root.is_relative_to("/tmp") else []
+
+
 def command(argv: list[str], folder: Path, env: dict[str, str] | None = None) -> list[str]:
     """The bwrap command line that runs argv with only `folder` writable (cwd = folder)."""
     folder = Path(folder).resolve()
     cmd = ["bwrap", "--ro-bind", "/", "/", "--dev", "/dev", "--proc", "/proc", "--tmpfs", "/tmp",
-           "--bind", str(folder), str(folder), "--chdir", str(folder),
+           *keep_under_tmp(), "--bind", str(folder), str(folder), "--chdir", str(folder),
            "--unshare-pid", "--unshare-net", "--unshare-ipc", "--unshare-uts", "--unshare-cgroup-try",
            "--cap-drop", "ALL", "--die-with-parent", "--new-session", "--clearenv"]
     base = {"PATH": os.environ.get("PATH", "/usr/local/bin:/usr/bin:/bin"), "HOME": str(folder),

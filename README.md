@@ -16,8 +16,6 @@ make calibrate  # the full calibration against the kit (kit flip-flop too), abou
 Both check that the EDA tools (Magic, netgen, ngspice, KLayout, Icarus, Verilator, OpenROAD, OpenSTA)
 and the kit (`$PDK_ROOT/ihp-sg13g2`) are where this machine keeps them; the Python packages come from
 PyPI (`requirements.txt`). Graders: `make grade LAB=N [SUBMISSION=cell.tcl|cell.mag|cell.gds]`.
-Keep the checkout outside `/tmp`: the graders' sandbox gives Magic a private `/tmp`, so a repository
-under `/tmp` is invisible inside it and every sandboxed grading test fails.
 
 ## Graders
 
