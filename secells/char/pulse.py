@@ -13,6 +13,7 @@ narrower grid width, and itself, is corrected at every position.
 """
 from __future__ import annotations
 
+
 import math
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +23,7 @@ from pathlib import Path
 from secells.char import tau as taus
 from secells.draw import cells
 from secells.netlist import pex, spice
-from secells.netlist.pex import canonical_netlist
+from secells.netlist.pex import canonical_copy
 from secells.paths import BUILD, REPORTS
 from secells.tech.corners import CORNERS
 
@@ -96,12 +97,7 @@ class Sweep:
 
 
 def _netlist(cell: str, netlist: Path) -> Path:
-    out = BUILD / "pulse" / cell / f"{cell}_canonical.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    text = canonical_netlist(Path(netlist).read_text())
-    if not out.exists() or out.read_text() != text:
-        out.write_text(text)
-    return out
+    return canonical_copy(netlist, BUILD / "pulse" / cell, cell)
 
 
 def _pwl(name: str, node: str, pts: list[tuple[float, float]]) -> str:

@@ -16,6 +16,7 @@ while GATE is held high and stops while it is held low.
 """
 from __future__ import annotations
 
+
 import math
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -26,7 +27,7 @@ import numpy as np
 
 from secells.draw import cells
 from secells.netlist import pex, spice, waves
-from secells.netlist.pex import canonical_netlist
+from secells.netlist.pex import canonical_copy
 from secells.paths import BUILD, REPORTS
 from secells.tech import libread, pdk
 from secells.tech.corners import CORNERS, lib_path
@@ -158,12 +159,7 @@ def _netlist(cell: str, netlist: Path) -> Path:
     """A canonical copy of an extracted netlist (element order fixed: results repeat exactly)."""
     if Path(netlist) == pdk.KIT_SPICE:
         return pdk.KIT_SPICE
-    out = BUILD / "glitch" / cell / f"{cell}_canonical.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    text = canonical_netlist(Path(netlist).read_text())
-    if not out.exists() or out.read_text() != text:
-        out.write_text(text)
-    return out
+    return canonical_copy(netlist, BUILD / "glitch" / cell, cell)
 
 
 def _phase_result(t, v, vdd, t_switch, t_from, new_rises, new_period, half_bound) -> PhaseResult:
