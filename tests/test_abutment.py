@@ -16,9 +16,16 @@ from secells.check import abutment
 from secells.draw import cells
 
 
+@pytest.fixture(scope="module")
+def arrays(built):
+    """Every cell's array in one DRC run (each violation given back to its array)."""
+    return abutment.check_cells(CELLS)
+
+
+@pytest.mark.xdist_group("abutment")       # the arrays' DRC runs once, in one worker
 @pytest.mark.parametrize("cell", CELLS)
-def test_abutment_array_clean(built, cell):
-    r = abutment.check_cell(cell)
+def test_abutment_array_clean(arrays, cell):
+    r = arrays[cell]
     print(r.summary())
     assert r.count == 0, r.summary()
 

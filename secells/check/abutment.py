@@ -239,6 +239,18 @@ def check_cell(cell: str, kit: list[str] = DEFAULT_KIT) -> drc.DrcResult:
     return check([cell, *kit], top=f"abut_{cell}", rows=rows)
 
 
+def check_cells(cells: list[str], kit: list[str] = DEFAULT_KIT) -> dict[str, drc.DrcResult]:
+    """check_cell for many cells in one DRC run (a gallery of their arrays)."""
+    arrays = {}
+    for cell in cells:
+        rows = double_rows(cell, kit) if rows_of(cell) == 2 else cell_rows(cell, kit)
+        top = f"abut_{cell}"
+        gds = ABUT_DIR / top / f"{top}.gds"
+        build_array([cell, *kit], gds, top=top, rows=rows)
+        arrays[cell] = gds
+    return drc.run_gallery(arrays, ABUT_DIR / "gallery")
+
+
 def check_all(ours: list[str], kit: list[str] = DEFAULT_KIT) -> dict[str, drc.DrcResult]:
     """Self array and mixed array of our cells, DRC run in parallel processes."""
     jobs = {"self": list(ours), "mixed": list(ours) + list(kit)}
