@@ -9,7 +9,6 @@ import pytest
 
 from secells.char import arcs
 from secells.char.spec import load_cell
-from secells.draw import cells
 from secells.netlist import cdl
 from secells.paths import CELLS_DIR
 from secells.tech import libread as lb
@@ -114,20 +113,28 @@ def test_grid_must_be_a_subset_of_the_kit_index():
             Grid.from_toml(bad, "cells/x/cell.toml")
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_a_grid_cell_tables_are_on_its_grid(corner):
-    """Every table of a cell with a [char] grid has the grid's indices and size (and its
-    template is declared with the same indices)."""
-    text = lib_path(corner).read_text()
-    grid_cells = [c for c in cells.characterized() if not load_cell(c).grid.is_default]
-    assert grid_cells
-    for c in grid_cells:
-        g = load_cell(c).grid
-        body = text[text.index(f"cell ({c})"):]
-        body = body[:body.find("\n  cell (") if "\n  cell (" in body else len(body)]
-        for m in re.finditer(r"(cell_rise|rise_transition|rise_power) \((\w+)\) \{\s*index_1 \(\"([^\"]+)\"\);"
-                             r"\s*index_2 \(\"([^\"]+)\"\);", body):
-            assert [float(x) for x in m.group(3).split(",")] == list(g.slew), (c, m.group(0))
-            assert [float(x) for x in m.group(4).split(",")] == list(g.load), (c, m.group(0))
-            assert re.search(rf"template \({m.group(2)}\) \{{[^}}]*index_1 \(\"{re.escape(m.group(3))}\"\)",
-                             text.replace("lu_table_template", "template").replace("power_lut_template", "template"))
+def test_a_grid_cell_tables_are_on_its_grid(tmp_path):
+    """The Liberty writer puts a cell with a [char] grid on its own indices and declares their
+    templates; liberty-parser reads the table back at the datasheet point by value."""
+    import dataclasses
+    from secells.char.settings import DATASHEET_LOAD, DATASHEET_SLEW, Grid
+    from secells.tech.corners import CORNERS
+    from secells.views import liberty
+    g = Grid.from_toml({"slew": [0.0186, 0.174, 2.5074], "load": [0.001, 0.039, 0.3],
+                        "cons": [0.0186, 2.5074]}, "test")
+    spec = dataclasses.replace(load_cell("sg13g2_inv_1"), grid=g)
+    tab = [[1.0 + i + 10 * j for i in range(3)] for j in range(3)]
+    pin = {"rise_capacitance": 0.002, "fall_capacitance": 0.002, "rise_capacitance_range": (0.002, 0.002),
+           "fall_capacitance_range": (0.002, 0.002)}
+    res = {"leakage": [{"inputs": {"A": 0}, "outputs": {"Y": 1}, "value": 1.0}],
+           "arcs": [{"related": "A", "output": "Y", "type": "combinational", "sense": "negative_unate",
+                     "tables": {n: tab for n in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                                 "rise_power", "fall_power")}}],
+           "constraints": [], "mpw": [], "pins": {"A": pin}}
+    text = liberty.write_library(CORNERS["typ"], [(spec, res, 1.0)])
+    assert 'lu_table_template (secells_delay_3x3)' in text and 'lu_table_template (secells_delay_7x7)' in text
+    assert 'cell_rise (secells_delay_3x3) {\n' in text.replace("  ", "")
+    path = tmp_path / "grid.lib"
+    path.write_text(text)
+    (row,) = lb.arcs_at(lb.read(path), "sg13g2_inv_1", DATASHEET_SLEW, DATASHEET_LOAD)
+    assert row["cell_rise"] == tab[1][1]

@@ -17,7 +17,7 @@ module sec_ckgate_1 (GATE, CLK, GCLK);
   specify
     (CLK => GCLK) = (0.257, 0.217);
     $setuphold(posedge CLK, GATE, 0.507, 0.016);
-    $width(negedge CLK, 0.526);
+    $width(negedge CLK, 0.852);
   endspecify
 endmodule
 /* verilator lint_on SPECIFYIGN */

@@ -16,7 +16,7 @@ module sec_tglat_1 (D, GATE, Q);
     (D => Q) = (0.322, 0.285);
     (posedge GATE => (Q +: D)) = (0.382, 0.371);
     $setuphold(negedge GATE, D, 0.137, 0.032);
-    $width(posedge GATE, 0.607);
+    $width(posedge GATE, 0.852);
   endspecify
 endmodule
 `endcelldefine

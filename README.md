@@ -67,14 +67,15 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
-Not every cell has every view yet: the six capstone flip-flops have no Liberty (their `cell.toml`
-says `[views] liberty = false` and why: characterizing them with the clock mux at typ and slow took
-273 CPU minutes, and CI regenerates every committed Liberty); the figures list names them, the
-Liberty, specify and datasheet steps and the all-cells block take only the cells that have one, and no
-release is cut while the list holds them. The clock mux has Liberty at typ and slow only
-(`[views] liberty_corners`): the figures list shows the missing fast corner. The flip-flops' tables
-will lie on a 3x3 subset of the kit's indices with 2x2 constraint tables (`[char]` in their
-`cell.toml`, the datasheet point kept).
+Not every cell has every view yet: the six capstone flip-flops and the clock mux have no Liberty
+(their `cell.toml` says `[views] liberty = false` and why: characterizing them at typ and slow took
+273 CPU minutes, which CI would spend again on every run to regenerate the committed files, and the
+mux's Magic RC extraction flips one capacitor's last digit between GDS rebuilds); the figures list
+names them, the Liberty, specify and datasheet steps and the all-cells block take only the cells that
+have one, and no release is cut while the list holds them. Ready for them: per-cell table grids
+(`[char]` in `cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint
+tables, one state per arc edge, a longer preamble step), Liberty at typ and slow only
+(`[views] liberty_corners`), and the PFF's ERROR as a latch group of its own.
 
 ## The proofs
 

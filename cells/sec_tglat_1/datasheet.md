@@ -23,8 +23,8 @@ Kit counterpart: `sg13g2_dlhq_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 | pin | direction | cap (fF) | kit cap (fF) | Via1 access points | kit access points |
 |---|---|---|---|---|---|
 | Q | output | - | - | 6 | 3 |
-| D | input | 4.14 | 2.28 | 2 | 1 |
-| GATE | input | 3.11 | 2.28 | 2 | 1 |
+| D | input | 7.96 | 2.28 | 2 | 1 |
+| GATE | input | 3.12 | 2.28 | 2 | 1 |
 
 ## Timing and power (typ)
 
