@@ -18,10 +18,24 @@ def _script(gds: Path, top: str, body: list[str]) -> str:
         "extract style ngspice()", "extract do local", *body, "quit -noprompt"]) + "\n"
 
 
+# Magic's files from an earlier extraction in the same folder: left there, they are sometimes taken
+# for the new layout's (same cell names, a timestamp within the same second), and the RC netlist then
+# differs in a capacitor's last digit (sec_ckmux2_1: 0.17023 / 0.17024 fF) or is not written at all
+STALE = ("*.ext", "*.sim", "*.nodes", "*.res.ext", "*.res.lump")
+
+
+def _fresh(work: Path) -> Path:
+    """The work folder, made, with no Magic extraction file of an earlier run in it."""
+    work.mkdir(parents=True, exist_ok=True)
+    for pattern in STALE:
+        for f in work.glob(pattern):
+            f.unlink()
+    return work
+
+
 def lvs_netlist(gds: Path, top: str, work: Path | None = None) -> Path:
     """Device netlist for netgen: no parasitics."""
-    work = Path(work or BUILD / "lvs" / top / "magic").resolve()
-    work.mkdir(parents=True, exist_ok=True)
+    work = _fresh(Path(work or BUILD / "lvs" / top / "magic").resolve())
     out = work / f"{top}.spice"
     tcl = work / "extract_lvs.tcl"
     tcl.write_text(_script(Path(gds).resolve(), top, [
@@ -37,8 +51,7 @@ def lvs_netlist(gds: Path, top: str, work: Path | None = None) -> Path:
 
 def rc_netlist(gds: Path, top: str, work: Path | None = None) -> Path:
     """Parasitic netlist: Magic's R and C (coupling included), for ngspice."""
-    work = Path(work or BUILD / "pex" / top).resolve()
-    work.mkdir(parents=True, exist_ok=True)
+    work = _fresh(Path(work or BUILD / "pex" / top).resolve())
     out = work / f"{top}_rcx.spice"
     tmp = work / f".{top}_rcx.{os.getpid()}.spice"   # renamed when whole: readers never see a part
     tcl = work / "extract_rc.tcl"
