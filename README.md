@@ -70,7 +70,7 @@ read-only harness that lets the grader write only into its output folder):
 Not every cell has every view yet: the six capstone flip-flops and the clock mux have no Liberty
 (their `cell.toml` says `[views] liberty = false` and why: characterizing them at typ and slow took
 273 CPU minutes, which CI would spend again on every run to regenerate the committed files, and the
-mux's Magic RC extraction flips one capacitor's last digit between GDS rebuilds); the figures list
+mux's Magic RC extraction gives one capacitor's last digit differently from run to run); the figures list
 names them, the Liberty, specify and datasheet steps and the all-cells block take only the cells that
 have one, and no release is cut while the list holds them. Ready for them: per-cell table grids
 (`[char]` in `cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint
