@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -103,15 +104,32 @@ def check_log(log: str, script: Path) -> None:
         raise MagicError(f"{script}: Magic reported: " + "; ".join(bad[:5]))
 
 
-def run_script(script: Path, cwd: Path, timeout: int = 300) -> str:
-    """Run a Magic Tcl script in batch; raise MagicError naming the script if Magic rejects it."""
+def fixed_environment() -> dict[str, str]:
+    """The few variables Magic's start script and the kit's rc file read, each with a value of
+    its own making: with address randomization off, the same environment (and the same folder
+    and arguments) gives Magic the same memory layout on every run and in every checkout."""
+    magic = shutil.which("magic")
+    if magic is None:
+        raise MagicError("magic is not on PATH")
+    return {"PATH": f"{Path(magic).parent}:/usr/bin:/bin", "HOME": "/root", "LANG": "C.UTF-8",
+            "PDK_ROOT": str(pdk.PDK_ROOT), "PDK": pdk.KIT.name}
+
+
+def run_script(script: Path, cwd: Path, timeout: int = 300, fixed_layout: bool = False) -> str:
+    """Run a Magic Tcl script in batch; raise MagicError naming the script if Magic rejects it.
+
+    `fixed_layout`: Magic runs with address randomization off (`setarch -R`) in the fixed
+    environment, for results that must not depend on where its memory happens to lie."""
     script = Path(script).resolve()
     if not script.exists():
         raise MagicError(f"{script}: no such Magic script")
     cwd.mkdir(parents=True, exist_ok=True)
     cwd = Path(cwd).resolve()
     wrapper = wrap_script(script, cwd)
-    proc = subprocess.run(argv(wrapper), cwd=cwd, capture_output=True, text=True,
+    cmd, env = argv(wrapper), None
+    if fixed_layout:
+        cmd, env = ["setarch", "-R", *cmd], fixed_environment()
+    proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, env=env,
                           timeout=timeout, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (cwd / f"{script.stem}.magic.log").write_text(log)
