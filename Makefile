@@ -10,8 +10,9 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 # OpenROAD-flow-scripts (blocks/reg4 runs through it)
 export FLOW_HOME ?= /opt/orfs/flow
-# every tool the flow calls (yosys: the block flow's synthesis; bwrap: the graders' sandbox)
-TOOLS := magic netgen ngspice iverilog vvp verilator yosys openroad sta klayout bwrap
+# every tool the flow calls (yosys: the block flow's synthesis; bwrap: the graders' sandbox;
+# setarch: Magic's RC extraction with address randomization off)
+TOOLS := magic setarch netgen ngspice iverilog vvp verilator yosys openroad sta klayout bwrap
 # what $(PYTHON_EXE) imports to run the kit's run_drc.py and run_lvs.py
 KIT_DECK_MODULES := klayout.db
 
