@@ -17,8 +17,8 @@ module sec_ckmux2_1 (A0, A1, S, X);
   assign X = (A0 & en0) | (A1 & en1);
 
   specify
-    (A0 => X) = (0.252, 0.297);
-    (A1 => X) = (0.278, 0.318);
+    (A0 => X) = (0.258, 0.305);
+    (A1 => X) = (0.286, 0.331);
   endspecify
 endmodule
 /* verilator lint_on SPECIFYIGN */

@@ -14,13 +14,11 @@ module sec_tsff10_1 (D, CLK, Q);
   assign Q = q;
 
   specify
-    // provisional numbers until the Liberty exists (make rewrites them): RC-extracted netlist, typ,
-    // 50 ps edges, 5 fF on each output; setup = latest D edge before CLK that is still captured;
-    // hold and pulse widths not measured (0).
-    (posedge CLK => (Q +: D)) = (0.481, 0.391);
-    $setuphold(posedge CLK, D, 0.932, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    // numbers written by make from the typical Liberty (secells/views/specify.py)
+    (posedge CLK => (Q +: D)) = (0.837, 0.626);
+    $setuphold(posedge CLK, D, 1.363, 0.000);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 `endcelldefine

@@ -14,13 +14,11 @@ module sec_tsff6_1 (D, CLK, Q);
   assign Q = q;
 
   specify
-    // provisional numbers until the Liberty exists (make rewrites them): RC-extracted netlist, typ,
-    // 50 ps edges, 5 fF on each output; setup = latest D edge before CLK that is still captured;
-    // hold and pulse widths not measured (0).
-    (posedge CLK => (Q +: D)) = (0.473, 0.362);
-    $setuphold(posedge CLK, D, 0.492, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    // numbers written by make from the typical Liberty (secells/views/specify.py)
+    (posedge CLK => (Q +: D)) = (0.824, 0.605);
+    $setuphold(posedge CLK, D, 0.861, -0.143);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 `endcelldefine

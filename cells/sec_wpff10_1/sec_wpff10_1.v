@@ -21,16 +21,14 @@ module sec_wpff10_1 (D1, D2, CLK, Q, ERROR);
   assign ERROR = err;
 
   specify
-    // provisional numbers until the Liberty exists (make rewrites them): RC-extracted netlist, typ,
-    // 50 ps edges, 5 fF on each output; setup = latest D edge before CLK that is still captured;
-    // hold and pulse widths not measured (0); D -> ERROR: the rise, used for both edges.
-    (posedge CLK => (Q +: D1)) = (0.473, 0.358);
-    (D1 => ERROR) = (1.547, 1.547);
-    (D2 => ERROR) = (1.547, 1.547);
-    $setuphold(posedge CLK, D1, 0.932, 0.000);
-    $setuphold(posedge CLK, D2, 0.932, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    // numbers written by make from the typical Liberty (secells/views/specify.py)
+    (posedge CLK => (Q +: D1)) = (0.831, 0.597);
+    (D1 => ERROR) = (1.603, 1.621);
+    (D2 => ERROR) = (1.600, 1.691);
+    $setuphold(posedge CLK, D1, 1.183, -0.753);
+    $setuphold(posedge CLK, D2, 1.183, -0.753);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 /* verilator lint_on LATCH */

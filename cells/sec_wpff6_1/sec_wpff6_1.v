@@ -21,16 +21,14 @@ module sec_wpff6_1 (D1, D2, CLK, Q, ERROR);
   assign ERROR = err;
 
   specify
-    // provisional numbers until the Liberty exists (make rewrites them): RC-extracted netlist, typ,
-    // 50 ps edges, 5 fF on each output; setup = latest D edge before CLK that is still captured;
-    // hold and pulse widths not measured (0); D -> ERROR: the rise, used for both edges.
-    (posedge CLK => (Q +: D1)) = (0.474, 0.358);
-    (D1 => ERROR) = (1.095, 1.095);
-    (D2 => ERROR) = (1.095, 1.095);
-    $setuphold(posedge CLK, D1, 0.480, 0.000);
-    $setuphold(posedge CLK, D2, 0.480, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    // numbers written by make from the typical Liberty (secells/views/specify.py)
+    (posedge CLK => (Q +: D1)) = (0.832, 0.596);
+    (D1 => ERROR) = (1.154, 1.173);
+    (D2 => ERROR) = (1.151, 1.238);
+    $setuphold(posedge CLK, D1, 0.753, -0.287);
+    $setuphold(posedge CLK, D2, 0.753, -0.287);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 /* verilator lint_on LATCH */

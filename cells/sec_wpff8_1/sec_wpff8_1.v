@@ -21,16 +21,14 @@ module sec_wpff8_1 (D1, D2, CLK, Q, ERROR);
   assign ERROR = err;
 
   specify
-    // provisional numbers until the Liberty exists (make rewrites them): RC-extracted netlist, typ,
-    // 50 ps edges, 5 fF on each output; setup = latest D edge before CLK that is still captured;
-    // hold and pulse widths not measured (0); D -> ERROR: the rise, used for both edges.
-    (posedge CLK => (Q +: D1)) = (0.473, 0.358);
-    (D1 => ERROR) = (1.321, 1.321);
-    (D2 => ERROR) = (1.321, 1.321);
-    $setuphold(posedge CLK, D1, 0.709, 0.000);
-    $setuphold(posedge CLK, D2, 0.709, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    // numbers written by make from the typical Liberty (secells/views/specify.py)
+    (posedge CLK => (Q +: D1)) = (0.831, 0.597);
+    (D1 => ERROR) = (1.378, 1.397);
+    (D2 => ERROR) = (1.375, 1.464);
+    $setuphold(posedge CLK, D1, 0.968, -0.502);
+    $setuphold(posedge CLK, D2, 0.968, -0.502);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 /* verilator lint_on LATCH */

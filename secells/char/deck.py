@@ -8,7 +8,7 @@ import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -218,18 +218,24 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
                 chunks.append([(i, ins)])
     out = {}
 
-    def one(k, chunk, looped):
-        if looped:
-            deck = _loop_deck(cell, corner, chunk, ports, dump=states is not None)
-        else:
-            deck = _deck(cell, corner, chunk, max(x.tend for _, x in chunk), ports, chunk[0][1].tstep)
+    def one(k, chunk, looped, alone=False):
+        def deck(attempt):
+            if alone and attempt:
+                # the second try of a run alone, at half the time step.  Seen: sec_wpff10_1 at slow,
+                # a preamble (tstep 10 ps, end 35.2 ns) stops with "timestep too small" exactly at
+                # its end time, alone as in the loop, for every end time past 34.5 ns; at 5 ps it ends
+                return _loop_deck(cell, corner, [(i, replace(x, tstep=x.tstep / 2)) for i, x in chunk],
+                                  ports, dump=states is not None)
+            if looped or alone:
+                return _loop_deck(cell, corner, chunk, ports, dump=states is not None)
+            return _deck(cell, corner, chunk, max(x.tend for _, x in chunk), ports, chunk[0][1].tstep)
         # a private directory: another process (a pytest worker, make) may run the same cell
         rdir = run_dir(cell.name, corner.name, f"{tag}_{k}")
         res = None
         with _SEM:
-            for attempt in range(1 if looped else 2):
+            for attempt in range(1 if looped and not alone else 2):
                 try:
-                    res = spice.run(deck, rdir, name="deck", timeout=3600,
+                    res = spice.run(deck(attempt), rdir, name="deck", timeout=3600,
                                     tag=f"{account or cell.name + '/' + corner.name}/{tag.split('_')[0]}",
                                     transients=len(chunk) if looped else 1)
                     break
@@ -237,11 +243,13 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
                     err = str(e).strip().splitlines()
                     log(f"ngspice failed ({rdir}, attempt {attempt + 1}): {err[-3:]}")
                     time.sleep(1)
-        if res is None and looped:
-            # a run of the loop that did not simulate: every instance of the deck alone
+        if res is None and looped and not alone:
+            # a run of the loop that did not simulate: every instance of the deck alone, each in a
+            # loop deck of its own, which writes the final state a preamble needs (the legacy deck
+            # does not) and measures as the loop does
             m = {}
             for j, x in enumerate(chunk):
-                m.update(one(f"{k}s{j}", [x], False))
+                m.update(one(f"{k}s{j}", [x], True, alone=True))
             return m
         if res is None:
             fk = (cell.name, corner.name)

@@ -1,4 +1,4 @@
-"""The lab graders (Labs 1 to 4): score a student's cell against the lab's reference.
+"""The lab graders (Labs 1 to 6): score a student's cell against the lab's reference.
 
     python3 -m secells.course.grade --lab N [--submission cell.tcl|cell.mag|cell.gds] [--out DIR]
     make grade LAB=N [SUBMISSION=file]

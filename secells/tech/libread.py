@@ -62,8 +62,11 @@ def leakage(lib, cell: str) -> dict:
 
 
 def value_at(g, slew: float, load: float) -> float:
-    """A 2-D table group's value at index point (slew, load), both on its own indices."""
+    """A 2-D table group's value at index point (slew, load), both on its own indices; a
+    `scalar` table (the kit's zero power of CLK and RESET_B in sg13g2_dfrbp_1) has one value."""
     a = np.array(g.get_array("values"), dtype=float)
+    if g.args and _s(g.args[0]) == "scalar":
+        return float(a.ravel()[0])
     pos = []
     for k, x in (("index_1", slew), ("index_2", load)):
         idx = np.array(g.get_array(k), dtype=float).ravel()

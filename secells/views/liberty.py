@@ -312,10 +312,24 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
     w.close()
 
 
+def table_grids(specs: list[CellSpec]) -> list[Grid]:
+    """One grid per set of table templates the cells use, the default first.  Grids that differ
+    only in how they are simulated (preamble step, states per arc) share their templates; two
+    grids whose templates would have one name but other indices are an error."""
+    by_name = {_names(DEFAULT_GRID): DEFAULT_GRID}
+    for s in sorted(specs, key=lambda s: s.name):
+        g, n = s.grid, _names(s.grid)
+        if n not in by_name:
+            by_name[n] = g
+        elif (by_name[n].slew, by_name[n].load, by_name[n].cons) != (g.slew, g.load, g.cons):
+            raise LibertyError(f"{s.name}: its [char] grid's tables would be named {n[0]}, as another "
+                               f"grid's with other indices")
+    return [DEFAULT_GRID] + sorted((g for n, g in by_name.items() if g is not DEFAULT_GRID), key=_names)
+
+
 def write_library(corner: Corner, cells: list[tuple[CellSpec, dict, float]]) -> str:
     w = W()
-    grids = [DEFAULT_GRID] + sorted({c[0].grid for c in cells} - {DEFAULT_GRID}, key=_names)
-    header(w, corner, corner.liberty_name, grids)
+    header(w, corner, corner.liberty_name, table_grids([c[0] for c in cells]))
     for spec, res, area in sorted(cells, key=lambda c: c[0].name):
         write_cell(w, spec, res, area)
     w.close()

@@ -67,15 +67,14 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
-Not every cell has every view yet: the six capstone flip-flops and the clock mux have no Liberty
-(their `cell.toml` says `[views] liberty = false` and why: characterizing them at typ and slow took
-273 CPU minutes, which CI would spend again on every run to regenerate the committed files, and the
-mux's Magic RC extraction gives one capacitor's last digit differently from run to run); the figures list
-names them, the Liberty, specify and datasheet steps and the all-cells block take only the cells that
-have one, and no release is cut while the list holds them. Ready for them: per-cell table grids
-(`[char]` in `cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint
-tables, one state per arc edge, a longer preamble step), Liberty at typ and slow only
-(`[views] liberty_corners`), and the PFF's ERROR as a latch group of its own.
+Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops are
+in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`: the fast corner
+would add as much again to every CI run, which regenerates each committed file; the figures list
+names the missing corner). They are characterized on per-cell table grids (`[char]` in
+`cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint tables, one
+state per arc edge, a preamble step longer than tau), with the PFF's ERROR as a latch group of its
+own. Their characterization is the largest single cost of a fresh build: each cell and corner about
+29 minutes, all twelve together in 30 minutes on 7 parallel ngspice jobs (8 cores).
 
 ## The proofs
 
@@ -123,7 +122,7 @@ circle, an upward import or a module over 500 lines).
 | `secells/paths.py` | where sources and outputs lie (`build/gds/<cell>.gds`, the RC netlists, `lib/`, `reports/`) |
 | `secells/tech/` | the kit: `pdk` (kit paths), `rules` (rule values by name, `R["M1.b"]`, from the KLayout deck's JSON; pitches and site from the tech LEF), `template` (rail width, ties, NWell/pSD edges, device regions, Metal1/Metal2 grid, each from named rules), `corners` (PVT corners, Liberty file names), `lefread`, `libread` (reading LEF and Liberty text) |
 | `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `compose` (the Lab 6 flip-flops: Lab cell layouts placed in one or two rows, second row mirrored, routed in Metal2 stubs and Metal3 tracks), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
-| `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction), `spice` (ngspice runner) |
+| `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction; RC extraction runs in a fixed folder `/tmp/secells-rcx/<cell>` with a fixed environment under `setarch -R`, because Magic's sums follow memory addresses and otherwise change a capacitor's last digit from run to run and checkout to checkout), `spice` (ngspice runner) |
 | `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells; the kit's own QA arrangement of every cell against every cell and the kit cells they compete with), `kitxor` (XOR against every kit cell: any width, eight orientations, layer by layer, slivers under 20 nm ignored) |
 | `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |

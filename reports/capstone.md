@@ -8,24 +8,24 @@ ngspice on our Magic RC-extracted cells and on the kit's schematic netlist, the 
 
 | cell | area (um2) | area ratio | clk->Q rise (ps) | clk->Q fall (ps) | setup (ps) | hold (ps) | average power (uW) | power ratio | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| sec_tsff10_1 | 152.41 | 2.90 | 486 | 391 | no Liberty yet | no Liberty yet | 52.58 | 4.03 | 1711 |
-| sec_tsff6_1 | 137.89 | 2.62 | 472 | 374 | no Liberty yet | no Liberty yet | 48.16 | 3.69 | 1368 |
-| sec_tsff8_1 | 145.15 | 2.76 | 486 | 367 | no Liberty yet | no Liberty yet | 50.32 | 3.85 | 1478 |
-| sec_wpff10_1 | 254.02 | 4.83 | 478 | 359 | no Liberty yet | no Liberty yet | 79.08 | 6.05 | 2873 |
-| sec_wpff6_1 | 224.99 | 4.28 | 478 | 359 | no Liberty yet | no Liberty yet | 72.68 | 5.56 | 2308 |
-| sec_wpff8_1 | 239.50 | 4.55 | 478 | 358 | no Liberty yet | no Liberty yet | 76.01 | 5.82 | 2654 |
+| sec_tsff10_1 | 152.41 | 2.90 | 486 | 391 | 1395 | 39 | 52.58 | 4.03 | 1711 |
+| sec_tsff6_1 | 137.89 | 2.62 | 472 | 374 | 924 | 0 | 48.16 | 3.69 | 1368 |
+| sec_tsff8_1 | 145.15 | 2.76 | 486 | 367 | 1120 | 0 | 50.32 | 3.85 | 1478 |
+| sec_wpff10_1 | 254.02 | 4.83 | 478 | 359 | 1061 | -943 | 79.08 | 6.05 | 2873 |
+| sec_wpff6_1 | 224.99 | 4.28 | 478 | 359 | 609 | -491 | 72.68 | 5.56 | 2308 |
+| sec_wpff8_1 | 239.50 | 4.55 | 478 | 358 | 845 | -707 | 76.01 | 5.82 | 2654 |
 | sg13g2_dfrbp_1 | 52.62 | 1.00 | 193 | 174 | 115 | -32 | 13.06 | 1.00 | 611 |
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | cell | area (um2) | area ratio | clk->Q rise (ps) | clk->Q fall (ps) | setup (ps) | hold (ps) | average power (uW) | power ratio | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| sec_tsff10_1 | 152.41 | 2.90 | 754 | 624 | no Liberty yet | no Liberty yet | 42.32 | 4.05 | 9206 |
-| sec_tsff6_1 | 137.89 | 2.62 | 734 | 594 | no Liberty yet | no Liberty yet | 38.28 | 3.66 | 8186 |
-| sec_tsff8_1 | 145.15 | 2.76 | 758 | 584 | no Liberty yet | no Liberty yet | 39.98 | 3.83 | 8697 |
-| sec_wpff10_1 | 254.02 | 4.83 | 738 | 571 | no Liberty yet | no Liberty yet | 63.40 | 6.07 | 15835 |
-| sec_wpff6_1 | 224.99 | 4.28 | 738 | 572 | no Liberty yet | no Liberty yet | 57.51 | 5.51 | 13791 |
-| sec_wpff8_1 | 239.50 | 4.55 | 737 | 572 | no Liberty yet | no Liberty yet | 59.98 | 5.74 | 14813 |
+| sec_tsff10_1 | 152.41 | 2.90 | 754 | 624 | 2221 | 79 | 42.32 | 4.05 | 9206 |
+| sec_tsff6_1 | 137.89 | 2.62 | 734 | 594 | 1435 | 0 | 38.28 | 3.66 | 8186 |
+| sec_tsff8_1 | 145.15 | 2.76 | 758 | 584 | 1788 | 20 | 39.98 | 3.83 | 8697 |
+| sec_wpff10_1 | 254.02 | 4.83 | 738 | 571 | 1729 | -452 | 63.40 | 6.07 | 15835 |
+| sec_wpff6_1 | 224.99 | 4.28 | 738 | 572 | 1002 | -472 | 57.51 | 5.51 | 13791 |
+| sec_wpff8_1 | 239.50 | 4.55 | 737 | 572 | 1376 | -452 | 59.98 | 5.74 | 14813 |
 | sg13g2_dfrbp_1 | 52.62 | 1.00 | 298 | 272 | 188 | -46 | 10.44 | 1.00 | 2365 |
 
 ## The paper's numbers (0.18 um, 1.8 V, 4.0 ns clock): context, not targets
