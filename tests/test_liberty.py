@@ -33,11 +33,12 @@ def test_committed_liberty_equals_regenerated(regenerated):
 
 
 def test_a_cell_without_liberty_is_in_the_figures_list():
-    """A cell without a Liberty view is not silently left out: the figures list names it."""
+    """A cell without a Liberty view, or without one at some corner, is not silently left out:
+    the figures list names it."""
     from secells.flow import figures
     rows = {r.subject: r for r in figures.views({"name": "views", "bound": "<= 0"})}
     for c in cells.names():
-        assert rows[c].met == (c in CELLS), c
+        assert rows[c].met == (set(cells.liberty_corners(c)) == set(CORNERS)), c
 
 
 def test_every_cell_in_every_library():

@@ -15,7 +15,10 @@ set_clock_groups -logically_exclusive -group clk0 -group clk1
 foreach c {clk0 clk1} {
   set p [get_property [get_clocks $c] period]
   set_input_delay  [expr {$p * $io_pct}] -clock $c -add_delay [get_ports {en rst}]
-  set_output_delay [expr {$p * $io_pct}] -clock $c -add_delay [get_ports {q[*] error}]
+  set_output_delay [expr {$p * $io_pct}] -clock $c -add_delay [get_ports {q[*]}]
+  # error is read at the end of the high phase: a flip-flop's ERROR holds the verdict of the last
+  # rising edge while the clock is high and follows the two copies while it is low
+  set_output_delay [expr {$p * $io_pct}] -clock $c -clock_fall -add_delay [get_ports error]
 }
 # The select is asynchronous to both clocks by design (the mux's enables are sampled on each
 # clock's own falling edge); its Liberty view has no arc from S.

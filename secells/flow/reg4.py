@@ -370,6 +370,7 @@ class Reg4Result:
     access: Access | None = None
     sim: Sim | None = None
     picture: Path | None = None
+    cores: int = 2                     # ORFS's NUM_CORES
 
     @property
     def ours(self) -> list[str]:
@@ -396,7 +397,7 @@ def run(work: Path = WORK, dist: Path | None = None, checks=("drc", "lvs", "sta"
     res = results_dir(work)
     sizes = lef_sizes([pdk.KIT_LEF, dist / "lef" / "secells.lef"])
     r = Reg4Result(work, dist, flow_s, steps, floor(res / "6_final.def", sizes), route_violations(work),
-                   copies(res / "6_final.v"), missing_liberty(dist))
+                   copies(res / "6_final.v"), missing_liberty(dist), cores=cores)
     t = r.seconds
     if "lvs" in checks:
         t0 = time.time()

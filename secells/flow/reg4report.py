@@ -36,7 +36,7 @@ def report(r) -> str:
          f"| die | {f.die[0]:.2f} x {f.die[1]:.2f} um = {f.die[0] * f.die[1]:.1f} um2 |",
          f"| core (rows) | {f.core_area:.1f} um2 |",
          f"| utilization (cell area / core) | {f.cell_area:.1f} um2 / {f.core_area:.1f} um2 = {100 * f.utilization:.1f} % |",
-         f"| flow time (ORFS, synthesis to final GDS, NUM_CORES=2) | {r.flow_seconds:.0f} s wall; steps: "
+         f"| flow time (ORFS, synthesis to final GDS, NUM_CORES={r.cores}) | {r.flow_seconds:.0f} s wall; steps: "
          + ", ".join(f"{k} {v:.0f}" for k, v in r.steps.items() if v >= 1) + " s |",
          f"| detailed-route violations | {r.route_violations} |",
          f"| DRC (run_drc.py --no_density, final GDS) | {r.drc.summary() if r.drc else 'not run'} |",

@@ -8,16 +8,16 @@ output (`build/dist/secells`), given to ORFS unchanged.
 
 | | |
 |---|---|
-| cells (logic, no fillers) | 32: ours sec_ckgate_1 x1, sec_ckmux2_1 x1, sec_wpff10_1 x4; kit sg13g2_buf_1 x7, sg13g2_nand2_1 x2, sg13g2_nand3_1 x2, sg13g2_nor2_1 x8, sg13g2_or4_1 x1, sg13g2_xnor2_1 x2, sg13g2_xor2_1 x4 |
-| fillers and decaps | 210 |
+| cells (logic, no fillers) | 37: ours sec_ckgate_1 x1, sec_ckmux2_1 x1, sec_wpff10_1 x4; kit sg13g2_buf_1 x9, sg13g2_buf_2 x3, sg13g2_nand2_1 x2, sg13g2_nand3_1 x2, sg13g2_nor2_1 x8, sg13g2_or4_1 x1, sg13g2_xnor2_1 x2, sg13g2_xor2_1 x4 |
+| fillers and decaps | 205 |
 | die | 70.08 x 68.04 um = 4768.2 um2 |
 | core (rows) | 3657.8 um2 |
-| utilization (cell area / core) | 1368.1 um2 / 3657.8 um2 = 37.4 % |
-| flow time (ORFS, synthesis to final GDS, NUM_CORES=2) | 195 s wall; steps: 4_1_cts 3, 5_1_grt 4, 5_2_route 18, 6_report 8, 1_2_yosys 1, 6_1_merge 6 s |
+| utilization (cell area / core) | 1411.6 um2 / 3657.8 um2 = 38.6 % |
+| flow time (ORFS, synthesis to final GDS, NUM_CORES=2) | 41 s wall; steps: 4_1_cts 2, 5_1_grt 3, 5_2_route 6, 6_report 1, 6_1_merge 1 s |
 | detailed-route violations | 0 |
 | DRC (run_drc.py --no_density, final GDS) | reg4: DRC clean |
 | LVS (run_lvs.py --run_mode=deep, final GDS vs write_cdl + cell CDLs) | klayout: match (Comparison mode: PASS (netlists match).) |
-| check times | lvs 34 s, sta 0 s, access 0 s, sim 0 s, drc 381 s |
+| check times | lvs 5 s, sta 0 s, access 0 s, sim 0 s, drc 15 s |
 
 ## Double-height cells on matching rails
 
@@ -26,10 +26,10 @@ Each two-row flip-flop's lower row must be an N (R0) row: VSS at its bottom and 
 
 | instance | cell | y (um) | lower row |
 |---|---|---:|---|
-| u_ff0 | sec_wpff10_1 | 18.90 | N |
+| u_ff0 | sec_wpff10_1 | 41.58 | N |
 | u_ff1 | sec_wpff10_1 | 11.34 | N |
-| u_ff2 | sec_wpff10_1 | 34.02 | N |
-| u_ff3 | sec_wpff10_1 | 41.58 | N |
+| u_ff2 | sec_wpff10_1 | 18.90 | N |
+| u_ff3 | sec_wpff10_1 | 26.46 | N |
 
 ## The two data copies
 
@@ -50,27 +50,23 @@ Clocks: clk0 10 ns, clk1 16 ns, logically exclusive (only one passes the mux); p
 sec_ckmux2_1 and sec_ckgate_1 and the CTS buffers; inputs and outputs at 20 % of each clock's period.
 The SPEF is ORFS's one extraction (OpenRCX, typical rules) used at both corners.
 
-**Not timed: sec_ckmux2_1, sec_wpff10_1 have no Liberty view in the dist** (cell.toml `[views] liberty = false`, or not characterized yet). ORFS took them as black boxes (pins only) and OpenSTA links them as black boxes: no path crosses them, so the slacks are n/a where they would be. No clock passes the black-box mux, so the sign-off STA defines both clocks again at `u_ckgate/CLK` (gclk0 10 ns, gclk1 16 ns, each in its source's exclusive group; the mux's insertion delay is left out): the clock gate's enable check is timed on them.
-
 | corner | clock (path group) | worst setup | worst hold | setup into D1/D2 | hold into D1/D2 | gating setup (GATE) |
 |---|---|---:|---:|---:|---:|---:|
-| typ | gclk0 | 7.817 | 2.047 | n/a | n/a | 7.817 |
-| typ | gclk1 | 12.617 | 3.247 | n/a | n/a | 12.617 |
-| slow | gclk0 | 7.718 | 2.063 | n/a | n/a | 7.718 |
-| slow | gclk1 | 12.518 | 3.263 | n/a | n/a | 12.518 |
+| typ | clk0 | 1.906 | 0.888 | 3.098 | 0.888 | 7.924 |
+| typ | clk1 | 4.917 | 0.888 | 4.917 | 0.888 | 12.738 |
+| slow | clk0 | 1.285 | 1.108 | 3.123 | 1.108 | 7.881 |
+| slow | clk1 | 4.994 | 1.108 | 4.994 | 1.108 | 12.706 |
 
-typ: unannotated nets 0, unlinked cells 2 (sec_ckmux2_1, sec_wpff10_1); capture clock path to a flip-flop: not found.
+typ: unannotated nets 0, unlinked cells 0; capture clock path to a flip-flop: u_ckmux/X -> u_ckgate/GCLK -> clkbuf_0_gclk/X -> clkbuf_1_1__f_gclk/X -> u_ff3/CLK.
 
-slow: unannotated nets 0, unlinked cells 2 (sec_ckmux2_1, sec_wpff10_1); capture clock path to a flip-flop: not found.
+slow: unannotated nets 0, unlinked cells 0; capture clock path to a flip-flop: u_ckmux/X -> u_ckgate/GCLK -> clkbuf_0_gclk/X -> clkbuf_1_1__f_gclk/X -> u_ff3/CLK.
 
 ## Power (OpenSTA report_power, default activities: inputs 0.1, clocks at their period)
 
-Without a Liberty view sec_ckmux2_1, sec_wpff10_1 count for nothing here (no internal power, no leakage, no activity through them): a lower bound.
-
 | corner | sequential | combinational | clock | total |
 |---|---:|---:|---:|---:|
-| typ | 0.00 uW | 2.59 uW | 1.85 uW | 4.44 uW |
-| slow | 0.00 uW | 2.06 uW | 1.51 uW | 3.57 uW |
+| typ | 20.38 uW | 7.47 uW | 12.61 uW | 40.46 uW |
+| slow | 16.09 uW | 5.83 uW | 9.92 uW | 31.85 uW |
 
 ## Gate-level simulation (Icarus, `blocks/reg4/tb_reg4.v` on `6_final.v`)
 
@@ -96,7 +92,7 @@ simulation. Result: **PASS 13/13**.
 ## Access points per pin
 
 From the final ODB: the access points the detailed router's pin access generated for each master
-pin, divided by the master's placement patterns in the block. Router summary: #stdCellGenAp = 635, #stdCellValidPlanarAp = 0, #stdCellValidViaAp = 482, #stdCellPinNoAp = 0, #stdCellPinCnt = 102.
+pin, divided by the master's placement patterns in the block. Router summary: #stdCellGenAp = 665, #stdCellValidPlanarAp = 0, #stdCellValidViaAp = 504, #stdCellPinNoAp = 0, #stdCellPinCnt = 112.
 Instance pins with no access point: 0.
 
 | cell | ours/kit | patterns | access points per pin |
@@ -105,6 +101,7 @@ Instance pins with no access point: 0.
 | sec_ckmux2_1 | ours | 1 | A0 6, A1 6, S 3, X 3 |
 | sec_wpff10_1 | ours | 1 | CLK 3, D1 3, D2 3, ERROR 4, Q 6 |
 | sg13g2_buf_1 | kit | 2 | A 27, X 3 |
+| sg13g2_buf_2 | kit | 1 | A 14, X 8 |
 | sg13g2_nand2_1 | kit | 1 | A 33, B 18, Y 5 |
 | sg13g2_nand3_1 | kit | 1 | A 7, B 5, C 7, Y 5 |
 | sg13g2_nor2_1 | kit | 2 | A 34, B 34, Y 5 |

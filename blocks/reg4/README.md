@@ -51,8 +51,9 @@ WORK_HOME=$PWD/build/reg4/orfs NUM_CORES=2` (after `make dist`; `SECELLS_DIST=di
   `DONT_USE` for Yosys/ABC and the resizer (`sec_*`), so nothing else maps onto them.
 * **ERROR.** A flip-flop's ERROR is a latch output: transparent (D1 ^ D2) while its clock is low,
   held while it is high, so after an edge at which the copies disagreed it is high for the whole
-  high phase; the OR passes it to `error`. The Liberty view gives only the transparent D1/D2 ->
-  ERROR arc, so STA times `error` as a combinational path from the data.
+  high phase; the OR passes it to `error`. The Liberty view models ERROR as a latch of its own
+  (enable !CLK, data D1 ^ D2: arcs D1/D2 -> ERROR and CLK -> ERROR), and the SDC reads `error`
+  at the falling edge.
 
 ## Why sec_wpff10_1 (the longest delay element)
 
@@ -60,21 +61,20 @@ The pulse experiment (`reports/pulse.md`) measured the widest pulse on one data 
 wide-pulse flip-flop corrects at every position: W = 1.10 tau, that is 607 / 854 / 1101 ps (typ) and
 986 / 1389 / 1791 ps (slow) for PFF6 / PFF8 / PFF10; wider pulses are detected (ERROR), none is
 silent. The price of a longer delay element is time, not function: the data must settle earlier
-before the edge and ERROR follows the copies later. The cells' provisional numbers (typ, extracted,
-their READMEs; no Liberty yet): setup 0.480 / 0.709 / 0.932 ns, D -> ERROR 1.095 / 1.321 / 1.547 ns,
-CLK -> Q 0.47 ns for all three. This block's budget:
+before the edge and ERROR follows the copies later. From the cells' Liberty (typ, datasheet point
+0.174 ns / 0.039 pF; setup at the fastest slews, `reports/capstone.md`): setup 0.61 / 0.85 / 1.06 ns,
+D -> ERROR 1.24 / 1.46 / 1.69 ns, CLK -> Q 0.83 ns for all three (slow: setup 1.00 / 1.38 / 1.73 ns,
+D -> ERROR 1.93 / 2.30 / 2.67 ns, CLK -> Q 1.23 ns). This block's budget:
 
-* setup: CLK -> Q + next-state logic (a few kit gates, about 0.3 ns) + setup = about 1.7 ns with
-  PFF10 at typ (about 2.8 ns at slow, scaling by the slow/typ tau ratio 1.63) against 10 ns (clk0);
-* ERROR: it must settle within the high phase after the edge (the copies change after CLK -> Q and
-  the logic, then D -> ERROR): about 0.8 + 1.55 = 2.4 ns typ, 3.8 ns slow, against the 5 ns high
-  phase of clk0.
+* setup: CLK -> Q + next-state logic (a few kit gates, about 0.3 ns) + setup = about 2.2 ns with
+  PFF10 at typ (about 3.3 ns at slow) against 10 ns (clk0);
+* ERROR is read at the end of the high phase (the SDC's output delay on `error` is on the falling
+  edge): while the clock is high every ERROR holds the verdict of the rising edge, so the OR and the
+  output buffer have the high phase, less the 20 % output delay.
 
-Both fit with margin, so the widest protection wins: PFF10, at 70 sites against 62 for PFF6 (+13 %
-flip-flop area, 254 against 225 um2). By the same estimate at slow, ERROR needs a high phase of
-about 3.8 / 3.5 / 3.1 ns for PFF10 / PFF8 / PFF6, so a 50 % clock faster than about 7.6 ns would take
-PFF8, faster than about 6.9 ns PFF6. (Estimates from the provisional numbers; the STA of this block
-will give the real ones once the flip-flops have a Liberty view.)
+STA of the routed block confirms both with margin (`reports/reg4.md`: worst setup slack 1.9 ns typ,
+1.3 ns slow, on clk0), so the widest protection wins: PFF10, at 70 sites against 62 for PFF6 (+13 %
+flip-flop area, 254 against 225 um2).
 
 ## Flow decisions
 
@@ -97,17 +97,13 @@ will give the real ones once the flip-flops have a Liberty view.)
   the kit's `run_lvs.py --run_mode=deep` and `run_drc.py --no_density` on ORFS's `6_final.gds`;
   OpenSTA with the kit's Liberty (`$PDK_ROOT`) and ours (the dist), `6_final.v`, the block's own
   SDC and ORFS's `6_final.spef` (one OpenRCX extraction, used at typ and slow).
-* **Cells without a Liberty view** (`sec_ckmux2_1` and the capstone flip-flops today: their
-  `cell.toml` says `[views] liberty = false`): `secells.flow.reg4` hands them to ORFS as black
-  boxes declared from their pins (`SECELLS_BLACKBOXES_V`); OpenROAD places and routes them from
-  the LEF, and DRC, LVS, access points and the simulation cover them as any other cell. STA
-  cannot time through them: OpenSTA links them as black boxes, no path reaches a flip-flop, and
-  no clock passes the mux, so the sign-off STA defines both clocks again at `u_ckgate/CLK`
-  (`reg4.MUX_CLOCKS`; a generated clock would need a path through the mux, and ORFS's CTS refuses
-  two clocks on one net, so this is not in the design's SDC): the clock gate's enable check is
-  timed at both clocks. `tests/test_reg4.py` accepts exactly the cells the library declares
-  without a Liberty and demands the flip-flop paths and the clock path through the mux and the
-  gate as soon as they have one.
+* **Every cell timed.** Our cells all have a Liberty view at typ and slow, so OpenSTA links every
+  instance, both clocks propagate through `sec_ckmux2_1` (A0 -> X, A1 -> X; `S` is asynchronous, a
+  false path) and `sec_ckgate_1` to the flip-flops, and the clock gate's enable is checked at both.
+  `secells.flow.reg4` still hands a cell without a Liberty (cell.toml `[views] liberty = false`) to
+  ORFS as a black box declared from its pins, and then defines both clocks again at the gate's input
+  (`reg4.MUX_CLOCKS`); `tests/test_reg4.py` accepts exactly the cells the library declares without
+  one and demands the flip-flop paths and the clock path through the mux and the gate otherwise.
 
 ## Gate-level simulation
 
