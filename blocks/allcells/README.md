@@ -76,7 +76,7 @@ Known order constraints (see shared notes): DEF/ODB are written **before** `extr
 * the kit's `run_lvs.py --run_mode=deep` matches it against `write_cdl -include_fillers -masters
   {kit CDL, our hand-written CDLs}` of the routed ODB, followed by those subcircuits;
 * OpenSTA with the kit's and our typical Liberty, the routed netlist and the block's SPEF: no unlinked
-  cell, no unannotated net, positive setup and non-negative hold slack (skipped until our Liberty exists);
+  cell (every cell of ours has a Liberty view), no unannotated net, positive setup and non-negative hold slack;
 * the detailed router reports `#stdCellPinNoAp = 0`, every connected instance pin has a preferred
   access point, and every pin of our cells has at least one access point; counts per pin of ours are
   reported beside the kit cells' in `reports/block.md`;
