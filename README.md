@@ -67,13 +67,14 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 
-Every cell has a Liberty view at all three corners (`[views] liberty_corners` in a `cell.toml` may
-name fewer, typ and slow at least; the figures list then names the missing corner). The six capstone
-flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3 subset of the
-kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge, a preamble
-step longer than tau), with the PFF's ERROR as a latch group of its own. Their characterization is
-the largest single cost of a fresh build: each cell and corner about 27-30 minutes wall, all six at
-one corner together in about 30 minutes on 6-7 parallel ngspice jobs (8 cores).
+Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops are
+in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`: the fast corner
+would add as much again to every CI run, which regenerates each committed file; the figures list
+names the missing corner). They are characterized on per-cell table grids (`[char]` in
+`cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint tables, one
+state per arc edge, a preamble step longer than tau), with the PFF's ERROR as a latch group of its
+own. Their characterization is the largest single cost of a fresh build: each cell and corner about
+29 minutes, all twelve together in 30 minutes on 7 parallel ngspice jobs (8 cores).
 
 ## The proofs
 
