@@ -138,3 +138,51 @@ def test_a_grid_cell_tables_are_on_its_grid(tmp_path):
     path.write_text(text)
     (row,) = lb.arcs_at(lb.read(path), "sg13g2_inv_1", DATASHEET_SLEW, DATASHEET_LOAD)
     assert row["cell_rise"] == tab[1][1]
+
+
+def test_step_control_where_the_method_sets_it():
+    """The fast method's arc runs and preambles leave the step to ngspice's error control (max
+    step 50 ps, tightened tolerances); constraint runs keep fixed steps; a leakage run's 20 ns steps
+    are not shortened; the legacy method has no step control at all."""
+    from secells.char import deck
+    from secells.char.bench import Bench
+    from secells.char.settings import CONS_TSTEP, FAST, LEGACY, MAX_STEP, STEP_CONTROL
+    spec = load_cell("sec_dly6_1")
+    b = Bench(spec, CORNERS["typ"], FAST)
+    ev = {"A": [(0.0, 0), (0.5, 1, 0.0966)]}
+    arc = b.inst(ev, {"X": 0.001}, 3.0, tstep=0.005)
+    cons = b.inst(ev, {"X": 0.001}, 3.0, tstep=CONS_TSTEP, fixed_step=True)
+    leak = b.inst(ev, {"X": 0.001}, 100.0, tstep=20)
+    assert (arc.tmax, arc.options) == (MAX_STEP, STEP_CONTROL)
+    assert (cons.tmax, cons.options) == (0.0, "") and (leak.tmax, leak.options) == (0.0, "")
+    text = deck._loop_deck(spec, CORNERS["typ"], [(0, arc)], ["VDD", "VSS", "A", "X"])
+    assert f".option {STEP_CONTROL}" in text and f"tran 5p 3n 0 {MAX_STEP:g}n" in text
+    text = deck._loop_deck(spec, CORNERS["typ"], [(0, cons)], ["VDD", "VSS", "A", "X"])
+    assert "chgtol" not in text and "tran 20p 3n\n" in text
+    old = Bench(spec, CORNERS["typ"], LEGACY).inst(ev, {"X": 0.001}, 3.0)
+    assert (old.tmax, old.options) == (0.0, "")
+
+
+def test_resim_cache_is_keyed_on_the_netlist(tmp_path, monkeypatch):
+    """A re-simulated value is reused for the same netlist and point (the damage suite checks a
+    good and a halved Liberty against one simulation), never for another netlist: a damaged copy
+    (one device resized) is simulated again."""
+    from secells.char import resim
+    runs = []
+
+    def fake_run(spec, corner, insts, tag, **kw):
+        runs.append(spec.netlist)
+        return {f"d{i}": 1e-10 * len(runs) for i in range(len(insts))}
+    monkeypatch.setattr(resim, "run_insts", fake_run)
+    monkeypatch.setattr(resim.arcs_of, "probe_delay", lambda bench, only=None: None)
+    monkeypatch.setattr(resim, "CHAR_DIR", tmp_path / "char")
+    good = load_cell("sec_dly6_1")
+    bad_net = tmp_path / "bad.spice"
+    text = good.netlist.read_text()
+    m = re.search(r"w=([\d.]+)u", text)
+    bad_net.write_text(text[:m.start(1)] + f"{float(m.group(1)) * 2:g}" + text[m.end(1):])
+    bad = load_cell("sec_dly6_1", bad_net)
+    a = resim.simulate(good, "typ", "cell_rise", None, None, None, None)
+    b = resim.simulate(good, "typ", "cell_rise", None, None, None, None)
+    c = resim.simulate(bad, "typ", "cell_rise", None, None, None, None)
+    assert len(runs) == 2 and a == b and c["simulated"] != a["simulated"], (runs, a, b, c)

@@ -8,7 +8,7 @@ module sec_dly8_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.928, 0.992);
+    (A => X) = (0.927, 0.992);
   endspecify
 endmodule
 `endcelldefine

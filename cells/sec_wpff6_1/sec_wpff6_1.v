@@ -23,8 +23,8 @@ module sec_wpff6_1 (D1, D2, CLK, Q, ERROR);
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
     (posedge CLK => (Q +: D1)) = (0.832, 0.596);
-    (D1 => ERROR) = (1.154, 1.173);
-    (D2 => ERROR) = (1.151, 1.238);
+    (D1 => ERROR) = (1.154, 1.172);
+    (D2 => ERROR) = (1.151, 1.237);
     $setuphold(posedge CLK, D1, 0.753, -0.287);
     $setuphold(posedge CLK, D2, 0.753, -0.287);
     $width(posedge CLK, 4.137);

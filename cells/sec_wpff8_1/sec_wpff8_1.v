@@ -23,7 +23,7 @@ module sec_wpff8_1 (D1, D2, CLK, Q, ERROR);
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
     (posedge CLK => (Q +: D1)) = (0.831, 0.597);
-    (D1 => ERROR) = (1.378, 1.397);
+    (D1 => ERROR) = (1.378, 1.396);
     (D2 => ERROR) = (1.375, 1.464);
     $setuphold(posedge CLK, D1, 0.968, -0.502);
     $setuphold(posedge CLK, D2, 0.968, -0.502);

@@ -14,7 +14,7 @@ module sec_xor2c_1 (A, A_N, B, B_N, X);
     (A => X) = (0.339, 0.278);
     (A_N => X) = (0.343, 0.283);
     (B => X) = (0.329, 0.291);
-    (B_N => X) = (0.348, 0.271);
+    (B_N => X) = (0.348, 0.272);
   endspecify
 endmodule
 `endcelldefine

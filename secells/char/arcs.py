@@ -14,15 +14,15 @@ from secells.netlist.logic import Expr
 STOP_TOL, STOP_LOAD, STOP_TOL_LOADED = 1e-4, 0.05, 1e-2
 
 
-def probe_delay(bench):
-    """Longest delay of any arc at a mid table point, to size the time windows (bench.extra:
-    1.5 x that delay).  The legacy method probes with 20 ns windows; the fast one first with
+def probe_delay(bench, only=None):
+    """Longest delay of any arc (or of the arcs `only`) at a mid table point, to size the time
+    windows (bench.extra: 1.5 x that delay).  The legacy method probes with 20 ns windows; the fast one first with
     4 ns and keeps the answer when every delay was measured and 1.5 x the longest fits in
     those 4 ns (the same answer the 20 ns windows give), else probes again with 20 ns."""
     for extra in ((4.0, 20.0) if bench.method.loop else (20.0,)):
         bench.extra = extra
         insts = []
-        for arc in find(bench):
+        for arc in find(bench) if only is None else only:
             for oe_name in ("rise", "fall"):
                 for ins, st, path, rel_edge in arc[oe_name][:1]:
                     inst, _, _ = arc_inst(bench, arc["related"], arc["output"], oe_name, ins, st, path,

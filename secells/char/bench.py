@@ -90,7 +90,7 @@ class Bench:
         if not (use_ic and self.method.reuse_preamble and len(path) > 1):
             return ev, t, None
         key = (json.dumps(path, sort_keys=True), round(settle, 6), tuple(sorted(loads.items())), tstep)
-        pre = (key, Inst(ev, self.shapes, dict(loads), t, tstep=tstep))
+        pre = (key, self.inst(ev, dict(loads), t, tstep=tstep))
         return {p: [(0.0, path[-1][p])] for p in self.cell.inputs}, T_IC, pre
 
     def run(self, insts, tag: str) -> dict:
@@ -111,5 +111,12 @@ class Bench:
                 x.ic = self.states[x.pre[0]]
         return run_insts(self.cell, self.corner, insts, tag, loop=self.method.loop, account=self.account)
 
-    def inst(self, ev, loads, tend, tstep=0.005, pre=None):
-        return Inst(ev, self.shapes, loads, tend, tstep=tstep, pre=pre)
+    def inst(self, ev, loads, tend, tstep=0.005, pre=None, fixed_step=False):
+        """A run with the method's time step: `tstep` (ns) divided by its step_divisor, and its
+        max_step and step control where max_step is the longer (a leakage run's 20 ns stay) unless
+        the run asks for fixed steps."""
+        m = self.method
+        tstep /= m.step_divisor
+        long = m.max_step > tstep and not fixed_step
+        return Inst(ev, self.shapes, loads, tend, tstep=tstep, pre=pre,
+                    tmax=m.max_step if long else 0.0, options=m.step_control if long else "")

@@ -4,7 +4,8 @@
 
 Characterizes the six cells and the kit's sg13g2_dfrbp_1 (the flip-flop stand-in) at one
 corner with both methods (secells.char.settings.LEGACY and FAST) in one run, never from the
-cache, and writes reports/bench.md: ngspice CPU seconds per cell-corner (the kernel's count
+cache, and the six cells also with REFERENCE (fixed steps a fifth of the legacy ones: 1 ps for
+the fastest edges) to say which of the two is the more accurate; writes reports/bench.md: ngspice CPU seconds per cell-corner (the kernel's count
 for each ngspice child, summed: independent of how many jobs run at once), the ratio, ngspice
 processes and transients per table, and the largest difference between the two methods' tables
 (relative for delay, transition, power, pin capacitance and leakage; ps for setup, hold and
@@ -23,13 +24,14 @@ import numpy as np
 from secells.char import deck
 from secells.char.characterize import characterize
 from secells.char.drivers import driver_shapes
-from secells.char.settings import FAST, LEGACY
+from secells.char.settings import FAST, LEGACY, REFERENCE
 from secells.char.spec import default_cells, load_cell
 from secells.netlist.spice import USAGE
 from secells.paths import REPORTS
 from secells.tech.corners import CORNERS
 
 BENCH_CELLS = default_cells() + ["sg13g2_dfrbp_1"]
+NO_REFERENCE = {"sg13g2_dfrbp_1"}     # the reference costs ~5x legacy: the small cells only
 REL = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
@@ -79,12 +81,21 @@ def run(cells=BENCH_CELLS, corner="typ", jobs=4) -> str:
     t0 = time.time()
     driver_shapes(CORNERS[corner])      # shared by both methods
     tune = USAGE.total("tune")[0] + USAGE.total("shapes")[0]
-    work = [(c, m) for c in cells for m in (LEGACY, FAST)]
+    work = [(c, m) for c in cells for m in (LEGACY, FAST)] + \
+        [(c, REFERENCE) for c in cells if c not in NO_REFERENCE]
     with ThreadPoolExecutor(len(work)) as ex:
         res = dict(zip(work, ex.map(lambda cm: characterize(load_cell(cm[0]), corner, use_cache=False,
                                                           method=cm[1]), work)))
     wall = time.time() - t0
     rows, tot, worst = [], {LEGACY.name: 0.0, FAST.name: 0.0}, {}
+    acc = {LEGACY.name: {}, FAST.name: {}}       # quantity -> (largest difference vs reference, where)
+    for c in cells:
+        if (c, REFERENCE) not in res:
+            continue
+        for m in (LEGACY, FAST):
+            for q, (v, where) in compare(res[(c, REFERENCE)], res[(c, m)]).items():
+                if q not in acc[m.name] or v > acc[m.name][q][0]:
+                    acc[m.name][q] = (v, f"{c} {where}")
     for c in cells:
         u = {m.name: USAGE.total(f"{c}/{corner}/{m.name}/") for m in (LEGACY, FAST)}
         nt = n_tables(res[(c, FAST)])
@@ -122,6 +133,14 @@ def run(cells=BENCH_CELLS, corner="typ", jobs=4) -> str:
     for q in sorted(worst):
         v, where = worst[q]
         L.append(f"| {q} | {v:.2f} ps | {where} |" if "ps" in q else f"| {q} | {v * 100:.3f} % | {where} |")
+    L += ["", f"Against the reference ({REFERENCE.name}: the fast method's procedure at fixed steps a fifth of "
+          f"the legacy ones, on {', '.join(c for c in cells if c not in NO_REFERENCE)}): the largest difference "
+          "per quantity of each method (relative unless in ps); the smaller is the more accurate.", "",
+          "| quantity | legacy | fast | fast: where |", "|---|---|---|---|"]
+    for q in sorted(acc[FAST.name]):
+        lv, fv = acc[LEGACY.name].get(q, (float("nan"), ""))[0], acc[FAST.name][q]
+        fmt = (lambda v: f"{v:.2f} ps") if "ps" in q else (lambda v: f"{v * 100:.3f} %")
+        L.append(f"| {q} | {fmt(lv)} | {fmt(fv[0])} | {fv[1]} |")
     L += ["", "CPU s by step, all cells (legacy / fast):", "",
           "| step | legacy | fast | ratio |", "|---|---|---|---|"]
     for ph in phases:
@@ -136,8 +155,10 @@ def run(cells=BENCH_CELLS, corner="typ", jobs=4) -> str:
 
 
 def _describe(m) -> str:
+    step = (f"ngspice's error control up to {m.max_step * 1000:g} ps steps ({m.step_control}), "
+            "constraint runs at fixed steps" if m.max_step else "fixed steps of 5-25 ps")
     return (f"loop={m.loop or 'off (one process per point)'}, dc_start={m.dc_start}, "
-            f"reuse_preamble={m.reuse_preamble}, fitted_windows={m.fitted_windows}, search={m.search}")
+            f"reuse_preamble={m.reuse_preamble}, fitted_windows={m.fitted_windows}, search={m.search}, {step}")
 
 
 def main(argv=None):

@@ -42,6 +42,7 @@ from secells.char.deck import FAILURES, log, write_atomic
 from secells.char.settings import CHAR_DIR, DEFAULT_METHOD, SETTINGS, Method
 from secells.char.spec import CellSpec, is_kit, load_cell
 from secells.netlist.pex import canonical_netlist
+from secells.netlist.spice import USAGE
 from secells.tech.corners import CORNERS, Corner
 
 
@@ -107,5 +108,6 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True,
     res["key"] = key
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, json.dumps(res, indent=1, default=float))
-    log(f"done {spec.name} {corner}: {res['timings']}")
+    log(f"done {spec.name} {corner}: {res['timings']} wall s; ngspice CPU "
+        f"{USAGE.total(f'{spec.name}/{corner}/{method.name}/')[0]:.0f} s")
     return res

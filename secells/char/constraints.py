@@ -127,7 +127,9 @@ def _constraint_inst(bench, case, param, s_d, s_c, i):
     else:
         bench.pin_events(ev, clk, tc, cap_edge, s_c)
         bench.pin_events(ev, d, td, d_edge, s_d)
-    inst = bench.inst(ev, loads, tend, tstep=CONS_TSTEP, pre=pre)
+    # fixed steps: these runs only time crossings, and under the step control a flip-flop's cost
+    # 1.6x as much (sec_tsff6_1 typ: the same tables but one point a grid step apart)
+    inst = bench.inst(ev, loads, tend, tstep=CONS_TSTEP, pre=pre, fixed_step=True)
     edges = {d: (td, d_edge), clk: (tc, cap_edge)}
     _add_check(bench, inst, case, i, [(p, *edges[p]) for p, _ in case["good"]], tend,
                     t_first=min(td, tc))
@@ -247,7 +249,7 @@ def measure(bench):
         bench.pin_events(ev, clk, t1, hi, s)
         bench.pin_events(ev, clk, t1 + w, 1 - hi, s)
         tend = t1 + w + bench.full(s) + 2.5
-        inst = bench.inst(ev, loads, tend, tstep=CONS_TSTEP, pre=pre)
+        inst = bench.inst(ev, loads, tend, tstep=CONS_TSTEP, pre=pre, fixed_step=True)
         inst.meas.append((f"f{j}", f"FIND v({{{case['out']}}}) AT={tend - 0.02:.6g}n"))
         V = bench.vdd
         e1, e2 = ("RISE", "FALL") if hi else ("FALL", "RISE")

@@ -42,7 +42,9 @@ class Inst:
     loads: dict             # output -> pF
     tend: float
     meas: list = field(default_factory=list)   # (name, template) ; {p} -> node of pin p, {vdd}
-    tstep: float = 0.005    # ns; ngspice's max step is tstep: 5 ps for fast edges
+    tstep: float = 0.005    # ns; ngspice's first step, and its largest unless tmax is set
+    tmax: float = 0.0       # ns; the largest step (0: tstep), with `options` for the step control
+    options: str = ""       # ngspice .option line (Method.step_control)
     ic: tuple = ()          # ((node, V), ...): the state a preamble left (copy 0's node names)
     pre: tuple | None = None   # (key, Inst): the preamble run whose final state is `ic`
     stop: tuple | None = None  # (t_min ns, pin, ">"|"<", V): end the run early (loop decks only)
@@ -102,6 +104,8 @@ def _circuit(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], port
     L = [f"* secells characterization deck: {cell.name} {corner.name}",
          spice.corner_header(corner).rstrip(),
          f".include {cell.netlist}"]
+    if insts[0][1].options:
+        L.append(f".option {insts[0][1].options}")
     if cell.netlist != pdk.KIT_SPICE:
         L.append(f".include {pdk.KIT_SPICE}")
     L.append(f"Vddd vddd 0 {vdd:g}")
@@ -134,7 +138,7 @@ def _deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], tend: f
     for i, ins in insts:
         for name, tmpl in ins.meas:
             L.append(f".meas tran {name} " + tmpl.format(V=corner.vdd, **_names(cell, i)))
-    L.append(f".tran {tstep * 1000:.3g}p {tend:.6g}n")
+    L.append(f".tran {tstep * 1000:.3g}p {tend:.6g}n" + _tmax(max(x.tmax for _, x in insts)))
     L.append(".end")
     return "\n".join(L) + "\n"
 
@@ -160,7 +164,7 @@ def _loop_deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], po
             t_min, pin, cmp, val = ins.stop
             L.append(f"stop when time > {t_min:.6g}n when time < {ins.tend - 0.2:.6g}n "
                      f"when v({nm[pin]}) {cmp} {val:.6g}")
-        L.append(f"tran {ins.tstep * 1000:.3g}p {ins.tend:.6g}n")
+        L.append(f"tran {ins.tstep * 1000:.3g}p {ins.tend:.6g}n" + _tmax(ins.tmax))
         for name, tmpl in ins.meas:
             L.append(f"meas tran {name} " + tmpl.format(V=corner.vdd, **nm))
         if ins.stop:
@@ -171,6 +175,10 @@ def _loop_deck(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], po
         L.append("destroy all")
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def _tmax(tmax: float) -> str:
+    return f" 0 {tmax:.6g}n" if tmax else ""
 
 
 def _mono(pts):
@@ -193,7 +201,7 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
     the union of their small time steps on every copy.
     loop = n: up to n instances run one after another in one process (_loop_deck); the
     instances are spread over at least as many decks as there are parallel jobs; a deck
-    holds instances of one initial state (`Inst.ic`) only.
+    holds instances of one initial state (`Inst.ic`) and one option line only.
     states: a dict to receive each instance's final node voltages (index -> ((node, V), ...)).
     account: the prefix under which spice.USAGE sums the runs' CPU (default cell/corner)."""
     ports = spice.subckt_ports(cell.netlist, cell.name)
@@ -206,7 +214,7 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
         size = max(1, min(loop, max(-(-len(idx) // JOBS), min(len(idx), 8))))
         groups = {}
         for x in idx:
-            groups.setdefault(x[1].ic, []).append(x)
+            groups.setdefault((x[1].ic, x[1].options), []).append(x)
         for g in groups.values():
             n = -(-len(g) // size)
             chunks += [g[k * len(g) // n:(k + 1) * len(g) // n] for k in range(n)]
@@ -224,7 +232,8 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
                 # the second try of a run alone, at half the time step.  Seen: sec_wpff10_1 at slow,
                 # a preamble (tstep 10 ps, end 35.2 ns) stops with "timestep too small" exactly at
                 # its end time, alone as in the loop, for every end time past 34.5 ns; at 5 ps it ends
-                return _loop_deck(cell, corner, [(i, replace(x, tstep=x.tstep / 2)) for i, x in chunk],
+                return _loop_deck(cell, corner, [(i, replace(x, tstep=x.tstep / 2, tmax=x.tmax / 2))
+                                                 for i, x in chunk],
                                   ports, dump=states is not None)
             if looped or alone:
                 return _loop_deck(cell, corner, chunk, ports, dump=states is not None)

@@ -11,6 +11,8 @@ table point.  The test suite requires agreement within 10 %.
 from __future__ import annotations
 
 import argparse
+import hashlib
+import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,8 +21,8 @@ import numpy as np
 
 from secells.char import arcs as arcs_of
 from secells.char.bench import Bench
-from secells.char.deck import run_insts
-from secells.char.settings import LEGACY
+from secells.char.deck import run_insts, write_atomic
+from secells.char.settings import CHAR_DIR, RESIM
 from secells.char.spec import is_kit, load_cell
 from secells.tech import libread as lb
 from secells.tech import pdk
@@ -56,37 +58,56 @@ def check(cell: str, corner: str = "typ", lib: Path | None = None, table: str = 
           related: str | None = None, output: str | None = None) -> Check:
     lib = Path(lib or (pdk_lib(cell, corner)))
     spec = load_cell(cell, netlist)
-    k = Bench(spec, CORNERS[corner], LEGACY)     # a whole preamble, one process per point
-    parsed = lb.read(lib)
     # Nothing is read from the Liberty under test but the table checked.  The input is the kit
     # driver's waveform replayed as a PWL source (bench.shapes) into the cell's netlist, so the
     # input capacitance the arc sees is the netlist's own (its extracted gates); the Liberty's
     # rise/fall_capacitance, read here before, never reached the bench.
-    arcs_of.probe_delay(k)     # the same time windows as the characterizer
+    s = simulate(spec, corner, table, slew_index, load_index, related, output)
+    ref = lb.timing_table(lb.read(lib), cell, s["output"], s["related"], table, s["type"])
+    if ref is None:
+        raise ValueError(f"{lib}: {cell} has no {table} for {s['related']}->{s['output']}")
+    return Check(cell, corner, f"{s['related']}->{s['output']} {s['type']}", table, s["slew"], s["load"],
+                 s["simulated"], float(ref[s["slew_index"], s["load_index"]]))
+
+
+def simulate(spec, corner: str, table: str, slew_index: int | None, load_index: int | None,
+             related: str | None, output: str | None) -> dict:
+    """The arc's delay or transition at one table point, simulated alone.  Kept in build/char/resim
+    under the netlist, the settings and the point: the damage suite checks the same arc against a
+    good and a damaged Liberty, which differ in the number read, not in the simulation."""
+    from secells.char.characterize import cache_key
+    key = hashlib.sha1(json.dumps([cache_key(spec, CORNERS[corner], RESIM), table, slew_index, load_index,
+                                   related, output]).encode()).hexdigest()[:16]
+    path = CHAR_DIR / "resim" / spec.name / f"{corner}_{key}.json"
+    if path.exists():
+        return json.loads(path.read_text())
+    k = Bench(spec, CORNERS[corner], RESIM)     # a whole preamble, one process per point
     oe_name = "rise" if "rise" in table else "fall"
     arcs = [a for a in arcs_of.find(k) if a[oe_name]
             and (related is None or a["related"] == related) and (output is None or a["output"] == output)]
     if not arcs:
-        raise ValueError(f"{cell}: no arc with a {oe_name} output edge")
+        raise ValueError(f"{spec.name}: no arc with a {oe_name} output edge")
     arc = arcs[0]
+    # time windows sized as the characterizer sizes them, on this arc's own delay (the
+    # characterizer's longest arc may be another: a window only has to hold the edge measured)
+    arcs_of.probe_delay(k, [arc])
     g = k.cell.grid          # default: the middle of the cell's table (index 3 of the kit's seven)
     slew_index = len(g.slew) // 2 if slew_index is None else slew_index
     load_index = len(g.load) // 2 if load_index is None else load_index
     slew, load = g.slew[slew_index], g.load[load_index]
-    ref = lb.timing_table(parsed, cell, arc["output"], arc["related"], table, arc["type"])
-    if ref is None:
-        raise ValueError(f"{lib}: {cell} has no {table} for {arc['related']}->{arc['output']}")
     insts = []
-    for ci, (ins, st, path, rel_edge) in enumerate(arc[oe_name]):
-        inst, ts, tend = arcs_of.arc_inst(k, arc["related"], arc["output"], oe_name, ins, st, path, rel_edge,
+    for ci, (ins, st, path_, rel_edge) in enumerate(arc[oe_name]):
+        inst, ts, tend = arcs_of.arc_inst(k, arc["related"], arc["output"], oe_name, ins, st, path_, rel_edge,
                                          slew, load, ci)
         insts.append(inst)
     m = run_insts(spec, CORNERS[corner], insts, f"resim_{table}_{slew_index}_{load_index}")
-    key = "d" if table.startswith("cell_") else "s"
-    vals = [m.get(f"{key}{ci}", np.nan) * 1e9 for ci in range(len(insts))]
-    sim = float(np.nanmax(vals))
-    return Check(cell, corner, f"{arc['related']}->{arc['output']} {arc['type']}", table, slew, load,
-                 sim, float(ref[slew_index, load_index]))
+    v = "d" if table.startswith("cell_") else "s"
+    vals = [m.get(f"{v}{ci}", np.nan) * 1e9 for ci in range(len(insts))]
+    out = {"related": arc["related"], "output": arc["output"], "type": arc["type"], "slew": slew, "load": load,
+           "slew_index": slew_index, "load_index": load_index, "simulated": float(np.nanmax(vals))}
+    if np.isfinite(out["simulated"]):
+        write_atomic(path, json.dumps(out))
+    return out
 
 
 def pdk_lib(cell: str, corner: str) -> Path:

@@ -49,15 +49,39 @@ class Method:
     search: str = "bisect"     # "bisect" | "secant" (same grid, fewer runs)
     reuse_preamble: bool = False   # one preamble run per state, its node voltages start the points
     stop_early: bool = False   # an arc run ends when its input and output have settled
+    # ns: ngspice's largest time step (0: each run's tstep, 5-25 ps), with step_control's options
+    max_step: float = 0.0
+    step_control: str = ""
+    step_divisor: float = 1.0  # every run's tstep divided by this (the accuracy reference)
 
     def key(self) -> dict:
         return asdict(self)
 
 
+# With max_step the step follows ngspice's local truncation-error control.  Its charge tolerance
+# must be below the charge a cell's node holds: the default chgtol (1e-14 C, 10 fF at 1 V) is more
+# than most internal nodes ever carry, so the control would never shorten a step on them and edges
+# would be sampled 50 ps apart (transitions 51 % off); trtol 1 (default 7) takes the error estimate
+# as it is.  Against runs at a fifth of the fixed steps (REFERENCE) on sec_tglat_1 and sec_xor2c_1 at
+# typ: largest delay error 0.15 % (fixed steps 0.55 %), transition 0.58 % (1.82 %), power 0.35 %
+# (0.88 %), setup/hold 0 ps (14.5 ps), at 25-40 % less CPU.  1e-16 misses setup/hold by 14.5 ps;
+# 1e-18 costs 20 % more for the same tables.
+STEP_CONTROL = "chgtol=1e-17 trtol=1"
+MAX_STEP = 0.05
+
 LEGACY = Method("legacy")
 FAST = Method("fast", loop=40, dc_start=True, fitted_windows=True, search="secant",
-              reuse_preamble=True, stop_early=True)
-METHODS = {m.name: m for m in (LEGACY, FAST)}
+              reuse_preamble=True, stop_early=True, max_step=MAX_STEP, step_control=STEP_CONTROL)
+# the previous fast method: every run at fixed steps of 5-25 ps
+FIXED_STEP = Method("fixed-step", loop=40, dc_start=True, fitted_windows=True, search="secant",
+                    reuse_preamble=True, stop_early=True)
+# the accuracy reference: FIXED_STEP at a fifth of its time steps (1 ps for the fastest edges)
+REFERENCE = Method("reference", loop=40, dc_start=True, fitted_windows=True, search="secant",
+                   reuse_preamble=True, stop_early=True, step_divisor=5.0)
+# secells.char.resim's independent re-simulation: the legacy procedure (each point alone in a
+# fresh process, its whole preamble simulated) with the fast method's step control
+RESIM = Method("resim", max_step=MAX_STEP, step_control=STEP_CONTROL)
+METHODS = {m.name: m for m in (LEGACY, FAST, FIXED_STEP, REFERENCE, RESIM)}
 DEFAULT_METHOD = FAST
 
 CHAR_DIR = BUILD / "char"          # caches and ngspice run folders

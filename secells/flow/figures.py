@@ -200,6 +200,18 @@ def calibration(fig: dict) -> list[Row]:
     return rows
 
 
+def bench_ratio(fig: dict) -> list[Row]:
+    """Legacy / fast characterization CPU over the benchmark set (reports/bench.md, `make bench`)."""
+    path = REPORTS / "bench.md"
+    if not path.exists():
+        raise FigureError(f"{path} is missing: run `make bench`")
+    m = re.search(r"^\| \*\*all\*\* \| \| \*\*(\d+)\*\* \| \*\*(\d+)\*\* \| \*\*([\d.]+)\*\*", path.read_text(), re.M)
+    if not m:
+        raise FigureError(f"{path}: no 'all' row with the CPU ratio")
+    return [Row(fig["name"], "legacy / fast CPU, benchmark set", float(m.group(3)), fig["bound"], "x",
+                f"{m.group(1)} / {m.group(2)} CPU s")]
+
+
 def ci_minutes(fig: dict) -> list[Row]:
     if not CI_SESSION.exists():
         raise FigureError(f"{CI_SESSION} is missing: it is written at the end of `make test`")
@@ -271,7 +283,8 @@ def views(fig: dict) -> list[Row]:
 
 
 MEASURES = {f.__name__: f for f in (views, delay_vs_kit, area_vs_kit, leakage_vs_kit, energy_vs_kit, pin_access,
-                                    calibration, ci_minutes, glitch_proof, pulse_silent, pulse_width, area_vs)}
+                                    calibration, bench_ratio, ci_minutes, glitch_proof, pulse_silent, pulse_width,
+                                    area_vs)}
 
 
 # ------------------------------------------------------------------ the list

@@ -176,9 +176,21 @@ enclosure and Mn.b clearance from any internal Metal2.
   counted exactly), constraint windows fitted to each offset and a secant/galloping search that
   ends on the bisection's grid point. The two shortcuts that can move a number (`.ic`, stop) are
   checked per configuration against the run without them and dropped where they differ (the xor's
-  floating stack nodes, the flip-flop's falling outputs). `make bench` (`python3 -m
-  secells.char.benchmark`) runs both on the six cells and `sg13g2_dfrbp_1` and writes
-  `reports/bench.md`: CPU per cell-corner, ratio, runs per table, largest table difference.
+  floating stack nodes, the flip-flop's falling outputs). FAST's arc, pin-capacitance, leakage and
+  preamble runs leave the time step to ngspice's truncation-error control (steps up to 50 ps,
+  `chgtol=1e-17 trtol=1`: the default charge tolerance is larger than an internal node's charge and
+  would let edges be sampled 50 ps apart) instead of fixed 5-25 ps steps: fewer time points where
+  nothing moves, more where an edge is, and closer to a run at a fifth of the fixed steps than the
+  fixed steps are; constraint runs, which only time crossings, keep fixed 20 ps steps (a flip-flop's
+  cost 1.6x under the error control). `make bench` (`python3 -m secells.char.benchmark`) runs both
+  on the six cells and `sg13g2_dfrbp_1`, and a reference (fixed steps a fifth of the legacy ones) on
+  the six cells, and writes `reports/bench.md`: CPU per cell-corner, ratio, runs per table, largest
+  table difference, and each method's largest difference from the reference.
+- `secells.char.resim` (one arc against its Liberty table; CI's 10 % check and the damage suite's
+  halved delay) keeps the legacy procedure (its own process, the whole preamble) with FAST's step
+  control, sizes its windows on the arc it checks, and keeps the simulated value in
+  `build/char/resim` under the netlist and the point, so the good and the damaged Liberty are checked
+  against one simulation.
 - Conventions: a state-dependent input capacitance is booked at its largest state (every reachable
   state is measured; `*_capacitance_range` gives both ends), so the nominal never under-states the
   load in the state timing uses (sec_tglat_1's D: open latch). Minimum pulse width is at least

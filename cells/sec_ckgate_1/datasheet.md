@@ -24,7 +24,7 @@ Kit counterpart: `sg13g2_lgcp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 |---|---|---|---|---|---|
 | GCLK | output | - | - | 6 | 6 |
 | GATE | input | 9.28 | 2.30 | 4 | 1 |
-| CLK | input | 10.68 | 4.94 | 2 | 1 |
+| CLK | input | 10.67 | 4.94 | 2 | 1 |
 
 ## Timing and power (typ)
 

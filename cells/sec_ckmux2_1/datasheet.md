@@ -22,8 +22,8 @@ Kit counterpart: `sg13g2_mux2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 | pin | direction | cap (fF) | kit cap (fF) | Via1 access points | kit access points |
 |---|---|---|---|---|---|
 | X | output | - | - | 3 | 2 |
-| A0 | input | 13.77 | 2.78 | 2 | 1 |
-| A1 | input | 13.92 | 2.88 | 2 | 2 |
+| A0 | input | 13.75 | 2.78 | 2 | 1 |
+| A1 | input | 13.91 | 2.88 | 2 | 2 |
 | S | input | 4.89 | 5.05 | 2 | 1 |
 
 ## Timing and power (typ)

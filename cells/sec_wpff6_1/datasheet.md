@@ -26,18 +26,18 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 |---|---|---|---|---|---|
 | Q | output | - | - | 6 | 3 |
 | ERROR | output | - | - | 3 | - |
-| D1 | input | 12.87 | - | 5 | - |
+| D1 | input | 12.86 | - | 5 | - |
 | D2 | input | 12.89 | - | 5 | - |
-| CLK | input | 4.26 | 2.80 | 2 | 1 |
+| CLK | input | 4.25 | 2.80 | 2 | 1 |
 
 ## Timing and power (typ)
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 832.4 | 596.0 | 502.2 | 286.3 | 92.6 | 92.6 |
-| ours: D1->ERROR combinational | 1154.4 | 1172.5 | 366.0 | 241.7 | 73.4 | 73.4 |
-| ours: D2->ERROR combinational | 1151.1 | 1237.9 | 350.9 | 263.6 | 84.5 | 84.5 |
-| ours: CLK->ERROR falling_edge | 841.0 | 769.9 | 350.9 | 265.0 | 101.3 | 101.3 |
+| ours: CLK->Q rising_edge | 832.1 | 595.8 | 502.1 | 286.3 | 92.6 | 92.6 |
+| ours: D1->ERROR combinational | 1153.9 | 1172.0 | 366.0 | 242.0 | 73.4 | 73.4 |
+| ours: D2->ERROR combinational | 1150.6 | 1237.5 | 351.4 | 263.8 | 84.4 | 84.4 |
+| ours: CLK->ERROR falling_edge | 840.8 | 769.8 | 351.4 | 265.2 | 101.3 | 101.3 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |

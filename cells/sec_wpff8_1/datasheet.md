@@ -26,18 +26,18 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 |---|---|---|---|---|---|
 | Q | output | - | - | 6 | 3 |
 | ERROR | output | - | - | 3 | - |
-| D1 | input | 13.07 | - | 5 | - |
-| D2 | input | 13.10 | - | 5 | - |
-| CLK | input | 4.26 | 2.80 | 2 | 1 |
+| D1 | input | 13.06 | - | 5 | - |
+| D2 | input | 13.09 | - | 5 | - |
+| CLK | input | 4.25 | 2.80 | 2 | 1 |
 
 ## Timing and power (typ)
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 831.0 | 597.3 | 502.2 | 286.3 | 92.6 | 92.6 |
-| ours: D1->ERROR combinational | 1378.3 | 1396.7 | 365.9 | 241.8 | 80.6 | 80.6 |
-| ours: D2->ERROR combinational | 1375.4 | 1464.4 | 350.9 | 263.9 | 91.8 | 91.8 |
-| ours: CLK->ERROR falling_edge | 841.0 | 770.0 | 350.9 | 265.0 | 101.3 | 101.3 |
+| ours: CLK->Q rising_edge | 830.8 | 597.1 | 502.1 | 286.3 | 92.6 | 92.6 |
+| ours: D1->ERROR combinational | 1377.7 | 1396.1 | 366.2 | 241.9 | 80.5 | 80.5 |
+| ours: D2->ERROR combinational | 1374.7 | 1463.8 | 351.3 | 264.1 | 91.7 | 91.7 |
+| ours: CLK->ERROR falling_edge | 840.8 | 769.9 | 351.4 | 265.2 | 101.4 | 101.4 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |
