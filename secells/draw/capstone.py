@@ -2,6 +2,8 @@
 flip-flop (paper Fig. 4) and the wide-pulse-detecting flip-flop (paper Fig. 6/7)."""
 from __future__ import annotations
 
+import itertools
+
 from secells.draw.layout import Cell, Rect
 from secells.draw.compose import H, T, Inst, Part, clock_buffer, compose, from_cell, latch_core, place_rows
 from secells.draw.router import END, M2W, MIN_LEN, _NoTrack
@@ -49,7 +51,6 @@ SHIFTS = [(), (0.0, T.site_width), (T.site_width, 0.0), (0.0, 2 * T.site_width),
 def _arrangements(make, fixed: list[list[str]], floating: list[str]):
     """Row contents: `fixed` parts stay in their row, each `floating` part goes to the end of
     either row (in the order given).  Yields (rows of Insts, shift) for every choice and offset."""
-    import itertools
     for choice in itertools.product(range(len(fixed)), repeat=len(floating)):
         for shift in SHIFTS:
             order = [list(r) for r in fixed]
@@ -64,43 +65,69 @@ def _arrangements(make, fixed: list[list[str]], floating: list[str]):
             yield rows, shift
 
 
-def _best(name, candidates, nets, pins, prefer):
-    """The narrowest row arrangement that routes: candidates sorted by their packed width,
-    routed in that order, the first that routes wins.  Offsets matter: two latch cores stacked
-    with their clock pads nearly on one x cannot take both clock phases past each other."""
+def _best(name, candidates, nets, pins, middle=("c", "cn")):
+    """The smallest row arrangement that routes: candidates sorted by their packed area (width
+    times rows), routed in that order, the first that routes wins.  Offsets matter: two latch
+    cores stacked with their clock pads nearly on one x cannot take both clock phases past each other.
+    The `middle` nets (the clock phases, which reach every latch) take the track nearest the cell's
+    middle (a double-height cell's VDD rail), where the latch cores' clock pads are."""
     sized = []
     for k, (rows, shift) in enumerate(candidates):
-        sized.append((place_rows(rows, shift), k, rows, shift))
+        sized.append((place_rows(rows, shift) * len(rows), k, rows, shift))
     sized.sort(key=lambda t: (t[0], t[1]))
     err = None
-    for width, _, rows, shift in sized:
+    for area, _, rows, shift in sized:
         try:
-            return compose(name, rows, nets, pins, prefer, shift)
+            return compose(name, rows, nets, pins, {n: len(rows) * H / 2 for n in middle}, shift)
         except _NoTrack as e:
             err = e
     raise err
+
+
+# The duplication flip-flop of the paper's Fig. 1 from its masters on, which the time-shifted
+# flip-flop (Fig. 4) shares: masters L1, L2, C-element C1, slaves S1, S2, C-element C2, clock buffer.
+FIG1_NETS = ["n1", "n2", "n3", "s1", "s2"]
+FIG1_PINS = {"CLK": ("input", "CK", "CLK"), "Q": ("output", "C2", "Y")}
+
+
+def _fig1_insts(l1_d: str, l2_d: str, l2_is_pin: bool) -> dict[str, Inst]:
+    """L1 takes l1_d (always a cell pin), L2 takes l2_d (a cell pin too when l2_is_pin)."""
+    core, celem = latch_core(), _lab_part("sec_celem_1")
+    return dict(
+        L1=Inst("L1", core, {"D": l1_d, "Q": "n1", **MASTER}, track_pins=("D",)),
+        L2=Inst("L2", core, {"D": l2_d, "Q": "n2", **MASTER}, track_pins=("D",) if l2_is_pin else ()),
+        C1=Inst("C1", celem, {"A": "n1", "B": "n2", "Y": "n3"}),
+        S1=Inst("S1", core, {"D": "n3", "Q": "s1", **SLAVE}),
+        S2=Inst("S2", core, {"D": "n3", "Q": "s2", **SLAVE}),
+        C2=Inst("C2", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
+        CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
+    )
 
 
 def build_tsff(name: str, n: int, bypass_delay: bool = False) -> Cell:
     """Time-shifted-output flip-flop (paper Fig. 4), delay element of n inverters.  bypass_delay: the
     planted fault of Lab 6 (the delayed master takes D directly; the delay element dangles)."""
     def insts():
-        core, celem = latch_core(), _lab_part("sec_celem_1")
-        return dict(
-            dly=Inst("dly", _delay_part(n), {"A": "D", "X": "dd"}),
-            L1=Inst("L1", core, {"D": "D", "Q": "n1", **MASTER}, track_pins=("D",)),
-            L2=Inst("L2", core, {"D": "D" if bypass_delay else "dd", "Q": "n2", **MASTER}),
-            C1=Inst("C1", celem, {"A": "n1", "B": "n2", "Y": "n3"}),
-            S1=Inst("S1", core, {"D": "n3", "Q": "s1", **SLAVE}),
-            S2=Inst("S2", core, {"D": "n3", "Q": "s2", **SLAVE}),
-            C2=Inst("C2", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
-            CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
-        )
+        return dict(dly=Inst("dly", _delay_part(n), {"A": "D", "X": "dd"}),
+                    **_fig1_insts("D", "D" if bypass_delay else "dd", l2_is_pin=False))
 
-    nets = ["c", "cn", "D", "n1", "n2", "n3", "s1", "s2"] + ([] if bypass_delay else ["dd"])
-    pins = {"D": ("input", "L1", "D"), "CLK": ("input", "CK", "CLK"), "Q": ("output", "C2", "Y")}
+    nets = ["c", "cn", "D"] + FIG1_NETS + ([] if bypass_delay else ["dd"])
+    pins = {"D": ("input", "L1", "D"), **FIG1_PINS}
     cands = _arrangements(insts, [["dly", "L2"], ["L1"]], ["C1", "S1", "S2", "C2", "CK"])
-    return _best(name, cands, nets, pins, {"c": H, "cn": H})
+    return _best(name, cands, nets, pins)
+
+
+def build_dualff(name: str) -> Cell:
+    """The duplication flip-flop (paper Fig. 1): the two copies of the data D1, D2 into masters L1
+    and L2; the time-shifted flip-flop without its delay element."""
+    def insts():
+        return _fig1_insts("D1", "D2", l2_is_pin=True)
+
+    pins = {"D1": ("input", "L1", "D"), "D2": ("input", "L2", "D"), **FIG1_PINS}
+    # two rows (a master in each), or one row with each C-element between the latches that feed it
+    cands = itertools.chain(_arrangements(insts, [["L1"], ["L2"]], ["C1", "S1", "S2", "C2", "CK"]),
+                            _arrangements(insts, [["L1", "C1", "L2"]], ["S1", "C2", "S2", "CK"]))
+    return _best(name, cands, ["c", "cn"] + FIG1_NETS, pins)
 
 
 def build_wpff(name: str, n: int, bypass_delay: bool = False) -> Cell:
@@ -131,4 +158,4 @@ def build_wpff(name: str, n: int, bypass_delay: bool = False) -> Cell:
             "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
     cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]],
                           ["S1", "S2", "X", "C3", "CK"])
-    return _best(name, cands, nets, pins, {"c": H, "cn": H})
+    return _best(name, cands, nets, pins)
