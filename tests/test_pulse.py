@@ -1,6 +1,7 @@
 """The paper's pulse experiment on the extracted capstone flip-flops at typ and slow
 (secells/char/pulse.py, reports/pulse.md): no silent point in a PFF, every pulse narrower than tau
-corrected, wide pulses over the edge and a stuck D1 detected; the TFF shows its silent region."""
+corrected, wide pulses over the edge and a stuck D1 detected; the TFF shows its silent region; the
+dual FF corrects a pulse on one copy whatever its width."""
 import pytest
 
 from secells.char import pulse
@@ -45,6 +46,26 @@ def test_tff_shows_the_silent_region(sweeps):
         if s.cell.startswith("sec_tsff"):
             assert any(p.w > s.tau for p in s.silent), (s.cell, s.corner)
             assert not any(p.w < s.tau for p in s.silent), (s.cell, s.corner)
+
+
+def dual_ffs(sweeps):
+    """Two data copies and no ERROR: the duplication flip-flop (paper Fig. 1)."""
+    return [s for s in sweeps if "D2" in pulse.roles(s.cell) and "ERROR" not in pulse.roles(s.cell)]
+
+
+def test_dual_ff_corrects_one_copy_whatever_the_width(sweeps):
+    """The dual FF has no ERROR: a pulse on D1 alone, D2 at the correct value, is corrected (Q right)
+    at every position, narrow, wider than tau and wider still, and D1 stuck for two cycles too."""
+    duals = dual_ffs(sweeps)
+    assert {s.corner for s in duals} == set(pulse.CORNER_NAMES)
+    for s in duals:
+        assert all(p.error is None for p in s.points), (s.cell, s.corner)
+        assert all(p.cls == "corrected" for p in s.points), \
+            (s.cell, s.corner, [(p.w, p.p, p.v, p.q) for p in s.points if p.cls != "corrected"])
+        widths = {p.w for p in s.points if not p.stuck}
+        assert min(widths) < s.tau < max(widths) and max(widths) >= 2 * s.tau, (s.cell, s.corner, widths)
+        assert {p.p < 0 for p in s.points if not p.stuck} == {True, False}, (s.cell, s.corner)
+        assert s.stuck_corrected, (s.cell, s.corner)
 
 
 def test_committed_report_is_current(sweeps):

@@ -4,12 +4,15 @@ With the data copies at the correct value v, a pulse of width w on D1 only (the 
 input: the pulse is on D) ends at p relative to the clock's rising edge.  Each (w, p) point runs in
 a cycle of its own after a clean recovery cycle; Q and ERROR are read just before the clock falls.
 
-    corrected  Q = v and ERROR low
+    corrected  Q = v and ERROR low (a cell without ERROR: Q = v)
     detected   ERROR high in that cycle (the PFF only)
     silent     Q wrong and ERROR low: the error got through unseen
 
-A stuck D1 (at !v for two whole cycles) is run as well.  W is the widest pulse for which every
-narrower grid width, and itself, is corrected at every position.
+A stuck D1 (at !v for two whole cycles) is run as well in a cell with two data copies.  W is the
+widest pulse for which every narrower grid width, and itself, is corrected at every position.
+
+The dual FF (paper Fig. 1, two copies, no delay element, no ERROR) has no tau of its own: its
+[pulse] delay names a Lab 3 cell whose tau is the sweep's unit only.
 """
 from __future__ import annotations
 
@@ -34,6 +37,10 @@ P_FACTORS = (-2.0, -1.4, -1.0, -0.7, -0.4, -0.15, 0.0, 0.3)
 # the TFF's sweep only has to show narrow pulses corrected and the silent region of wide ones
 TFF_W_FACTORS = (0.5, 0.9, 1.3, 2.5)
 TFF_P_FACTORS = (-1.4, -0.7, -0.15, 0.0, 0.3)
+# the dual FF's sweep only has to show every width corrected: narrow, past the unit tau, far past
+# it, ending before the edge, at it and after it (a few points: CI time is scarce)
+DUAL_W_FACTORS = (0.3, 1.3, 2.5)
+DUAL_P_FACTORS = (-2.0, -0.7, -0.15, 0.0, 0.3)
 EDGE = 0.05          # ns, data and clock edges (linear ramps)
 SETTLE = 0.8         # ns, margins around the pulse and after the edge
 LOAD_F = 5e-15
@@ -95,6 +102,11 @@ class Sweep:
         st = [p for p in self.points if p.stuck]
         return bool(st) and all(p.cls == "detected" for p in st)
 
+    @property
+    def stuck_corrected(self) -> bool:
+        st = [p for p in self.points if p.stuck]
+        return bool(st) and all(p.cls == "corrected" for p in st)
+
 
 def _netlist(cell: str, netlist: Path) -> Path:
     return canonical_copy(netlist, BUILD / "pulse" / cell, cell)
@@ -143,7 +155,7 @@ def run(cell: str, netlist: Path, corner: str, tau: float, v: int, pins: dict[st
                        (end - EDGE / 2, hi(1 - v)), (end + EDGE / 2, hi(v))])
             cycle(low, high)
             samples.append((t - 0.1, round(w, 4), round(p, 4), False))
-    if stuck and "ERROR" in pins:   # D1 stuck at !v for two whole cycles (a TFF cannot tell it from new data)
+    if stuck and "D2" in pins:   # D1 stuck at !v for two whole cycles (a TFF cannot tell it from new data)
         cycle(tau + SETTLE, SETTLE)
         d1.extend([(t - EDGE / 2, hi(v)), (t + EDGE / 2, hi(1 - v))])
         for _ in range(2):
@@ -204,24 +216,34 @@ def roles(cell: str) -> dict[str, str]:
     if "D" in pins:
         r["D1"] = "D"
     else:
-        r.update(D1="D1", D2="D2", ERROR="ERROR")
+        r.update(D1="D1", D2="D2")
+    if "ERROR" in pins:
+        r["ERROR"] = "ERROR"
     return r
+
+
+def grid(cell: str) -> tuple[tuple, tuple]:
+    """(width factors, position factors): the PFF's full grid, the TFF's and the dual FF's small ones."""
+    r = roles(cell)
+    if "ERROR" in r:
+        return W_FACTORS, P_FACTORS
+    return (DUAL_W_FACTORS, DUAL_P_FACTORS) if "D2" in r else (TFF_W_FACTORS, TFF_P_FACTORS)
 
 
 def sweep(cell: str, corner: str) -> Sweep:
     tau = taus.reference_tau(pulse_cells()[cell]["delay"], corner) * 1e9
     net = pex.extract(cell)
     r = roles(cell)
-    grid = (W_FACTORS, P_FACTORS) if "ERROR" in r else (TFF_W_FACTORS, TFF_P_FACTORS)
     s = Sweep(cell, corner, tau)
     for v in (0, 1):
-        s.points += run(cell, net, corner, tau, v, r, *grid)
+        s.points += run(cell, net, corner, tau, v, r, *grid(cell))
     return s
 
 
 def run_all(corners=CORNER_NAMES, jobs: int = 4) -> list[Sweep]:
-    # the PFFs first: their sweeps are the long ones
-    work = sorted(((c, k) for c in pulse_cells() for k in corners), key=lambda a: ("D" in cells.info(a[0]).pins, a))
+    # the largest grids (the PFFs) first: their sweeps are the long ones
+    work = sorted(((c, k) for c in pulse_cells() for k in corners),
+                  key=lambda a: (-len(grid(a[0])[0]) * len(grid(a[0])[1]), a))
     with ThreadPoolExecutor(jobs) as ex:
         return list(ex.map(lambda a: sweep(*a), work))
 
@@ -252,13 +274,18 @@ def report(sweeps: list[Sweep]) -> str:
          "low; detected: ERROR high; silent: Q wrong with ERROR low. tau is the measured delay of the cell's "
          "delay element at that corner (reports/tau.md). W is the widest grid width corrected at every "
          "position (and every narrower one). Both polarities of v; D1 stuck at !v for two cycles as well "
-         "(PFF). The paper's 0.18 um widths (its Table 2: 0.45 / 0.52 / 0.60 ns for PFF_I6/8/10) are "
-         "context, not pass marks.", "",
+         "(PFF, dual FF). The paper's 0.18 um widths (its Table 2: 0.45 / 0.52 / 0.60 ns for PFF_I6/8/10) are "
+         "context, not pass marks. The dual FF (paper Fig. 1: D1 and D2 from duplicated logic, no delay "
+         "element, no ERROR) is swept on a small grid: its tau is that of its cell.toml's `[pulse] delay`, a "
+         "unit only, and its W the widest width swept when every point is corrected. The copies stay at v "
+         "around the pulse, so the masters' C-element holds v whatever the width; the paper's Fig. 3(b), "
+         "a wide pulse over new data, is another case (cells/sec_dualff_1/README.md).", "",
          "| cell | corner | tau (ps) | W (ps) | W / tau | corrected | detected | silent | narrow (< tau) all "
          "corrected | stuck D1 detected |", "|---|---|---|---|---|---|---|---|---|---|"]
     for s in sweeps:
         n = s.counts()
-        stuck = "yes" if s.stuck_detected else ("n/a (TFF)" if not any(p.stuck for p in s.points) else "NO")
+        stuck = ("yes" if s.stuck_detected else "n/a (TFF)" if not any(p.stuck for p in s.points)
+                 else "no ERROR pin; Q corrected" if s.stuck_corrected and s.points[0].error is None else "NO")
         L.append(f"| {s.cell} | {s.corner} | {s.tau * 1000:.1f} | {s.widest_corrected * 1000:.1f} | "
                  f"{s.widest_corrected / s.tau:.2f} | {n['corrected']} | {n['detected']} | {n['silent']} | "
                  f"{'yes' if s.narrow_all_corrected else 'NO'} | {stuck} |")
