@@ -66,9 +66,10 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_ckmux2_1` | 5 | glitch-free clock multiplexer (a flip-flop per clock, cross-coupled enables) | `sg13g2_mux2_1` |
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
+| `sec_dualff_1` | next term (`lab = 0`) | soft-error-tolerant flip-flop using duplication (paper Fig. 1): two data copies D1, D2, no delay element, single height | `sg13g2_dfrbp_1` |
 
-Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops are
-in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`: the fast corner
+Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops and
+the dual FF are in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`: the fast corner
 would add as much again to every CI run, which regenerates each committed file; the figures list
 names the missing corner). They are characterized on per-cell table grids (`[char]` in
 `cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint tables, one
@@ -90,7 +91,8 @@ own. Their characterization is the largest single cost of a fresh build: each ce
   extracted capstone flip-flops at typ and slow: a pulse of width w on D1 only (TFF: on D) ending at p
   from the clock edge, both polarities, a (w, p) grid in units of the measured tau of that length and
   corner; every point corrected, detected or silent; W(n), the widest pulse corrected everywhere; a
-  stuck D1. `reports/capstone.md` (`secells/char/capstone.py`) sets the six flip-flops beside
+  stuck D1.  The dual FF (`sec_dualff_1`, no delay element, no ERROR) on a small grid in units of
+  `sec_dly10_1`'s tau: a pulse on one copy is corrected whatever its width, a stuck D1 too. `reports/capstone.md` (`secells/char/capstone.py`) sets the six flip-flops beside
   `sg13g2_dfrbp_1`: clock-to-Q, setup, hold, area, internal energy, leakage and the paper's average
   power over 3.5 cycles of a 4 ns clock.
 
