@@ -16,11 +16,11 @@ module sec_dualff_1 (D1, D2, CLK, Q);
 
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
-    (posedge CLK => (Q +: D1)) = (0.000, 0.000);
-    $setuphold(posedge CLK, D1, 0.000, 0.000);
-    $setuphold(posedge CLK, D2, 0.000, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    (posedge CLK => (Q +: D1)) = (0.863, 0.600);
+    $setuphold(posedge CLK, D1, 0.266, -0.266);
+    $setuphold(posedge CLK, D2, 0.290, -0.314);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 `endcelldefine
