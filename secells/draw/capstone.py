@@ -1,5 +1,6 @@
 """The capstone flip-flops (Lab 6) composed from the Lab 1-4 layouts: the time-shifted-output
-flip-flop (paper Fig. 4) and the wide-pulse-detecting flip-flop (paper Fig. 6/7)."""
+flip-flop (paper Fig. 4) and the wide-pulse-detecting flip-flop (paper Fig. 6/7); and next term's
+duplication flip-flop (paper Fig. 1), which shares the time-shifted one's parts from the masters on."""
 from __future__ import annotations
 
 import itertools
