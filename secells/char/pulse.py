@@ -277,9 +277,9 @@ def report(sweeps: list[Sweep]) -> str:
          "(PFF, dual FF). The paper's 0.18 um widths (its Table 2: 0.45 / 0.52 / 0.60 ns for PFF_I6/8/10) are "
          "context, not pass marks. The dual FF (paper Fig. 1: D1 and D2 from duplicated logic, no delay "
          "element, no ERROR) is swept on a small grid: its tau is that of its cell.toml's `[pulse] delay`, a "
-         "unit only, and its W the widest width swept when every point is corrected. The copies stay at v "
-         "around the pulse, so the masters' C-element holds v whatever the width; the paper's Fig. 3(b), "
-         "a wide pulse over new data, is another case (cells/sec_dualff_1/README.md).", "",
+         "unit only, and its W the widest width swept when every point is corrected. D2 and the clean "
+         "capture before the pulse hold the masters' C-element at its right value whatever the width; the "
+         "paper's Fig. 3(b), a wide pulse over new data, is another case (cells/sec_dualff_1/README.md).", "",
          "| cell | corner | tau (ps) | W (ps) | W / tau | corrected | detected | silent | narrow (< tau) all "
          "corrected | stuck D1 detected |", "|---|---|---|---|---|---|---|---|---|---|"]
     for s in sweeps:
