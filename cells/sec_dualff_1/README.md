@@ -88,5 +88,38 @@ For comparison with the paper's Table 4 (area ratio to the Dual FF, 0.18 um): TF
 | function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 27 vectors agree (2 ns steps) |
 | pulse experiment (typ, slow) | every point corrected, stuck D1 too |
 
-Liberty (typ and slow, 3x3 tables, 2x2 constraints), the LEF macro, the specify numbers and the
-datasheet come from `make` once the characterizer on main settles; they are not in this commit.
+| allcells block (OpenROAD, the cell twice beside kit cells) | routed without violations, merged GDS DRC 0 and LVS match, every pin an access point |
+
+Liberty (typ and slow, 3x3 tables, 2x2 constraints), the LEF macro and the datasheet come from
+`make` once the characterizer on main settles; they are not in this commit (so the checks that
+compare committed Liberty and LEF with regenerated ones, and the block's STA, fail on this branch
+until then).  The specify numbers in `sec_dualff_1.v` are from the characterization below.
+
+## Characterization (run 2026-12-16, not committed as Liberty)
+
+`secells.char.characterize` on the extracted cell, the grid of cell.toml; about 3 minutes a corner
+on 3 ngspice jobs.  The re-simulation check (`resim`, CLK->Q cell_rise at 0.174 ns / 0.039 pF)
+agrees with the typ table within 0.0 %.
+
+| | typ | slow |
+|---|---|---|
+| CLK->Q rise / fall at 0.174 ns, 0.039 pF (datasheet point) | 863 / 600 ps | 1291 / 930 ps |
+| CLK->Q rise / fall at 18.6 ps, 1 fF | 472 / 343 ps | 746 / 547 ps |
+| setup D1 / D2 (18.6 ps slews, the larger of rising and falling data) | 309 / 333 ps | 468 / 500 ps |
+| hold D1 / D2 (same point) | 0 / 0 ps | 0 / 0 ps |
+| min pulse width CLK high / low (18.6 ps) | 193 / 379 ps | 314 / 620 ps |
+| input capacitance D1 / D2 / CLK | 7.7 / 8.2 / 4.5 fF | 7.1 / 7.7 / 4.0 fF |
+| leakage (Liberty, mean over states) | 1062 pW | 5089 pW |
+
+The bench of `reports/capstone.md` (4 ns clock, 50 ps edges, 5 fF, data toggling 0.5 ns after
+the edge), run beside `sec_tsff6_1` (not written to the report: the cell is not lab 6):
+
+| | sec_dualff_1 typ | sec_tsff6_1 typ | sec_dualff_1 slow | sec_tsff6_1 slow |
+|---|---|---|---|---|
+| CLK->Q rise / fall | 511 / 364 ps | 472 / 374 ps | 798 / 581 ps | 734 / 594 ps |
+| average power over 3.5 cycles | 46.0 uW | 48.2 uW | 36.5 uW | 38.3 uW |
+| leakage (clock low, data low) | 1186 pW | 1368 pW | 6650 pW | 8186 pW |
+
+Setup is the masters' and C1's settling (no delay element: 309 ps against the TFF's 924 ps at typ,
+`reports/capstone.md`); the paper's 0.18 um Dual FF (its Table 3: setup 0.069 ns, hold -0.067 ns)
+is context only.
