@@ -16,7 +16,7 @@ module sec_dualff_1 (D1, D2, CLK, Q);
 
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
-    (posedge CLK => (Q +: D1)) = (0.863, 0.600);
+    (posedge CLK => (Q +: D1)) = (0.862, 0.600);
     $setuphold(posedge CLK, D1, 0.266, -0.266);
     $setuphold(posedge CLK, D2, 0.290, -0.314);
     $width(posedge CLK, 4.137);
