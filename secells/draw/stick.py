@@ -44,6 +44,7 @@ class Gate:
     pc: tuple[float, float] | None = None
     pcn: tuple[float, float] | None = None
     pcp: tuple[float, float] | None = None
+    lift: float = 0.0        # nMOS Activ raised by this much (room for poly under it)
 
 
 @dataclass
@@ -103,11 +104,15 @@ def _width(g: Gate, side: str) -> float:
     return g.wn if side == "n" else g.wp
 
 
-def _active_span(side: str, w: float) -> tuple[float, float]:
+def _active_span(side: str, w: float, lift: float = 0.0) -> tuple[float, float]:
     # nMOS Activ sits on the VSS side, pMOS on the VDD side, leaving the middle for wiring.
     if side == "n":
-        return T.n_active_bottom, T.n_active_bottom + w
+        return T.n_active_bottom + lift, T.n_active_bottom + lift + w
     return T.p_active_top - w, T.p_active_top
+
+
+def _span(g: Gate, side: str) -> tuple[float, float]:
+    return _active_span(side, _width(g, side), g.lift if side == "n" else 0.0)
 
 
 def _draw_side(cell: Cell, items: list, out: Placed, side: str) -> None:
@@ -117,8 +122,7 @@ def _draw_side(cell: Cell, items: list, out: Placed, side: str) -> None:
         if isinstance(item, Gate):
             if getattr(item, side) is None:
                 continue
-            w = _width(item, side)
-            y1, y2 = _active_span(side, w)
+            y1, y2 = _span(item, side)
             # Activ of this device reaches to the centres of its neighbours.
             # Activ reaches over a contacted neighbour's cut (Cnt.c past it), so a
             # change of width sits beyond the cut and keeps Act.c from this gate.
@@ -141,13 +145,13 @@ def _draw_side(cell: Cell, items: list, out: Placed, side: str) -> None:
                   if 0 <= j < len(items) and isinstance(items[j], Gate) and getattr(items[j], side)]
             if not nb:
                 raise ValueError(f"{cell.name}: contact {net} at item {i} has no device beside it")
-            w = min(_width(g, side) for g in nb)
-            y1, y2 = _active_span(side, w)
+            spans = [_span(g, side) for g in nb]
+            y1, y2 = max(a for a, _ in spans), min(b for _, b in spans)   # the cut lies in every neighbour's Activ
             # ends of a diffusion run: Activ encloses the cut by Cnt.c
             e = CNT / 2 + R["Cnt.c"]
             has_left = i > 0 and isinstance(items[i - 1], Gate) and getattr(items[i - 1], side)
             has_right = i + 1 < len(items) and isinstance(items[i + 1], Gate) and getattr(items[i + 1], side)
-            ya, yb = _active_span(side, max(_width(g, side) for g in nb))
+            ya, yb = min(a for a, _ in spans), max(b for _, b in spans)
             if not has_left:
                 cell.add(layer, x - e, ya, x, yb)
             if not has_right:
@@ -178,8 +182,8 @@ def _draw_poly(cell: Cell, g: Gate, x: float, side: str, y1: float, y2: float,
     if merged:
         if side == "p":
             return
-        ny1, _ = _active_span("n", g.wn)
-        _, py2 = _active_span("p", g.wp)
+        ny1, _ = _span(g, "n")
+        _, py2 = _span(g, "p")
         # one straight gate; its length is the longer of the two
         cell.add("poly", x - l / 2, ny1 - R["Gat.c"], x + l / 2, py2 + R["Gat.c"])
         if g.pc is not None:

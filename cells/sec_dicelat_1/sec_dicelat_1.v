@@ -1,0 +1,22 @@
+// sec_dicelat_1: DICE latch (dual interlocked storage cell), high enable.
+// Q follows D while GATE is 1 and holds while GATE is 0.
+`timescale 1ns/1ps
+`celldefine
+module sec_dicelat_1 (D, GATE, Q);
+  input D, GATE;
+  output Q;
+  reg q;
+
+  always @(D or GATE)
+    if (GATE) q = D;
+
+  assign Q = q;
+
+  specify
+    (D => Q) = (0.322, 0.285);
+    (posedge GATE => (Q +: D)) = (0.382, 0.371);
+    $setuphold(negedge GATE, D, 0.137, 0.032);
+    $width(posedge GATE, 0.852);
+  endspecify
+endmodule
+`endcelldefine
