@@ -15,9 +15,10 @@ from secells.tech.template import template
 CASES = Path(__file__).parent / "cases"
 LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8_1", "sec_dly10_1"],
              4: ["sec_xor2c_1"], 5: ["sec_ckgate_1", "sec_ckmux2_1"],
-             6: ["sec_tsff6_1", "sec_tsff8_1", "sec_tsff10_1", "sec_wpff6_1", "sec_wpff8_1", "sec_wpff10_1"]}
+             6: ["sec_tsff6_1", "sec_tsff8_1", "sec_tsff10_1", "sec_wpff6_1", "sec_wpff8_1", "sec_wpff10_1"],
+             7: ["sec_dicelat_1"]}
 INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A"),
-         5: ("sec_ckmux2_1", "S"), 6: ("sec_wpff6_1", "D2")}
+         5: ("sec_ckmux2_1", "S"), 6: ("sec_wpff6_1", "D2"), 7: ("sec_dicelat_1", "D")}
 FAST = {"drc"}       # planted faults that DRC is not about: skip the 15 s DRC run
 
 
@@ -206,6 +207,19 @@ def test_capstone_delay_bypassed(built, cell, tmp_path):
     for c in ("typ", "slow"):
         part = s.part(f"function {c}")
         assert part.score == 0 and "pulse test FAILS" in part.result, part.result
+
+
+def test_dice_interlock_connection_cut(built, tmp_path):
+    """Lab 7: one interlock connection cut (a ring node no longer reaches the nMOS it gates: the
+    via onto that gate's contact removed): LVS turns red.  The latch still passes its vectors (the
+    other three interlocks hold the ring), which is why LVS is the check that must catch it."""
+    cell = "sec_dicelat_1"
+    bad = damage.cut_gate_via(built[cell], cell, tmp_path / f"{cell}.gds")
+    s = run(7, bad, tmp_path / "grade", skip=FAST)
+    lvs = s.part("lvs")
+    assert lvs.score == 0, lvs.result
+    assert "net is cut in two" in " ".join(lvs.detail) and "1 nMOS gate" in " ".join(lvs.detail), lvs.detail
+    assert s.total < 100
 
 
 @pytest.mark.parametrize("lab", sorted(LAB_CELLS))

@@ -34,23 +34,23 @@ JOG = 0.115        # a gate contact (with its via) pushed off a wall: M1.b betwe
 SRC_SP = 0.36      # data column between two access gates: room for both contacts' vias
 # Metal2 rows (a via's pad keeps Mn.b from the next row's line) and their gate contacts
 R0, H1, H2, H3, H4, H5 = 0.66, 1.12, 1.58, 2.04, 2.52, 2.98
-D_PC = 1.36        # I1's gate contact, inside the D pin bar
+D_PC = 1.70        # I1's gate contact, inside the D pin bar
 D_BAR = (0.695, D_PC + CNT / 2 + R["M1.c1"])   # covers Via1 crossings y = 0.84 and 1.26
 DX_ROW = 1.80      # dx from I3's output to I2's gate, in Metal1
 Q_IN = 1.55        # X4 to the output inverter's gate, in Metal1
 G_PC = 2.73        # GATE riser's contact, inside the GATE pin bar
 G_BAR = (2.375, 3.085)                          # covers Via1 crossings y = 2.52 and 2.94
 
-WN, WP = 0.42, 0.40      # ring nMOS / pMOS
+WN, WP = 0.42, 0.30      # ring nMOS / pMOS
 WA = 0.58                # access nMOS
 ITEMS = [
     Diff("dn", "dn", sp=0.48),                                        # 0  I1 output
-    Gate("D", "D", 0.64, 0.84, pc=(0, D_PC)),                         # 1  I1 (D pin bar)
+    Gate("D", "D", 0.96, 0.84, pc=(0, D_PC)),                         # 1  I1 (D pin bar)
     Diff("VSS", "VDD", sp=BAR_GAP),                                   # 2
     Gate("D", "D", 0.42, 0.42),                                       # 3  I3 (poly bridge from I1)
     Diff("dx", "dx"),                                                 # 4  I3 output
     Diff("VSS", "VDD"),                                               # 5
-    Gate("dx", "dx", 0.74, 0.84, pc=(-JOG, DX_ROW)),                   # 6  I2
+    Gate("dx", "dx", 0.96, 0.84, pc=(-JOG, DX_ROW)),                   # 6  I2
     Diff("dt", "dt"),                                                 # 7  I2 output
     Diff("VSS", None),                                                # 8
     Gate("X2", None, WN, lift=LIFT, pcn=(-JOG, H4)),                   # 9  N1

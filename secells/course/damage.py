@@ -308,6 +308,30 @@ def cut_pin_from_gate(gds: Path, top: str, out: Path, pin: str) -> Path:
     raise ValueError(f"{gds}: no single cut separates pin {pin} from its gate contacts")
 
 
+def cut_gate_via(gds: Path, top: str, out: Path) -> Path:
+    """A gate cut from its net: remove the first Via1 (by position) whose Metal1 island holds
+    gate contacts only (no diffusion contact, no pin, no other Via1), so the gate floats (e.g. the
+    DICE latch's interlock: one ring node no longer reaches the transistor it gates); checked by
+    tracing the gate's node after the cut."""
+    ly, cell = _load(gds, top)
+    m1, activ, poly = _region(ly, cell, METAL1), _region(ly, cell, ACTIV), _region(ly, cell, GATPOLY)
+    cont, vias = _region(ly, cell, CONT), _region(ly, cell, VIA1)
+    shapes = cell.shapes(_li(ly, VIA1))
+    for v in sorted(shapes.each(), key=lambda s: (s.bbox().left, s.bbox().bottom)):
+        island = m1.interacting(kdb.Region(v.bbox()))
+        cuts = cont.interacting(island)
+        if island.is_empty() or cuts.is_empty() or not cuts.interacting(activ).is_empty() \
+                or cuts.interacting(poly).is_empty() or vias.interacting(island).count() != 1 \
+                or not is_internal(ly, cell, {METAL1: island, METAL2: kdb.Region()}):
+            continue
+        shapes.erase(v)
+        node = node_of(ly, cell, METAL1, island)
+        if not node[METAL2].is_empty() or not node[DIFF].is_empty():
+            raise ValueError(f"{gds}: the gate still reaches its net after the via was removed")
+        return _save(ly, out)
+    raise ValueError(f"{gds}: no gate reached through a single Via1")
+
+
 def bypass_delay(gds: Path, top: str, out: Path, a: str = "A", x: str = "X") -> Path:
     """The delay element bypassed: A drives the last two stages directly.
 

@@ -1,4 +1,4 @@
-"""The lab graders (Labs 1 to 6): score a student's cell against the lab's reference.
+"""The lab graders (Labs 1 to 7): score a student's cell against the lab's reference.
 
     python3 -m secells.course.grade --lab N [--submission cell.tcl|cell.mag|cell.gds] [--out DIR]
     make grade LAB=N [SUBMISSION=file]
@@ -18,7 +18,7 @@ Parts and points (labs/labN/pinplan.toml names the cell, its CDL and its pins):
   pin access   10  per pin: >= 2 legal on-grid Via1 positions on the pin plan's crossings
   area         10  full at or below the reference area, 0 at 1.5x; needs a matching LVS
   function     20  typ 10 + slow 10, ngspice on the Magic RC-extracted netlist:
-                   Labs 1, 2, 4 the cell's [test] vectors against its Verilog model;
+                   Labs 1, 2, 4, 7 the cell's [test] vectors against its Verilog model;
                    Lab 3 tau (secells.char.tau) within +-15 % of the reference (reports/tau.md)
 A part that cannot be checked (a tool refusing the input) scores 0 with a message saying why;
 the grader itself never stops with a traceback.
@@ -328,7 +328,7 @@ def _function_corner(part: Part, plan: Plan, net: Path, corner: str, work: Path,
         part.score, part.result = 0, f"not compared: {e}"
         return
     nvec = len(cells.info(cell).meta["test"]["vectors"])
-    what = {1: "latch transparency and hold", 2: "truth table with both hold states",
+    what = {1: "latch transparency and hold", 7: "latch transparency and hold", 2: "truth table with both hold states",
             4: "XOR table over the legal true/complement inputs", 5: "clock vectors",
             6: "flip-flop vectors"}.get(plan.lab, "vectors")
     if bad:
