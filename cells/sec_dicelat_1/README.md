@@ -1,0 +1,91 @@
+# sec_dicelat_1: DICE latch, high enable (Lab 7)
+
+The dual interlocked storage cell (DICE) of Calin, Nicolaidis and Velazco (IEEE Trans. Nucl. Sci.
+43(6), 1996; reference [6] of the course paper) made into a D latch with the pins and function of
+`sec_tglat_1`: Q follows D while GATE = 1 and holds while GATE = 0. Kit counterpart `sg13g2_dlhq_1`.
+
+## Structure (`sec_dicelat_1.cdl`, 20 transistors)
+
+```
+D -I1-> dn                 dn =A2(GATE)= X2,  dn =A4(GATE)= X4
+D -I3-> dx -I2-> dt        dt =A1(GATE)= X1,  dt =A3(GATE)= X3
+ring: Xi pulled up by a pMOS gated by X(i-1), pulled down by an nMOS gated by X(i+1)  (X0 = X4, X5 = X1)
+X4 -IQ-> Q
+```
+
+Stored 1 (Q = 1): X1 = X3 = 1, X2 = X4 = 0. Each node is held by two transistors driven by its two
+neighbours, so no single node drives itself: a particle strike that flips one node turns on the
+"wrong" transistor of only one neighbour on each side, whose other transistor still holds it, and the
+two untouched nodes still drive the struck node back (the interlock). Only two nodes flipped together
+(of the same data polarity, X1 with X3 or X2 with X4) change the state.
+
+The access nMOS A1..A4 are open while GATE = 1; data goes onto X1 and X3, its complement onto X2 and
+X4. Writing is ratioed against the ring: each node's new 0 comes through its access nMOS and its
+driver's nMOS against the ring pMOS that is still fully on; once the 0s are in, the ring's own pMOS pull
+the other two nodes up (the access nMOS only passes VDD - Vt). The 1-side cannot write alone: its driver's
+pMOS, through an access nMOS, loses against the ring nMOS still holding that node at 0. That is why dt
+is made from D by its own pair of inverters (I3, I2) and not from dn: a first version with
+`D -I1-> dn -I2-> dt` never wrote a 0 (dn stalled at 0.41 V against X2's and X4's nMOS, so dt never
+fell; schematic at typ).
+
+## Sizes and why (um, L = 0.13 everywhere)
+
+| devices | nMOS | pMOS | why |
+|---|---:|---:|---|
+| ring N1..N4 / P1..P4 | 0.42 | 0.30 | the pMOS as weak as the contacted minimum allows (the write fights it); nMOS 0.42 so a struck neighbour's extra pMOS never outpulls it |
+| access A1..A4 | 0.58 | - | the widest that leaves room for the ring pMOS gate contacts above it in the same column |
+| I1 (D -> dn), I2 (dx -> dt) | 0.96 | 0.84 | each sinks two access paths at once; 0.96 is the widest nMOS in the row (NWell.d / pSD.j) |
+| I3 (D -> dx) | 0.42 | 0.42 | drives only I2's gate |
+| IQ (X4 -> Q) | 0.74 | 1.12 | as the kit latch's output stage |
+
+**How the write was checked.** (1) A static fight on the schematic devices: X1 held up by its ring pMOS
+fully on (gate at 0, as when X4 has not yet moved), pulled down by its access nMOS (gate at VDD) and I2's
+nMOS, which sinks X3's identical fight at the same time. V(X1)/VDD, at the five process corners of
+`cornerMOSlv.lib`:
+
+| corner | 1.08 V, 125 C | 1.32 V, -40 C |
+|---|---:|---:|
+| tt | 0.21 | 0.18 |
+| ss | 0.17 | 0.15 |
+| ff | 0.26 | 0.22 |
+| sf (slow n, fast p: worst) | 0.29 | 0.22 |
+| fs | 0.16 | 0.15 |
+
+All well under the ring's switching point (about VDD/2), against the most opposing state possible. With
+the first sizes (ring pMOS 0.40, drivers 0.74/0.64) the sf corner reached 0.63 VDD: the fight was lost
+statically and the write relied on the ring's feedback. (2) The latch on its schematic written both ways
+at all 15 corner/supply combinations (tt, ss, ff, sf, fs x 1.08 V 125 C, 1.20 V 25 C, 1.32 V -40 C): Q
+right every time; GATE rising to Q rising (D set up) 69 ps (ff, 1.32 V) to 146 ps (ss, 1.08 V). (3) The
+extracted layout against the Verilog model at typ and slow (`tests/test_function.py`).
+
+## Layout (`layout.py`, 21 sites = 10.08 x 3.78 um)
+
+```
+dn | I1(D) | . | I3(D) | dx || . | I2(dx) | dt || N1 X1 A1|P1 dt A3|P3 X3 N3 . N2 X2 A2|P2 dn A4|P4 X4 N4 || GATE || . IQ Q
+```
+
+- The ring is drawn as two groups, each holding the two nodes of one data polarity (X1, X3 on dt;
+  X2, X4 on dn), so the two access nMOS of a group share their data column. An access column carries
+  the access nMOS below and a ring pMOS above (split poly), so the 12 storage and access devices take 17
+  columns.
+- Every ring node feeds both gates of the other group: four Metal2 rows cross the middle (X4 at 1.58,
+  X1 at 2.04, X2 at 2.52 then 2.98 over X3's wall, X3 at 2.52 from N2 on); only X3 -> N2 is Metal1.
+  dt runs on the lowest Metal2 row (0.66), dn on the next (1.12) after crossing the drivers at 2.04.
+- GATE is one poly line under the nMOS row (Gat.d above the substrate tie), joining the four access
+  gates, which reach down into it, and rising before the output inverter to the GATE pin. The ring
+  nMOS and the other nMOS over the line stand raised by `LIFT` (0.23 um), so their end caps keep Gat.b
+  from it; the stick placer's `Gate(lift=...)` draws them.
+- Pins: D a bar on I1's gate (track 0.96), GATE a bar on the riser (track 8.64), Q the output wall
+  (track 9.60); rails, ties and wells from the template.
+
+## Beside the kit and Lab 1
+
+| | sec_dicelat_1 | sec_tglat_1 | sg13g2_dlhq_1 |
+|---|---:|---:|---:|
+| transistors | 20 | 14 | 18 |
+| width (sites) | 21 | 15 | 17 |
+| area (um2) | 38.10 | 27.22 | 30.84 |
+| storage nodes that must flip together to lose the state | 2 | 1 | 1 |
+
+The figures list (`targets.toml`, area vs kit <= 1.00) will show this cell NOT MET (1.24x): the
+interlock costs the four extra ring transistors and the third driver.
