@@ -30,6 +30,9 @@ BUS_Y2 = snap(BUS_Y1 + R["Gat.a"])
 LIFT = snap_up(BUS_Y2 + R["Gat.b"] + R["Gat.c"] - T.n_active_bottom)
 # a pin bar beside a diffusion strap (M1.b), a poly riser's contact beside an Activ (Cnt.e)
 BAR_GAP = snap_up(max(PIN_W / 2 + R["M1.b"] + CNT / 2, CNT / 2 + R["Cnt.e"] + CNT / 2 + R["Cnt.c"]))
+# a pin bar's neighbouring strap also clears the bar moved half a Metal2 pitch toward it (the
+# off-grid negative control moves it there: it must lose its tracks, not short to a rail)
+PIN_GAP = snap_up(max(BAR_GAP, T.m2_pitch / 2 + PIN_W / 2 + CNT / 2 + 0.005))
 JOG = 0.115        # a gate contact (with its via) pushed off a wall: M1.b between their Metal1
 SRC_SP = 0.36      # data column between two access gates: room for both contacts' vias
 # Metal2 rows (a via's pad keeps Mn.b from the next row's line) and their gate contacts
@@ -46,7 +49,7 @@ WA = 0.58                # access nMOS
 ITEMS = [
     Diff("dn", "dn", sp=0.48),                                        # 0  I1 output
     Gate("D", "D", 0.96, 0.84, pc=(0, D_PC)),                         # 1  I1 (D pin bar)
-    Diff("VSS", "VDD", sp=BAR_GAP),                                   # 2
+    Diff("VSS", "VDD", sp=PIN_GAP),                                   # 2
     Gate("D", "D", 0.42, 0.42),                                       # 3  I3 (poly bridge from I1)
     Diff("dx", "dx"),                                                 # 4  I3 output
     Diff("VSS", "VDD"),                                               # 5
@@ -84,12 +87,12 @@ def _track_at_or_after(x: float) -> float:
 def build() -> Cell:
     probe = Cell("probe", sites=1)
     x_riser = _track_at_or_after(place(probe, ITEMS, x0=0.48).x[-1] + BAR_GAP)
-    x_q = place(probe, OUT, x0=x_riser + BAR_GAP).x[-1]
+    x_q = place(probe, OUT, x0=x_riser + PIN_GAP).x[-1]
     c = Cell("sec_dicelat_1", sites=round(x_q / T.site_width) + 1)   # one site past the Q wall
     frame(c)
     s = place(c, ITEMS, x0=0.48)
     x = s.x
-    o = place(c, OUT, x0=x_riser + BAR_GAP)
+    o = place(c, OUT, x0=x_riser + PIN_GAP)
     xo = o.x
 
     for i in (0, 4, 7, 10, 14, 18, 22):

@@ -46,14 +46,15 @@ def spacing_cut(gds: Path, top: str, out: Path) -> Path:
     ly, cell = _load(gds, top)
     pins = kdb.Region(cell.shapes(_li(ly, M1_PIN)))
     m1 = kdb.Region(cell.shapes(_li(ly, METAL1))).merged()
-    rails_y = (_um(ly, 0.5), _um(ly, 3.3))
+    power = kdb.Region()          # the rails (and their straps), by their labels
+    for s in cell.shapes(_li(ly, M1_TEXT)).each():
+        if s.is_text() and s.text_string in ("VDD", "VSS"):
+            power.insert(kdb.Box(s.text.x - 1, s.text.y - 1, s.text.x + 1, s.text.y + 1))
     target = None
     for poly in m1.each():
-        b = poly.bbox()
-        if b.bottom > rails_y[0] or b.top < rails_y[1]:   # not a rail
-            if not (kdb.Region(poly) & pins).is_empty():
-                target = b
-                break
+        if kdb.Region(poly).interacting(power).is_empty() and not (kdb.Region(poly) & pins).is_empty():
+            target = poly.bbox()
+            break
     if target is None:
         raise ValueError(f"{gds}: no signal pin Metal1 to damage")
     gap = _um(ly, R["M1.b"]) - 2 * _um(ly, 0.005)
