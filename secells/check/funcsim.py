@@ -121,7 +121,9 @@ def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
     """Mismatches between model and extracted netlist; `work` keeps parallel runs apart."""
     info = cells.info(cell)
     vectors = _vectors(info)
-    model = run_model(info, vectors, verilog, work)
+    # the model's testbench in the corner's own folder too: the typ and slow runs of one cell go on
+    # in parallel (pytest-xdist) and would otherwise write and compile the same tb.v at once
+    model = run_model(info, vectors, verilog, _work(info, work) / corner)
     sp = run_spice(info, vectors, netlist, corner, work)
     out, compared = [], 0
     # a sequential cell's model is x until its clock edges set the state: x samples in the first
