@@ -13,9 +13,9 @@ module sec_dicelat_1 (D, GATE, Q);
   assign Q = q;
 
   specify
-    (D => Q) = (0.322, 0.285);
-    (posedge GATE => (Q +: D)) = (0.382, 0.371);
-    $setuphold(negedge GATE, D, 0.137, 0.032);
+    (D => Q) = (0.339, 0.451);
+    (posedge GATE => (Q +: D)) = (0.329, 0.386);
+    $setuphold(negedge GATE, D, 0.620, -0.523);
     $width(posedge GATE, 0.852);
   endspecify
 endmodule

@@ -86,6 +86,22 @@ dn | I1(D) | . | I3(D) | dx || . | I2(dx) | dt || N1 X1 A1|P1 dt A3|P3 X3 N3 . N
 | width (sites) | 21 | 15 | 17 |
 | area (um2) | 38.10 | 27.22 | 30.84 |
 | storage nodes that must flip together to lose the state | 2 | 1 | 1 |
+| charge on one struck node that flips the bit (schematic, typ) | none up to 400 fC | 7.8 fC | 8.7 fC |
+| D -> Q rise / fall (typ, slew 0.174 ns, 39 fF) | 339 / 451 ps | 322 / 285 ps | 342 / 302 ps |
+| GATE -> Q rise / fall | 329 / 386 ps | 382 / 371 ps | 316 / 308 ps |
+| setup / hold to GATE falling (fastest slews), D rising | 120 / -101 ps | 24 / -14 ps | 103 / -95 ps |
+| setup / hold, D falling | 183 / -159 ps | -10 / 34 ps | 46 / -37 ps |
+| internal energy per D -> Q edge | 48.6 fJ | 9.6 fJ | 14.8 / 15.6 fJ |
+| leakage (mean over states) | 284 pW | 193 pW | 369 pW |
+| D / GATE pin capacitance | 6.8 / 5.1 fF | 8.0 / 3.1 fF | 2.3 / 2.3 fF |
 
-The figures list (`targets.toml`, area vs kit <= 1.00) will show this cell NOT MET (1.24x): the
-interlock costs the four extra ring transistors and the third driver.
+Ours from our characterizer on the extracted cell (typ; the Liberty view is written when `make`
+regenerates every view), the kit's from its Liberty; the upset charge from `python3 -m
+secells.char.upset` (a 5 ps / 50 ps current pulse on the node while the latch holds Q = 1; X1 and X3
+struck together flip it at 8.1 fC each, X1 and X2 together not up to 400 fC).
+The falling D -> Q is the slow edge: X4 must rise after X1 has fallen, lifted by the weak ring pMOS
+and by A4, which passes only VDD - Vt.
+
+The figures list (`targets.toml`) will show this cell NOT MET on area (1.24x the kit's latch), delay
+(D -> Q fall 1.50x) and internal energy (about 3x): the price of the interlock (four more storage
+transistors than a latch's two inverters, two write drivers that win a ratioed fight) in this cell.

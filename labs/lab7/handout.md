@@ -33,19 +33,24 @@ Row cell of the `sg13g2_stdcell` template: height 3.78 um, width a multiple of t
 | two nodes struck together | 8.1 fC each for X1 + X3; none up to 400 fC for X1 + X2 | - | - |
 | D -> Q at the datasheet point (typ, slew 0.174 ns, 39 fF), rise / fall | 339 / 451 ps | 322 / 285 ps | 342 / 302 ps |
 | GATE -> Q, rise / fall | 329 / 386 ps | 382 / 371 ps | 316 / 308 ps |
-| setup / hold to GATE falling (fastest slews), D rise / fall | 120 / 183, -101 / -159 ps | 24 / -10, -14 / 34 ps | 103 / 46, -95 / -37 ps |
-| D / GATE pin capacitance | 6.8 / 5.2 fF | 8.0 / 3.1 fF | 2.3 / 2.3 fF |
+| setup to GATE falling (fastest slews), D rising / falling | 120 / 183 ps | 24 / -10 ps | 103 / 46 ps |
+| hold to GATE falling (fastest slews), D rising / falling | -101 / -159 ps | -14 / 34 ps | -95 / -37 ps |
+| internal energy per D -> Q edge (datasheet point) | 48.6 fJ | 9.6 fJ | 14.8 / 15.6 fJ |
+| leakage (mean over states) | 284 pW | 193 pW | 369 pW |
+| D / GATE pin capacitance | 6.8 / 5.1 fF | 8.0 / 3.1 fF | 2.3 / 2.3 fF |
 
 The upset rows come from `python3 -m secells.char.upset`: the latch holds Q = 1 with GATE = 0 and a
 current pulse (5 ps rise, 50 ps decay) of charge q is drawn from the struck node (a strike on an nMOS
 drain of a node at 1) or pushed into it (a pMOS drain of a node at 0); the smallest q that leaves Q
 flipped 1.9 ns later, by bisection. Our timing is from our characterizer on the extracted cell, the
 kit's from its Liberty.
+
 What the interlock buys: in the other two latches one storage node, struck and flipped, flips the
 stored bit; in the DICE latch each node is held by two neighbours, so a single flipped node turns on
 one wrong transistor in each neighbour but the neighbour's other transistor holds it, and the two
-untouched nodes drive the struck node back. It costs six transistors over Lab 1 and 40 % more area;
-the ratioed write makes GATE -> Q slower than a transmission-gate latch. The state is lost only when
+untouched nodes drive the struck node back. It costs six transistors over Lab 1 and 40 % more area
+(24 % over the kit's latch), three times the D pin load and the switching energy of the kit's latch,
+and a slower falling D -> Q (the ring's weak pMOS, kept weak for the ratioed write, lift X4). The state is lost only when
 two nodes of the same data polarity are flipped together, which is why a real layout keeps X1 apart
 from X3 and X2 apart from X4 (the reference puts their drains 1.23 um apart, with a data column
 and two gates between them).
