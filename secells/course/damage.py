@@ -46,14 +46,15 @@ def spacing_cut(gds: Path, top: str, out: Path) -> Path:
     ly, cell = _load(gds, top)
     pins = kdb.Region(cell.shapes(_li(ly, M1_PIN)))
     m1 = kdb.Region(cell.shapes(_li(ly, METAL1))).merged()
-    rails_y = (_um(ly, 0.5), _um(ly, 3.3))
+    power = kdb.Region()          # the rails (and their straps), by their labels
+    for s in cell.shapes(_li(ly, M1_TEXT)).each():
+        if s.is_text() and s.text_string in ("VDD", "VSS"):
+            power.insert(kdb.Box(s.text.x - 1, s.text.y - 1, s.text.x + 1, s.text.y + 1))
     target = None
     for poly in m1.each():
-        b = poly.bbox()
-        if b.bottom > rails_y[0] or b.top < rails_y[1]:   # not a rail
-            if not (kdb.Region(poly) & pins).is_empty():
-                target = b
-                break
+        if kdb.Region(poly).interacting(power).is_empty() and not (kdb.Region(poly) & pins).is_empty():
+            target = poly.bbox()
+            break
     if target is None:
         raise ValueError(f"{gds}: no signal pin Metal1 to damage")
     gap = _um(ly, R["M1.b"]) - 2 * _um(ly, 0.005)
@@ -306,6 +307,30 @@ def cut_pin_from_gate(gds: Path, top: str, out: Path, pin: str) -> Path:
             _replace_layer(ly, cell, METAL1, m1)
             return _save(ly, out)
     raise ValueError(f"{gds}: no single cut separates pin {pin} from its gate contacts")
+
+
+def cut_gate_via(gds: Path, top: str, out: Path) -> Path:
+    """A gate cut from its net: remove the first Via1 (by position) whose Metal1 island holds
+    gate contacts only (no diffusion contact, no pin, no other Via1), so the gate floats (e.g. the
+    DICE latch's interlock: one ring node no longer reaches the transistor it gates); checked by
+    tracing the gate's node after the cut."""
+    ly, cell = _load(gds, top)
+    m1, activ, poly = _region(ly, cell, METAL1), _region(ly, cell, ACTIV), _region(ly, cell, GATPOLY)
+    cont, vias = _region(ly, cell, CONT), _region(ly, cell, VIA1)
+    shapes = cell.shapes(_li(ly, VIA1))
+    for v in sorted(shapes.each(), key=lambda s: (s.bbox().left, s.bbox().bottom)):
+        island = m1.interacting(kdb.Region(v.bbox()))
+        cuts = cont.interacting(island)
+        if island.is_empty() or cuts.is_empty() or not cuts.interacting(activ).is_empty() \
+                or cuts.interacting(poly).is_empty() or vias.interacting(island).count() != 1 \
+                or not is_internal(ly, cell, {METAL1: island, METAL2: kdb.Region()}):
+            continue
+        shapes.erase(v)
+        node = node_of(ly, cell, METAL1, island)
+        if not node[METAL2].is_empty() or not node[DIFF].is_empty():
+            raise ValueError(f"{gds}: the gate still reaches its net after the via was removed")
+        return _save(ly, out)
+    raise ValueError(f"{gds}: no gate reached through a single Via1")
 
 
 def bypass_delay(gds: Path, top: str, out: Path, a: str = "A", x: str = "X") -> Path:
