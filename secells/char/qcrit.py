@@ -1,0 +1,481 @@
+"""Critical charge: the smallest charge a particle strike must deposit on one storage node to flip
+the value a cell stores (issue 16), at typ and slow, written to reports/qcrit.md.
+
+Our cells are simulated on their Magic RC-extracted netlist, the kit's on the kit's spice netlist
+(as the characterizer does).  The cell is put in a storing state by input steps, then a
+double-exponential current (rise 5 ps, fall 50 ps) is injected into one node: out of a node at 1
+(the electrons an n+ drain collects discharge it), into a node at 0 (a p+ drain's holes charge it),
+at a drain terminal of that type on the node.  Q flips when the output, judged SETTLE after the
+strike, shows !v.  Bisection on [0, CEILING] to RESOLUTION; a node that does not flip at CEILING
+is reported as "> CEILING".
+
+cell.toml [qcrit] (a cell is added by this table alone; kit cells by KIT_QCRIT below):
+
+    [qcrit]
+    output = "Q"                # judged here; the state stores v when this pin shows v
+    nodes = ["X", "XB", "F"]    # the storage nodes, by their names in the cell's CDL
+    step_ns = 1.0               # each step's length: longer than the cell's slowest internal path
+    states = [                  # input steps from t = 0; the last is held and struck
+      { name = "GATE=0", steps = [{ GATE = 1, D = "v" }, { GATE = 0, D = "v" }, { GATE = 0, D = "!v" }] },
+    ]
+
+Pin values are 0, 1, "v" or "!v"; each state runs for v = 0 and v = 1.
+
+    python3 -m secells.char.qcrit [--jobs 2] [cells...]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from secells.char.spec import is_kit
+from secells.draw import cells
+from secells.netlist import netmap, pex, spice
+from secells.paths import BUILD, CELLS_DIR, REPORTS
+from secells.tech import pdk
+from secells.tech.corners import CORNERS
+
+TAU_RISE, TAU_FALL = 5.0, 50.0   # ps, charge collection: drift, then diffusion
+CEILING = 100.0                  # fC: above any single-node Qcrit of a plain 130 nm latch by 10x
+RESOLUTION = 0.05                # fC, bracket width the bisection stops at
+SETTLE = 1.5                     # ns from the strike to the judgement (recovery takes < 0.3 ns)
+EDGE = 0.05                      # ns, input ramps
+LOAD_F = 5e-15                   # on the output, as in the pulse experiment
+TSTEP, TMAX = 1, 10              # ps
+CHUNK = 16                       # cell copies per ngspice deck
+CORNER_NAMES = ("typ", "slow")
+REPORT = REPORTS / "qcrit.md"
+
+KIT_SOURCE = "secells/char/qcrit.py (KIT_QCRIT)"
+_FF_STATES = [
+    {"name": "CLK=1 (masters hold)", "steps": [{"CLK": 0, "D": "v"}, {"CLK": 1, "D": "v"}, {"CLK": 1, "D": "!v"}]},
+    {"name": "CLK=0 (slaves hold)", "steps": [{"CLK": 0, "D": "v"}, {"CLK": 1, "D": "v"}, {"CLK": 0, "D": "v"}]},
+]
+KIT_QCRIT = {
+    # qint -> qint_b (XN7/XP7), qint_b -> clocked inverter XP5/XP6, XN5/XN6 -> qint
+    "sg13g2_dlhq_1": {"output": "Q", "nodes": ["qint", "qint_b"], "step_ns": 1.0, "states": [
+        {"name": "GATE=0", "steps": [{"GATE": 1, "D": "v"}, {"GATE": 0, "D": "v"}, {"GATE": 0, "D": "!v"}]}]},
+    # master net6 <-> net4 (XN8/XP8, clocked NAND XP5-7/XN5-7); slave net5 <-> net2 (NAND XN12/13,
+    # XP12/13; clocked inverter XP10/11, XN10/11); RESET_B held high
+    "sg13g2_dfrbp_1": {"output": "Q", "nodes": ["net6", "net4", "net5", "net2"], "step_ns": 1.0,
+                       "states": [{"name": s["name"], "steps": [dict(st, RESET_B=1) for st in s["steps"]]}
+                                  for s in _FF_STATES]},
+}
+KIT_PINS = {"sg13g2_dlhq_1": {"Q": "output", "D": "input", "GATE": "input"},
+            "sg13g2_dfrbp_1": {"Q": "output", "Q_N": "output", "CLK": "input", "D": "input",
+                               "RESET_B": "input"}}
+
+
+class QcritError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class State:
+    name: str
+    steps: tuple[tuple[tuple[str, str], ...], ...]    # per step: (pin, "0" | "1" | "v" | "!v")
+
+    def level(self, step: int, pin: str, v: int) -> int:
+        x = dict(self.steps[step])[pin]
+        return {"0": 0, "1": 1, "v": v, "!v": 1 - v}[x]
+
+
+@dataclass(frozen=True)
+class Spec:
+    cell: str
+    output: str
+    nodes: tuple[str, ...]
+    step_ns: float
+    states: tuple[State, ...]
+    pins: tuple[str, ...]            # the subckt's signal pins
+    source: str                      # where the spec was read: named in every error
+
+
+def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spec:
+    """The cell's [qcrit] table, checked against its pins and schematic nets."""
+    if table is None:
+        if is_kit(cell):
+            if cell not in KIT_QCRIT:
+                raise QcritError(f"{KIT_SOURCE}: no entry for the kit cell {cell}")
+            table, source = KIT_QCRIT[cell], KIT_SOURCE
+        else:
+            table = cells.info(cell).meta.get("qcrit")
+            source = str(CELLS_DIR / cell / "cell.toml")
+            if table is None:
+                raise QcritError(f"{source}: no [qcrit] table")
+    source = source or cell
+    pins = KIT_PINS[cell] if is_kit(cell) else cells.info(cell).pins
+    nets = set(_schematic(cell).nets)
+
+    def bad(msg):
+        raise QcritError(f"{source}: [qcrit] {msg}")
+
+    unknown = set(table) - {"output", "nodes", "step_ns", "states"}
+    if unknown:
+        bad(f"unknown key(s) {sorted(unknown)} (known: output, nodes, step_ns, states)")
+    for key in ("output", "nodes", "states"):
+        if key not in table:
+            bad(f"has no {key}")
+    if pins.get(table["output"]) != "output":
+        bad(f"output = {table['output']!r} is not an output pin of {cell}")
+    nodes = tuple(table["nodes"])
+    if not nodes:
+        bad("nodes is empty")
+    missing = [n for n in nodes if n not in nets]
+    if missing:
+        bad(f"names node(s) {missing} that the schematic of {cell} does not have")
+    if len(set(nodes)) != len(nodes):
+        bad("names a node twice")
+    inputs = [p for p, d in pins.items() if d == "input"]
+    states = []
+    for s in table["states"]:
+        if not s.get("steps") or not s.get("name"):
+            bad(f"a state needs a name and steps: {s!r}")
+        steps = []
+        for st in s["steps"]:
+            if set(st) != set(inputs):
+                bad(f"state {s['name']!r}: a step sets {sorted(st)}, not every input {sorted(inputs)}")
+            for p, x in st.items():
+                if str(x) not in ("0", "1", "v", "!v"):
+                    bad(f"state {s['name']!r}: {p} = {x!r} (give 0, 1, \"v\" or \"!v\")")
+            steps.append(tuple((p, str(st[p])) for p in inputs))
+        states.append(State(s["name"], tuple(steps)))
+    if not states:
+        bad("states is empty")
+    step_ns = float(table.get("step_ns", 1.0))
+    if step_ns <= SETTLE / 10:
+        bad(f"step_ns = {step_ns} is too short")
+    return Spec(cell, table["output"], nodes, step_ns, tuple(states),
+                tuple(p for p in pins), source)
+
+
+def qcrit_cells() -> list[str]:
+    """Our cells with a [qcrit] table, then the kit's reference cells."""
+    return [c for c in cells.names() if "qcrit" in cells.info(c).meta] + list(KIT_QCRIT)
+
+
+def _schematic(cell: str) -> netmap.Graph:
+    if is_kit(cell):
+        return netmap.from_spice(pdk.KIT_SPICE, cell)
+    return netmap.from_cdl(cells.info(cell).cdl)
+
+
+# ------------------------------------------------------------------ the bench: netlist with its nodes out
+@dataclass
+class Bench:
+    spec: Spec
+    netlist: Path                    # holds .subckt <cell>_qc: the cell with the strike nodes as ports
+    ports: list[str]                 # of <cell>_qc
+    strike: dict[tuple[str, bool], str]   # (node, discharge) -> the port a strike enters
+
+
+def bench(sp: Spec) -> Bench:
+    cell = sp.cell
+    if is_kit(cell):
+        src = pdk.KIT_SPICE
+        text = netmap.subckt_text(src, cell)
+    else:
+        src = pex.canonical_copy(pex.extract(cell), BUILD / "qcrit" / cell, cell)
+        text = netmap.subckt_text(src, cell)
+    layout = netmap.from_spice(src, cell)
+    names = ({n: n for n in layout.nets} if is_kit(cell)
+             else netmap.match(_schematic(cell), layout, f"{cells.info(cell).cdl} against {src}"))
+    head, body = text.split("\n", 1)
+    ports = [p for p in head.split()[2:] if "=" not in p]
+    strike, extra = {}, []
+    for node in sp.nodes:
+        net = names[node]
+        for discharge, model in ((True, "sg13_lv_nmos"), (False, "sg13_lv_pmos")):
+            # the junction that collects the charge: an n+ drain discharges a 1, a p+ drain charges a 0
+            term = layout.terminals.get((net, model, "sd")) or layout.nets[net][0]
+            if term in ports:
+                strike[(node, discharge)] = term
+                continue
+            if term not in extra:
+                extra.append(term)
+            strike[(node, discharge)] = f"p{extra.index(term)}"
+    out = BUILD / "qcrit" / cell / f"{cell}_qc.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    new = f".subckt {cell}_qc {' '.join(ports + extra)}\n{body}\n"
+    if not out.exists() or out.read_text() != new:
+        out.write_text(new)
+    return Bench(sp, out, ports + [f"p{k}" for k in range(len(extra))], strike)
+
+
+# ------------------------------------------------------------------ trials: one cell copy each
+@dataclass(frozen=True)
+class Trial:
+    state: int                       # index into spec.states
+    v: int                           # the stored value (the output shows v before the strike)
+    node: str
+    discharge: bool
+    charge: float                    # fC
+    extra_cap: float = 0.0           # F on the struck node (the planted control)
+
+
+@dataclass
+class Outcome:
+    level: float                     # V, the struck node just before the strike
+    before: float                    # V, the output just before the strike
+    after: float                     # V, the output SETTLE after the strike
+
+
+def strike_time(sp: Spec) -> float:
+    return len(sp.states[0].steps) * sp.step_ns     # ns: the held step has lasted a whole step
+
+
+def _pwl(sp: Spec, st: State, pin: str, v: int, vdd: float) -> str:
+    pts = [(0.0, st.level(0, pin, v) * vdd)]
+    for k in range(1, len(st.steps)):
+        a, b = st.level(k - 1, pin, v), st.level(k, pin, v)
+        t = k * sp.step_ns
+        if a != b:
+            pts += [(t - EDGE / 2, a * vdd), (t + EDGE / 2, b * vdd)]
+    return " ".join(f"{t:.4f}n {x:g}" for t, x in pts)
+
+
+def _pulse_times() -> list[float]:
+    """ps after the strike: 1 ps steps through the rise, coarser down the tail, to 10 fall constants."""
+    return ([x * 1.0 for x in range(21)] + [20 + 2.5 * x for x in range(1, 33)]
+            + [100 + 5.0 * x for x in range(1, 41)] + [300 + 10.0 * x for x in range(1, 21)])
+
+
+def _pulse(ts: float, charge: float) -> str:
+    """The strike as PWL points (ngspice steps on each, and integrates a linear piece exactly:
+    its EXP source, stepped by the truncation error alone, delivered 2.5 % too little at 1 ps steps),
+    scaled so that its integral is the charge."""
+    t = _pulse_times()
+    shape = [math.exp(-x / TAU_FALL) - math.exp(-x / TAU_RISE) for x in t]
+    shape[-1] = 0.0
+    area = sum((t[i + 1] - t[i]) * (shape[i] + shape[i + 1]) / 2 for i in range(len(t) - 1)) * 1e-12
+    amp = charge * 1e-15 / area
+    return " ".join(f"{ts + x / 1000:.6f}n {amp * y:.6e}" for x, y in zip(t, shape))
+
+
+def _deck(b: Bench, corner: str, trials: list[Trial]) -> str:
+    sp, c = b.spec, CORNERS[corner]
+    ts = strike_time(sp)
+    if any(len(s.steps) != len(sp.states[0].steps) for s in sp.states):
+        raise QcritError(f"{sp.source}: [qcrit] every state needs the same number of steps")
+    inputs = [p for p, _ in sp.states[0].steps[0]]
+    L = [f"* qcrit {sp.cell} {corner}", spice.corner_header(c).rstrip(), f".include {b.netlist}",
+         f"Vdd vdd 0 {c.vdd:g}"]
+    for si, v in sorted({(t.state, t.v) for t in trials}):
+        for p in inputs:
+            L.append(f"V{p}_{si}_{v} in_{p}_{si}_{v} 0 PWL({_pwl(sp, sp.states[si], p, v, c.vdd)})")
+    for k, t in enumerate(trials):
+        conn = []
+        for p in b.ports:
+            if p.upper() == "VDD":
+                conn.append("vdd")
+            elif p.upper() == "VSS":
+                conn.append("0")
+            elif p in inputs:
+                conn.append(f"in_{p}_{t.state}_{t.v}")
+            else:
+                conn.append(f"t{k}_{p}")
+        L.append(f"X{k} {' '.join(conn)} {sp.cell}_qc")
+        L.append(f"Cl{k} t{k}_{sp.output} 0 {LOAD_F:g}")
+        node = f"t{k}_{b.strike[(t.node, t.discharge)]}"
+        if t.charge > 0:
+            # I a b: current from a through the source to b, so out of a node it discharges
+            a, z = (node, "0") if t.discharge else ("0", node)
+            L.append(f"I{k} {a} {z} PWL({_pulse(ts, t.charge)})")
+        if t.extra_cap:
+            L.append(f"Cx{k} {node} 0 {t.extra_cap:g}")
+        L.append(f".meas tran l{k} FIND v({node}) AT={ts - 0.01:.4f}n")
+        L.append(f".meas tran b{k} FIND v(t{k}_{sp.output}) AT={ts - 0.01:.4f}n")
+        L.append(f".meas tran a{k} FIND v(t{k}_{sp.output}) AT={ts + SETTLE:.4f}n")
+    L += [f".tran {TSTEP}p {ts + SETTLE + 0.05:.4f}n 0 {TMAX}p", ".end"]
+    return "\n".join(L) + "\n"
+
+
+_NGSPICE = threading.BoundedSemaphore(2)     # the machine is shared: two ngspice at a time at most
+
+
+def simulate(b: Bench, corner: str, trials: list[Trial], tag: str = "qcrit") -> list[Outcome]:
+    out = []
+    for i in range(0, len(trials), CHUNK):
+        part = trials[i:i + CHUNK]
+        work = BUILD / "qcrit" / b.spec.cell / corner / f"d{threading.get_ident()}"
+        with _NGSPICE:
+            res = spice.run(_deck(b, corner, part), work, "qcrit", tag=f"{tag}:{b.spec.cell}:{corner}",
+                            transients=len(part))
+        for k in range(len(part)):
+            try:
+                out.append(Outcome(*(res.measures[f"{x}{k}"] for x in "lba")))
+            except KeyError:
+                raise spice.SpiceError(f"{b.spec.cell} {corner}: copy {k} of {work}/qcrit.sp not measured")
+    return out
+
+
+# ------------------------------------------------------------------ the search
+@dataclass
+class Result:
+    state: str
+    v: int
+    node: str
+    level: int                       # the node's logic level in the stored state
+    discharge: bool
+    lo: float                        # fC: no flip at lo
+    hi: float | None                 # fC: flip at hi; None: no flip at CEILING
+    other_flips: bool                # the opposite polarity flipped the output at CEILING
+
+    @property
+    def qcrit(self) -> float | None:
+        return None if self.hi is None else (self.lo + self.hi) / 2
+
+
+def search(b: Bench, corner: str, cases: list[tuple[int, int, str]], extra_cap: float = 0.0,
+           tag: str = "qcrit") -> list[Result]:
+    """Qcrit of each (state index, v, node), all bisected in lockstep: each round is one set of decks."""
+    sp, vdd = b.spec, CORNERS[corner].vdd
+    first = simulate(b, corner, [Trial(s, v, n, d, CEILING, extra_cap) for s, v, n in cases
+                                 for d in (True, False)], tag)
+    res = []
+    for k, (s, v, n) in enumerate(cases):
+        dis, cha = first[2 * k], first[2 * k + 1]
+        where = f"{sp.source}: [qcrit] state {sp.states[s].name!r}, v={v}"
+        if (dis.before > vdd / 2) != bool(v):
+            raise QcritError(f"{where}: {sp.output} is {dis.before:.3f} V before the strike, not {v} "
+                             f"(the steps do not store v)")
+        if min(dis.level, vdd - dis.level) > 0.2 * vdd:
+            raise QcritError(f"{where}: node {n} sits at {dis.level:.3f} V, not at a rail: not a storage node")
+        level = int(dis.level > vdd / 2)
+        hit, miss = (dis, cha) if level else (cha, dis)
+        flips = lambda o: (o.after > vdd / 2) != bool(v)
+        res.append(Result(sp.states[s].name, v, n, level, bool(level), 0.0,
+                          CEILING if flips(hit) else None, flips(miss)))
+    open_ = [k for k, r in enumerate(res) if r.hi is not None]
+    while open_ and any(res[k].hi - res[k].lo > RESOLUTION for k in open_):
+        mids = [(res[k].lo + res[k].hi) / 2 for k in open_]
+        outs = simulate(b, corner, [Trial(cases[k][0], cases[k][1], cases[k][2], res[k].discharge, q, extra_cap)
+                                    for k, q in zip(open_, mids)], tag)
+        for k, q, o in zip(open_, mids, outs):
+            if (o.after > vdd / 2) != bool(res[k].v):
+                res[k].hi = q
+            else:
+                res[k].lo = q
+    return res
+
+
+def all_cases(sp: Spec) -> list[tuple[int, int, str]]:
+    return [(s, v, n) for s in range(len(sp.states)) for v in (0, 1) for n in sp.nodes]
+
+
+def measure(cell: str, corner: str) -> list[Result]:
+    sp = spec(cell)
+    return search(bench(sp), corner, all_cases(sp))
+
+
+def run_all(names=None, corners=CORNER_NAMES, jobs: int = 2) -> dict[tuple[str, str], list[Result]]:
+    work = [(c, k) for c in (names or qcrit_cells()) for k in corners]
+    with ThreadPoolExecutor(jobs) as ex:
+        return dict(zip(work, ex.map(lambda a: measure(*a), work)))
+
+
+# ------------------------------------------------------------------ the report
+def _q(r: Result | None) -> str:
+    if r is None:
+        return "-"
+    return f"> {CEILING:g}" if r.qcrit is None else f"{r.qcrit:.2f}"
+
+
+def smallest(results: list[Result]) -> Result | None:
+    flipped = [r for r in results if r.qcrit is not None]
+    return min(flipped, key=lambda r: r.qcrit) if flipped else None
+
+
+def report(res: dict[tuple[str, str], list[Result]]) -> str:
+    names = list(dict.fromkeys(c for c, _ in res))
+    L = ["# Critical charge of the storage cells", "",
+         "Generated by `python3 -m secells.char.qcrit` (secells/char/qcrit.py); do not edit.", "",
+         "## Method", "",
+         f"- Netlists: our cells on their Magic RC-extracted netlist; the kit's `sg13g2_dlhq_1` and "
+         "`sg13g2_dfrbp_1` on the kit's spice netlist (no layout parasitics), as the characterizer "
+         "simulates them. Storage nodes are named by the CDL; the extracted net is found by matching "
+         "the two netlists as graphs (secells/netlist/netmap.py).",
+         f"- Storing state: the inputs step through the states of each cell's `[qcrit]` table (the "
+         "kit cells: `KIT_QCRIT` in the module), each step held `step_ns`; the strike comes at the end "
+         "of the last step. Latches: written, closed, then D changed to !v. Flip-flops: both clock "
+         "phases, CLK steady (CLK=1: masters hold, D changed to !v after the edge; CLK=0: slaves hold, "
+         "D steady at v). C-element: inputs disagreeing, both ways. Every state for v = 0 and v = 1.",
+         f"- Strike: a double-exponential current, rise {TAU_RISE:g} ps and fall {TAU_FALL:g} ps time "
+         "constants, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), which integrates to Q: the fast "
+         "drift collection of a heavy-ion strike in a 130 nm junction, then its slower diffusion tail. "
+         "The tail is longer than the cells' restoring time (tens of ps), so the restoring drive works "
+         "against the strike while it lasts, as it does in silicon.",
+         "- Polarity: a node at 1 is discharged (current out of the node, at an nMOS drain on it: an "
+         "n+ drain collects the electrons), a node at 0 is charged (into a pMOS drain). The opposite "
+         f"polarity (pushing a node further into its rail) was run too, at {CEILING:g} fC: it is "
+         "reported below only where it flipped the output.",
+         f"- Judging: the output (Q; the C-element's Y) {SETTLE:g} ns after the strike, against VDD/2; "
+         f"it must show v just before the strike. Output load {LOAD_F * 1e15:g} fF.",
+         f"- Bisection on [0, {CEILING:g}] fC: first the ceiling; a node that does not flip the output "
+         f"there is reported as `> {CEILING:g}` (no flip up to {CEILING:g} fC). Otherwise halved until "
+         f"the bracket is {RESOLUTION:g} fC or narrower; the table gives its middle (+- "
+         f"{RESOLUTION / 2:g} fC).",
+         f"- Corners: {', '.join(f'{k} ({CORNERS[k].mos}, {CORNERS[k].vdd:g} V, {CORNERS[k].temp:g} C)' for k in CORNER_NAMES)}. "
+         f"ngspice `.tran {TSTEP}p ... {TMAX}p`, reltol 1e-4.",
+         "- A single node of a C-element-based flip-flop can flip its own latch or keeper without "
+         "reaching Q: the judgement is at the output, as the cell's user sees it.", "",
+         "## Summary: the smallest Qcrit of any node", "",
+         "| cell | typ (fC) | node, state, v (typ) | slow (fC) | node, state, v (slow) | cases flipping Q (typ / slow) |",
+         "|---|---:|---|---:|---|---|"]
+    for c in names:
+        row = [c]
+        for k in CORNER_NAMES:
+            rs = res.get((c, k), [])
+            m = smallest(rs)
+            row += [_q(m) if m or not rs else f"> {CEILING:g}",
+                    f"{m.node}, {m.state}, v={m.v}" if m else ("none" if rs else "-")]
+        flips = " / ".join(f"{sum(r.qcrit is not None for r in res.get((c, k), []))} of "
+                           f"{len(res.get((c, k), []))}" for k in CORNER_NAMES)
+        L.append(f"| {' | '.join(row)} | {flips} |")
+    for c in names:
+        typ, slow = res.get((c, "typ"), []), res.get((c, "slow"), [])
+        L += ["", f"## {c}", "", "| state | v | node | node at | strike | Qcrit typ (fC) | Qcrit slow (fC) |",
+              "|---|---:|---|---:|---|---:|---:|"]
+        by_slow = {(r.state, r.v, r.node): r for r in slow}
+        for r in typ or slow:
+            s = by_slow.get((r.state, r.v, r.node))
+            L.append(f"| {r.state} | {r.v} | {r.node} | {r.level} | "
+                     f"{'discharge' if r.discharge else 'charge'} | {_q(r) if typ else '-'} | {_q(s)} |")
+        other = [f"{r.node} ({r.state}, v={r.v}, {k})" for k, rs in (("typ", typ), ("slow", slow))
+                 for r in rs if r.other_flips]
+        L += ["", "Opposite polarity at the ceiling: " + ("flipped the output at " + ", ".join(other)
+                                                           if other else "flipped nothing.")]
+    return "\n".join(L) + "\n"
+
+
+def read_report(text: str) -> dict[tuple[str, str, int, str], tuple[str, str]]:
+    """(cell, state, v, node) -> (Qcrit typ, Qcrit slow) as written in the report."""
+    out, cell = {}, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            cell = line[3:].strip()
+        elif cell and line.startswith("| ") and not line.startswith("| state") and line.count("|") == 8:
+            f = [x.strip() for x in line.strip("|").split("|")]
+            out[(cell, f[0], int(f[1]), f[2])] = (f[5], f[6])
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=2)
+    args = ap.parse_args(argv)
+    res = run_all(args.cells or None, jobs=args.jobs)
+    REPORT.write_text(report(res))
+    cpu, procs, trans = spice.USAGE.total("qcrit")
+    print(f"{REPORT}: {procs} ngspice runs, {trans} cell copies, {cpu / 60:.1f} CPU min")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
