@@ -27,6 +27,8 @@ from __future__ import annotations
 
 import argparse
 import math
+import shutil
+import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -206,7 +208,7 @@ def bench(sp: Spec) -> Bench:
     return Bench(sp, out, ports + [f"p{k}" for k in range(len(extra))], strike)
 
 
-# ------------------------------------------------------------------ trials: one cell copy each
+# ------------------------------------------------------------------ decks: one cell copy per state or trial
 @dataclass(frozen=True)
 class Trial:
     state: int                       # index into spec.states
@@ -224,8 +226,7 @@ class Outcome:
     after: float                     # V, the output SETTLE after the strike
 
 
-def strike_time(sp: Spec) -> float:
-    return len(sp.states[0].steps) * sp.step_ns     # ns: the held step has lasted a whole step
+STRIKE = 0.1                         # ns into a trial, which starts from the held state's operating point
 
 
 def _pwl(sp: Spec, st: State, pin: str, v: int, vdd: float) -> str:
@@ -256,60 +257,113 @@ def _pulse(ts: float, charge: float) -> str:
     return " ".join(f"{ts + x / 1000:.6f}n {amp * y:.6e}" for x, y in zip(t, shape))
 
 
-def _deck(b: Bench, corner: str, trials: list[Trial]) -> str:
-    sp, c = b.spec, CORNERS[corner]
-    ts = strike_time(sp)
-    if any(len(s.steps) != len(sp.states[0].steps) for s in sp.states):
-        raise QcritError(f"{sp.source}: [qcrit] every state needs the same number of steps")
-    inputs = [p for p, _ in sp.states[0].steps[0]]
-    L = [f"* qcrit {sp.cell} {corner}", spice.corner_header(c).rstrip(), f".include {b.netlist}",
-         f"Vdd vdd 0 {c.vdd:g}"]
-    for si, v in sorted({(t.state, t.v) for t in trials}):
-        for p in inputs:
-            L.append(f"V{p}_{si}_{v} in_{p}_{si}_{v} 0 PWL({_pwl(sp, sp.states[si], p, v, c.vdd)})")
-    for k, t in enumerate(trials):
-        conn = []
-        for p in b.ports:
-            if p.upper() == "VDD":
-                conn.append("vdd")
-            elif p.upper() == "VSS":
-                conn.append("0")
-            elif p in inputs:
-                conn.append(f"in_{p}_{t.state}_{t.v}")
-            else:
-                conn.append(f"t{k}_{p}")
-        L.append(f"X{k} {' '.join(conn)} {sp.cell}_qc")
-        L.append(f"Cl{k} t{k}_{sp.output} 0 {LOAD_F:g}")
-        node = f"t{k}_{b.strike[(t.node, t.discharge)]}"
-        if t.charge > 0:
-            # I a b: current from a through the source to b, so out of a node it discharges
-            a, z = (node, "0") if t.discharge else ("0", node)
-            L.append(f"I{k} {a} {z} PWL({_pulse(ts, t.charge)})")
-        if t.extra_cap:
-            L.append(f"Cx{k} {node} 0 {t.extra_cap:g}")
-        L.append(f".meas tran l{k} FIND v({node}) AT={ts - 0.01:.4f}n")
-        L.append(f".meas tran b{k} FIND v(t{k}_{sp.output}) AT={ts - 0.01:.4f}n")
-        L.append(f".meas tran a{k} FIND v(t{k}_{sp.output}) AT={ts + SETTLE:.4f}n")
-    L += [f".tran {TSTEP}p {ts + SETTLE + 0.05:.4f}n 0 {TMAX}p", ".end"]
-    return "\n".join(L) + "\n"
+def _inputs(sp: Spec) -> list[str]:
+    return [p for p, _ in sp.states[0].steps[0]]
+
+
+def _copy(b: Bench, k: int, s: int, v: int) -> list[str]:
+    """Cell copy k on the input nets of state s, value v, with its output load."""
+    conn = []
+    for p in b.ports:
+        conn.append("vdd" if p.upper() == "VDD" else "0" if p.upper() == "VSS"
+                    else f"in_{p}_{s}_{v}" if p in _inputs(b.spec) else f"t{k}_{p}")
+    return [f"X{k} {' '.join(conn)} {b.spec.cell}_qc", f"Cl{k} t{k}_{b.spec.output} 0 {LOAD_F:g}"]
+
+
+def _head(b: Bench, corner: str) -> list[str]:
+    c = CORNERS[corner]
+    return [f"* qcrit {b.spec.cell} {corner}", spice.corner_header(c).rstrip(), f".include {b.netlist}",
+            f"Vdd vdd 0 {c.vdd:g}"]
 
 
 _NGSPICE = threading.BoundedSemaphore(2)     # the machine is shared: two ngspice at a time at most
 
 
-def simulate(b: Bench, corner: str, trials: list[Trial], tag: str = "qcrit") -> list[Outcome]:
+def _run(b: Bench, corner: str, deck: list[str], copies: int, tag: str) -> dict[str, float]:
+    top = BUILD / "qcrit" / b.spec.cell / corner
+    top.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=top))
+    with _NGSPICE:
+        m = spice.run("\n".join(deck) + "\n", work, "qcrit", tag=f"{tag}:{b.spec.cell}:{corner}",
+                      transients=copies).measures
+    shutil.rmtree(work)          # a failed run's folder stays, for its log
+    return m
+
+
+def written(b: Bench, corner: str, tag: str = "qcrit") -> dict[tuple[int, int], dict[str, float]]:
+    """Each state written by its input steps, one copy per state and v: the level (V) of every
+    storage node and of the output at the end of the held step."""
+    sp, vdd = b.spec, CORNERS[corner].vdd
+    keys = [(s, v) for s in range(len(sp.states)) for v in (0, 1)]
+    if any(len(st.steps) != len(sp.states[0].steps) for st in sp.states):
+        raise QcritError(f"{sp.source}: [qcrit] every state needs the same number of steps")
+    tend = len(sp.states[0].steps) * sp.step_ns
+    L = _head(b, corner)
+    for k, (s, v) in enumerate(keys):
+        L += [f"V{p}_{s}_{v} in_{p}_{s}_{v} 0 PWL({_pwl(sp, sp.states[s], p, v, vdd)})" for p in _inputs(sp)]
+        L += _copy(b, k, s, v)
+        for j, n in enumerate((sp.output,) + sp.nodes):
+            port = sp.output if j == 0 else b.strike[(n, True)]
+            L.append(f".meas tran w{k}_{j} FIND v(t{k}_{port}) AT={tend - 0.01:.4f}n")
+    L += [f".tran {TSTEP}p {tend:.4f}n 0 {TMAX}p", ".end"]
+    m = _run(b, corner, L, len(keys), tag)
+    out = {}
+    for k, (s, v) in enumerate(keys):
+        lv = {n: m[f"w{k}_{j}"] for j, n in enumerate((sp.output,) + sp.nodes)}
+        where = f"{sp.source}: [qcrit] state {sp.states[s].name!r}, v={v}"
+        if (lv[sp.output] > vdd / 2) != bool(v):
+            raise QcritError(f"{where}: {sp.output} is {lv[sp.output]:.3f} V at the end of the steps, "
+                             f"not {v}: the steps do not store v")
+        for n in sp.nodes:
+            if min(lv[n], vdd - lv[n]) > 0.2 * vdd:
+                raise QcritError(f"{where}: node {n} sits at {lv[n]:.3f} V, not at a rail: not a storage node")
+        out[(s, v)] = lv
+    return out
+
+
+def _trial_deck(b: Bench, corner: str, trials: list[Trial], levels: dict) -> list[str]:
+    """Copies that start from the held state's operating point: every storage node held at its
+    written level while ngspice solves it (.ic; a .nodeset is dropped when the solver falls back
+    to gmin stepping, and a flip-flop's latches then come up at random), released at t = 0.
+    Each loop of the cell must be among the nodes (checked before the strike)."""
+    sp, vdd = b.spec, CORNERS[corner].vdd
+    L = _head(b, corner)
+    for s, v in sorted({(t.state, t.v) for t in trials}):
+        last = len(sp.states[s].steps) - 1
+        L += [f"V{p}_{s}_{v} in_{p}_{s}_{v} 0 {sp.states[s].level(last, p, v) * vdd:g}" for p in _inputs(sp)]
+    for k, t in enumerate(trials):
+        L += _copy(b, k, t.state, t.v)
+        lv = levels[(t.state, t.v)]
+        ports = {b.strike[(n, d)]: lv[n] for n in sp.nodes for d in (True, False)}
+        L.append(".ic " + " ".join(f"v(t{k}_{p})={x:.6g}" for p, x in ports.items()))
+        node = f"t{k}_{b.strike[(t.node, t.discharge)]}"
+        if t.charge > 0:
+            # I a b: current from a through the source to b, so out of a node it discharges
+            a, z = (node, "0") if t.discharge else ("0", node)
+            L.append(f"I{k} {a} {z} PWL({_pulse(STRIKE, t.charge)})")
+        if t.extra_cap:
+            L.append(f"Cx{k} {node} 0 {t.extra_cap:g}")
+        L.append(f".meas tran l{k} FIND v({node}) AT={STRIKE - 0.01:.4f}n")
+        L.append(f".meas tran b{k} FIND v(t{k}_{sp.output}) AT={STRIKE - 0.01:.4f}n")
+        L.append(f".meas tran a{k} FIND v(t{k}_{sp.output}) AT={STRIKE + SETTLE:.4f}n")
+    L += [f".tran {TSTEP}p {STRIKE + SETTLE + 0.05:.4f}n 0 {TMAX}p", ".end"]
+    return L
+
+
+def simulate(b: Bench, corner: str, trials: list[Trial], levels: dict, tag: str = "qcrit") -> list[Outcome]:
+    sp, vdd = b.spec, CORNERS[corner].vdd
     out = []
     for i in range(0, len(trials), CHUNK):
         part = trials[i:i + CHUNK]
-        work = BUILD / "qcrit" / b.spec.cell / corner / f"d{threading.get_ident()}"
-        with _NGSPICE:
-            res = spice.run(_deck(b, corner, part), work, "qcrit", tag=f"{tag}:{b.spec.cell}:{corner}",
-                            transients=len(part))
-        for k in range(len(part)):
-            try:
-                out.append(Outcome(*(res.measures[f"{x}{k}"] for x in "lba")))
-            except KeyError:
-                raise spice.SpiceError(f"{b.spec.cell} {corner}: copy {k} of {work}/qcrit.sp not measured")
+        m = _run(b, corner, _trial_deck(b, corner, part, levels), len(part), tag)
+        for k, t in enumerate(part):
+            o = Outcome(*(m[f"{x}{k}"] for x in "lba"))
+            want = levels[(t.state, t.v)][t.node]
+            if (o.level > vdd / 2) != (want > vdd / 2) or (o.before > vdd / 2) != bool(t.v):
+                raise QcritError(f"{sp.source}: [qcrit] state {sp.states[t.state].name!r}, v={t.v}: the "
+                                 f"operating point is not the written state ({t.node} {o.level:.3f} V, "
+                                 f"{sp.output} {o.before:.3f} V): is every loop of the cell among the nodes?")
+            out.append(o)
     return out
 
 
@@ -334,29 +388,23 @@ def search(b: Bench, corner: str, cases: list[tuple[int, int, str]], extra_cap: 
            tag: str = "qcrit") -> list[Result]:
     """Qcrit of each (state index, v, node), all bisected in lockstep: each round is one set of decks."""
     sp, vdd = b.spec, CORNERS[corner].vdd
+    levels = written(b, corner, tag)
+    flips = lambda o, v: (o.after > vdd / 2) != bool(v)
     first = simulate(b, corner, [Trial(s, v, n, d, CEILING, extra_cap) for s, v, n in cases
-                                 for d in (True, False)], tag)
+                                 for d in (True, False)], levels, tag)
     res = []
     for k, (s, v, n) in enumerate(cases):
-        dis, cha = first[2 * k], first[2 * k + 1]
-        where = f"{sp.source}: [qcrit] state {sp.states[s].name!r}, v={v}"
-        if (dis.before > vdd / 2) != bool(v):
-            raise QcritError(f"{where}: {sp.output} is {dis.before:.3f} V before the strike, not {v} "
-                             f"(the steps do not store v)")
-        if min(dis.level, vdd - dis.level) > 0.2 * vdd:
-            raise QcritError(f"{where}: node {n} sits at {dis.level:.3f} V, not at a rail: not a storage node")
-        level = int(dis.level > vdd / 2)
-        hit, miss = (dis, cha) if level else (cha, dis)
-        flips = lambda o: (o.after > vdd / 2) != bool(v)
+        level = int(levels[(s, v)][n] > vdd / 2)
+        hit, miss = (first[2 * k], first[2 * k + 1]) if level else (first[2 * k + 1], first[2 * k])
         res.append(Result(sp.states[s].name, v, n, level, bool(level), 0.0,
-                          CEILING if flips(hit) else None, flips(miss)))
+                          CEILING if flips(hit, v) else None, flips(miss, v)))
     open_ = [k for k, r in enumerate(res) if r.hi is not None]
     while open_ and any(res[k].hi - res[k].lo > RESOLUTION for k in open_):
         mids = [(res[k].lo + res[k].hi) / 2 for k in open_]
         outs = simulate(b, corner, [Trial(cases[k][0], cases[k][1], cases[k][2], res[k].discharge, q, extra_cap)
-                                    for k, q in zip(open_, mids)], tag)
+                                    for k, q in zip(open_, mids)], levels, tag)
         for k, q, o in zip(open_, mids, outs):
-            if (o.after > vdd / 2) != bool(res[k].v):
+            if flips(o, res[k].v):
                 res[k].hi = q
             else:
                 res[k].lo = q

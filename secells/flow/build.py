@@ -1,5 +1,5 @@
 """Build every cell and view: layout -> GDS -> LEF -> tau report -> Liberty -> Verilog specify numbers -> datasheets
--> the glitch proof, the pulse experiment and the capstone report -> the figures list (reports/figures.md).
+-> the glitch proof, the pulse experiment, the capstone report and the critical charges -> the figures list (reports/figures.md).
 
     python3 -m secells.flow.build [cells...]       # GDS (Magic), LEF, Liberty, reports
     python3 -m secells.flow.build --gds-only [cells...]
@@ -35,11 +35,12 @@ def main(argv=None) -> int:
     print("Liberty written")
     specify.update(timed)       # the models' specify numbers follow the typical Liberty
     datasheet.main(["--cells", *timed])
-    from secells.char import capstone, pulse
+    from secells.char import capstone, pulse, qcrit
     from secells.check import glitch
     glitch.main([])             # reports/glitch.md: the clock cells' proof
     pulse.main([])              # reports/pulse.md: the paper's experiment on the capstone
     capstone.main([])           # reports/capstone.md: beside sg13g2_dfrbp_1
+    qcrit.main([])              # reports/qcrit.md: critical charge of every storage node
     from secells.flow import figures
     return figures.main([])     # reports/figures.md and the rows not met
 

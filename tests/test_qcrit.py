@@ -1,0 +1,66 @@
+"""Critical charge (secells/char/qcrit.py, reports/qcrit.md), cheaply: the whole report costs far
+more CPU than CI can spend, so CI recomputes one node of the plain latch at typ against the
+committed report, checks that the report covers every cell with a [qcrit] table, and plants a
+control: extra capacitance on that node must raise its Qcrit."""
+import pytest
+
+from secells.char import qcrit
+
+pytestmark = pytest.mark.xdist_group("qcrit")
+
+CELL, STATE, V, NODE = "sec_tglat_1", "GATE=0", 1, "X"    # the latch's storage node, holding 1
+EXTRA_F = 5e-15
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return qcrit.read_report(qcrit.REPORT.read_text())
+
+
+@pytest.fixture(scope="module")
+def latch(built):
+    sp = qcrit.spec(CELL)
+    b = qcrit.bench(sp)
+    s = [st.name for st in sp.states].index(STATE)
+    base, = qcrit.search(b, "typ", [(s, V, NODE)], tag="qcrit-ci")
+    loaded, = qcrit.search(b, "typ", [(s, V, NODE)], extra_cap=EXTRA_F, tag="qcrit-ci")
+    return base, loaded
+
+
+def test_report_covers_every_cell_with_a_qcrit_table(committed):
+    for cell in qcrit.qcrit_cells():
+        sp = qcrit.spec(cell)
+        want = {(cell, st.name, v, n) for st in sp.states for v in (0, 1) for n in sp.nodes}
+        missing = want - set(committed)
+        assert not missing, f"reports/qcrit.md lacks {sorted(missing)[:4]}: run `make`"
+        for key in want:
+            assert all(x != "-" for x in committed[key]), (key, committed[key])
+
+
+def test_one_latch_node_recomputed_matches_the_report(latch, committed):
+    base, _ = latch
+    assert base.qcrit is not None, f"{CELL} {NODE} no longer flips at {qcrit.CEILING} fC"
+    assert base.discharge, "a node at 1 is struck by discharging it"
+    written = float(committed[(CELL, STATE, V, NODE)][0])
+    # the report rounds the bracket's middle to 0.01 fC; the bracket is RESOLUTION wide
+    assert abs(base.qcrit - written) <= qcrit.RESOLUTION / 2 + 0.005, (base.qcrit, written)
+
+
+def test_extra_capacitance_raises_qcrit(latch):
+    """The planted control: 5 fF more on the node needs at least C * VDD / 4 more charge (about
+    C * VDD / 2 moves the node to the storage inverter's threshold)."""
+    base, loaded = latch
+    assert loaded.qcrit is not None and base.qcrit is not None
+    assert loaded.qcrit - base.qcrit >= EXTRA_F * 1e15 * 1.2 / 4, (base.qcrit, loaded.qcrit)
+
+
+def test_a_node_the_schematic_lacks_is_named_with_its_file(tmp_path):
+    table = {"output": "Q", "nodes": ["X", "NOPE"], "states": [
+        {"name": "GATE=0", "steps": [{"GATE": 1, "D": "v"}, {"GATE": 0, "D": "!v"}]}]}
+    with pytest.raises(qcrit.QcritError, match=r"cells/sec_tglat_1/cell.toml: \[qcrit\] names node\(s\) "
+                                               r"\['NOPE'\] that the schematic of sec_tglat_1 does not have"):
+        qcrit.spec(CELL, table, "cells/sec_tglat_1/cell.toml")
+    table["nodes"] = ["X"]
+    table["states"][0]["steps"][1]["D"] = "maybe"
+    with pytest.raises(qcrit.QcritError, match=r"D = 'maybe'"):
+        qcrit.spec(CELL, table, "cells/sec_tglat_1/cell.toml")
