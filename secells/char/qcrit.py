@@ -2,24 +2,16 @@
 the value a cell stores (issue 16), at typ and slow, written to reports/qcrit.md.
 
 Our cells are simulated on their Magic RC-extracted netlist, the kit's on the kit's spice netlist
-(as the characterizer does).  The cell is put in a storing state by input steps, then a
-double-exponential current (rise 5 ps, fall 50 ps) is injected into one node: out of a node at 1
+(as the characterizer does).  Each storing state is written once by input steps (`written`);
+every strike then starts from that state's operating point, its storage nodes held at the written
+levels while ngspice solves it, and a double-exponential current (rise 5 ps, fall 50 ps) is
+injected into one node: out of a node at 1
 (the electrons an n+ drain collects discharge it), into a node at 0 (a p+ drain's holes charge it),
 at a drain terminal of that type on the node.  Q flips when the output, judged SETTLE after the
 strike, shows !v.  Bisection on [0, CEILING] to RESOLUTION; a node that does not flip at CEILING
 is reported as "> CEILING".
 
-cell.toml [qcrit] (a cell is added by this table alone; kit cells by KIT_QCRIT below):
-
-    [qcrit]
-    output = "Q"                # judged here; the state stores v when this pin shows v
-    nodes = ["X", "XB", "F"]    # the storage nodes, by their names in the cell's CDL
-    step_ns = 1.0               # each step's length: longer than the cell's slowest internal path
-    states = [                  # input steps from t = 0; the last is held and struck
-      { name = "GATE=0", steps = [{ GATE = 1, D = "v" }, { GATE = 0, D = "v" }, { GATE = 0, D = "!v" }] },
-    ]
-
-Pin values are 0, 1, "v" or "!v"; each state runs for v = 0 and v = 1.
+The [qcrit] table of a cell.toml, and the kit cells' tables: secells/char/qcritspec.py.
 
     python3 -m secells.char.qcrit [--jobs 2] [cells...]
 """
@@ -34,10 +26,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from secells.char.qcritspec import QcritError, Spec, State, qcrit_cells, schematic, spec
 from secells.char.spec import is_kit
 from secells.draw import cells
 from secells.netlist import netmap, pex, spice
-from secells.paths import BUILD, CELLS_DIR, REPORTS
+from secells.paths import BUILD, REPORTS
 from secells.tech import pdk
 from secells.tech.corners import CORNERS
 
@@ -48,123 +41,10 @@ SETTLE = 1.5                     # ns from the strike to the judgement (recovery
 EDGE = 0.05                      # ns, input ramps
 LOAD_F = 5e-15                   # on the output, as in the pulse experiment
 TSTEP, TMAX = 1, 10              # ps
-CHUNK = 16                       # cell copies per ngspice deck
+CHUNK = 1                        # cell copies per deck: 4 wpff copies cost 20 s, one 2.6 s (ngspice
+                                 # steps all copies at the finest step any of them needs)
 CORNER_NAMES = ("typ", "slow")
 REPORT = REPORTS / "qcrit.md"
-
-KIT_SOURCE = "secells/char/qcrit.py (KIT_QCRIT)"
-_FF_STATES = [
-    {"name": "CLK=1 (masters hold)", "steps": [{"CLK": 0, "D": "v"}, {"CLK": 1, "D": "v"}, {"CLK": 1, "D": "!v"}]},
-    {"name": "CLK=0 (slaves hold)", "steps": [{"CLK": 0, "D": "v"}, {"CLK": 1, "D": "v"}, {"CLK": 0, "D": "v"}]},
-]
-KIT_QCRIT = {
-    # qint -> qint_b (XN7/XP7), qint_b -> clocked inverter XP5/XP6, XN5/XN6 -> qint
-    "sg13g2_dlhq_1": {"output": "Q", "nodes": ["qint", "qint_b"], "step_ns": 1.0, "states": [
-        {"name": "GATE=0", "steps": [{"GATE": 1, "D": "v"}, {"GATE": 0, "D": "v"}, {"GATE": 0, "D": "!v"}]}]},
-    # master net6 <-> net4 (XN8/XP8, clocked NAND XP5-7/XN5-7); slave net5 <-> net2 (NAND XN12/13,
-    # XP12/13; clocked inverter XP10/11, XN10/11); RESET_B held high
-    "sg13g2_dfrbp_1": {"output": "Q", "nodes": ["net6", "net4", "net5", "net2"], "step_ns": 1.0,
-                       "states": [{"name": s["name"], "steps": [dict(st, RESET_B=1) for st in s["steps"]]}
-                                  for s in _FF_STATES]},
-}
-KIT_PINS = {"sg13g2_dlhq_1": {"Q": "output", "D": "input", "GATE": "input"},
-            "sg13g2_dfrbp_1": {"Q": "output", "Q_N": "output", "CLK": "input", "D": "input",
-                               "RESET_B": "input"}}
-
-
-class QcritError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class State:
-    name: str
-    steps: tuple[tuple[tuple[str, str], ...], ...]    # per step: (pin, "0" | "1" | "v" | "!v")
-
-    def level(self, step: int, pin: str, v: int) -> int:
-        x = dict(self.steps[step])[pin]
-        return {"0": 0, "1": 1, "v": v, "!v": 1 - v}[x]
-
-
-@dataclass(frozen=True)
-class Spec:
-    cell: str
-    output: str
-    nodes: tuple[str, ...]
-    step_ns: float
-    states: tuple[State, ...]
-    pins: tuple[str, ...]            # the subckt's signal pins
-    source: str                      # where the spec was read: named in every error
-
-
-def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spec:
-    """The cell's [qcrit] table, checked against its pins and schematic nets."""
-    if table is None:
-        if is_kit(cell):
-            if cell not in KIT_QCRIT:
-                raise QcritError(f"{KIT_SOURCE}: no entry for the kit cell {cell}")
-            table, source = KIT_QCRIT[cell], KIT_SOURCE
-        else:
-            table = cells.info(cell).meta.get("qcrit")
-            source = str(CELLS_DIR / cell / "cell.toml")
-            if table is None:
-                raise QcritError(f"{source}: no [qcrit] table")
-    source = source or cell
-    pins = KIT_PINS[cell] if is_kit(cell) else cells.info(cell).pins
-    nets = set(_schematic(cell).nets)
-
-    def bad(msg):
-        raise QcritError(f"{source}: [qcrit] {msg}")
-
-    unknown = set(table) - {"output", "nodes", "step_ns", "states"}
-    if unknown:
-        bad(f"unknown key(s) {sorted(unknown)} (known: output, nodes, step_ns, states)")
-    for key in ("output", "nodes", "states"):
-        if key not in table:
-            bad(f"has no {key}")
-    if pins.get(table["output"]) != "output":
-        bad(f"output = {table['output']!r} is not an output pin of {cell}")
-    nodes = tuple(table["nodes"])
-    if not nodes:
-        bad("nodes is empty")
-    missing = [n for n in nodes if n not in nets]
-    if missing:
-        bad(f"names node(s) {missing} that the schematic of {cell} does not have")
-    if len(set(nodes)) != len(nodes):
-        bad("names a node twice")
-    inputs = [p for p, d in pins.items() if d == "input"]
-    states = []
-    for s in table["states"]:
-        if not s.get("steps") or not s.get("name"):
-            bad(f"a state needs a name and steps: {s!r}")
-        steps = []
-        for st in s["steps"]:
-            if set(st) != set(inputs):
-                bad(f"state {s['name']!r}: a step sets {sorted(st)}, not every input {sorted(inputs)}")
-            for p, x in st.items():
-                if str(x) not in ("0", "1", "v", "!v"):
-                    bad(f"state {s['name']!r}: {p} = {x!r} (give 0, 1, \"v\" or \"!v\")")
-            steps.append(tuple((p, str(st[p])) for p in inputs))
-        states.append(State(s["name"], tuple(steps)))
-    if not states:
-        bad("states is empty")
-    step_ns = float(table.get("step_ns", 1.0))
-    if step_ns <= SETTLE / 10:
-        bad(f"step_ns = {step_ns} is too short")
-    return Spec(cell, table["output"], nodes, step_ns, tuple(states),
-                tuple(p for p in pins), source)
-
-
-def qcrit_cells() -> list[str]:
-    """Our cells with a [qcrit] table, then the kit's reference cells."""
-    return [c for c in cells.names() if "qcrit" in cells.info(c).meta] + list(KIT_QCRIT)
-
-
-def _schematic(cell: str) -> netmap.Graph:
-    if is_kit(cell):
-        return netmap.from_spice(pdk.KIT_SPICE, cell)
-    return netmap.from_cdl(cells.info(cell).cdl)
-
 
 # ------------------------------------------------------------------ the bench: netlist with its nodes out
 @dataclass
@@ -185,7 +65,7 @@ def bench(sp: Spec) -> Bench:
         text = netmap.subckt_text(src, cell)
     layout = netmap.from_spice(src, cell)
     names = ({n: n for n in layout.nets} if is_kit(cell)
-             else netmap.match(_schematic(cell), layout, f"{cells.info(cell).cdl} against {src}"))
+             else netmap.match(schematic(cell), layout, f"{cells.info(cell).cdl} against {src}"))
     head, body = text.split("\n", 1)
     ports = [p for p in head.split()[2:] if "=" not in p]
     strike, extra = {}, []
@@ -377,7 +257,7 @@ class Result:
     discharge: bool
     lo: float                        # fC: no flip at lo
     hi: float | None                 # fC: flip at hi; None: no flip at CEILING
-    other_flips: bool                # the opposite polarity flipped the output at CEILING
+    other_flips: bool | None         # the opposite polarity flipped the output at CEILING (None: not run)
 
     @property
     def qcrit(self) -> float | None:
@@ -390,14 +270,16 @@ def search(b: Bench, corner: str, cases: list[tuple[int, int, str]], extra_cap: 
     sp, vdd = b.spec, CORNERS[corner].vdd
     levels = written(b, corner, tag)
     flips = lambda o, v: (o.after > vdd / 2) != bool(v)
-    first = simulate(b, corner, [Trial(s, v, n, d, CEILING, extra_cap) for s, v, n in cases
-                                 for d in (True, False)], levels, tag)
+    level = {(s, v, n): int(levels[(s, v)][n] > vdd / 2) for s, v, n in cases}
+    pols = (True, False) if sp.opposite else (True,)    # True: the polarity that can flip the node
+    first = simulate(b, corner, [Trial(s, v, n, level[(s, v, n)] == int(p), CEILING, extra_cap)
+                                 for s, v, n in cases for p in pols], levels, tag)
     res = []
     for k, (s, v, n) in enumerate(cases):
-        level = int(levels[(s, v)][n] > vdd / 2)
-        hit, miss = (first[2 * k], first[2 * k + 1]) if level else (first[2 * k + 1], first[2 * k])
-        res.append(Result(sp.states[s].name, v, n, level, bool(level), 0.0,
-                          CEILING if flips(hit, v) else None, flips(miss, v)))
+        hit = first[len(pols) * k]
+        miss = flips(first[len(pols) * k + 1], v) if sp.opposite else None
+        lv = level[(s, v, n)]
+        res.append(Result(sp.states[s].name, v, n, lv, bool(lv), 0.0, CEILING if flips(hit, v) else None, miss))
     open_ = [k for k, r in enumerate(res) if r.hi is not None]
     while open_ and any(res[k].hi - res[k].lo > RESOLUTION for k in open_):
         mids = [(res[k].lo + res[k].hi) / 2 for k in open_]
@@ -421,9 +303,13 @@ def measure(cell: str, corner: str) -> list[Result]:
 
 
 def run_all(names=None, corners=CORNER_NAMES, jobs: int = 2) -> dict[tuple[str, str], list[Result]]:
-    work = [(c, k) for c in (names or qcrit_cells()) for k in corners]
+    names = names or qcrit_cells()
+    # the long ones first (copies x netlist size), so that the two workers end together
+    work = sorted(((c, k) for c in names for k in corners),
+                  key=lambda a: -len(spec(a[0]).nodes) * len(schematic(a[0]).devices))
     with ThreadPoolExecutor(jobs) as ex:
-        return dict(zip(work, ex.map(lambda a: measure(*a), work)))
+        done = dict(zip(work, ex.map(lambda a: measure(*a), work)))
+    return {(c, k): done[(c, k)] for c in names for k in corners}
 
 
 # ------------------------------------------------------------------ the report
@@ -447,11 +333,13 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
          "`sg13g2_dfrbp_1` on the kit's spice netlist (no layout parasitics), as the characterizer "
          "simulates them. Storage nodes are named by the CDL; the extracted net is found by matching "
          "the two netlists as graphs (secells/netlist/netmap.py).",
-         f"- Storing state: the inputs step through the states of each cell's `[qcrit]` table (the "
-         "kit cells: `KIT_QCRIT` in the module), each step held `step_ns`; the strike comes at the end "
-         "of the last step. Latches: written, closed, then D changed to !v. Flip-flops: both clock "
-         "phases, CLK steady (CLK=1: masters hold, D changed to !v after the edge; CLK=0: slaves hold, "
-         "D steady at v). C-element: inputs disagreeing, both ways. Every state for v = 0 and v = 1.",
+         f"- Storing state: written by the input steps of each cell's `[qcrit]` table (the kit cells: "
+         "`KIT_QCRIT` in the module), each step held `step_ns`, and checked (the output shows v, every "
+         "storage node sits at a rail). Latches: written, closed, then D changed to !v. Flip-flops: "
+         "both clock phases, CLK steady (CLK=1: masters hold, D changed to !v after the edge; CLK=0: "
+         "slaves hold, D steady at v). C-element: inputs disagreeing, both ways. Every state for v = 0 "
+         f"and v = 1. Each strike then starts from the held inputs' operating point with every storage "
+         f"node held at its written level (`.ic`), released at t = 0; the strike begins {STRIKE * 1000:g} ps later.",
          f"- Strike: a double-exponential current, rise {TAU_RISE:g} ps and fall {TAU_FALL:g} ps time "
          "constants, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), which integrates to Q: the fast "
          "drift collection of a heavy-ion strike in a 130 nm junction, then its slower diffusion tail. "
@@ -459,8 +347,9 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
          "against the strike while it lasts, as it does in silicon.",
          "- Polarity: a node at 1 is discharged (current out of the node, at an nMOS drain on it: an "
          "n+ drain collects the electrons), a node at 0 is charged (into a pMOS drain). The opposite "
-         f"polarity (pushing a node further into its rail) was run too, at {CEILING:g} fC: it is "
-         "reported below only where it flipped the output.",
+         f"polarity (pushing a node further into its rail) was run too, at {CEILING:g} fC, except where "
+         "a cell's table says `opposite = false` (the flip-flops: it doubles their cost); each cell's "
+         "table is followed by what it did.",
          f"- Judging: the output (Q; the C-element's Y) {SETTLE:g} ns after the strike, against VDD/2; "
          f"it must show v just before the strike. Output load {LOAD_F * 1e15:g} fF.",
          f"- Bisection on [0, {CEILING:g}] fC: first the ceiling; a node that does not flip the output "
@@ -495,8 +384,10 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
                      f"{'discharge' if r.discharge else 'charge'} | {_q(r) if typ else '-'} | {_q(s)} |")
         other = [f"{r.node} ({r.state}, v={r.v}, {k})" for k, rs in (("typ", typ), ("slow", slow))
                  for r in rs if r.other_flips]
-        L += ["", "Opposite polarity at the ceiling: " + ("flipped the output at " + ", ".join(other)
-                                                           if other else "flipped nothing.")]
+        ran = any(r.other_flips is not None for r in typ + slow)
+        L += ["", "Opposite polarity at the ceiling: " + (
+            ("flipped the output at " + ", ".join(other) if other else "flipped nothing.") if ran
+            else "not run (`opposite = false` in the cell's [qcrit] table: it would double the cost).")]
     return "\n".join(L) + "\n"
 
 
