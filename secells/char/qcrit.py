@@ -45,6 +45,7 @@ CHUNK = 1                        # cell copies per deck: 4 wpff copies cost 20 s
                                  # steps all copies at the finest step any of them needs)
 CORNER_NAMES = ("typ", "slow")
 REPORT = REPORTS / "qcrit.md"
+LATCH = "sec_tglat_1"            # the plain latch every hardened cell is set against
 
 # ------------------------------------------------------------------ the bench: netlist with its nodes out
 @dataclass
@@ -299,7 +300,10 @@ def all_cases(sp: Spec) -> list[tuple[int, int, str]]:
 
 def measure(cell: str, corner: str) -> list[Result]:
     sp = spec(cell)
-    return search(bench(sp), corner, all_cases(sp))
+    res = search(bench(sp), corner, all_cases(sp))
+    cpu, runs, _ = spice.USAGE.total(f"qcrit:{cell}:{corner}")
+    print(f"qcrit {cell} {corner}: {runs} ngspice runs, {cpu:.0f} s CPU", flush=True)
+    return res
 
 
 def run_all(names=None, corners=CORNER_NAMES, jobs: int = 2) -> dict[tuple[str, str], list[Result]]:
@@ -361,18 +365,23 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
          "- A single node of a C-element-based flip-flop can flip its own latch or keeper without "
          "reaching Q: the judgement is at the output, as the cell's user sees it.", "",
          "## Summary: the smallest Qcrit of any node", "",
-         "| cell | typ (fC) | node, state, v (typ) | slow (fC) | node, state, v (slow) | cases flipping Q (typ / slow) |",
-         "|---|---:|---|---:|---|---|"]
+         f"Against the plain latch: the cell's smallest Qcrit over {LATCH}'s, per corner.", "",
+         "| cell | typ (fC) | node, state, v (typ) | slow (fC) | node, state, v (slow) | cases flipping Q "
+         f"(typ / slow) | x {LATCH} (typ / slow) |",
+         "|---|---:|---|---:|---|---|---|"]
+    ref = {k: smallest(res.get((LATCH, k), [])) for k in CORNER_NAMES}
     for c in names:
-        row = [c]
+        row, ratio = [c], []
         for k in CORNER_NAMES:
             rs = res.get((c, k), [])
             m = smallest(rs)
             row += [_q(m) if m or not rs else f"> {CEILING:g}",
                     f"{m.node}, {m.state}, v={m.v}" if m else ("none" if rs else "-")]
+            ratio.append("-" if not rs or ref[k] is None else f"{m.qcrit / ref[k].qcrit:.2f}" if m
+                         else f"> {CEILING / ref[k].qcrit:.1f}")
         flips = " / ".join(f"{sum(r.qcrit is not None for r in res.get((c, k), []))} of "
                            f"{len(res.get((c, k), []))}" for k in CORNER_NAMES)
-        L.append(f"| {' | '.join(row)} | {flips} |")
+        L.append(f"| {' | '.join(row)} | {flips} | {' / '.join(ratio)} |")
     for c in names:
         typ, slow = res.get((c, "typ"), []), res.get((c, "slow"), [])
         L += ["", f"## {c}", "", "| state | v | node | node at | strike | Qcrit typ (fC) | Qcrit slow (fC) |",
@@ -393,11 +402,13 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
 
 def read_report(text: str) -> dict[tuple[str, str, int, str], tuple[str, str]]:
     """(cell, state, v, node) -> (Qcrit typ, Qcrit slow) as written in the report."""
-    out, cell = {}, None
+    out, cell, table = {}, None, False
     for line in text.splitlines():
         if line.startswith("## "):
-            cell = line[3:].strip()
-        elif cell and line.startswith("| ") and not line.startswith("| state") and line.count("|") == 8:
+            cell, table = line[3:].strip(), False
+        elif line.startswith("| state | v | node |"):
+            table = True
+        elif table and line.startswith("| ") and not line.startswith("|---"):
             f = [x.strip() for x in line.strip("|").split("|")]
             out[(cell, f[0], int(f[1]), f[2])] = (f[5], f[6])
     return out
