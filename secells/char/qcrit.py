@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import shutil
 import tempfile
 import threading
@@ -85,7 +86,10 @@ def bench(sp: Spec) -> Bench:
     out.parent.mkdir(parents=True, exist_ok=True)
     new = f".subckt {cell}_qc {' '.join(ports + extra)}\n{body}\n"
     if not out.exists() or out.read_text() != new:
-        out.write_text(new)
+        # the two corners of a cell run side by side: a reader never sees a part-written file
+        tmp = out.with_name(f".{out.name}.{threading.get_ident()}")
+        tmp.write_text(new)
+        os.replace(tmp, out)
     return Bench(sp, out, ports + [f"p{k}" for k in range(len(extra))], strike)
 
 
