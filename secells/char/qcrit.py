@@ -18,6 +18,9 @@ The [qcrit] table of a cell.toml, and the kit cells' tables: secells/char/qcrits
 from __future__ import annotations
 
 import argparse
+import dataclasses
+import hashlib
+import json
 import math
 import os
 import shutil
@@ -302,11 +305,27 @@ def all_cases(sp: Spec) -> list[tuple[int, int, str]]:
     return [(s, v, n) for s in range(len(sp.states)) for v in (0, 1) for n in sp.nodes]
 
 
-def measure(cell: str, corner: str) -> list[Result]:
+def _cache(b: Bench, corner: str) -> Path:
+    """build/qcrit/cache/<cell>_<corner>_<key>.json: the key holds everything a result depends on
+    (the netlist, the cell's table, this module's source with its settings, the corner)."""
+    h = hashlib.sha1()
+    for part in (b.netlist.read_text(), repr(b.spec), Path(__file__).read_text(), repr(CORNERS[corner])):
+        h.update(part.encode())
+    return BUILD / "qcrit" / "cache" / f"{b.spec.cell}_{corner}_{h.hexdigest()[:16]}.json"
+
+
+def measure(cell: str, corner: str, use_cache: bool = True) -> list[Result]:
+    """Every case of the cell at the corner; cached, as a full report costs about 40 CPU minutes."""
     sp = spec(cell)
-    res = search(bench(sp), corner, all_cases(sp))
+    b = bench(sp)
+    cache = _cache(b, corner)
+    if use_cache and cache.exists():
+        return [Result(**r) for r in json.loads(cache.read_text())]
+    res = search(b, corner, all_cases(sp))
     cpu, runs, _ = spice.USAGE.total(f"qcrit:{cell}:{corner}")
     print(f"qcrit {cell} {corner}: {runs} ngspice runs, {cpu:.0f} s CPU", flush=True)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps([dataclasses.asdict(r) for r in res]))
     return res
 
 
