@@ -100,8 +100,11 @@ own. Their characterization is the largest single cost of a fresh build: each ce
   100 fC ceiling ("> 100" when one node alone never flips it). A cell is added by a `[qcrit]` table
   in its `cell.toml` (storage nodes by their CDL names, storing states as input steps;
   `secells/char/qcritspec.py`); the CDL names are found on the extracted netlist by graph matching
-  (`secells/netlist/netmap.py`). CI recomputes one latch node against the report and plants extra
-  capacitance on it (`tests/test_qcrit.py`).
+  (`secells/netlist/netmap.py`). The whole report costs about 40 CPU minutes (1765 ngspice runs,
+  24 min wall on two ngspice processes); `make` keeps the results per cell and corner
+  (`build/qcrit/cache/`, keyed by netlist, table, module source and corner) and reruns only what
+  changed. CI recomputes one latch node against the report and plants extra capacitance on it
+  (`tests/test_qcrit.py`, about 12 s CPU).
 
 ## Figures not yet met, and releases
 
