@@ -361,7 +361,7 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
          "simulates them. Storage nodes are named by the CDL; the extracted net is found by matching "
          "the two netlists as graphs (secells/netlist/netmap.py).",
          f"- Storing state: written by the input steps of each cell's `[qcrit]` table (the kit cells: "
-         "`KIT_QCRIT` in the module), each step held `step_ns`, and checked (the output shows v, every "
+         "`KIT_QCRIT` in secells/char/qcritspec.py), each step held `step_ns`, and checked (the output shows v, every "
          "storage node sits at a rail). Latches: written, closed, then D changed to !v. Flip-flops: "
          "both clock phases, CLK steady (CLK=1: masters hold, D changed to !v after the edge; CLK=0: "
          "slaves hold, D steady at v). C-element: inputs disagreeing, both ways. Every state for v = 0 "
