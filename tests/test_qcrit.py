@@ -64,3 +64,21 @@ def test_a_node_the_schematic_lacks_is_named_with_its_file(tmp_path):
     table["states"][0]["steps"][1]["D"] = "maybe"
     with pytest.raises(qcrit.QcritError, match=r"D = 'maybe'"):
         qcrit.spec(CELL, table, "cells/sec_tglat_1/cell.toml")
+
+
+def test_storage_nodes_are_found_on_the_extracted_netlist(built):
+    """The CDL's names on Magic's nets: X is the net on TG1 and TG2 and the storage inverter's gate;
+    a layout with a transistor missing does not match at all."""
+    from secells.draw import cells
+    from secells.netlist import netmap, pex
+    sch = netmap.from_cdl(cells.info(CELL).cdl)
+    lay = netmap.from_spice(pex.extract(CELL), CELL)
+    names = netmap.match(sch, lay, CELL)
+    x = names["X"]
+    gates = [d for d in lay.devices if d.g == x]
+    assert len(gates) == 2 and {d.model for d in gates} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert sum(x in d.sd for d in lay.devices) == 4        # TG1 and TG2, both halves
+    assert len(set(names.values())) == len(names)
+    lay.devices.pop()
+    with pytest.raises(netmap.NetMapError, match="do not match"):
+        netmap.match(sch, lay, CELL)
