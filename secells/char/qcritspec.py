@@ -98,6 +98,8 @@ def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spe
             bad(f"has no {key}")
     if pins.get(table["output"]) != "output":
         bad(f"output = {table['output']!r} is not an output pin of {cell}")
+    if not isinstance(table["nodes"], list) or not isinstance(table["states"], list):
+        bad("nodes and states are lists")
     nodes = tuple(table["nodes"])
     if not nodes:
         bad("nodes is empty")
@@ -122,6 +124,8 @@ def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spe
         states.append(State(s["name"], tuple(steps)))
     if not states:
         bad("states is empty")
+    if len({len(st.steps) for st in states}) > 1:
+        bad("every state needs the same number of steps (the strike comes at the same time in each)")
     step_ns = float(table.get("step_ns", 1.0))
     if step_ns < STEP_MIN:
         bad(f"step_ns = {step_ns} is shorter than {STEP_MIN} ns")
