@@ -25,12 +25,15 @@ from secells.char import deck
 from secells.char.characterize import characterize
 from secells.char.drivers import driver_shapes
 from secells.char.settings import FAST, LEGACY, REFERENCE
-from secells.char.spec import default_cells, load_cell
+from secells.char.spec import load_cell
 from secells.netlist.spice import USAGE
 from secells.paths import REPORTS
 from secells.tech.corners import CORNERS
 
-BENCH_CELLS = default_cells() + ["sg13g2_dfrbp_1"]
+# the fixed set issue 11 names: the six cells of Labs 1-4 and the kit's flip-flop as the stand-in for
+# ours (the library's cell list grows; the benchmark's set must not, or its ratio moves with it)
+BENCH_CELLS = ["sec_celem_1", "sec_dly10_1", "sec_dly6_1", "sec_dly8_1", "sec_tglat_1", "sec_xor2c_1",
+               "sg13g2_dfrbp_1"]
 NO_REFERENCE = {"sg13g2_dfrbp_1"}     # the reference costs ~5x legacy: the small cells only
 REL = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
@@ -76,13 +79,13 @@ def compare(old: dict, new: dict) -> dict:
     return out
 
 
-def run(cells=BENCH_CELLS, corner="typ", jobs=4) -> str:
+def run(cells=BENCH_CELLS, corner="typ", jobs=4, reference=True) -> str:
     deck.set_jobs(jobs)
     t0 = time.time()
     driver_shapes(CORNERS[corner])      # shared by both methods
     tune = USAGE.total("tune")[0] + USAGE.total("shapes")[0]
     work = [(c, m) for c in cells for m in (LEGACY, FAST)] + \
-        [(c, REFERENCE) for c in cells if c not in NO_REFERENCE]
+        [(c, REFERENCE) for c in cells if c not in NO_REFERENCE and reference]
     with ThreadPoolExecutor(len(work)) as ex:
         res = dict(zip(work, ex.map(lambda cm: characterize(load_cell(cm[0]), corner, use_cache=False,
                                                           method=cm[1]), work)))
@@ -133,14 +136,17 @@ def run(cells=BENCH_CELLS, corner="typ", jobs=4) -> str:
     for q in sorted(worst):
         v, where = worst[q]
         L.append(f"| {q} | {v:.2f} ps | {where} |" if "ps" in q else f"| {q} | {v * 100:.3f} % | {where} |")
-    L += ["", f"Against the reference ({REFERENCE.name}: the fast method's procedure at fixed steps a fifth of "
-          f"the legacy ones, on {', '.join(c for c in cells if c not in NO_REFERENCE)}): the largest difference "
-          "per quantity of each method (relative unless in ps); the smaller is the more accurate.", "",
-          "| quantity | legacy | fast | fast: where |", "|---|---|---|---|"]
-    for q in sorted(acc[FAST.name]):
-        lv, fv = acc[LEGACY.name].get(q, (float("nan"), ""))[0], acc[FAST.name][q]
-        fmt = (lambda v: f"{v:.2f} ps") if "ps" in q else (lambda v: f"{v * 100:.3f} %")
-        L.append(f"| {q} | {fmt(lv)} | {fmt(fv[0])} | {fv[1]} |")
+    if reference:
+        L += ["", f"Against the reference ({REFERENCE.name}: the fast method's procedure at fixed steps a fifth of "
+              f"the legacy ones, on {', '.join(c for c in cells if c not in NO_REFERENCE)}): the largest difference "
+              "per quantity of each method (relative unless in ps); the smaller is the more accurate.", "",
+              "| quantity | legacy | fast | fast: where |", "|---|---|---|---|"]
+        for q in sorted(acc[FAST.name]):
+            lv, fv = acc[LEGACY.name].get(q, (float("nan"), ""))[0], acc[FAST.name][q]
+            fmt = (lambda v: f"{v:.2f} ps") if "ps" in q else (lambda v: f"{v * 100:.3f} %")
+            L.append(f"| {q} | {fmt(lv)} | {fmt(fv[0])} | {fv[1]} |")
+    else:
+        L += ["", f"The reference ({REFERENCE.name}) was left out of this run (`--no-reference`)."]
     L += ["", "CPU s by step, all cells (legacy / fast):", "",
           "| step | legacy | fast | ratio |", "|---|---|---|---|"]
     for ph in phases:
@@ -166,8 +172,9 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=BENCH_CELLS)
     ap.add_argument("--corner", default="typ", choices=list(CORNERS))
     ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--no-reference", action="store_true", help="leave out the reference runs (~1.2x legacy's CPU)")
     a = ap.parse_args(argv)
-    print(run(a.cells, a.corner, a.jobs))
+    print(run(a.cells, a.corner, a.jobs, not a.no_reference))
 
 
 if __name__ == "__main__":
