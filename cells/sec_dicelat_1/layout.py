@@ -46,6 +46,23 @@ G_BAR = (2.375, 3.085)                          # covers Via1 crossings y = 2.52
 
 WN, WP = 0.42, 0.30      # ring nMOS / pMOS
 WA = 0.58                # access nMOS
+def _ring_half(n1_gate, node1, p1_gate, data, p2_gate, node2, n2_gate, rows):
+    """One half of the ring, the nodes of one data polarity: VSS, a ring nMOS, node1, its access
+    gate | ring pMOS, the shared data column, the other access gate | ring pMOS, node2, a ring nMOS.
+    rows: the gate contacts' rows (first nMOS, first pMOS, second pMOS, second nMOS)."""
+    ra, rb, rc, rd = rows
+    return [
+        Diff("VSS", None),
+        Gate(n1_gate, None, WN, lift=LIFT, pcn=(-JOG, ra)),
+        Diff(node1, node1),
+        Gate("GATE", p1_gate, WA, WP, pcp=(JOG, rb)),
+        Diff(data, "VDD", sp=SRC_SP),
+        Gate("GATE", p2_gate, WA, WP, pcp=(-JOG, rc)),
+        Diff(node2, node2),
+        Gate(n2_gate, None, WN, lift=LIFT, pcn=(JOG, rd)),
+    ]
+
+
 ITEMS = [
     Diff("dn", "dn", sp=0.48),                                        # 0  I1 output
     Gate("D", "D", 0.96, 0.84, pc=(0, D_PC)),                         # 1  I1 (D pin bar)
@@ -55,22 +72,8 @@ ITEMS = [
     Diff("VSS", "VDD"),                                               # 5
     Gate("dx", "dx", 0.96, 0.84, pc=(-JOG, DX_ROW)),                   # 6  I2
     Diff("dt", "dt"),                                                 # 7  I2 output
-    Diff("VSS", None),                                                # 8
-    Gate("X2", None, WN, lift=LIFT, pcn=(-JOG, H4)),                   # 9  N1
-    Diff("X1", "X1"),                                                 # 10
-    Gate("GATE", "X4", WA, WP, pcp=(JOG, H2)),                         # 11 A1 | P1
-    Diff("dt", "VDD", sp=SRC_SP),                                     # 12
-    Gate("GATE", "X2", WA, WP, pcp=(-JOG, H4)),                        # 13 A3 | P3
-    Diff("X3", "X3"),                                                 # 14
-    Gate("X4", None, WN, lift=LIFT, pcn=(JOG, H2)),                    # 15 N3
-    Diff("VSS", None),                                                # 16
-    Gate("X3", None, WN, lift=LIFT, pcn=(-JOG, H4)),                   # 17 N2
-    Diff("X2", "X2"),                                                 # 18
-    Gate("GATE", "X1", WA, WP, pcp=(JOG, H3)),                         # 19 A2 | P2
-    Diff("dn", "VDD", sp=SRC_SP),                                     # 20
-    Gate("GATE", "X3", WA, WP, pcp=(-JOG, H4)),                        # 21 A4 | P4
-    Diff("X4", "X4"),                                                 # 22
-    Gate("X1", None, WN, lift=LIFT, pcn=(JOG, H3)),                    # 23 N4
+    *_ring_half("X2", "X1", "X4", "dt", "X2", "X3", "X4", (H4, H2, H4, H2)),   # 8-15: N1 X1 A1|P1 dt A3|P3 X3 N3
+    *_ring_half("X3", "X2", "X1", "dn", "X3", "X4", "X1", (H4, H3, H4, H3)),   # 16-23: N2 X2 A2|P2 dn A4|P4 X4 N4
     Diff("VSS", None),                                                # 24
 ]
 OUT = [
