@@ -131,32 +131,47 @@ def build_dualff(name: str) -> Cell:
     return _best(name, cands, ["c", "cn"] + FIG1_NETS, pins)
 
 
-def build_wpff(name: str, n: int, bypass_delay: bool = False) -> Cell:
+def build_wpff(name: str, n: int, bypass_delay: bool = False, reset: bool = False) -> Cell:
     """The paper's proposed flip-flop (Fig. 6) with the XOR of Fig. 7, delay elements of n inverters.
-    bypass_delay: the planted fault of Lab 6 (DL1 takes D1 directly; the first delay element dangles)."""
+    bypass_delay: the planted fault of Lab 6 (DL1 takes D1 directly; the first delay element dangles).
+    reset: the active-low asynchronous RESET_B of issue 16, buffered (RESET_B -> r -> rb, the clock
+    buffer's inverter pair): the masters' storage gate is a NAND2 with rb (masters read 0, so
+    N5 = N6 = 1 and ERROR = 0), the slaves' a NOR2 with r (slaves read 1, so Q = 0)."""
     def insts():
-        core, celem = latch_core(), _lab_part("sec_celem_1")
-        return dict(
+        celem = _lab_part("sec_celem_1")
+        mcore = latch_core("nand" if reset else None)
+        score = latch_core("nor") if reset else mcore
+        mr = {"rst": "rb"} if reset else {}
+        sr = {"rst": "r"} if reset else {}
+        i = dict(
             dly1=Inst("dly1", _delay_part(n), {"A": "D1", "X": "d1d"}),
-            DL1=Inst("DL1", core, {"D": "D1" if bypass_delay else "d1d", "Q": "dl1", **MASTER}),
-            M1=Inst("M1", core, {"D": "D1", "Q": "m1", **MASTER}, track_pins=("D",)),
+            DL1=Inst("DL1", mcore, {"D": "D1" if bypass_delay else "d1d", "Q": "dl1", **MASTER, **mr}),
+            M1=Inst("M1", mcore, {"D": "D1", "Q": "m1", **MASTER, **mr}, track_pins=("D",)),
             C1=Inst("C1", celem, {"A": "m1", "B": "dl1", "Y": "N5", "YN": "N5b"}),
-            S1=Inst("S1", core, {"D": "N5", "Q": "s1", **SLAVE}),
+            S1=Inst("S1", score, {"D": "N5", "Q": "s1", **SLAVE, **sr}),
             C3=Inst("C3", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
             dly2=Inst("dly2", _delay_part(n), {"A": "D2", "X": "d2d"}),
-            DL2=Inst("DL2", core, {"D": "d2d", "Q": "dl2", **MASTER}),
-            M2=Inst("M2", core, {"D": "D2", "Q": "m2", **MASTER}, track_pins=("D",)),
+            DL2=Inst("DL2", mcore, {"D": "d2d", "Q": "dl2", **MASTER, **mr}),
+            M2=Inst("M2", mcore, {"D": "D2", "Q": "m2", **MASTER, **mr}, track_pins=("D",)),
             C2=Inst("C2", celem, {"A": "m2", "B": "dl2", "Y": "N6", "YN": "N6b"}),
-            S2=Inst("S2", core, {"D": "N6", "Q": "s2", **SLAVE}),
+            S2=Inst("S2", score, {"D": "N6", "Q": "s2", **SLAVE, **sr}),
             X=Inst("X", xor_part(), {"A": "N5", "A_N": "N5b", "B": "N6", "B_N": "N6b",
                                                    "X": "ERROR"}, track_pins=("X",)),
             CK=Inst("CK", clock_buffer(), {"CLK": "CLK", "cn": "cn", "c": "c"}, track_pins=("CLK",)),
         )
+        if reset:
+            i["RS"] = Inst("RS", clock_buffer(), {"CLK": "RESET_B", "cn": "r", "c": "rb"},
+                           track_pins=("CLK",))
+        return i
 
     nets = ["c", "cn", "D1", "D2", "d2d", "m1", "dl1", "m2", "dl2",
             "N5", "N5b", "N6", "N6b", "s1", "s2"] + ([] if bypass_delay else ["d1d"])
     pins = {"D1": ("input", "M1", "D"), "D2": ("input", "M2", "D"), "CLK": ("input", "CK", "CLK"),
             "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
-    cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]],
-                          ["S1", "S2", "X", "C3", "CK"])
+    floating = ["S1", "S2", "X", "C3", "CK"]
+    if reset:
+        nets += ["rb", "r"]
+        pins["RESET_B"] = ("input", "RS", "CLK")
+        floating.append("RS")
+    cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]], floating)
     return _best(name, cands, nets, pins)

@@ -77,11 +77,25 @@ L_ROW, M_ROW, H_ROW, H2_ROW = 1.36, 1.76, 2.12, 2.18    # sec_tglat_1's band row
 VIA = 0.48
 
 
-def latch_core() -> Part:
+# The storage gate X -> XB of a latch core: an inverter, or with an asynchronous reset (issue 16) a
+# NAND2 with the active-low `rst` (XB forced high: Q = 0) or a NOR2 with the active-high `rst` (XB
+# forced low: Q = 1).  Widths: the nMOS of a NAND stack <= 0.66 keeps X's contact row (L_ROW) clear of
+# its Activ, the pMOS of a NOR stack <= 0.90 keeps I5's contact (H_ROW) clear.
+RESET_GATES = {
+    "nand": dict(wn=0.66, wp=0.74, mid=("", "XB"), end=("XB", "VDD"), dx=-0.115),
+    "nor": dict(wn=0.50, wp=0.90, mid=("XB", ""), end=("VSS", "XB"), dx=0.115),
+}
+IN_ROW = 1.47     # sec_celem_1's input row: the reset gate's contact, below H_ROW's XB wire
+Q_SP = 0.37       # I6's gate contact to the Q wall: contact Metal1 half 0.08 + M1.b 0.18 + wall half 0.11
+
+
+def latch_core(reset: str | None = None) -> Part:
     """sec_tglat_1 (Lab 1) from its data input on: TG1, TG2, I5, I4, I6, as drawn there.
 
     D =TG1(n:on, p:off)= X =TG2(n:off, p:on)= F;  X -I4-> XB;  XB -I5-> F;  XB -I6-> Q
-    """
+
+    reset = "nand" | "nor": I4 becomes a NAND2 / NOR2 of X and the Metal2 terminal `rst`
+    (RESET_GATES); everything from D to I5 is drawn as without it."""
     c = Cell("latch_core", sites=32)
     items = [
         Diff("D", "D", sp=VIA, track=True),                              # 0
@@ -91,15 +105,23 @@ def latch_core() -> Part:
         Diff("F", "F", sp=VIA),                                          # 4
         Gate("XB", "XB", 0.42, 0.42, pc=(0.10, H_ROW)),                  # 5 I5
         Diff("VSS", "VDD"),                                              # 6
-        Gate("X", "X", 0.50, 0.74, pc=(-0.115, L_ROW)),                  # 7 I4
-        Diff("XB", "XB"),                                                # 8
-        Diff("VSS", "VDD"),                                              # 9
-        Gate("XB", "XB", 0.66, 0.90, pc=(0, H_ROW)),                     # 10 I6
-        Diff("Q", "Q", track=True),                                      # 11
     ]
+    if reset is None:
+        items += [Gate("X", "X", 0.50, 0.74, pc=(-0.115, L_ROW)),        # 7 I4
+                  Diff("XB", "XB")]                                      # 8
+    else:
+        g = RESET_GATES[reset]
+        items += [Gate("X", "X", g["wn"], g["wp"], pc=(-0.115, L_ROW)),  # 7 I4 (X input)
+                  Diff(*g["mid"]),                                       # 8 stack middle / XB
+                  Gate("rst", "rst", g["wn"], g["wp"], pc=(g["dx"], IN_ROW)),   # 9 reset input
+                  Diff(*g["end"])]                                       # 10 XB / rail
+    i6 = len(items) + 1
+    items += [Diff("VSS", "VDD"),                                        # I6's rails
+              Gate("XB", "XB", 0.66, 0.90, pc=(0, H_ROW)),               # I6
+              Diff("Q", "Q", sp=Q_SP if reset else 0.0, track=True)]
     s = place(c, items, x0=0.48)
     x = s.x
-    for i in (2, 4, 8):
+    for i in (2, 4) if reset else (2, 4, 8):
         s.wall(c, i, 0.16)
     m2 = {}
     # off: TG1's pMOS gate, bent down under X in poly into TG2's nMOS gate; its Metal2 pad is the terminal
@@ -129,12 +151,26 @@ def latch_core() -> Part:
         if r.layer == "metal2":
             m2[id(r)] = "X"
     # XB to the I5 and I6 gates
-    c.wire([(x[5] + 0.10, H_ROW), (x[10], H_ROW)])
+    c.wire([(x[5] + 0.10, H_ROW), (x[i6], H_ROW)])
+    m2pins = {"off": (x[1], H_ROW), "on": (x[3], H2_ROW)}
+    if reset:
+        # the stack's two XB contacts (the mid column's on one side, the end column's on the
+        # other) reach the XB wire; the reset gate's contact carries a Via1 and its Metal2 pad
+        for i in (8, 10):
+            side = "n" if s.strap.get((i, "n")) and items[i].n == "XB" else "p"
+            st = s.strap[(i, side)]
+            c.add("metal1", st.x1, min(st.y1, H_ROW), st.x2, max(st.y2, H_ROW))
+        xr = x[9] + RESET_GATES[reset]["dx"]
+        n0 = len(c.rects)
+        via1(c, xr, IN_ROW, m1_pad=True)
+        for r in c.rects[n0:]:
+            if r.layer == "metal2":
+                m2[id(r)] = "rst"
+        m2pins["rst"] = (xr, IN_ROW)
     d = s.wall(c, 0, 0.22)
-    q = s.wall(c, 11, 0.22)
+    q = s.wall(c, i6 + 1, 0.22)
     width = T.site_width * math.ceil((s.right + R["Act.b"] / 2) / T.site_width - 1e-9)
-    return Part("latch_core", c.rects, {"D": d, "Q": q},
-                m2pins={"off": (x[1], H_ROW), "on": (x[3], H2_ROW)}, m2nets=m2, width=width)
+    return Part("latch_core", c.rects, {"D": d, "Q": q}, m2pins=m2pins, m2nets=m2, width=width)
 
 
 def clock_buffer(wn: float = 0.74, wp: float = 1.12) -> Part:
