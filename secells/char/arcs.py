@@ -70,6 +70,10 @@ def find(bench):
                 if p in clock_pins or p in enable_pins:
                     ttype = "rising_edge" if rel_edge == 1 else "falling_edge"
                 elif p in clear_pins | preset_pins:
+                    # only the asserting edge is an arc (as the kit's cells have it): a clear's
+                    # release lets a transparent latch's data through, which its data arcs time
+                    if (p not in preset_pins and o_edge == 1) or (p not in clear_pins and o_edge == 0):
+                        continue
                     ttype = "preset" if o_edge == 1 else "clear"
                 else:
                     ttype = "combinational"

@@ -31,6 +31,8 @@ def find_cases(bench):
                 case = _find_case(bench, d, clk, cap_edge, test, v)
                 if case:
                     cases.append(case)
+    if kind == "ff":
+        cases += _find_recrem(bench, L["ff"], clk, cap_edge)
     mpw = []
     for hi in (1, 0):
         case = _find_mpw(bench, clk, hi)
@@ -39,13 +41,36 @@ def find_cases(bench):
     return cases, mpw, (clk, cap_edge)
 
 
+def _find_recrem(bench, F, clk, cap_edge):
+    """Recovery and removal of the flip-flop's clear and preset pins: the same search as setup and
+    hold with the pin's release (its edge to the inactive level) as the data edge, judged on the
+    outputs of the flip-flop's own state (Q, not a latch group's ERROR).  Recovery: released before
+    the clock edge, the edge captures (a setup case); removal: released after it, the edge must
+    not (a hold case, released from the asserted level)."""
+    outs = [o for o, f in bench.cell.liberty.get("functions", {}).items()
+            if Expr(f).names() & {"IQ", "IQN"}]
+    cases = []
+    for key in ("clear", "preset"):
+        if not F.get(key):
+            continue
+        e = Expr(F[key])
+        for p in sorted(e.names() & set(bench.cell.inputs)):
+            release = next(v for v in (0, 1) if e.eval({p: v}) == 0)
+            for test, ctype, v in (("setup", "recovery", release), ("hold", "removal", 1 - release)):
+                case = _find_case(bench, p, clk, cap_edge, test, v, outs)
+                if case:
+                    case["ctype"] = ctype
+                    cases.append(case)
+    return cases
+
+
 def _outcome(bench, ins, st, events):
     tr = bench.beh.run_events(ins, st, events)
     return tr
 
 
-def _find_case(bench, d, clk, cap_edge, test, v):
-    """A reachable config where the order of the data and clock edges decides an output."""
+def _find_case(bench, d, clk, cap_edge, test, v, outs=None):
+    """A reachable config where the order of the data and clock edges decides an output (of `outs`)."""
     best = None
     for ins, st, path in bench.configs:
         if ins[clk] != 1 - cap_edge:
@@ -63,7 +88,7 @@ def _find_case(bench, d, clk, cap_edge, test, v):
         g = _outcome(bench, ins, st, good)
         b = _outcome(bench, ins, st, bad)
         out0 = bench.beh.outputs_of(ins, st)
-        for o in bench.cell.outputs:
+        for o in outs or bench.cell.outputs:
             if g[-1][2][o] is None or g[-1][2][o] == b[-1][2][o]:
                 continue
             # event index at which the good output changes (None: it holds)
@@ -223,7 +248,7 @@ def measure(bench):
     out = {}
     for k, val in res.items():
         case, a, b = k
-        typ = f"{case['test']}_{'rising' if case['cap_edge'] else 'falling'}"
+        typ = f"{case.get('ctype', case['test'])}_{'rising' if case['cap_edge'] else 'falling'}"
         ent = out.setdefault((case["data"], case["clk"], typ), {})
         # rise_constraint: the constrained (data) pin's edge that is timed rises
         d_edge = case["v"] if case["test"] == "setup" else 1 - case["v"]

@@ -207,8 +207,7 @@ class Behaviour:
                 st[q] = Expr(L["data_in"]).eval(new)
             elif en is None and Expr(L["data_in"]).eval(new) != st.get(q):
                 st[q] = None
-            if self.kind == "latch":
-                st = self._async(L, new, st)
+            st = self._async(L, new, st, q)    # a flip-flop's latch group clears its own state
         elif self.statetable:
             S = self.statetable
             name = S["internal"]
@@ -231,10 +230,10 @@ class Behaviour:
                     break
         return st
 
-    def _async(self, d, inputs, st):
+    def _async(self, d, inputs, st, q="IQ"):
         for key, val in (("clear", 0), ("preset", 1)):
             if d.get(key) and Expr(d[key]).eval(inputs) == 1:
-                st["IQ"] = val
+                st[q] = val
         return st
 
     def outputs_of(self, inputs: dict, state: dict) -> dict:
