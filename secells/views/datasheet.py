@@ -4,7 +4,7 @@
 
 Function, pins, a picture of the layout, area, pin access per pin, and delay /
 transition / internal power at one typical table point (slew 0.174 ns, load 0.039 pF,
-typ corner), setup/hold where they apply, each beside the kit counterpart named in the
+typ corner), setup/hold (and a reset's recovery/removal) where they apply, each beside the kit counterpart named in the
 cell's cell.toml.  Numbers come from the committed Liberty (lib/secells_typ_1p20V_25C.lib)
 and the kit's typ Liberty; pin access from secells.check.pinaccess on our GDS and the kit's.
 """
@@ -49,7 +49,7 @@ def _constraints(lib, cell, kit=False):
     for pin in c.get_groups("pin"):
         for t in pin.get_groups("timing"):
             tt = _s(t["timing_type"])
-            if not tt.startswith(("setup", "hold")):
+            if not tt.startswith(("setup", "hold", "recovery", "removal")):
                 continue
             for n in ("rise_constraint", "fall_constraint"):
                 g = t.get_groups(n)
@@ -147,8 +147,9 @@ def write(cell: str) -> Path:
     cons = _constraints(ours_lib, cell)
     if cons:
         kcons = _constraints(kit_lib, kit) if kit else {}
-        L += ["## Setup and hold (typ, both slews 0.0186 ns)", "", "| constraint | ours (ps) | kit (ps) |",
-              "|---|---|---|"]
+        recrem = any(k.split()[1].startswith(("recovery", "removal")) for k in cons)
+        L += [f"## Setup and hold{', recovery and removal' if recrem else ''} (typ, both slews 0.0186 ns)",
+              "", "| constraint | ours (ps) | kit (ps) |", "|---|---|---|"]
         for k, v in cons.items():
             L.append(f"| {k} | {v * 1000:.1f} | {_fmt(kcons.get(k), scale=1000, nd=1)} |")
         L.append("")

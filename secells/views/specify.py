@@ -4,7 +4,8 @@ Each cell's hand-written Verilog model keeps its specify *paths*; only their num
 written here: a path's (rise, fall) delay is the Liberty cell_rise/cell_fall at the datasheet's
 typical point (0.174 ns, 0.039 pF); $setuphold and $width take the constraint tables' point
 nearest both slews 0.516 ns (the middle of the 3-point grid; a flip-flop's 2-point grid: 2.5 ns),
-the worst of rise and fall.  A specify path with no Liberty arc
+the worst of rise and fall; $recovery and $removal likewise from the recovery/removal tables of the
+data (reset) pin against the clock.  A specify path with no Liberty arc
 behind it is an error: the model and the Liberty must name the same arcs.
 
     python -m secells.views.specify [--check] [cell ...]
@@ -29,6 +30,9 @@ _PATH = re.compile(r"^(?P<lead>\s*\((?:(?:posedge|negedge)\s+)?(?P<src>\w+)\s*[*
                    r"[^=]*\)\s*=\s*)\((?P<nums>[^)]*)\);", re.M)
 _SETUPHOLD = re.compile(r"^(?P<lead>\s*\$setuphold\(\s*(?P<edge>posedge|negedge)\s+(?P<ref>\w+)\s*,\s*"
                         r"(?P<data>\w+)\s*,\s*)(?P<nums>[^)]*)\);", re.M)
+# $recovery(posedge RESET_B, posedge CLK, r);  $removal(posedge RESET_B, posedge CLK, r);
+_RECREM = re.compile(r"^(?P<lead>\s*\$(?P<check>recovery|removal)\(\s*(?:posedge|negedge)\s+(?P<data>\w+)\s*,\s*"
+                     r"(?:posedge|negedge)\s+(?P<ref>\w+)\s*,\s*)(?P<nums>[^)]*)\);", re.M)
 _WIDTH = re.compile(r"^(?P<lead>\s*\$width\(\s*(?P<edge>posedge|negedge)\s+(?P<pin>\w+)\s*,\s*)"
                     r"(?P<nums>[^)]*)\);", re.M)
 
@@ -91,6 +95,9 @@ def numbers(cell: str, text: str, lib) -> str:
         ts = arcs(m["src"]) or arcs(complements.get(m["src"], m["src"]))
         rise = _worst(ts, ["cell_rise"], (DATASHEET_SLEW, DATASHEET_LOAD))
         fall = _worst(ts, ["cell_fall"], (DATASHEET_SLEW, DATASHEET_LOAD))
+        if ts and all(_s(t["timing_type"]) in ("clear", "preset") for t in ts):
+            # an asynchronous clear (preset) has only its falling (rising) edge: both numbers
+            rise, fall = (fall, fall) if rise is None else (rise, rise)
         if rise is None or fall is None:
             raise SpecifyError(f"{cell}: specify path {m['src']} -> {m['dst']} has no Liberty arc in {TYP_LIB}")
         return f"{m['lead']}({_ns(rise)}, {_ns(fall)});"
@@ -102,6 +109,14 @@ def numbers(cell: str, text: str, lib) -> str:
         if su is None or ho is None:
             raise SpecifyError(f"{cell}: $setuphold {m['ref']}/{m['data']} has no Liberty setup/hold in {TYP_LIB}")
         return f"{m['lead']}{_ns(su)}, {_ns(ho)});"
+
+    def recrem(m):
+        ts = [t for t in _timings(lib, cell, m["data"]) if _s(t["related_pin"]) == m["ref"]
+              and _s(t["timing_type"]).startswith(m["check"])]
+        v = _worst(ts, ["rise_constraint", "fall_constraint"])
+        if v is None:
+            raise SpecifyError(f"{cell}: ${m['check']} {m['data']}/{m['ref']} has no Liberty {m['check']} in {TYP_LIB}")
+        return f"{m['lead']}{_ns(v)});"
 
     def width(m):
         ts = [t for t in _timings(lib, cell, m["pin"]) if _s(t["timing_type"]) == "min_pulse_width"]
@@ -117,6 +132,7 @@ def numbers(cell: str, text: str, lib) -> str:
     body, sep2, tail = rest.partition("endspecify")
     body = _PATH.sub(delay, body)
     body = _SETUPHOLD.sub(setuphold, body)
+    body = _RECREM.sub(recrem, body)
     body = _WIDTH.sub(width, body)
     return head + sep + body + sep2 + tail
 
