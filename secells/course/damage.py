@@ -405,6 +405,40 @@ def bypass_capstone_delay(cell: str, out_dir: Path) -> Path:
     return magic.write_gds(build(cell, n, bypass_delay=True), Path(out_dir))
 
 
+# ---------------------------------------------------------------- netlists
+def remove_device(netlist: Path, cell: str, device: str, out: Path) -> Path:
+    """A copy of an extracted netlist without the transistor(s) of the cell's CDL `device`: the
+    extracted devices of its model on its gate net between its source/drain nets (matched to the
+    CDL's names by secells.netlist.netmap; all fingers), e.g. one latch's reset transistor."""
+    import re
+    from secells.draw import cells
+    from secells.netlist import cdl, netmap
+    info = cells.info(cell)
+    sch = cdl.parse(info.cdl)
+    d = next((x for x in sch.devices if x.name == device), None)
+    if d is None:
+        raise ValueError(f"{info.cdl}: no device {device}")
+    lay = netmap.from_spice(netlist, cell)
+    name = netmap.match(netmap.from_cdl(info.cdl), lay, f"{info.cdl} against {netlist}")
+    net_of = {node: n for n, nodes in lay.nets.items() for node in nodes}
+    want = (d.model, name[d.g], tuple(sorted((name[d.d], name[d.s]))))
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    kept, hits = [], 0
+    for line in text.splitlines():
+        f = line.split()
+        if (len(f) >= 6 and f[0][:1].upper() == "X" and f[5] == want[0] and net_of.get(f[2]) == want[1]
+                and tuple(sorted((net_of.get(f[1]), net_of.get(f[3])))) == want[2]):
+            hits += 1
+            continue
+        kept.append(line)
+    if not hits:
+        raise ValueError(f"{netlist}: no transistor of {cell}'s {device} found")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(kept) + "\n")
+    return out
+
+
 # ---------------------------------------------------------------- Liberty
 def halve_liberty_delay(lib: Path, cell: str, out: Path, table: str = "cell_rise") -> Path:
     """A copy of a Liberty file with every value of the cell's `table` groups halved."""
