@@ -52,6 +52,7 @@ def find(bench):
                 clear_pins |= Expr(d["clear"]).names()
             if d.get("preset"):
                 preset_pins |= Expr(d["preset"]).names()
+    asserts = [d[k] for d in (L.get("ff"), L.get("latch")) if d for k in ("clear", "preset") if d.get(k)]
     net = bench.beh.network
     pins = bench.beh.free_inputs + (list(bench.beh.complements) if net else [])
     for ins, st, path in bench.configs:
@@ -72,7 +73,7 @@ def find(bench):
                 elif p in clear_pins | preset_pins:
                     # only the asserting edge is an arc (as the kit's cells have it): a clear's
                     # release lets a transparent latch's data through, which its data arcs time
-                    if (p not in preset_pins and o_edge == 1) or (p not in clear_pins and o_edge == 0):
+                    if not any(Expr(e).eval({p: rel_edge}) == 1 for e in asserts):
                         continue
                     ttype = "preset" if o_edge == 1 else "clear"
                 else:

@@ -81,6 +81,10 @@ def cache_key(cell: CellSpec, corner: Corner, method: Method = DEFAULT_METHOD) -
                         + ([] if cell.grid.is_default else [dataclasses.asdict(cell.grid)]),
                         sort_keys=True, default=str).encode())
     h.update(json.dumps(method.key(), sort_keys=True).encode())
+    if any((cell.liberty.get(g) or {}).get(k) for g in ("ff", "latch") for k in ("clear", "preset")):
+        # recovery/removal of a clear or preset (issue 16) came after SETTINGS_VERSION 11: a cached
+        # result of such a cell (the kit's dfrbp_1 in the calibration) from before has none
+        h.update(b"recovery/removal")
     return h.hexdigest()[:16]
 
 
