@@ -11,6 +11,7 @@ from secells.char.spec import load_cell
 from secells.paths import LIB_DIR
 from secells.views.liberty import write_lib_files
 from secells.char import resim
+from secells.netlist.logic import Expr
 from secells.tech.corners import CORNERS, lib_path
 
 CELLS = cells.characterized()      # cells with a Liberty view (the rest: the figures list, "views")
@@ -99,6 +100,51 @@ def test_opensta_reads_and_reports(corner, tmp_path):
     assert "SECELLS_STA_DONE" in log, log
     assert not re.search(r"^(Error|Warning: .*(syntax|unsupported|not found))", log, re.M), log
     assert "Startpoint" in log, log
+
+
+def _async_cells():
+    """Our flip-flops with an asynchronous clear or preset (their recovery/removal tables)."""
+    return [c for c in CELLS if any((load_cell(c).liberty.get("ff") or {}).get(k) for k in ("clear", "preset"))]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_opensta_times_recovery_and_removal(corner, tmp_path):
+    """Each flip-flop with a clear pin, that pin driven by a kit flip-flop on the same clock:
+    OpenSTA times its recovery (max) and removal (min) checks from our Liberty."""
+    ours = _async_cells()
+    assert ours, "no flip-flop with an asynchronous clear in the library"
+    body, ports, pin_of = [], ["clk", "rst_n", "d"], {}
+    for c in ours:
+        spec = load_cell(c)
+        clr = sorted(Expr(spec.liberty["ff"].get("clear") or spec.liberty["ff"]["preset"]).names())[0]
+        clk = spec.liberty["ff"]["clocked_on"].strip("!() ")
+        pin_of[c] = clr
+        body.append(f"  sg13g2_dfrbp_1 l_{c} (.CLK(clk), .D(d), .RESET_B(rst_n), .Q({c}_r), .Q_N());")
+        conns = [f".{clk}(clk)", f".{clr}({c}_r)"]
+        for p, d in spec.pins.items():
+            if p in (clk, clr):
+                continue
+            ports.append(f"{c}_{p}")
+            conns.append(f".{p}({c}_{p})")
+        body.append(f"  {c} u_{c} ({', '.join(conns)});")
+    v = (f"module top ({', '.join(ports)});\n" + "".join(f"  input {p};\n" for p in ports[:3])
+         + "".join(f"  inout {p};\n" for p in ports[3:]) + "".join(f"  wire {c}_r;\n" for c in ours)
+         + "\n".join(body) + "\nendmodule\n")
+    (tmp_path / "top.v").write_text(v)
+    tcl = [f"read_liberty {pdk.KIT_LIB[corner]}", f"read_liberty {lib_path(corner)}",
+           f"read_verilog {tmp_path / 'top.v'}", "link_design top",
+           "create_clock -name clk -period 5 [get_ports clk]"]
+    for c in ours:
+        for kind in ("max", "min"):
+            tcl.append(f"report_checks -path_delay {kind} -to [get_pins u_{c}/{pin_of[c]}] -format full")
+    tcl.append("puts SECELLS_STA_DONE")
+    (tmp_path / "x.tcl").write_text("\n".join(tcl) + "\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "x.tcl")], capture_output=True,
+                       text=True, timeout=300)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0 and "SECELLS_STA_DONE" in log, log
+    assert log.count("library recovery time") == len(ours), log
+    assert log.count("library removal time") == len(ours), log
 
 
 @pytest.mark.parametrize("cell", CELLS)

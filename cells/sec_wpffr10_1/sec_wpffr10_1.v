@@ -26,15 +26,15 @@ module sec_wpffr10_1 (D1, D2, CLK, RESET_B, Q, ERROR);
 
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
-    (posedge CLK => (Q +: D1)) = (0.831, 0.597);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.300, 0.300);
-    (D1 => ERROR) = (1.602, 1.620);
-    (D2 => ERROR) = (1.599, 1.690);
-    (negedge RESET_B => (ERROR +: 1'b0)) = (0.300, 0.300);
-    $setuphold(posedge CLK, D1, 1.183, -0.753);
-    $setuphold(posedge CLK, D2, 1.183, -0.753);
-    $recovery(posedge RESET_B, posedge CLK, 0.300);
-    $removal(posedge RESET_B, posedge CLK, 0.300);
+    (posedge CLK => (Q +: D1)) = (0.923, 0.632);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.489, 0.489);
+    (D1 => ERROR) = (1.647, 1.691);
+    (D2 => ERROR) = (1.648, 1.769);
+    (negedge RESET_B => (ERROR +: 1'b0)) = (0.801, 0.801);
+    $setuphold(posedge CLK, D1, 1.183, -0.681);
+    $setuphold(posedge CLK, D2, 1.183, -0.610);
+    $recovery(posedge RESET_B, posedge CLK, -0.072);
+    $removal(posedge RESET_B, posedge CLK, 0.287);
     $width(posedge CLK, 4.137);
     $width(negedge CLK, 4.137);
   endspecify
