@@ -67,9 +67,10 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_tsff6_1`, `sec_tsff8_1`, `sec_tsff10_1` | 6 | time-shifted-output flip-flop (paper Fig. 4), double height | `sg13g2_dfrbp_1` |
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 | `sec_dualff_1` | next term (`lab = 0`) | soft-error-tolerant flip-flop using duplication (paper Fig. 1): two data copies D1, D2, no delay element, single height | `sg13g2_dfrbp_1` |
+| `sec_wpffr10_1` | next term (`lab = 0`) | `sec_wpff10_1` with an active-low asynchronous reset RESET_B (issue 16): clears every latch (masters' storage gate a NAND2, slaves' a NOR2), so Q = 0 and ERROR = 0; double height | `sg13g2_dfrbp_1` |
 | `sec_dicelat_1` | 7 | DICE latch (dual interlocked storage cell, Calin et al. 1996), high enable: a single struck storage node does not flip it | `sg13g2_dlhq_1` |
 
-Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops and
+Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops, the reset one and
 the dual FF are in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`: the fast corner
 would add as much again to every CI run, which regenerates each committed file; the figures list
 names the missing corner). They are characterized on per-cell table grids (`[char]` in
@@ -139,7 +140,7 @@ circle, an upward import or a module over 500 lines).
 | `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `compose` (the Lab 6 flip-flops: Lab cell layouts placed in one or two rows, second row mirrored, routed in Metal2 stubs and Metal3 tracks), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
 | `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction; RC extraction runs in a fixed folder `/tmp/secells-rcx/<cell>` with a fixed environment under `setarch -R`, because Magic's sums follow memory addresses and otherwise change a capacitor's last digit from run to run and checkout to checkout), `spice` (ngspice runner), `netmap` (schematic net names on an extracted netlist, by graph matching) |
 | `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells; the kit's own QA arrangement of every cell against every cell and the kit cells they compete with), `kitxor` (XOR against every kit cell: any width, eight orientations, layer by layer, slivers under 20 nm ignored) |
-| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method); `qcrit` / `qcritspec` (critical charge of the storage nodes on the extracted netlists; the `[qcrit]` table); `upset` (Lab 7: one or two struck nodes of the latches' schematics, the DICE latch's double-node weakness) |
+| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search; recovery/removal of a clear or preset is the same search with its release as the data edge), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method); `qcrit` / `qcritspec` (critical charge of the storage nodes on the extracted netlists; the `[qcrit]` table); `upset` (Lab 7: one or two struck nodes of the latches' schematics, the DICE latch's double-node weakness) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
 | `secells/course/` | `grade` (the lab graders, exit 0/1/2), `sandbox` (bwrap: student input runs with only its folder writable, no network, time and memory limits), `submission` (a student's file as GDS, Magic in the sandbox), `frame` (the cell frame from every layer's geometry, the template's reach past the prBoundary, the extent for the area score), `refdata` (the lab's reference data read before a submission runs, checked after), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls, traced: a gate's only contact, an internal node) |
 | `secells/flow/` | `build` (the build driver run by `make`), `dist` (`make dist`: the library as users take it), `block` / `blockverilog` (the all-cells block), `reg4` / `reg4report` (the ORFS block of issue 15 and its checks), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
