@@ -75,4 +75,58 @@ is unchanged (`latch_core()` without reset draws exactly what it drew).
 
 ## Status (this commit)
 
-STATUS_TABLE
+| | |
+|---|---|
+| size | 78 sites x 2 rows = 37.44 x 7.56 um = 283.05 um2 = 5.38 x sg13g2_dfrbp_1 (52.62 um2); sec_wpff10_1 is 70 sites (254.0 um2, 4.83 x) |
+| devices | 152 (sec_wpff10_1's 136, each latch's storage inverter now a 4-device gate: +12, the reset pair +4) |
+| DRC (run_drc.py --no_density) | 0 |
+| LVS | netgen: circuits match uniquely; KLayout run_lvs.py: PASS (flat CDL) |
+| pin access (on-grid Via1) | CLK 2, D1 5, D2 5, RESET_B 2, ERROR 3, Q 6 |
+| abutment (self rows, kit inv_1/dlhq_1 beside and over it) | 0 DRC errors |
+| function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 47 vectors agree (4 ns steps): reset asserted and released while CLK is low and while it is high, with Q = 1 and with ERROR = 1 before it |
+| reset test (tests/test_reset.py, typ and slow) | Q and ERROR cleared in both phases; without master M1's reset pMOS (removed from the extracted netlist) ERROR stays high: caught |
+| damage suite | spacing cut: DRC; only contact removed, inner node cut, D1/D2 swapped: LVS; LEF pin moved: LEF check |
+
+## Timing (our ngspice runs on the extracted netlist; Liberty at typ and slow)
+
+Datasheet point (input slew 0.174 ns, load 0.039 pF) for delays; constraints at both slews 18.6 ps
+(the constraint tables' first point, as the datasheet gives them; the search ends on a grid of
+about 20 ps at these slews).  sec_wpff10_1's and sg13g2_dfrbp_1's (kit Liberty) beside them.
+
+| | typ | slow | sec_wpff10_1 typ | dfrbp_1 typ |
+|---|---|---|---|---|
+| CLK->Q rise / fall | 923 / 632 ps | 1382 / 979 ps | 831 / 597 ps | 356 / 322 ps |
+| RESET_B->Q (clear, Q falls) | 489 ps | 755 ps | - | 407 ps |
+| RESET_B->ERROR (clear, ERROR falls) | 801 ps | 1215 ps | - | - |
+| D1 / D2 -> ERROR rise / fall (CLK low) | 1647 / 1691, 1648 / 1769 ps | 2645 / 2723, 2646 / 2790 ps | 1602 / 1620, 1599 / 1690 ps | - |
+| recovery RESET_B vs CLK rising | 197 ps | 334 ps | - | 120 ps (slow 201) |
+| removal RESET_B vs CLK rising | 59 ps | 98 ps | - | -103 ps (slow -171) |
+| setup D1 (larger of rising / falling data) | 1061 ps | 1729 ps | 1061 ps | D: 115 ps |
+| hold D1 / D2 (larger of rising / falling data) | -924 / -59 ps | -668 / -59 ps | -943 / -275 ps | D: -32 ps |
+| min pulse width CLK high / low | 201 / 242 ps | 330 / 379 ps | | |
+| input capacitance D1 / D2 / CLK / RESET_B (rise) | 13.6 / 13.7 / 4.4 / 4.6 fF | 12.9 / 13.1 / 3.8 / 4.3 fF | 13.4 / 13.4 / - / - fF | RESET_B 5.1 fF |
+| leakage (mean over states) | 2955 pW | 14382 pW | 2722 pW | 567 pW |
+
+Recovery: RESET_B released before the clock edge by at least this, the edge captures (within 10 %
+of its clock-to-Q delay); removal: released after the edge by at least this, the edge does not (Q
+stays below 10 % of VDD).  The removal is positive, unlike the kit's: a master that was transparent
+during the reset still holds D at X when the clock rises, and only its closed loop (F = !XB = 0)
+overwrites X, so rb must stay low until that has happened.  The clock-to-Q delay is about 10 % (rise)
+and 6 % (fall) longer than sec_wpff10_1's: the storage gates are stacks (the NOR's series pMOS in
+the slaves, the NAND's series nMOS in the masters).  Characterization cost (3 ngspice jobs on a
+shared, fully loaded machine): typ 72 min wall, slow 49 min.
+
+The CDL is flat: written from the Lab CDLs (`sec_tglat_1` minus its clock inverters, with I4 replaced
+by the NAND2 / NOR2 above, `sec_celem_1`, `sec_dly10_1`, `sec_xor2c_1`) and `sec_wpff10_1`'s CDL, with
+their nets renamed and prefixed per instance, never from the layout.
+
+## Not done (yet)
+
+- The pulse experiment (reports/pulse.md) and the critical charge (reports/qcrit.md) do not take this
+  cell: both drive only CLK and the data pins, and RESET_B would float.  With RESET_B held high the
+  data path is `sec_wpff10_1`'s with a NAND2/NOR2 for each storage inverter; measuring it needs a
+  `[pulse]` / `[qcrit]` table and RESET_B tied high in those two drivers.
+- The register block (`blocks/reg4`) still uses `sec_wpff10_1` with a synchronous clear; the Liberty's
+  recovery/removal are timed by OpenSTA in `tests/test_liberty.py` (a kit flip-flop driving RESET_B
+  on the same clock) and the cell is placed and routed in the all-cells block.
+- Lengths 6 and 8: not drawn (see "Why n = 10 only").
