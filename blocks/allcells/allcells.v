@@ -9,7 +9,7 @@ module allcells (clk, rst_n, din, dout);
   (* keep *) sg13g2_dfrbp_1 launch_0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(q[0]), .Q_N(qn[0]));
   (* keep *) sg13g2_dfrbp_1 launch_1 (.CLK(clk), .RESET_B(rst_n), .D(din[1]), .Q(q[1]), .Q_N(qn[1]));
   (* keep *) sg13g2_dfrbp_1 launch_2 (.CLK(clk), .RESET_B(rst_n), .D(din[2]), .Q(q[2]), .Q_N(qn[2]));
-  (* keep *) sg13g2_dfrbp_1 launch_3 (.CLK(clk), .RESET_B(rst_n), .D(din[3]), .Q(q[3]), .Q_N(qn[3]));
+  (* keep *) sg13g2_dfrbp_1 launch_3 (.CLK(clk), .RESET_B(rst_n), .D(din[3]), .Q(q[3]));
 
   wire sec_celem_1_0_Y;
   wire sec_celem_1_0_YN;

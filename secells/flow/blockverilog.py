@@ -55,10 +55,7 @@ def verilog(names: list[str]) -> str:
         pins = ", ".join(f".{p}({n})" for p, n in conns.items())
         lines.append(f"  (* keep *) {cell} {name} ({pins});")
 
-    for i in range(n_launch):
-        inst("sg13g2_dfrbp_1", f"launch_{i}",
-             {"CLK": "clk", "RESET_B": "rst_n", "D": f"din[{i}]", "Q": f"q[{i}]", "Q_N": f"qn[{i}]"})
-    lines.append("")
+    launch_at = len(lines)        # the launch flops go here once the cells have said which qn they use
     for ci, info in enumerate(infos):
         c = info.name
         outs = []
@@ -96,6 +93,14 @@ def verilog(names: list[str]) -> str:
         inst("sg13g2_dfrbp_1", f"capture_{c}",
              {"CLK": "clk", "RESET_B": "rst_n", "D": outs[0], "Q": f"dout[{ci}]"})
         lines.append("")
+    # a Q_N that feeds no complement pin stays unconnected (a one-pin net has no routing, no parasitics)
+    launch = []
+    for i in range(n_launch):
+        qn = {"Q_N": f"qn[{i}]"} if any(f"(qn[{i}])" in ln for ln in lines) else {}
+        pins = ", ".join(f".{p}({n})" for p, n in
+                         {"CLK": "clk", "RESET_B": "rst_n", "D": f"din[{i}]", "Q": f"q[{i}]", **qn}.items())
+        launch.append(f"  (* keep *) sg13g2_dfrbp_1 launch_{i} ({pins});")
+    lines[launch_at:launch_at] = launch + [""]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
