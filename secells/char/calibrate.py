@@ -229,7 +229,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="calibrate the characterizer against the kit")
     ap.add_argument("--cells", nargs="*", default=CAL_CELLS)
     ap.add_argument("--corners", nargs="*", default=CAL_CORNERS)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=deck.JOBS)
     a = ap.parse_args(argv)
     print(run(a.cells, a.corners, a.jobs))
 

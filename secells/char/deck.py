@@ -19,7 +19,8 @@ from secells.netlist import spice
 from secells.tech import pdk
 from secells.tech.corners import Corner
 
-JOBS = os.cpu_count() or 2
+# the CPUs this process may run on (a container's or cgroup's cpuset), not the machine's count
+JOBS = len(os.sched_getaffinity(0)) or 2
 _SEM = threading.Semaphore(JOBS)
 FAILURES: dict[tuple, int] = {}   # (cell, corner) -> ngspice runs that failed twice
 

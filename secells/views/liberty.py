@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -362,7 +361,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Characterize cells and write the Liberty files")
     ap.add_argument("--cells", nargs="*", default=None)
     ap.add_argument("--corners", nargs="*", default=["typ", "slow", "fast"])
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=deck.JOBS)
     a = ap.parse_args(argv)
     t0 = time.time()
     cells = a.cells or default_cells()
