@@ -7,6 +7,7 @@ cell.toml [qcrit] (a cell is added by this table alone; kit cells by KIT_QCRIT b
     nodes = ["X", "XB", "F"]    # the storage nodes, by their names in the cell's CDL
     step_ns = 1.0               # each step's length: longer than the cell's slowest internal path
     opposite = true             # also the other polarity at the ceiling (default; costs a second run)
+    pairs = [["X", "F"]]        # optional: two nodes struck together, each the way that can flip it
     states = [                  # input steps from t = 0; the last is held and struck
       { name = "GATE=0", steps = [{ GATE = 1, D = "v" }, { GATE = 0, D = "v" }, { GATE = 0, D = "!v" }] },
     ]
@@ -67,6 +68,7 @@ class Spec:
     pins: tuple[str, ...]            # the subckt's signal pins
     source: str                      # where the spec was read: named in every error
     opposite: bool = True            # also strike each node the other way, at the ceiling
+    pairs: tuple[tuple[str, str], ...] = ()   # two nodes struck together, the same charge on each
 
 
 def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spec:
@@ -88,9 +90,10 @@ def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spe
     def bad(msg):
         raise QcritError(f"{source}: [qcrit] {msg}")
 
-    unknown = set(table) - {"output", "nodes", "step_ns", "states", "opposite"}
+    known = ("output", "nodes", "step_ns", "states", "opposite", "pairs")
+    unknown = set(table) - set(known)
     if unknown:
-        bad(f"unknown key(s) {sorted(unknown)} (known: output, nodes, step_ns, states, opposite)")
+        bad(f"unknown key(s) {sorted(unknown)} (known: {', '.join(known)})")
     if not isinstance(table.get("opposite", True), bool):
         bad(f"opposite = {table['opposite']!r} (give true or false)")
     for key in ("output", "nodes", "states"):
@@ -98,8 +101,8 @@ def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spe
             bad(f"has no {key}")
     if pins.get(table["output"]) != "output":
         bad(f"output = {table['output']!r} is not an output pin of {cell}")
-    if not isinstance(table["nodes"], list) or not isinstance(table["states"], list):
-        bad("nodes and states are lists")
+    if not all(isinstance(table.get(k, []), list) for k in ("nodes", "states", "pairs")):
+        bad("nodes, states and pairs are lists")
     nodes = tuple(table["nodes"])
     if not nodes:
         bad("nodes is empty")
@@ -108,6 +111,13 @@ def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spe
         bad(f"names node(s) {missing} that the schematic of {cell} does not have")
     if len(set(nodes)) != len(nodes):
         bad("names a node twice")
+    pairs = []
+    for p in table.get("pairs", []):
+        if not isinstance(p, list) or len(p) != 2 or p[0] == p[1] or not set(p) <= set(nodes):
+            bad(f"pairs: {p!r} is not two different nodes of nodes = {list(nodes)}")
+        if {frozenset(p)} & {frozenset(q) for q in pairs}:
+            bad(f"pairs: {p!r} is given twice")
+        pairs.append(tuple(p))
     inputs = [p for p, d in pins.items() if d == "input"]
     states = []
     for s in table["states"]:
@@ -130,7 +140,7 @@ def spec(cell: str, table: dict | None = None, source: str | None = None) -> Spe
     if step_ns < STEP_MIN:
         bad(f"step_ns = {step_ns} is shorter than {STEP_MIN} ns")
     return Spec(cell, table["output"], nodes, step_ns, tuple(states),
-                tuple(p for p in pins), source, table.get("opposite", True))
+                tuple(p for p in pins), source, table.get("opposite", True), tuple(pairs))
 
 
 def qcrit_cells() -> list[str]:
