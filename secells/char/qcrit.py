@@ -144,10 +144,10 @@ def report(res: dict[tuple[str, str], list[Result]]) -> str:
          f"polarity (pushing a node further into its rail) was run too, at {CEILING:g} fC, except where "
          "a cell's table says `opposite = false` (the flip-flops: it doubles their cost); each cell's "
          "table is followed by what it did.",
-         "- Two nodes struck together (the `pairs` of a cell's table; the DICE latch, whose known "
-         "weakness is a strike that upsets two nodes holding the same value, X1 + X3 or X2 + X4): the same "
-         "pulse at the same instant on both nodes, each node the way that can flip it; the charge given is "
-         "on each node (the strike deposits twice that). Judged and bisected as a single node.",
+         "- Two nodes struck together (the `pairs` of a cell's table: the DICE latch, whose interlock "
+         "restores any one upset node, and all six pairs of its four nodes): the same pulse at the same "
+         "instant on both nodes, each node the way that can flip it; the charge given is on each node "
+         "(the strike deposits twice that). Judged and bisected as a single node.",
          f"- Judging: the output (Q; the C-element's Y) {SETTLE:g} ns after the strike, against VDD/2; "
          f"it must show v just before the strike. Output load {LOAD_F * 1e15:g} fF.",
          f"- Bisection on [0, {CEILING:g}] fC: first the ceiling; a node that does not flip the output "
