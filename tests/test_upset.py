@@ -43,22 +43,35 @@ def single_node_holds(b, levels, node: str, v: int, bridge=None) -> bool:
     return (o.after > vdd / 2) == bool(v)
 
 
-def test_report_single_nodes_never_flip_the_dice_and_flip_the_latch(committed):
-    rows = {k: x for k, x in committed.items() if k[0] == DICE and "+" not in k[3]}
-    assert len(rows) == 8, sorted(rows)             # X1..X4, v = 0 and 1
-    for key, (typ, slow) in rows.items():
-        assert typ == slow == f"> {qcritsim.CEILING:g}", (key, typ, slow)
-    latch = [float(x) for k, xs in committed.items() if k[0] == LATCH for x in xs]
-    assert latch and max(latch) < qcritsim.CEILING / 3, latch
-
-
-def test_report_pairs_flip_the_dice(committed):
-    """The weakness: X1 + X3 and X2 + X4 (the nodes holding the same value) flip it at both
-    corners, both stored values, each well under the ceiling."""
+def report_problems(rows: dict) -> list[str]:
+    """The check of the committed numbers (read_report's dict): every single DICE node "> ceiling"
+    at both corners, while the plain latch flips under a third of it; X1 + X3 and X2 + X4 (the
+    nodes holding the same value) flip it at both corners, both stored values, under half of it."""
+    bad, top = [], f"> {qcritsim.CEILING:g}"
+    single = {k: x for k, x in rows.items() if k[0] == DICE and "+" not in k[3]}
+    if len(single) != 8:                            # X1..X4, v = 0 and 1
+        bad.append(f"{len(single)} single-node rows of {DICE}, not 8")
+    bad += [f"{k}: {x}" for k, x in single.items() if x != (top, top)]
+    latch = [float(x) for k, xs in rows.items() if k[0] == LATCH for x in xs]
+    if not latch or max(latch) >= qcritsim.CEILING / 3:
+        bad.append(f"{LATCH}: {latch}")
     for pair in ("X1+X3", "X2+X4"):
         for v in (0, 1):
-            typ, slow = committed[(DICE, STATE, v, pair)]
-            assert float(typ) < qcritsim.CEILING / 2 and float(slow) < qcritsim.CEILING / 2, (pair, v, typ, slow)
+            xs = rows.get((DICE, STATE, v, pair), (top, top))
+            bad += [f"{pair} v={v}: {x}" for x in xs if x == top or float(x) >= qcritsim.CEILING / 2]
+    return bad
+
+
+def test_report_shows_the_hardening_and_the_weakness(committed):
+    assert not report_problems(committed)
+
+
+def test_planted_report_with_a_flipping_single_node_and_a_pair_that_holds(committed):
+    planted = dict(committed)
+    planted[(DICE, STATE, 1, "X2")] = ("42.00", f"> {qcritsim.CEILING:g}")
+    planted[(DICE, STATE, 0, "X1+X3")] = (f"> {qcritsim.CEILING:g}", "13.55")
+    assert report_problems(planted) == ["('sec_dicelat_1', 'GATE=0', 1, 'X2'): ('42.00', '> 100')",
+                                        "X1+X3 v=0: > 100"]
 
 
 @pytest.mark.parametrize("node, v", [("X1", 1), ("X4", 1)])   # X1 discharged, X4 charged (Q = 1)

@@ -97,17 +97,26 @@ own. Their characterization is the largest single cost of a fresh build: each ce
   `sg13g2_dfrbp_1`: clock-to-Q, setup, hold, area, internal energy, leakage and the paper's average
   power over 3.5 cycles of a 4 ns clock.
 - **Critical charge** (`secells/char/qcrit.py`, `reports/qcrit.md`): for every storage node of every
-  storage cell (latch, C-element, the six capstone flip-flops in both clock phases; `sg13g2_dlhq_1`
-  and `sg13g2_dfrbp_1` from the kit's netlist as reference), at typ and slow, the smallest charge of a
-  double-exponential strike (5 / 50 ps) that flips the output, by bisection to 0.05 fC under a
-  100 fC ceiling ("> 100" when one node alone never flips it). A cell is added by a `[qcrit]` table
-  in its `cell.toml` (storage nodes by their CDL names, storing states as input steps;
-  `secells/char/qcritspec.py`); the CDL names are found on the extracted netlist by graph matching
-  (`secells/netlist/netmap.py`). The whole report costs about 40 CPU minutes (1765 ngspice runs,
-  24 min wall on two ngspice processes); `make` keeps the results per cell and corner
-  (`build/qcrit/cache/`, keyed by netlist, table, module source and corner) and reruns only what
-  changed. CI recomputes one latch node against the report and plants extra capacitance on it
-  (`tests/test_qcrit.py`, about 12 s CPU).
+  storage cell (latch, C-element, the DICE latch, the six capstone flip-flops and the dual FF in both
+  clock phases; `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` from the kit's netlist as reference), at typ and
+  slow, the smallest charge of a double-exponential strike (5 / 50 ps) that flips the output, by
+  bisection to 0.05 fC under a 100 fC ceiling ("> 100" when one node alone never flips it), and the
+  same for two nodes struck together (a table's `pairs`, the charge on each). A cell is added by a
+  `[qcrit]` table in its `cell.toml` (storage nodes by their CDL names, storing states as input steps,
+  pairs; `secells/char/qcritspec.py`); the CDL names are found on the extracted netlist by graph
+  matching (`secells/netlist/netmap.py`); the strike, the bisection and the planted controls are
+  `secells/char/qcritsim.py`. The plain latch flips at 9.55 / 7.74 fC (typ / slow), the kit's
+  dlhq_1 at 8.72 / 6.91; the DICE latch not from any one node up to 100 fC, but from 8 of its 12
+  (pair, stored value) cases, X2 + X3 at 5.83 / 4.66 fC on each (`cells/sec_dicelat_1/README.md`);
+  the dual FF from no node up to 100 fC. The whole report costs about 2000 ngspice runs (84 CPU
+  minutes and 77 min wall on two ngspice processes while the machine ran at load 40; the ten-cell
+  report before it, 1765 runs, took 40 CPU minutes on a quieter machine); `make` keeps the results per cell and corner (`build/qcrit/cache/`, keyed by netlist,
+  table, `qcritsim.py`'s source and corner: editing the report writer reruns nothing) and reruns only
+  what changed. CI recomputes one latch node against the report and plants extra capacitance on it
+  (`tests/test_qcrit.py`, about 20 s CPU); `tests/test_upset.py` checks that the report shows the
+  DICE latch's hardening and weakness (a planted report with one node flipping is caught), strikes
+  its X1 and X4 at the ceiling (it holds) and X1 with X1 and X3 bridged by a planted 1 ohm (it
+  flips), and recomputes X1 + X3 against the report with planted capacitance (about 25 s CPU).
 
 ## Figures not yet met, and releases
 

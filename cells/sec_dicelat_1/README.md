@@ -16,8 +16,14 @@ X4 -IQ-> Q
 Stored 1 (Q = 1): X1 = X3 = 1, X2 = X4 = 0. Each node is held by two transistors driven by its two
 neighbours, so no single node drives itself: a particle strike that flips one node turns on the
 "wrong" transistor of only one neighbour on each side, whose other transistor still holds it, and the
-two untouched nodes still drive the struck node back (the interlock). Only two nodes flipped together
-(of the same data polarity, X1 with X3 or X2 with X4) change the state.
+two untouched nodes still drive the struck node back (the interlock): on the extracted cell no single
+node struck flips it up to 100 fC, at typ or slow, either stored value (`reports/qcrit.md`). Two nodes
+upset together can. The two of the same data polarity (X1 with X3, X2 with X4) flip it; so do two
+neighbours Xi, X(i+1) when the strike raises Xi and lowers X(i+1) (X2 + X3 and X4 + X1 while Q = 1,
+X1 + X2 and X3 + X4 while Q = 0): Xi rising turns on the ring nMOS of X(i-1), which outpulls that
+node's ring pMOS (0.42 against 0.30 um), and X(i+1) falling turns on the ring pMOS of X(i+2), whose
+nMOS lets go once X(i-1) has fallen. Struck the other way round, the two neighbours only turn on
+transistors of each other and turn off those of the untouched nodes, which then pull them back.
 
 The access nMOS A1..A4 are open while GATE = 1; data goes onto X1 and X3, its complement onto X2 and
 X4. Writing is ratioed against the ring: each node's new 0 comes through its access nMOS and its
@@ -86,7 +92,8 @@ dn | I1(D) | . | I3(D) | dx || . | I2(dx) | dt || N1 X1 A1|P1 dt A3|P3 X3 N3 . N
 | width (sites) | 21 | 15 | 17 |
 | area (um2) | 38.10 | 27.22 | 30.84 |
 | storage nodes that must flip together to lose the state | 2 | 1 | 1 |
-| charge on one struck node that flips the bit (schematic, typ) | none up to 400 fC | 7.8 fC | 8.7 fC |
+| charge on one struck node that flips the bit (typ / slow, smallest over nodes and stored values) | none up to 100 fC | 9.55 / 7.74 fC | 8.72 / 6.91 fC |
+| charge on each of two nodes struck together that flips it (typ / slow, smallest) | 5.83 / 4.66 fC (X2 + X3, Q = 1) | - | - |
 | D -> Q rise / fall (typ, slew 0.174 ns, 39 fF) | 339 / 451 ps | 322 / 285 ps | 342 / 302 ps |
 | GATE -> Q rise / fall | 329 / 386 ps | 382 / 371 ps | 316 / 308 ps |
 | setup / hold to GATE falling (fastest slews), D rising | 120 / -101 ps | 24 / -14 ps | 103 / -95 ps |
@@ -96,9 +103,24 @@ dn | I1(D) | . | I3(D) | dx || . | I2(dx) | dt || N1 X1 A1|P1 dt A3|P3 X3 N3 . N
 | D / GATE pin capacitance | 6.8 / 5.1 fF | 8.0 / 3.1 fF | 2.3 / 2.3 fF |
 
 Ours from our characterizer on the extracted cell (typ; the Liberty view is written when `make`
-regenerates every view), the kit's from its Liberty; the upset charge from `python3 -m
-secells.char.upset` (a 5 ps / 50 ps current pulse on the node while the latch holds Q = 1; X1 and X3
-struck together flip it at 8.1 fC each, X1 and X2 together not up to 400 fC).
+regenerates every view), the kit's from its Liberty; the upset charges from `reports/qcrit.md`
+(`python3 -m secells.char.qcrit`: a 5 ps / 50 ps double-exponential current on the node while the
+latch holds, GATE = 0, on our extracted cells and the kit's netlist; every node and every pair in
+both stored values, typ and slow). Two nodes struck together, the charge on each (typ / slow, fC):
+
+| pair | Q = 1 | Q = 0 |
+|---|---:|---:|
+| X1 + X3 | 11.89 / 9.55 | 19.21 / 13.55 |
+| X2 + X4 | 21.51 / 15.65 | 13.35 / 10.57 |
+| X2 + X3 | 5.83 / 4.66 | none up to 100 |
+| X4 + X1 | 8.28 / 6.32 | none up to 100 |
+| X1 + X2 | none up to 100 | 6.27 / 5.10 |
+| X3 + X4 | none up to 100 | 7.50 / 5.93 |
+
+The layout keeps X1 and X3 (X2 and X4) 1.23 um apart, column to column, but X3 and X2 only 1.02 um,
+the two ring nMOS of the groups' meeting point and their shared VSS column between them: the pair
+that flips it at the smallest charge. A layout against double strikes would put every sensitive
+pair far apart; this one does not.
 The falling D -> Q is the slow edge: X4 must rise after X1 has fallen, lifted by the weak ring pMOS
 and by A4, which passes only VDD - Vt.
 

@@ -28,9 +28,9 @@ Row cell of the `sg13g2_stdcell` template: height 3.78 um, width a multiple of t
 | reference width | 21 sites | 15 sites | 17 sites |
 | area (um2) | 38.10 | 27.22 | 30.84 |
 | ratio to the kit's area | 1.24 | 0.88 | 1 |
-| storage nodes that must flip together to lose the state | 2 (X1 with X3, or X2 with X4) | 1 | 1 |
-| single storage node struck (schematic, typ, hold, Q = 1): charge that flips the bit | none up to 400 fC (X1, or X4 from the pMOS side) | 7.8 fC (X) | 8.7 fC (qint) |
-| two nodes struck together | 8.1 fC each for X1 + X3; none up to 400 fC for X1 + X2 | - | - |
+| storage nodes that must flip together to lose the state | 2 (X1 with X3, X2 with X4, or two neighbours struck one way round) | 1 | 1 |
+| single storage node struck (typ / slow, hold, smallest over nodes and stored values): charge that flips the bit | none up to 100 fC (any of X1..X4, either value) | 9.55 / 7.74 fC (X, Q = 1) | 8.72 / 6.91 fC (qint, Q = 1) |
+| two nodes struck together (typ / slow): charge on each that flips the bit | X1 + X3: 11.89 / 9.55 fC (Q = 1); X2 + X4: 13.35 / 10.57 fC (Q = 0); smallest X2 + X3: 5.83 / 4.66 fC (Q = 1) | - | - |
 | D -> Q at the datasheet point (typ, slew 0.174 ns, 39 fF), rise / fall | 339 / 451 ps | 322 / 285 ps | 342 / 302 ps |
 | GATE -> Q, rise / fall | 329 / 386 ps | 382 / 371 ps | 316 / 308 ps |
 | setup to GATE falling (fastest slews), D rising / falling | 120 / 183 ps | 24 / -10 ps | 103 / 46 ps |
@@ -39,11 +39,14 @@ Row cell of the `sg13g2_stdcell` template: height 3.78 um, width a multiple of t
 | leakage (mean over states) | 284 pW | 193 pW | 369 pW |
 | D / GATE pin capacitance | 6.8 / 5.1 fF | 8.0 / 3.1 fF | 2.3 / 2.3 fF |
 
-The upset rows come from `python3 -m secells.char.upset`: the latch holds Q = 1 with GATE = 0 and a
-current pulse (5 ps rise, 50 ps decay) of charge q is drawn from the struck node (a strike on an nMOS
-drain of a node at 1) or pushed into it (a pMOS drain of a node at 0); the smallest q that leaves Q
-flipped 1.9 ns later, by bisection. Our timing is from our characterizer on the extracted cell, the
-kit's from its Liberty.
+The upset rows come from `reports/qcrit.md` (`python3 -m secells.char.qcrit`): the latch holds
+(GATE = 0) either value, and a double-exponential current pulse (5 ps rise, 50 ps fall) of charge q
+is drawn from the struck node (a strike on an nMOS drain of a node at 1) or pushed into it (a pMOS
+drain of a node at 0), on one node or on two at once (q on each); the smallest q that leaves Q
+flipped 1.5 ns later, by bisection to 0.05 fC under a 100 fC ceiling, on our extracted cells (the
+kit's latch on its own netlist), at typ and slow. Every node and every pair of the DICE latch, both
+values: the report's `sec_dicelat_1` section. Our timing is from our characterizer on the extracted
+cell, the kit's from its Liberty.
 
 What the interlock buys: in the other two latches one storage node, struck and flipped, flips the
 stored bit; in the DICE latch each node is held by two neighbours, so a single flipped node turns on
@@ -51,9 +54,13 @@ one wrong transistor in each neighbour but the neighbour's other transistor hold
 untouched nodes drive the struck node back. It costs six transistors over Lab 1 and 40 % more area
 (24 % over the kit's latch), three times the D pin load and the switching energy of the kit's latch,
 and a slower falling D -> Q (the ring's weak pMOS, kept weak for the ratioed write, lift X4). The state is lost only when
-two nodes of the same data polarity are flipped together, which is why a real layout keeps X1 apart
-from X3 and X2 apart from X4 (the reference puts their drains 1.23 um apart, with a data column
-and two gates between them).
+two nodes are upset together: the two of the same data polarity (X1 with X3, X2 with X4), or two
+neighbours Xi, X(i+1) struck so that Xi rises and X(i+1) falls (X2 + X3 and X4 + X1 while Q = 1, X1 +
+X2 and X3 + X4 while Q = 0: Xi turns on the ring nMOS of X(i-1), stronger than that node's pMOS, and
+X(i+1) the ring pMOS of X(i+2)). X2 + X3 at Q = 1 does it with the least charge, 5.83 fC on each
+node at typ, less than the 9.55 fC that one node of the Lab 1 latch needs. A layout against double
+strikes keeps every such pair apart. The reference keeps X1 and X3 (X2 and X4) 1.23 um apart, column
+to column, with a data column and two gates between them, but X3 and X2 only 1.02 um: it does not.
 
 ## The planted fault
 
