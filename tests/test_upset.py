@@ -1,9 +1,9 @@
 """What the DICE interlock buys (Lab 7), on the extracted sec_dicelat_1 with the critical-charge
 measurement of reports/qcrit.md (secells/char/qcritsim.py): one struck storage node never flips it
 up to the ceiling, where the plain latch flips at a tenth of it; two nodes struck together do (its
-weakness, the `pairs` of its [qcrit] table).  Planted: a bridge between X1 and X3 (a layout defect
-that makes them one node) lets one struck node flip it; 5 fF more on both struck nodes of a pair
-raises the pair's charge."""
+weakness, the `pairs` of its [qcrit] table).  Planted: a report whose DICE node flips and whose
+X1 + X3 holds is refused; a bridge between X1 and X3 (a layout defect that makes them one node) lets
+one struck node flip it; 5 fF more on both struck nodes of a pair raises the pair's charge."""
 import pytest
 
 from secells.char import qcrit, qcritsim

@@ -115,7 +115,7 @@ own. Their characterization is the largest single cost of a fresh build: each ce
   what changed. CI recomputes one latch node against the report and plants extra capacitance on it
   (`tests/test_qcrit.py`, about 20 s CPU); `tests/test_upset.py` checks that the report shows the
   DICE latch's hardening and weakness (a planted report with one node flipping is caught), strikes
-  its X1 and X4 at the ceiling (it holds) and X1 with X1 and X3 bridged by a planted 1 ohm (it
+  its X1 and X4 at the ceiling (it holds) and X1 again with X1 and X3 bridged by a planted 1 ohm (it
   flips), and recomputes X1 + X3 against the report with planted capacitance (about 25 s CPU).
 
 ## Figures not yet met, and releases

@@ -87,6 +87,7 @@ For comparison with the paper's Table 4 (area ratio to the Dual FF, 0.18 um): TF
 | abutment (self rows, kit inv_1/dlhq_1 beside and over it; the kit's QA arrangement) | 0 DRC errors |
 | function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 27 vectors agree (2 ns steps) |
 | pulse experiment (typ, slow) | every point corrected, stuck D1 too |
+| critical charge (`reports/qcrit.md`, typ, slow) | no single storage node (16, both clock phases, both values) flips Q up to 100 fC |
 
 | allcells block (OpenROAD, the cell twice beside kit cells) | routed without violations, merged GDS DRC 0 and LVS match, every pin an access point |
 
