@@ -102,3 +102,16 @@ def test_storage_nodes_are_found_on_the_extracted_netlist(built):
     lay.devices.pop()
     with pytest.raises(netmap.NetMapError, match="do not match"):
         netmap.match(sch, lay, CELL)
+
+
+def test_cache_key_follows_the_table_not_the_checkout(built):
+    """A result is keyed on what it depends on: another checkout's path reuses it, another table
+    (one node more) does not."""
+    import dataclasses
+    b = qcritsim.bench(spec(CELL))
+    key = qcrit._cache(b, "typ")
+    moved = dataclasses.replace(b, spec=dataclasses.replace(b.spec, source="/elsewhere/cell.toml"))
+    assert qcrit._cache(moved, "typ") == key
+    grown = dataclasses.replace(b, spec=dataclasses.replace(b.spec, nodes=b.spec.nodes + ("Q",)))
+    assert qcrit._cache(grown, "typ") != key
+    assert qcrit._cache(b, "slow") != key

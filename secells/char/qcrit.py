@@ -35,7 +35,8 @@ def _cache(b: Bench, corner: str) -> Path:
     (the netlist, the cell's table, the measuring module's source with its settings, the corner);
     not this module, which only writes the report."""
     h = hashlib.sha1()
-    for part in (b.netlist.read_text(), repr(b.spec), Path(qcritsim.__file__).read_text(), repr(CORNERS[corner])):
+    table = dataclasses.replace(b.spec, source="")     # where the checkout lies is no part of a result
+    for part in (b.netlist.read_text(), repr(table), Path(qcritsim.__file__).read_text(), repr(CORNERS[corner])):
         h.update(part.encode())
     return BUILD / "qcrit" / "cache" / f"{b.spec.cell}_{corner}_{h.hexdigest()[:16]}.json"
 
