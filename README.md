@@ -98,17 +98,26 @@ own. Their characterization is the largest single cost of a fresh build: each ce
   `sg13g2_dfrbp_1`: clock-to-Q, setup, hold, area, internal energy, leakage and the paper's average
   power over 3.5 cycles of a 4 ns clock.
 - **Critical charge** (`secells/char/qcrit.py`, `reports/qcrit.md`): for every storage node of every
-  storage cell (latch, C-element, the six capstone flip-flops in both clock phases; `sg13g2_dlhq_1`
-  and `sg13g2_dfrbp_1` from the kit's netlist as reference), at typ and slow, the smallest charge of a
-  double-exponential strike (5 / 50 ps) that flips the output, by bisection to 0.05 fC under a
-  100 fC ceiling ("> 100" when one node alone never flips it). A cell is added by a `[qcrit]` table
-  in its `cell.toml` (storage nodes by their CDL names, storing states as input steps;
-  `secells/char/qcritspec.py`); the CDL names are found on the extracted netlist by graph matching
-  (`secells/netlist/netmap.py`). The whole report costs about 40 CPU minutes (1765 ngspice runs,
-  24 min wall on two ngspice processes); `make` keeps the results per cell and corner
-  (`build/qcrit/cache/`, keyed by netlist, table, module source and corner) and reruns only what
-  changed. CI recomputes one latch node against the report and plants extra capacitance on it
-  (`tests/test_qcrit.py`, about 12 s CPU).
+  storage cell (latch, C-element, the DICE latch, the six capstone flip-flops and the dual FF in both
+  clock phases; `sg13g2_dlhq_1` and `sg13g2_dfrbp_1` from the kit's netlist as reference), at typ and
+  slow, the smallest charge of a double-exponential strike (5 / 50 ps) that flips the output, by
+  bisection to 0.05 fC under a 100 fC ceiling ("> 100" when one node alone never flips it), and the
+  same for two nodes struck together (a table's `pairs`, the charge on each). A cell is added by a
+  `[qcrit]` table in its `cell.toml` (storage nodes by their CDL names, storing states as input steps,
+  pairs; `secells/char/qcritspec.py`); the CDL names are found on the extracted netlist by graph
+  matching (`secells/netlist/netmap.py`); the strike, the bisection and the planted controls are
+  `secells/char/qcritsim.py`. The plain latch flips at 9.55 / 7.74 fC (typ / slow), the kit's
+  dlhq_1 at 8.72 / 6.91; the DICE latch not from any one node up to 100 fC, but from 8 of its 12
+  (pair, stored value) cases, X2 + X3 at 5.83 / 4.66 fC on each (`cells/sec_dicelat_1/README.md`);
+  the dual FF from no node up to 100 fC. The whole report costs about 2000 ngspice runs (84 CPU
+  minutes and 77 min wall on two ngspice processes while the machine ran at load 40; the ten-cell
+  report before it, 1765 runs, took 40 CPU minutes on a quieter machine); `make` keeps the results per cell and corner (`build/qcrit/cache/`, keyed by netlist,
+  table, `qcritsim.py`'s source and corner: editing the report writer reruns nothing) and reruns only
+  what changed. CI recomputes one latch node against the report and plants extra capacitance on it
+  (`tests/test_qcrit.py`, about 20 s CPU); `tests/test_upset.py` checks that the report shows the
+  DICE latch's hardening and weakness (a planted report with one node flipping is caught), strikes
+  its X1 and X4 at the ceiling (it holds) and X1 again with X1 and X3 bridged by a planted 1 ohm (it
+  flips), and recomputes X1 + X3 against the report with planted capacitance (about 25 s CPU).
 
 ## Figures not yet met, and releases
 
@@ -140,7 +149,7 @@ circle, an upward import or a module over 500 lines).
 | `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `compose` (the Lab 6 flip-flops: Lab cell layouts placed in one or two rows, second row mirrored, routed in Metal2 stubs and Metal3 tracks), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
 | `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction; RC extraction runs in a fixed folder `/tmp/secells-rcx/<cell>` with a fixed environment under `setarch -R`, because Magic's sums follow memory addresses and otherwise change a capacitor's last digit from run to run and checkout to checkout), `spice` (ngspice runner), `netmap` (schematic net names on an extracted netlist, by graph matching) |
 | `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells; the kit's own QA arrangement of every cell against every cell and the kit cells they compete with), `kitxor` (XOR against every kit cell: any width, eight orientations, layer by layer, slivers under 20 nm ignored) |
-| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search; recovery/removal of a clear or preset is the same search with its release as the data edge), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method); `qcrit` / `qcritspec` (critical charge of the storage nodes on the extracted netlists; the `[qcrit]` table); `upset` (Lab 7: one or two struck nodes of the latches' schematics, the DICE latch's double-node weakness) |
+| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search; recovery/removal of a clear or preset is the same search with its release as the data edge), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method); `qcrit` / `qcritsim` / `qcritspec` (critical charge of the storage nodes on the extracted netlists: the report and its cache; the strike, the bisection, one node or two struck together, the planted controls; the `[qcrit]` table) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
 | `secells/course/` | `grade` (the lab graders, exit 0/1/2), `sandbox` (bwrap: student input runs with only its folder writable, no network, time and memory limits), `submission` (a student's file as GDS, Magic in the sandbox), `frame` (the cell frame from every layer's geometry, the template's reach past the prBoundary, the extent for the area score), `refdata` (the lab's reference data read before a submission runs, checked after), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls, traced: a gate's only contact, an internal node) |
 | `secells/flow/` | `build` (the build driver run by `make`), `dist` (`make dist`: the library as users take it), `block` / `blockverilog` (the all-cells block), `reg4` / `reg4report` (the ORFS block of issue 15 and its checks), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
