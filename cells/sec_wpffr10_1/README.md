@@ -85,7 +85,9 @@ is unchanged (`latch_core()` without reset draws exactly what it drew).
 | abutment (self rows, kit inv_1/dlhq_1 beside and over it) | 0 DRC errors |
 | function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 47 vectors agree (4 ns steps): reset asserted and released while CLK is low and while it is high, with Q = 1 and with ERROR = 1 before it |
 | reset test (tests/test_reset.py, typ and slow) | Q and ERROR cleared in both phases; without master M1's reset pMOS (removed from the extracted netlist) ERROR stays high: caught |
-| damage suite | spacing cut: DRC; only contact removed, inner node cut, D1/D2 swapped: LVS; LEF pin moved: LEF check |
+| damage suite | spacing cut: DRC; only contact removed, inner node cut, D1/D2 swapped: LVS; LEF pin moved: LEF check; Liberty delay halved: re-simulation |
+| allcells block (OpenROAD, the cell twice beside kit cells) | routed without violations, merged GDS DRC 0 and LVS match, STA with SPEF (tests/test_block.py: 12 passed) |
+| OpenSTA | reads the typ, slow and fast files; times RESET_B's recovery and removal against CLK (a kit flip-flop driving RESET_B on the same clock, tests/test_liberty.py) |
 
 ## Timing (our ngspice runs on the extracted netlist; Liberty at typ and slow)
 
@@ -106,6 +108,12 @@ about 20 ps at these slews).  sec_wpff10_1's and sg13g2_dfrbp_1's (kit Liberty) 
 | min pulse width CLK high / low | 201 / 242 ps | 330 / 379 ps | | |
 | input capacitance D1 / D2 / CLK / RESET_B (rise) | 13.6 / 13.7 / 4.4 / 4.6 fF | 12.9 / 13.1 / 3.8 / 4.3 fF | 13.4 / 13.4 / - / - fF | RESET_B 5.1 fF |
 | leakage (mean over states) | 2955 pW | 14382 pW | 2722 pW | 567 pW |
+
+The recovery/removal search was checked on the kit's own `sg13g2_dfrbp_1` netlist at typ (its 3x3
+constraint points against the kit's Liberty, as `reports/calibration.md` does for setup and hold):
+median difference recovery +17.5 ps (worst +40.9), removal +1.2 ps (worst +6.5); the same run's
+setup +17.5 / +14.5 ps and hold +8.7 / +12.6 ps (rising / falling data).  At the 18.6 ps point:
+recovery 129.8 against the kit's 119.8 ps, removal -96.2 against -102.7 ps.
 
 Recovery: RESET_B released before the clock edge by at least this, the edge captures (within 10 %
 of its clock-to-Q delay); removal: released after the edge by at least this, the edge does not (Q
