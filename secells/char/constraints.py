@@ -1,4 +1,5 @@
-"""Setup, hold, recovery/removal (a clear or preset released against the clock) and minimum pulse width on a 10 % clock-to-output push-out (secells.char.search)."""
+"""Setup, hold, recovery/removal (a clear or preset released against the clock) and minimum pulse
+width on a 10 % clock-to-output push-out (secells.char.search)."""
 from __future__ import annotations
 
 import time
