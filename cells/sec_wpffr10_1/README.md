@@ -82,7 +82,7 @@ is unchanged (`latch_core()` without reset draws exactly what it drew).
 | DRC (run_drc.py --no_density) | 0 |
 | LVS | netgen: circuits match uniquely; KLayout run_lvs.py: PASS (flat CDL) |
 | pin access (on-grid Via1) | CLK 2, D1 5, D2 5, RESET_B 2, ERROR 3, Q 6 |
-| abutment (self rows, kit inv_1/dlhq_1 beside and over it) | 0 DRC errors |
+| abutment (self rows, kit inv_1/dlhq_1 beside and over it) | 0 DRC errors (tests/test_abutment.py) |
 | function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 47 vectors agree (4 ns steps): reset asserted and released while CLK is low and while it is high, with Q = 1 and with ERROR = 1 before it |
 | reset test (tests/test_reset.py, typ and slow) | Q and ERROR cleared in both phases; without master M1's reset pMOS (removed from the extracted netlist) ERROR stays high: caught |
 | damage suite | spacing cut: DRC; only contact removed, inner node cut, D1/D2 swapped: LVS; LEF pin moved: LEF check; Liberty delay halved: re-simulation |
@@ -109,10 +109,11 @@ about 20 ps at these slews).  sec_wpff10_1's and sg13g2_dfrbp_1's (kit Liberty) 
 | input capacitance D1 / D2 / CLK / RESET_B (rise) | 13.6 / 13.7 / 4.4 / 4.6 fF | 12.9 / 13.1 / 3.8 / 4.3 fF | 13.4 / 13.4 / - / - fF | RESET_B 5.1 fF |
 | leakage (mean over states) | 2955 pW | 14382 pW | 2722 pW | 567 pW |
 
-The recovery/removal search was checked on the kit's own `sg13g2_dfrbp_1` netlist at typ (its 3x3
-constraint points against the kit's Liberty, as `reports/calibration.md` does for setup and hold):
-median difference recovery +17.5 ps (worst +40.9), removal +1.2 ps (worst +6.5); the same run's
-setup +17.5 / +14.5 ps and hold +8.7 / +12.6 ps (rising / falling data).  At the 18.6 ps point:
+The recovery/removal search was checked on the kit's own `sg13g2_dfrbp_1` netlist at typ and slow
+(its 3x3 constraint points against the kit's Liberty, as `reports/calibration.md` does for setup and
+hold; not yet in that report, which `make calibrate` writes): median difference recovery +17.5 ps
+typ / +22.6 ps slow (worst +40.9 / +61.7), removal +1.2 / -13.2 ps (worst +6.5 / -32.7); the same
+runs' setup +17.5 / +20.7 ps and hold +8.7 / +13.9 ps (rising data).  At the 18.6 ps point, typ:
 recovery 129.8 against the kit's 119.8 ps, removal -96.2 against -102.7 ps.
 
 Recovery: RESET_B released before the clock edge by at least this, the edge captures (within 10 %
