@@ -70,14 +70,17 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_wpffr10_1` | next term (`lab = 0`) | `sec_wpff10_1` with an active-low asynchronous reset RESET_B (issue 16): clears every latch (masters' storage gate a NAND2, slaves' a NOR2), so Q = 0 and ERROR = 0; double height | `sg13g2_dfrbp_1` |
 | `sec_dicelat_1` | 7 | DICE latch (dual interlocked storage cell, Calin et al. 1996), high enable: a single struck storage node does not flip it | `sg13g2_dlhq_1` |
 
-Every cell has a Liberty view. The clock mux is in all three files; the six capstone flip-flops, the reset one and
-the dual FF are in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`: the fast corner
-would add as much again to every CI run, which regenerates each committed file; the figures list
-names the missing corner). They are characterized on per-cell table grids (`[char]` in
-`cell.toml`: a 3x3 subset of the kit's indices with the datasheet point, 2x2 constraint tables, one
-state per arc edge, a preamble step longer than tau), with the PFF's ERROR as a latch group of its
-own. Their characterization is the largest single cost of a fresh build: each cell and corner about
-29 minutes, all twelve together in 30 minutes on 7 parallel ngspice jobs (8 cores).
+Every cell has a Liberty view at typ and slow, and most at fast too: the clock cells, the Lab 1-4
+and Lab 7 cells, the three TFFs and the dual FF are in all three files; the three PFFs and the reset
+PFF are in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`; the
+figures list names the missing corner): a PFF's fast corner measured 3347-4194 ngspice CPU s against
+632-907 s for a TFF's, about three CPU hours more on every CI run, which regenerates each committed
+file. The flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3
+subset of the kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge,
+a preamble step longer than tau), with the PFF's ERROR as a latch group of its own. Their
+characterization is the largest single cost of a fresh build and of every CI run (sec_tsff6_1 fast:
+632 s, of it the setup/hold search 46 %, pin capacitance 15 %, the delay tables 13 %, the method's
+shortcut checks 11 %).
 
 ## The proofs
 
