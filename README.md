@@ -73,9 +73,10 @@ read-only harness that lets the grader write only into its output folder):
 Every cell has a Liberty view at typ and slow, and most at fast too: the clock cells, the Lab 1-4
 and Lab 7 cells, the three TFFs and the dual FF are in all three files; the three PFFs and the reset
 PFF are in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`; the
-figures list names the missing corner): a PFF's fast corner measured 3347-4194 ngspice CPU s against
-632-907 s for a TFF's, about three CPU hours more on every CI run, which regenerates each committed
-file. The flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3
+figures list names the missing corner): a PFF costs 3.5-4.6x a TFF to characterize (two data
+copies: twice the setup/hold cases, and ERROR's arcs; at fast 3347-4194 ngspice CPU s against 632-907 s),
+so their fast corner would add about three CPU hours to every CI run, which regenerates each
+committed file. The flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3
 subset of the kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge,
 a preamble step longer than tau), with the PFF's ERROR as a latch group of its own. Their
 characterization is the largest single cost of a fresh build and of every CI run (sec_tsff6_1 fast:
