@@ -37,6 +37,13 @@ def pytest_configure(config):
 
 
 @pytest.fixture(scope="session")
+def committed():
+    """reports/qcrit.md as read_report's dict (test_qcrit and test_upset check against it)."""
+    from secells.char import qcrit
+    return qcrit.read_report(qcrit.REPORT.read_text())
+
+
+@pytest.fixture(scope="session")
 def built():
     """GDS of every cell (fresh: rebuilt by pytest_configure)."""
     return {c: cell_gds(c) for c in CELLS}

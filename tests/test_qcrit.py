@@ -15,11 +15,6 @@ EXTRA_F = 5e-15
 
 
 @pytest.fixture(scope="module")
-def committed():
-    return qcrit.read_report(qcrit.REPORT.read_text())
-
-
-@pytest.fixture(scope="module")
 def latch(built):
     sp = spec(CELL)
     b = qcritsim.bench(sp)

@@ -19,11 +19,6 @@ EXTRA_F = 5e-15
 
 
 @pytest.fixture(scope="module")
-def committed():
-    return qcrit.read_report(qcrit.REPORT.read_text())
-
-
-@pytest.fixture(scope="module")
 def dice(built):
     return qcritsim.bench(spec(DICE))
 
