@@ -103,13 +103,14 @@ class Bench:
             keys = list(need)
             got = {}
             run_insts(self.cell, self.corner, [need[k] for k in keys], f"{tag}_pre",
-                      loop=self.method.loop, states=got, account=self.account)
+                      loop=self.method.loop, states=got, account=self.account, threads=self.method.threads)
             for j, k in enumerate(keys):
                 self.states[k] = got.get(j, ())
         for x in insts:
             if x.pre:
                 x.ic = self.states[x.pre[0]]
-        return run_insts(self.cell, self.corner, insts, tag, loop=self.method.loop, account=self.account)
+        return run_insts(self.cell, self.corner, insts, tag, loop=self.method.loop, account=self.account,
+                         threads=self.method.threads)
 
     def inst(self, ev, loads, tend, tstep=0.005, pre=None, fixed_step=False):
         """A run with the method's time step: `tstep` (ns) divided by its step_divisor, and its

@@ -127,8 +127,16 @@ def _find_mpw(bench, clk, hi):
     return best
 
 
-def _constraint_inst(bench, case, param, s_d, s_c, i):
-    """Instance for a setup/hold test at offset `param` (ns)."""
+# ns after the last edge (its 50 % point, plus the lead) for the outputs to settle: the legacy
+# window, which the reference run keeps (it gives the clock-to-output delay); the fitted windows of
+# the search then wait TAIL_REFS x that delay (at least TAIL_MIN), where a pass must have crossed
+# by 1.1 x and a late corruption by the trailing edge shows as well
+TAIL, TAIL_REFS, TAIL_MIN = 2.0, 3.0, 0.5
+
+
+def _constraint_inst(bench, case, param, s_d, s_c, i, ref=None):
+    """Instance for a setup/hold test at offset `param` (ns); ref: the case's reference
+    clock-to-output delay (ns) at these slews, once known."""
     d, clk, cap_edge, v = case["data"], case["clk"], case["cap_edge"], case["v"]
     ins, st, path = case["config"]
     d_edge = v if case["test"] == "setup" else 1 - case["v"]
@@ -141,11 +149,14 @@ def _constraint_inst(bench, case, param, s_d, s_c, i):
     if bench.method.fitted_windows:
         # the first edge `lead` after the preamble, the end as long after the last edge
         T0 = t + lead + max(0.0, -dt)
-        tend = T0 + max(0.0, dt) + lead + 2.0
+        tail = TAIL
+        if ref is not None and bench.method.fitted_tail:
+            tail = min(TAIL, max(TAIL_MIN, TAIL_REFS * ref))
+        tend = T0 + max(0.0, dt) + lead + tail
     else:
         # windows for the widest offset the search may try
         T0 = t + span
-        tend = T0 + span + 2.0
+        tend = T0 + span + TAIL
     td, tc = T0 + dt, T0
     if td < tc:
         bench.pin_events(ev, d, td, d_edge, s_d)
@@ -209,9 +220,13 @@ def _bracket(bench, s_d, s_c):
     return bench.cell.grid.step + 0.25 * (bench.full(s_d) + bench.full(s_c))
 
 
-def _search(bench, keys, make, bounds, tag, floor=None):
+def _search(bench, keys, make, bounds, tag, floor=None, refs=None):
+    """refs: a dict that receives each key's reference delay (ns) from the search's first round."""
     def judge(m, k, i, ref):
-        return _judge(bench, m, k[0], i, ref)
+        res = _judge(bench, m, k[0], i, ref)
+        if ref is None and refs is not None and res[1] is not None:
+            refs[k] = res[1] * 1e9
+        return res
     return grid_search(bench.run, judge, make, keys, bounds, bench.method.search, tag, floor)
 
 
@@ -239,13 +254,16 @@ def measure(bench):
             return self[0] is other[0] and self[1] == other[1] and self[2] == other[2]
     ks = [K(k) for k in ks]
 
+    refs = {}
+
     def make(k, param, j):
         case, a, b = k
-        return _constraint_inst(bench, case, param, cons_index[a], cons_index[b], j)
+        return _constraint_inst(bench, case, param, cons_index[a], cons_index[b], j, refs.get(k))
+
     def bounds(k):
         b = _bracket(bench, cons_index[k[1]], cons_index[k[2]])
         return -b, b
-    res = _search(bench, ks, make, bounds, "cons") if ks else {}
+    res = _search(bench, ks, make, bounds, "cons", refs=refs) if ks else {}
     out = {}
     for k, val in res.items():
         case, a, b = k

@@ -107,8 +107,6 @@ def _circuit(cell: CellSpec, corner: Corner, insts: list[tuple[int, Inst]], port
          f".include {cell.netlist}"]
     if insts[0][1].options:
         L.append(f".option {insts[0][1].options}")
-    if cell.netlist != pdk.KIT_SPICE:
-        L.append(f".include {pdk.KIT_SPICE}")
     L.append(f"Vddd vddd 0 {vdd:g}")
     for i, ins in insts:
         n = lambda p: f"n{i}_{p}"
@@ -193,7 +191,8 @@ def _mono(pts):
 
 
 def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_deck: int = 1,
-              loop: int = 0, states: dict | None = None, account: str | None = None) -> dict:
+              loop: int = 0, states: dict | None = None, account: str | None = None,
+              threads: int | None = spice.THREADS) -> dict:
     """Run instances and return their merged measures (by name), decks in parallel.
 
     loop = 0 (legacy): one process per deck of `per_deck` copies side by side.  One copy per
@@ -204,7 +203,8 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
     instances are spread over at least as many decks as there are parallel jobs; a deck
     holds instances of one initial state (`Inst.ic`) and one option line only.
     states: a dict to receive each instance's final node voltages (index -> ((node, V), ...)).
-    account: the prefix under which spice.USAGE sums the runs' CPU (default cell/corner)."""
+    account: the prefix under which spice.USAGE sums the runs' CPU (default cell/corner).
+    threads: ngspice's device threads per process (spice.run)."""
     ports = spice.subckt_ports(cell.netlist, cell.name)
     # group by time step, then by length, so that a deck's copies need similar work
     idx = sorted(enumerate(insts), key=lambda a: (a[1].tstep, a[1].tend, a[0]))
@@ -247,7 +247,7 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
                 try:
                     res = spice.run(deck(attempt), rdir, name="deck", timeout=3600,
                                     tag=f"{account or cell.name + '/' + corner.name}/{tag.split('_')[0]}",
-                                    transients=len(chunk) if looped else 1)
+                                    transients=len(chunk) if looped else 1, threads=threads)
                     break
                 except spice.SpiceError as e:   # a point that does not simulate is a failed point
                     err = str(e).strip().splitlines()

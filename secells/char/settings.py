@@ -53,9 +53,15 @@ class Method:
     max_step: float = 0.0
     step_control: str = ""
     step_divisor: float = 1.0  # every run's tstep divided by this (the accuracy reference)
+    # ngspice's device threads (None: its default, two, as the legacy method ran); not in the
+    # cache key: the measures are the same bit for bit, only the CPU differs (secells.netlist.spice)
+    threads: int | None = 1
+    # a setup/hold run after the reference ends 3 clock-to-output delays after its last edge
+    # instead of 2 ns (secells.char.constraints.TAIL)
+    fitted_tail: bool = False
 
     def key(self) -> dict:
-        return asdict(self)
+        return {k: v for k, v in asdict(self).items() if k != "threads"}
 
 
 # With max_step the step follows ngspice's local truncation-error control.  Its charge tolerance
@@ -69,9 +75,10 @@ class Method:
 STEP_CONTROL = "chgtol=1e-17 trtol=1"
 MAX_STEP = 0.05
 
-LEGACY = Method("legacy")
+LEGACY = Method("legacy", threads=None)
 FAST = Method("fast", loop=40, dc_start=True, fitted_windows=True, search="secant",
-              reuse_preamble=True, stop_early=True, max_step=MAX_STEP, step_control=STEP_CONTROL)
+              reuse_preamble=True, stop_early=True, max_step=MAX_STEP, step_control=STEP_CONTROL,
+              fitted_tail=True)
 # the previous fast method: every run at fixed steps of 5-25 ps
 FIXED_STEP = Method("fixed-step", loop=40, dc_start=True, fitted_windows=True, search="secant",
                     reuse_preamble=True, stop_early=True)

@@ -22,6 +22,13 @@ class SpiceError(RuntimeError):
     pass
 
 
+# ngspice evaluates its devices in OpenMP threads, two unless `num_threads` says otherwise (the kit's
+# .spiceinit does not).  On a cell the second thread buys almost no wall time and costs CPU:
+# sec_xor2c_1 at typ, 57 -> 45 ngspice CPU s with one thread, sg13g2_dfrbp_1 455 -> 386 s, every
+# measure identical; and with one process per core (deck.JOBS) the threads only fight each other.
+THREADS = 1
+
+
 def ngspice_env() -> dict:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk.PDK_ROOT)
@@ -78,11 +85,15 @@ USAGE = Usage()
 
 
 def run(deck: str, run_dir: Path, name: str = "bench", timeout: int = 600,
-        tag: str | None = None, transients: int = 1) -> SpiceResult:
-    """Run `deck` (full text, ending in .end) in `run_dir`; parse `.measure` lines."""
+        tag: str | None = None, transients: int = 1, threads: int | None = THREADS) -> SpiceResult:
+    """Run `deck` (full text, ending in .end) in `run_dir`; parse `.measure` lines.
+    threads: ngspice's num_threads (None: its default, two)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk.SPICEINIT, run_dir / ".spiceinit")
+    init = pdk.SPICEINIT.read_text()
+    if threads:
+        init += f"\nset num_threads={threads}\n"
+    (run_dir / ".spiceinit").write_text(init)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = run_dir / f"{name}.log"
