@@ -117,7 +117,8 @@ class Bench:
         max_step and step control where max_step is the longer (a leakage run's 20 ns stay) unless
         the run asks for fixed steps."""
         m = self.method
+        opts = m.step_control_loaded if m.step_control_loaded and tstep >= 0.01 else m.step_control
         tstep /= m.step_divisor
         long = m.max_step > tstep and not fixed_step
         return Inst(ev, self.shapes, loads, tend, tstep=tstep, pre=pre,
-                    tmax=m.max_step if long else 0.0, options=m.step_control if long else "")
+                    tmax=m.max_step if long else 0.0, options=opts if long else "")

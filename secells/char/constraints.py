@@ -220,14 +220,36 @@ def _bracket(bench, s_d, s_c):
     return bench.cell.grid.step + 0.25 * (bench.full(s_d) + bench.full(s_c))
 
 
-def _search(bench, keys, make, bounds, tag, floor=None, refs=None):
+def _search(bench, keys, make, bounds, tag, floor=None, refs=None, seed=None):
     """refs: a dict that receives each key's reference delay (ns) from the search's first round."""
     def judge(m, k, i, ref):
         res = _judge(bench, m, k[0], i, ref)
         if ref is None and refs is not None and res[1] is not None:
             refs[k] = res[1] * 1e9
         return res
-    return grid_search(bench.run, judge, make, keys, bounds, bench.method.search, tag, floor)
+    return grid_search(bench.run, judge, make, keys, bounds, bench.method.search, tag, floor, seed)
+
+
+def _seeded_search(bench, keys, make, bounds, tag, refs):
+    """The table points of each case in waves along the anti-diagonals of the (data slew, clock
+    slew) table: every search after the first starts where its solved neighbours put the
+    boundary (bilinear from the three points before it, else the nearest), which spares most
+    of the bracket's bisection.  Same grid, same answer wherever pass/fail is monotonic."""
+    res = {}
+
+    def seed(k):
+        case, a, b = k
+        got = {(k2[1], k2[2]): v for k2, v in res.items() if k2[0] is case and v == v}
+        if (a - 1, b) in got and (a, b - 1) in got and (a - 1, b - 1) in got:
+            return got[(a - 1, b)] + got[(a, b - 1)] - got[(a - 1, b - 1)]
+        for nb in ((a, b - 1), (a - 1, b), (a - 1, b - 1)):
+            if nb in got:
+                return got[nb]
+        return None
+    for wave in sorted({k[1] + k[2] for k in keys}):
+        ks = [k for k in keys if k[1] + k[2] == wave]
+        res.update(_search(bench, ks, make, bounds, f"{tag}_w{wave}", refs=refs, seed=seed))
+    return res
 
 
 def measure(bench):
@@ -263,7 +285,12 @@ def measure(bench):
     def bounds(k):
         b = _bracket(bench, cons_index[k[1]], cons_index[k[2]])
         return -b, b
-    res = _search(bench, ks, make, bounds, "cons", refs=refs) if ks else {}
+    if not ks:
+        res = {}
+    elif bench.method.seeded_search:
+        res = _seeded_search(bench, ks, make, bounds, "cons", refs)
+    else:
+        res = _search(bench, ks, make, bounds, "cons", refs=refs)
     out = {}
     for k, val in res.items():
         case, a, b = k
@@ -310,7 +337,10 @@ def measure(bench):
 
         def floor(k):
             return MPW_SWING * cons_index[k[1]]
-        res = _search(bench, mk, make_mpw, bounds, "mpw", floor)
+        # seeded method: no seed (each slew's width stands alone), but the search gallops up
+        # from the floor probe in small steps (the narrowest pulses are a few grid steps above it)
+        res = _search(bench, mk, make_mpw, bounds, "mpw", floor,
+                      seed=(lambda k: None) if bench.method.seeded_search else None)
         # a pulse narrower than a full-swing pulse at that slew is not one a driver of that
         # slew makes: the reported width is at least MPW_SWING x slew (as the kit's are)
         res = {k: max(v, floor(k)) if v == v else v for k, v in res.items()}

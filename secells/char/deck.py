@@ -23,6 +23,7 @@ from secells.tech.corners import Corner
 JOBS = len(os.sched_getaffinity(0)) or 2
 _SEM = threading.Semaphore(JOBS)
 FAILURES: dict[tuple, int] = {}   # (cell, corner) -> ngspice runs that failed twice
+SPREAD = 8      # decks a set of loop runs is cut into, whatever JOBS is (run_insts)
 
 
 def set_jobs(n: int):
@@ -210,9 +211,12 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
     idx = sorted(enumerate(insts), key=lambda a: (a[1].tstep, a[1].tend, a[0]))
     chunks = []
     if loop:
-        # spread over the parallel jobs, but a deck of fewer than 8 runs pays its start-up
-        # for little: small sets (pin capacitance, one search round) stay in one deck
-        size = max(1, min(loop, max(-(-len(idx) // JOBS), min(len(idx), 8))))
+        # spread over SPREAD decks (enough for the parallel jobs), but a deck of fewer than 8 runs
+        # pays its start-up for little: small sets (pin capacitance, one search round) stay in one
+        # deck.  Never over JOBS: which runs share a deck moves a loop's results in the last digits
+        # (sg13g2_dfrbp_1 typ in 3 decks instead of 8: a transition 0.065 % off), and the Liberty
+        # must come out the same on every machine
+        size = max(1, min(loop, max(-(-len(idx) // SPREAD), min(len(idx), 8))))
         groups = {}
         for x in idx:
             groups.setdefault((x[1].ic, x[1].options), []).append(x)

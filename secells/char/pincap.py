@@ -28,11 +28,17 @@ def measure(bench):
                 seen[k] = seen.get(k, 0) + 1
                 if seen[k] > bench.cell.grid.arc_states:
                     continue
-                ev, t = bench.timeline(path, 1.0)
+                loads = {o: PINCAP_LOAD for o in bench.cell.outputs}
+                if bench.method.pincap_ic:
+                    # from the state the preamble left (one preamble run per state, shared by
+                    # every pin and edge measured in it), as the arcs start
+                    ev, t, pre = bench.start(path, 1.0, loads, 0.005)
+                else:
+                    (ev, t), pre = bench.timeline(path, 1.0), None
                 i = len(insts)
                 # a driver-shaped edge on p; everything else static
                 ev[p].append((t, edge, PINCAP_SLEW))
-                inst = bench.inst(ev, {o: PINCAP_LOAD for o in bench.cell.outputs}, t + 2.0)
+                inst = bench.inst(ev, loads, t + 2.0, pre=pre)
                 sh = bench.shapes[PINCAP_SLEW][edge]
                 # the charge over the input's transition only: after it, the output's swing
                 # adds Miller charge that no load sees as input capacitance

@@ -22,13 +22,17 @@ import math
 from secells.char.settings import BISECT_STEPS
 
 
-def grid_search(run, judge, make, keys, bounds, mode: str, tag: str, floor=None) -> dict:
+def grid_search(run, judge, make, keys, bounds, mode: str, tag: str, floor=None, seed=None) -> dict:
     """run(insts, tag) -> measures; judge(m, key, j, ref) -> (pass, delay, r, c);
     make(key, param, j) -> Inst; bounds(key) -> (lo, hi).  Returns key -> value (ns).
 
     floor(key) -> ns: the caller reports max(value, floor); the secant search then probes the
     grid point just below the floor first, and a pass there ends the search (the answer is
-    the floor whatever lies below it)."""
+    the floor whatever lies below it).
+
+    seed(key) -> ns or None: where the boundary is expected (a neighbouring table point's answer);
+    the secant search probes the grid point there first and gallops from it in steps of
+    GALLOP_SEEDED instead of bisecting the whole bracket."""
     n = 2 ** BISECT_STEPS
     lo = {k: bounds(k)[0] for k in keys}
     w = {k: (bounds(k)[1] - lo[k]) / n for k in keys}
@@ -43,24 +47,35 @@ def grid_search(run, judge, make, keys, bounds, mode: str, tag: str, floor=None)
         ref[k], ok[k] = dly, p
         jl[k], jh[k] = 0, n
         samples[k], bad[k], bisect_next[k] = [], 0, mode != "secant"
-    first = {}
+    first, seeded = {}, set()
     if floor is not None and mode == "secant":
         for k in keys:
             jf = math.ceil((floor(k) - lo[k]) / w[k] - 1e-9) - 1
             if 0 < jf < n:
                 first[k] = jf
+    if seed is not None and mode == "secant":
+        seeded |= set(first)     # from the floor probe too: gallop up in small steps
+        for k in keys:
+            t = seed(k)
+            if k not in first and t is not None and t == t:
+                js = math.ceil((t - lo[k]) / w[k] - 1e-9)
+                if 0 < js < n:
+                    first[k] = js
+                    seeded.add(k)
     step = 0
     while True:
         act = [k for k in keys if ok[k] and jh[k] - jl[k] > 1]
         if not act:
             break
-        probe = {}
+        probe, guessed = {}, {}
         for k in act:
             j = first.pop(k, None) if step == 0 else None
+            guessed[k] = False
             if j is None and not bisect_next[k]:
                 j = _guess(samples[k], jl[k], jh[k])
+                guessed[k] = j is not None
                 if j is None and mode == "secant" and samples[k]:
-                    j = _gallop(samples[k], jl[k], jh[k], n)
+                    j = _gallop(samples[k], jl[k], jh[k], n, GALLOP_SEEDED if k in seeded else GALLOP)
             probe[k] = j if j is not None else (jl[k] + jh[k]) // 2
         m = run([make(k, x(k, probe[k]), i) for i, k in enumerate(act)], f"{tag}_{step}")
         for i, k in enumerate(act):
@@ -80,6 +95,8 @@ def grid_search(run, judge, make, keys, bounds, mode: str, tag: str, floor=None)
             if mode == "secant":
                 if bisect_next[k]:
                     bisect_next[k], bad[k] = False, 0
+                elif k in seeded and not guessed[k]:
+                    pass    # galloping out from the seed: the steps double, no bisection needed
                 else:
                     bad[k] = 0 if jh[k] - jl[k] <= width // 2 else bad[k] + 1
                     bisect_next[k] = bad[k] >= 2
@@ -93,20 +110,21 @@ def grid_search(run, judge, make, keys, bounds, mode: str, tag: str, floor=None)
 
 
 GALLOP = 16    # grid steps: boundaries lie near the middle of the bracket
+GALLOP_SEEDED = 4   # from a seed: a neighbouring table point's boundary is a few steps away
 
 
-def _gallop(samples, jl, jh, n):
-    """From the last probe, a step of GALLOP, doubled at every step in the same direction,
+def _gallop(samples, jl, jh, n, step=GALLOP):
+    """From the last probe, a step of `step`, doubled at every step in the same direction,
     towards the side the boundary is on (up from a fail, down from a pass)."""
     last = samples[-1][0]
     moved = [j for j, _, _ in samples]
     if last == jl:          # failed: the boundary is above
         k = sum(1 for a, b in zip(moved, moved[1:]) if b > a)
-        j = jl + GALLOP * 2 ** k
+        j = jl + step * 2 ** k
     else:                   # passed: below
         k = sum(1 for a, b in zip(moved, moved[1:]) if b < a)
-        j = jh - GALLOP * 2 ** k
-    return j if jl < j < jh and jh - jl > 2 * GALLOP else None
+        j = jh - step * 2 ** k
+    return j if jl < j < jh and jh - jl > 2 * step else None
 
 
 def _guess(samples, jl, jh):

@@ -53,12 +53,18 @@ class Method:
     max_step: float = 0.0
     step_control: str = ""
     step_divisor: float = 1.0  # every run's tstep divided by this (the accuracy reference)
+    # the step control of runs with a first step of 10 ps or more (arcs into 0.01 pF and more)
+    step_control_loaded: str = ""
     # ngspice's device threads (None: its default, two, as the legacy method ran); not in the
     # cache key: the measures are the same bit for bit, only the CPU differs (secells.netlist.spice)
     threads: int | None = 1
     # a setup/hold run after the reference ends 3 clock-to-output delays after its last edge
     # instead of 2 ns (secells.char.constraints.TAIL)
     fitted_tail: bool = False
+    # pin capacitance runs start from their state's preamble (.ic), as the arcs' do
+    pincap_ic: bool = False
+    # setup/hold searches in waves, each starting at its solved neighbours' answer (constraints)
+    seeded_search: bool = False
 
     def key(self) -> dict:
         return {k: v for k, v in asdict(self).items() if k != "threads"}
@@ -73,12 +79,16 @@ class Method:
 # (0.88 %), setup/hold 0 ps (14.5 ps), at 25-40 % less CPU.  1e-16 misses setup/hold by 14.5 ps;
 # 1e-18 costs 20 % more for the same tables.
 STEP_CONTROL = "chgtol=1e-17 trtol=1"
+# Runs into 0.01 pF and more carry ten times the charge: 1e-16 there takes 16-22 % less CPU
+# (sg13g2_dfrbp_1 CLK->Q decks at typ) with delays, transitions and energies within 0.3 % of the
+# reference runs (1e-17: 0.25 %); at the smallest load 1e-16 moved a transition 0.52 % off it.
+STEP_CONTROL_LOADED = "chgtol=1e-16 trtol=1"
 MAX_STEP = 0.05
 
 LEGACY = Method("legacy", threads=None)
 FAST = Method("fast", loop=40, dc_start=True, fitted_windows=True, search="secant",
               reuse_preamble=True, stop_early=True, max_step=MAX_STEP, step_control=STEP_CONTROL,
-              fitted_tail=True)
+              fitted_tail=True, pincap_ic=True, seeded_search=True, step_control_loaded=STEP_CONTROL_LOADED)
 # the previous fast method: every run at fixed steps of 5-25 ps
 FIXED_STEP = Method("fixed-step", loop=40, dc_start=True, fitted_windows=True, search="secant",
                     reuse_preamble=True, stop_early=True)
