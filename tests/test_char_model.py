@@ -161,6 +161,37 @@ def test_step_control_where_the_method_sets_it():
     assert "chgtol" not in text and "tran 20p 3n\n" in text
     old = Bench(spec, CORNERS["typ"], LEGACY).inst(ev, {"X": 0.001}, 3.0)
     assert (old.tmax, old.options) == (0.0, "")
+    # runs into 0.01 pF and more (a first step of 10 ps or more) take the looser charge tolerance
+    from secells.char.settings import STEP_CONTROL_LOADED
+    loaded = b.inst(ev, {"X": 0.039}, 3.0, tstep=0.01)
+    assert (loaded.tmax, loaded.options) == (MAX_STEP, STEP_CONTROL_LOADED) != (MAX_STEP, STEP_CONTROL)
+
+
+def test_decks_do_not_depend_on_the_machine():
+    """Which runs share a loop deck moves their results in the last digits, so the cut must be the
+    same whatever the number of parallel jobs (a 2-core CI must regenerate the committed Liberty)."""
+    from secells.char import deck
+    from secells.char.deck import Inst
+    insts = [Inst({"A": [(0.0, 0)]}, {}, {"X": 0.001 * (1 + i % 7)}, 1.0 + i % 5, tstep=0.005 * (1 + i % 3))
+             for i in range(150)]
+    cuts = []
+    for jobs in (2, 8, 13):
+        deck.set_jobs(jobs)
+        cuts.append([[i for i, _ in c] for c in deck.decks_of(insts, loop=40)])
+    deck.set_jobs(len(__import__("os").sched_getaffinity(0)))
+    assert cuts[0] == cuts[1] == cuts[2]
+    assert sorted(i for c in cuts[0] for i in c) == list(range(150)) and len(cuts[0]) >= deck.SPREAD
+
+
+def test_ngspice_runs_with_one_device_thread(tmp_path):
+    """ngspice's default is two OpenMP device threads, which cost CPU and no wall time here; every
+    run gets num_threads = 1 in its .spiceinit unless the caller asks for ngspice's default."""
+    from secells.netlist import spice
+    deck = "* t\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    spice.run(deck, tmp_path / "one")
+    assert "set num_threads=1" in (tmp_path / "one" / ".spiceinit").read_text()
+    spice.run(deck, tmp_path / "two", threads=None)
+    assert "num_threads" not in (tmp_path / "two" / ".spiceinit").read_text()
 
 
 def test_resim_cache_is_keyed_on_the_netlist(tmp_path, monkeypatch):

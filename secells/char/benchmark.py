@@ -161,10 +161,13 @@ def run(cells=BENCH_CELLS, corner="typ", jobs=4, reference=True) -> str:
 
 
 def _describe(m) -> str:
-    step = (f"ngspice's error control up to {m.max_step * 1000:g} ps steps ({m.step_control}), "
-            "constraint runs at fixed steps" if m.max_step else "fixed steps of 5-25 ps")
+    step = (f"ngspice's error control up to {m.max_step * 1000:g} ps steps ({m.step_control}"
+            + (f"; {m.step_control_loaded} into 0.01 pF and more" if m.step_control_loaded else "")
+            + "), constraint runs at fixed steps" if m.max_step else "fixed steps of 5-25 ps")
     return (f"loop={m.loop or 'off (one process per point)'}, dc_start={m.dc_start}, "
-            f"reuse_preamble={m.reuse_preamble}, fitted_windows={m.fitted_windows}, search={m.search}, {step}")
+            f"reuse_preamble={m.reuse_preamble}, pincap_ic={m.pincap_ic}, fitted_windows={m.fitted_windows}, "
+            f"fitted_tail={m.fitted_tail}, search={m.search}{' seeded' if m.seeded_search else ''}, "
+            f"ngspice threads={m.threads or 'its default (2)'}, {step}")
 
 
 def main(argv=None):

@@ -191,6 +191,33 @@ def _mono(pts):
     return out
 
 
+def decks_of(insts: list[Inst], loop: int = 0, per_deck: int = 1) -> list[list[tuple[int, Inst]]]:
+    """Which runs share an ngspice deck: lists of (index, Inst).  Never a function of JOBS: which
+    runs share a loop deck moves their results in the last digits (sg13g2_dfrbp_1 typ cut into
+    3 decks instead of 8: a transition 0.065 % off), and the Liberty must come out the same on
+    every machine."""
+    # group by time step, then by length, so that a deck's copies need similar work
+    idx = sorted(enumerate(insts), key=lambda a: (a[1].tstep, a[1].tend, a[0]))
+    chunks = []
+    if loop:
+        # spread over SPREAD decks (enough for the parallel jobs), but a deck of fewer than 8 runs
+        # pays its start-up for little: small sets (pin capacitance, one search round) stay in one
+        size = max(1, min(loop, max(-(-len(idx) // SPREAD), min(len(idx), 8))))
+        groups = {}
+        for x in idx:
+            groups.setdefault((x[1].ic, x[1].options), []).append(x)
+        for g in groups.values():
+            n = -(-len(g) // size)
+            chunks += [g[k * len(g) // n:(k + 1) * len(g) // n] for k in range(n)]
+    else:
+        for i, ins in idx:
+            if chunks and chunks[-1][-1][1].tstep == ins.tstep and len(chunks[-1]) < per_deck:
+                chunks[-1].append((i, ins))
+            else:
+                chunks.append([(i, ins)])
+    return chunks
+
+
 def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_deck: int = 1,
               loop: int = 0, states: dict | None = None, account: str | None = None,
               threads: int | None = spice.THREADS) -> dict:
@@ -207,28 +234,7 @@ def run_insts(cell: CellSpec, corner: Corner, insts: list[Inst], tag: str, per_d
     account: the prefix under which spice.USAGE sums the runs' CPU (default cell/corner).
     threads: ngspice's device threads per process (spice.run)."""
     ports = spice.subckt_ports(cell.netlist, cell.name)
-    # group by time step, then by length, so that a deck's copies need similar work
-    idx = sorted(enumerate(insts), key=lambda a: (a[1].tstep, a[1].tend, a[0]))
-    chunks = []
-    if loop:
-        # spread over SPREAD decks (enough for the parallel jobs), but a deck of fewer than 8 runs
-        # pays its start-up for little: small sets (pin capacitance, one search round) stay in one
-        # deck.  Never over JOBS: which runs share a deck moves a loop's results in the last digits
-        # (sg13g2_dfrbp_1 typ in 3 decks instead of 8: a transition 0.065 % off), and the Liberty
-        # must come out the same on every machine
-        size = max(1, min(loop, max(-(-len(idx) // SPREAD), min(len(idx), 8))))
-        groups = {}
-        for x in idx:
-            groups.setdefault((x[1].ic, x[1].options), []).append(x)
-        for g in groups.values():
-            n = -(-len(g) // size)
-            chunks += [g[k * len(g) // n:(k + 1) * len(g) // n] for k in range(n)]
-    else:
-        for i, ins in idx:
-            if chunks and chunks[-1][-1][1].tstep == ins.tstep and len(chunks[-1]) < per_deck:
-                chunks[-1].append((i, ins))
-            else:
-                chunks.append([(i, ins)])
+    chunks = decks_of(insts, loop, per_deck)
     out = {}
 
     def one(k, chunk, looped, alone=False):

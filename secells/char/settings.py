@@ -91,10 +91,11 @@ FAST = Method("fast", loop=40, dc_start=True, fitted_windows=True, search="secan
               fitted_tail=True, pincap_ic=True, seeded_search=True, step_control_loaded=STEP_CONTROL_LOADED)
 # the previous fast method: every run at fixed steps of 5-25 ps
 FIXED_STEP = Method("fixed-step", loop=40, dc_start=True, fitted_windows=True, search="secant",
-                    reuse_preamble=True, stop_early=True)
+                    reuse_preamble=True, stop_early=True, fitted_tail=True, pincap_ic=True, seeded_search=True)
 # the accuracy reference: FIXED_STEP at a fifth of its time steps (1 ps for the fastest edges)
 REFERENCE = Method("reference", loop=40, dc_start=True, fitted_windows=True, search="secant",
-                   reuse_preamble=True, stop_early=True, step_divisor=5.0)
+                   reuse_preamble=True, stop_early=True, fitted_tail=True, pincap_ic=True, seeded_search=True,
+                   step_divisor=5.0)
 # secells.char.resim's independent re-simulation: the legacy procedure (each point alone in a
 # fresh process, its whole preamble simulated) with the fast method's step control
 RESIM = Method("resim", max_step=MAX_STEP, step_control=STEP_CONTROL)
