@@ -112,6 +112,8 @@ def characterize(cell: str | CellSpec, corner: str, use_cache: bool = True,
     res["key"] = key
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, json.dumps(res, indent=1, default=float))
-    log(f"done {spec.name} {corner}: {res['timings']} wall s; ngspice CPU "
-        f"{USAGE.total(f'{spec.name}/{corner}/{method.name}/')[0]:.0f} s")
+    acct = f"{spec.name}/{corner}/{method.name}/"
+    steps = sorted({k[len(acct):] for k in USAGE.cpu if k.startswith(acct)})
+    log(f"done {spec.name} {corner}: {res['timings']} wall s; ngspice CPU {USAGE.total(acct)[0]:.0f} s ("
+        + ", ".join(f"{st} {USAGE.total(acct + st)[0]:.0f}" for st in steps) + ")")
     return res

@@ -70,18 +70,15 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_wpffr10_1` | next term (`lab = 0`) | `sec_wpff10_1` with an active-low asynchronous reset RESET_B (issue 16): clears every latch (masters' storage gate a NAND2, slaves' a NOR2), so Q = 0 and ERROR = 0; double height | `sg13g2_dfrbp_1` |
 | `sec_dicelat_1` | 7 | DICE latch (dual interlocked storage cell, Calin et al. 1996), high enable: a single struck storage node does not flip it | `sg13g2_dlhq_1` |
 
-Every cell has a Liberty view at typ and slow, and most at fast too: the clock cells, the Lab 1-4
-and Lab 7 cells, the three TFFs and the dual FF are in all three files; the three PFFs and the reset
-PFF are in the typical and slow ones only (`[views] liberty_corners` in their `cell.toml`; the
-figures list names the missing corner): a PFF costs 3.5-4.6x a TFF to characterize (two data
-copies: twice the setup/hold cases, and ERROR's arcs; at fast 3347-4194 ngspice CPU s against 632-907 s),
-so their fast corner would add about three CPU hours to every CI run, which regenerates each
-committed file. The flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3
-subset of the kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge,
-a preamble step longer than tau), with the PFF's ERROR as a latch group of its own. Their
-characterization is the largest single cost of a fresh build and of every CI run (sec_tsff6_1 fast:
-632 s, of it the setup/hold search 46 %, pin capacitance 15 %, the delay tables 13 %, the method's
-shortcut checks 11 %).
+Every cell has a Liberty view at typ, slow and fast (the three files in `lib/`), the capstone
+flip-flops included: the PFFs and the reset PFF joined the fast file once characterization was
+cheaper (issue 11; before, their fast corner alone measured 3347-4194 ngspice CPU s a cell). The
+flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3 subset of the
+kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge, a preamble
+step longer than tau), with the PFF's ERROR as a latch group of its own. Their characterization is
+the largest single cost of a fresh build and of every CI run, which regenerates every committed
+Liberty file (sec_wpff6_1 at typ: 1577 ngspice CPU s before this issue's last changes, of it the
+setup/hold search 43 %, the delay tables 21 %, the method's shortcut checks 17 %, pin capacitance 7 %).
 
 ## The proofs
 
@@ -211,7 +208,16 @@ enclosure and Mn.b clearance from any internal Metal2.
   would let edges be sampled 50 ps apart) instead of fixed 5-25 ps steps: fewer time points where
   nothing moves, more where an edge is, and closer to a run at a fifth of the fixed steps than the
   fixed steps are; constraint runs, which only time crossings, keep fixed 20 ps steps (a flip-flop's
-  cost 1.6x under the error control). `make bench` (`python3 -m secells.char.benchmark`) runs both
+  cost 1.6x under the error control). Arcs into 0.01 pF and more, whose nodes carry ten times the
+  charge, run at `chgtol=1e-16` (16-22 % less CPU, within 0.3 % of the reference). Pin-capacitance
+  runs start from their state's preamble (`.ic`) as the arcs do; setup/hold searches run in waves
+  along the slew table's diagonals, each starting at its solved neighbours' answer (same grid point,
+  fewer probes); a setup/hold run after the reference ends three clock-to-output delays after its
+  last edge instead of 2 ns. Every ngspice runs with one device thread (`set num_threads=1` in the
+  run's `.spiceinit`: ngspice's default two bought no wall time and cost 15-20 % more CPU, with every
+  number identical), and which runs share a deck is fixed (`deck.decks_of`), never a function of the
+  machine's core count: the loop's results move in the last digits with the cut, and a Liberty
+  regenerated on a 2-core CI must equal the committed one. `make bench` (`python3 -m secells.char.benchmark`) runs both
   on the six cells and `sg13g2_dfrbp_1`, and a reference (fixed steps a fifth of the legacy ones) on
   the six cells, and writes `reports/bench.md`: CPU per cell-corner, ratio, runs per table, largest
   table difference, and each method's largest difference from the reference.
