@@ -11,6 +11,7 @@ hold and pulse width as absolute differences in ps (they cross zero).
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import os
 import re
 import time
@@ -18,11 +19,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from secells.paths import REPORTS
+from secells.paths import BUILD, REPORTS
 from secells.tech import pdk
 from secells.char import deck
 from secells.char.characterize import characterize
-from secells.char.settings import CONSTRAINT_INDEX, KIT_CONSTRAINT_INDEX, LOAD_INDEX, SLEW_INDEX
+from secells.char.settings import DEFAULT_METHOD, CONSTRAINT_INDEX, KIT_CONSTRAINT_INDEX, LOAD_INDEX, SLEW_INDEX
 from secells.char.spec import load_cell
 from secells.tech import libread as lb
 from secells.tech.corners import CORNERS
@@ -154,7 +155,8 @@ def compare(cell: str, corner: str, res: dict) -> list[dict]:
     return rows
 
 
-def run(cells=CAL_CELLS, corners=CAL_CORNERS, jobs=None) -> str:
+def run(cells=CAL_CELLS, corners=CAL_CORNERS, jobs=None, method=DEFAULT_METHOD, out_path=None) -> str:
+    """The calibration report (reports/calibration.md, or out_path) with `method`."""
     if jobs:
         deck.set_jobs(jobs)
     t0 = time.time()
@@ -162,7 +164,7 @@ def run(cells=CAL_CELLS, corners=CAL_CORNERS, jobs=None) -> str:
     times = {}
 
     def one(ck):
-        r = characterize(load_cell(ck[0]), ck[1])
+        r = characterize(load_cell(ck[0]), ck[1], method=method)
         times[ck] = r.get("timings", {})
         return r
     with ThreadPoolExecutor(len(work)) as ex:
@@ -214,8 +216,9 @@ def run(cells=CAL_CELLS, corners=CAL_CORNERS, jobs=None) -> str:
              "DEFECT: median delay difference above 5 %: " + ", ".join(f"{k[0]} {v[0]*100:.1f} %" for k, v in bad)),
             ""]
     text = "\n".join(out)
-    REPORTS.mkdir(parents=True, exist_ok=True)
-    (REPORTS / "calibration.md").write_text(text)
+    path = out_path or REPORTS / "calibration.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
     return text
 
 
@@ -230,7 +233,14 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=CAL_CELLS)
     ap.add_argument("--corners", nargs="*", default=CAL_CORNERS)
     ap.add_argument("--jobs", type=int, default=deck.JOBS)
+    ap.add_argument("--kit-conventions", action="store_true",
+                    help="with the kit's conventions where they were found (Method.kit_pincap); the report goes "
+                         "to build/calibration_kitconv.md, reports/calibration.md stays the default method's")
     a = ap.parse_args(argv)
+    if a.kit_conventions:
+        m = dataclasses.replace(DEFAULT_METHOD, name="kitconv", kit_pincap=True)
+        print(run(a.cells, a.corners, a.jobs, m, BUILD / "calibration_kitconv.md"))
+        return
     print(run(a.cells, a.corners, a.jobs))
 
 

@@ -59,9 +59,9 @@ def cap(rec, win, vdd):
     return (qb - qa) / (((1.0 if b == "set" else b) - a) * vdd)
 
 
-def pincap_table(corner: str) -> dict:
+def pincap_table(corner: str, extracted: bool = False) -> dict:
     """(cell, pin, edge, wave, load, window) -> [fF per state]."""
-    d = json.loads(kitpincap.path_of(corner).read_text())
+    d = json.loads(kitpincap.path_of(corner, extracted).read_text())
     vdd, out = d["vdd"], {}
     for cell, recs in d["cells"].items():
         for r in recs:
@@ -135,43 +135,81 @@ def _f(x, d=3):
     return "-" if x is None or x != x else f"{x:.{d}f}"
 
 
+# The definition that reproduces sg13g2_inv_1's nominal and range: a linear ramp, every output at
+# 1 fF, the pin's charge from the edge's start until the input crosses 50 % over VDD/2; the range
+# over the seven table slews, the nominal at the middle one (0.3294 ns).
+KIT_DEF = ("lin", 0.001, (0, 0.5))
+KIT_NOMINAL_SLEW = 0.3294
+
+
+def kit_def(tab, key, rule="max", slew=KIT_NOMINAL_SLEW):
+    v = tab.get((*key, f"{KIT_DEF[0]}:{slew:g}", KIT_DEF[1], KIT_DEF[2]))
+    return None if not v else _rule(v, rule)
+
+
 def pincap_section(corner: str) -> list[str]:
     tab = pincap_table(corner)
     kit = kit_pins(corner)
+    pex = pincap_table(corner, extracted=True) if kitpincap.path_of(corner, True).exists() else {}
+    held = {(r["cell"], r["pin"], r["edge"]): r for r in json.loads(kitpincap.path_of(corner).read_text()).get("held", [])}
+    vdd = json.loads(kitpincap.path_of(corner).read_text())["vdd"]
     scores = search(corner, tab, kit)
     L = [f"### Pin capacitance, {corner}", "",
-         f"{len(scores)} definitions scored (waveform drv|lin x 7 slews x {len({k[4] for k in tab})} output "
-         f"loads x {len(WINDOWS)} windows x state rule max|min|median|mean) against the kit's 14 nominal "
-         "values (fF).", "",
-         "| definition (wave, slew ns, load pF, window, state rule) | median abs err | worst | " +
-         " | ".join(f"{c.split('_')[1]} {p} {EDGES[e]}" for c, p, e in kit) + " |",
-         "|---|---|---|" + "---|" * len(kit)]
-    for med, worst, d, errs in scores[:8]:
-        L.append(f"| {d[0]} {d[1]:g} {d[2]:g} {d[3][0]}-{d[3][1]} {d[4]} | {med * 100:.1f} % | {worst * 100:+.1f} % | "
-                 + " | ".join(f"{errs[k] * 100:+.0f}" for k in kit) + " |")
+         "fF. *default*: our characterizer's definition (driver edge of 0.0966 ns, 64.8 fF on every output, "
+         "charge to 98 % of the swing; the median state as calibrate.py compares). *K*: the definition that "
+         "reproduces inv_1 (linear ramp, 1 fF on the outputs, charge to 50 % of the swing over VDD/2, largest "
+         "state), nominal at 0.3294 ns and range over the 7 slews, on the kit's schematic and on its layout "
+         "extracted by Magic (*K pex*). *held*: the gate charge of the transistors the pin drives with their "
+         "drains held at the rail they start from (no Miller charge at all; pins that drive one inverter). "
+         "*all defs*: the smallest and largest value of every measured definition (2 waveforms x 7 slews x 4 "
+         "loads x 11 windows x every state).", "",
+         "| pin | edge | kit nominal | kit range | default | K | K range | K pex | K pex range | held 0-100 % | held, least window | all defs |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    errs = {"default": [], "K": [], "K pex": []}
+    for key, (nom, rng) in kit.items():
+        c, p, e = key
+        dflt = _rule(tab[(c, p, e, "drv:0.0966", 0.0648, (0, 0.98))], "median")
+        k = kit_def(tab, key)
+        kr = [kit_def(tab, key, slew=s) for s in SLEW_INDEX]
+        kp = kit_def(pex, key) if pex else None
+        kpr = [kit_def(pex, key, slew=s) for s in SLEW_INDEX] if pex else [None]
+        h = held.get(key)
+        hv = hw = None
+        if h:
+            q = dict(zip(h["levels"], h["q"]))
+            hv = q[1.0] / vdd
+            hw = min(cap({"levels": h["levels"], "q": h["q"], "q_settled": None}, w, vdd) or 1e9
+                     for w in WINDOWS if w[1] != "set")
+        allv = [x for kk, v in tab.items() if kk[:3] == key and kk[3] != "step" for x in v]
+        errs["default"].append(dflt / nom - 1)
+        errs["K"].append(k / nom - 1)
+        if kp:
+            errs["K pex"].append(kp / nom - 1)
+        L.append(f"| {c} {p} | {EDGES[e]} | {nom:.3f} | {rng[0]:.3f}-{rng[1]:.3f} | {dflt:.3f} | {k:.3f} | "
+                 f"{min(kr):.3f}-{max(kr):.3f} | {_f(kp)} | "
+                 + (f"{min(kpr):.3f}-{max(kpr):.3f}" if pex else "-") + f" | {_f(hv)} | {_f(hw)} | "
+                 f"{min(allv):.3f}-{max(allv):.3f} |")
+    L += ["", "Median of ours/kit - 1 over the 12 nominal values: " +
+          ", ".join(f"{k} {np.median(v) * 100:+.1f} % ({min(v) * 100:+.0f}..{max(v) * 100:+.0f} %)" for k, v in errs.items() if v)
+          + ".", ""]
+    L += [f"The definitions scored against the 12 nominal values ({len(scores)}: waveform drv|lin x 7 slews x "
+          f"{len({k[4] for k in tab})} loads x {len(WINDOWS)} windows x state rule max|min|median|mean), best first "
+          "(per pin: ours/kit - 1 in %):", "",
+          "| definition (wave, slew ns, load pF, window, state rule) | median abs | worst | " +
+          " | ".join(f"{c.split('_')[1]} {p} {EDGES[e][0]}" for c, p, e in kit) + " |",
+          "|---|---|---|" + "---|" * len(kit)]
+    for med, worst, d, er in scores[:5]:
+        L.append(f"| {d[0]} {d[1]:g} {d[2]:g} {d[3][0]}-{d[3][1]} {d[4]} | {med * 100:.1f} % | {worst * 100:+.0f} % | "
+                 + " | ".join(f"{er[k] * 100:+.0f}" for k in kit) + " |")
     hits = per_pin_hits(scores, kit)
-    L += ["", "Definitions within 5 % of the kit, per pin and edge (of all scored): " +
-          ", ".join(f"{c.split('_')[1]} {p} {EDGES[e]} {n}" for (c, p, e), n in hits.items()) + ".", ""]
     common = [sc for sc in scores if max(abs(x) for x in sc[3].values()) <= 0.05]
-    L.append(f"Definitions within 5 % on every pin: {len(common)}.")
-    hb = held_bounds(tab, kit)
-    L += ["", "Held-node bound (a 1 ps step: the driven transistors' drains cannot move; every definition "
-          "integrating from the edge's start lies at or above it, see the module's docstring):", "",
-          "| pin | edge | kit nominal | kit range | held 0-100 % (min state) | held 0-50 % | smallest of all measured definitions from 0 |",
-          "|---|---|---|---|---|---|---|"]
-    for (c, p, e), (nom, rng) in kit.items():
-        h = hb[(c, p, e)]
-        L.append(f"| {c} {p} | {EDGES[e]} | {nom:.3f} | {rng[0]:.3f}-{rng[1]:.3f} | {_f(h[0])} | {_f(h[1])} | {_f(h[2])} |")
-    kr, rat = clk_vs_inv(tab, kit)
-    rr = np.array([x[1] for x in rat])
-    fr = np.array([x[2] for x in rat])
-    close = [x for x in rat if abs(x[1] / kr[0] - 1) <= 0.03 and abs(x[2] / kr[1] - 1) <= 0.03]
-    L += ["", f"CLK of sg13g2_dfrbp_1 drives one inverter of inv_1's size (0.74/1.12 um): the kit's CLK/A ratio "
-          f"is {kr[0]:.3f} (rise) and {kr[1]:.3f} (fall). Over {len(rat)} definitions (any waveform, slew and "
-          f"window; inv_1's output at any of the loads) the measured ratio is {rr.min():.3f}-{rr.max():.3f} "
-          f"(rise) and {fr.min():.3f}-{fr.max():.3f} (fall); definitions within 3 % of both kit ratios: "
-          f"{len(close)}" + (": " + ", ".join(f"{d[0]} {d[1]:g} {d[2][0]}-{d[2][1]}" for d, _, _ in close[:6])
-                             if close else "") + ".", ""]
+    inv = [sc for sc in scores if all(abs(sc[3][("sg13g2_inv_1", "A", e)]) <= 0.03 for e in (1, 0))]
+    L += ["", "Definitions within 5 % of the kit, per pin and edge: " +
+          ", ".join(f"{c.split('_')[1]} {p} {EDGES[e]} {n}" for (c, p, e), n in hits.items()) +
+          f"; on every pin at once: {len(common)}.", "",
+          f"The {len(inv)} definitions that reproduce inv_1 A within 3 % on both edges give, per pin (ours/kit - 1): " +
+          ", ".join(f"{c.split('_')[1]} {p} {EDGES[e]} {min(sc[3][(c, p, e)] for sc in inv) * 100:+.0f}.."
+                    f"{max(sc[3][(c, p, e)] for sc in inv) * 100:+.0f} %" for (c, p, e) in kit if c != "sg13g2_inv_1") + ".", ""]
     return L
 
 
@@ -399,17 +437,45 @@ def res_cons(res):
     return CONSTRAINT_INDEX
 
 
+HEADER = """# The kit's conventions: pin capacitance, internal power, leakage, pulse width (issue 11, part 3)
+
+Generated by `python3 -m secells.char.kitconventions` from the measurements of
+`python3 -m secells.char.kitpincap [--extracted]` and `python3 -m secells.char.kitpower [--extracted]`
+(ngspice 45 on the kit's own schematic netlists of sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dfrbp_1;
+*pex*: their layouts from the kit's GDS extracted by Magic as our cells are). The kit's Liberty is
+`sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C}.lib`. The kit's release notes
+(`libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt`) say its cells were characterized with a QRC
+(layout-extracted) tech file and a `buf_1` active driver on every input, with a characterizer and
+simulator newer than the previous release's; neither its netlists nor its tool settings are in the kit.
+"""
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the kit's conventions: report from kitpincap/kitpower data")
     ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
     ap.add_argument("--sections", nargs="*", default=["pincap", "power", "leakage", "mpw"])
+    ap.add_argument("--print", action="store_true", help="print, do not write reports/kit_conventions.md")
     a = ap.parse_args(argv)
     fn = {"pincap": pincap_section, "power": power_section, "leakage": leakage_section, "mpw": mpw_section}
     out = []
-    for corner in a.corners:
-        for s in a.sections:
+    for s in a.sections:
+        out += [f"## {TITLES[s]}", ""]
+        for corner in a.corners:
             out += fn[s](corner)
-    print("\n".join(out))
+    text = "\n".join(out) + "\n"
+    if a.print:
+        print(text)
+        return
+    from secells.paths import REPORTS
+    head = (REPORTS / "kit_conventions.md").read_text().split(MARK)[0] if (REPORTS / "kit_conventions.md").exists() \
+        else HEADER + "\n"
+    (REPORTS / "kit_conventions.md").write_text(head + MARK + "\n\n" + text)
+
+
+# everything above this line in the report is written by hand (the findings); below it, generated
+MARK = "<!-- generated by python3 -m secells.char.kitconventions: the tables below -->"
+TITLES = {"pincap": "Pin capacitance: the measurements", "power": "Internal power: the measurements",
+          "leakage": "Leakage: the measurements", "mpw": "Minimum pulse width: the measurements"}
 
 
 if __name__ == "__main__":

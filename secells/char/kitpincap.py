@@ -28,6 +28,7 @@ from pathlib import Path
 
 from secells.char import deck
 from secells.char.bench import Bench
+from secells.char.pincap import linear_shape
 from secells.char.drivers import SHAPE_LEVELS
 from secells.char.settings import CHAR_DIR, SLEW_INDEX
 from secells.paths import BUILD
@@ -42,18 +43,11 @@ SETTLED = 2.0                           # ns after the edge's end: the "settled"
 STEP = 0.001                            # ns, full swing of the held-node step
 
 
-def _linear(full: float) -> dict:
-    """A linear ramp of full swing `full` ns with a point at every SHAPE_LEVEL (each a breakpoint,
-    so ngspice lands on every level the charge is read at)."""
-    pts = [(round((lv - 0.5) * full, 9), lv) for lv in [0.0] + SHAPE_LEVELS + [1.0]]
-    return {1: pts, 0: pts}
-
-
 def waves(bench) -> dict:
     """label -> {edge: shape}: the driver's waveforms, linear ramps of the same 20-80 % slew, the step."""
     w = {f"drv:{s:g}": bench.shapes[s] for s in SLEW_INDEX}
-    w.update({f"lin:{s:g}": _linear(s / 0.6) for s in SLEW_INDEX})
-    w["step"] = _linear(STEP)
+    w.update({f"lin:{s:g}": linear_shape(s / 0.6) for s in SLEW_INDEX})
+    w["step"] = linear_shape(STEP)
     return w
 
 

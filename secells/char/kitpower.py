@@ -26,10 +26,12 @@ import argparse
 import dataclasses
 import json
 
-from secells.char import arcs as arcmod, deck
+from secells.char import arcs as arcmod, deck, kitpincap
 from secells.char.bench import Bench
 from secells.char.settings import CHAR_DIR, LOAD_INDEX, MIN_LOAD, SLEW_INDEX
 from secells.char.spec import load_cell
+from secells.netlist import spice
+from secells.tech import pdk
 from secells.tech.corners import CORNERS
 
 CELLS = ["sg13g2_inv_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"]
@@ -85,8 +87,8 @@ def _passive_runs(b, insts, keys):
                                  outputs=out0, slew=slew, i=i))
 
 
-def energies(cell: str, corner: str) -> list[dict]:
-    spec = load_cell(cell)
+def energies(cell: str, corner: str, extracted: bool = False) -> list[dict]:
+    spec = load_cell(cell, kitpincap.kit_pex(cell) if extracted else None)
     b = Bench(spec, CORNERS[corner])
     arcmod.probe_delay(b)
     insts, keys = [], []
@@ -103,15 +105,15 @@ def energies(cell: str, corner: str) -> list[dict]:
             own = k["load"] * V * V if k["edge"] == "rise" else 0.0      # pF V^2 = pJ
             other = 0.0
             for o, c in k["loads"].items():
-                a, z = m.get(f"a{i}_{o}"), m.get(f"b{i}_{o}")
+                a, z = m.get(f"a{i}_{o}".lower()), m.get(f"b{i}_{o}".lower())   # spice.run lowercases
                 if a is not None and z is not None and z > a:
                     other += c * V * (z - a)
             k["own_load"], k["other_load"] = own, other
     return keys
 
 
-def leakages(cell: str, corner: str, temps) -> list[dict]:
-    spec = load_cell(cell)
+def leakages(cell: str, corner: str, temps, extracted: bool = False) -> list[dict]:
+    spec = load_cell(cell, kitpincap.kit_pex(cell) if extracted else None)
     out = []
     for temp in temps:
         cor = dataclasses.replace(CORNERS[corner], temp=temp)
@@ -128,21 +130,22 @@ def leakages(cell: str, corner: str, temps) -> list[dict]:
         for i, (ins, st, path) in enumerate(b.configs):
             if m.get(f"l{i}") is None:
                 continue
-            gate = {p: -m.get(f"g{i}_{p}", 0.0) * cor.vdd * ins[p] * 1e12 for p in spec.inputs}
+            gate = {p: -m.get(f"g{i}_{p}".lower(), 0.0) * cor.vdd * ins[p] * 1e12 for p in spec.inputs}
             out.append(dict(temp=temp, inputs=ins, state=st, outputs=b.beh.outputs_of(ins, st),
                             vdd_pw=abs(m[f"l{i}"]) * cor.vdd * 1e12, inputs_pw=gate))
     return out
 
 
-def path_of(corner: str):
-    return CHAR_DIR / f"kitpower_{corner}.json"
+def path_of(corner: str, extracted: bool = False):
+    return CHAR_DIR / f"kitpower_{corner}{'_pex' if extracted else ''}.json"
 
 
-def run(corners, cells=CELLS):
+def run(corners, cells=CELLS, extracted=False):
     for corner in corners:
-        temps = [CORNERS[corner].temp] + ([27.0] if corner == "typ" else [])
-        res = {c: {"energy": energies(c, corner), "leakage": leakages(c, corner, temps)} for c in cells}
-        deck.write_atomic(path_of(corner), json.dumps({"vdd": CORNERS[corner].vdd, "cells": res}))
+        temps = [CORNERS[corner].temp] + ([27.0] if corner == "typ" and not extracted else [])
+        res = {c: {"energy": energies(c, corner, extracted),
+                   "leakage": leakages(c, corner, temps, extracted)} for c in cells}
+        deck.write_atomic(path_of(corner, extracted), json.dumps({"vdd": CORNERS[corner].vdd, "cells": res}))
         deck.log(f"kitpower {corner} done")
 
 
@@ -151,10 +154,27 @@ def main(argv=None):
     ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
     ap.add_argument("--cells", nargs="*", default=CELLS)
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--extracted", action="store_true", help="on the kit's layouts extracted by Magic")
     a = ap.parse_args(argv)
     deck.set_jobs(a.jobs)
-    run(a.corners, a.cells)
+    run(a.corners, a.cells, a.extracted)
 
 
 if __name__ == "__main__":
     main()
+
+
+def inverter_temp_sweep(corner: str, temps=tuple(range(15, 61, 1))) -> dict:
+    """sg13g2_inv_1's leakage (pW) in its two states over temperature, from the DC operating point
+    (no internal node to settle): A=0 is the nMOS's off current, A=1 the pMOS's."""
+    cor = CORNERS[corner]
+    V = cor.vdd
+    L = [f"* inv_1 leakage over temperature {corner}", spice.corner_header(cor).rstrip(),
+         f".include {pdk.KIT_SPICE}", f"Vdd vdd 0 {V:g}", "Va0 a0 0 0", f"Va1 a1 0 {V:g}",
+         "Vs0 vdd s0 0", "Vs1 vdd s1 0", "X0 y0 a0 s0 0 sg13g2_inv_1", "X1 y1 a1 s1 0 sg13g2_inv_1"]
+    for t in temps:
+        for a in (0, 1):
+            L.append(f".meas dc l{a}_{t} FIND i(Vs{a}) AT={t}")
+    L += [f".dc temp {temps[0]} {temps[-1]} 1", ".end"]
+    m = spice.run("\n".join(L) + "\n", deck.run_dir("kitleak", corner, "tsweep"), name="tsweep").measures
+    return {a: {t: abs(m[f"l{a}_{t}"]) * V * 1e12 for t in temps if f"l{a}_{t}" in m} for a in (0, 1)}

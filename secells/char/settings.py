@@ -59,9 +59,19 @@ class Method:
     # a setup/hold run after the reference ends 3 clock-to-output delays after its last edge
     # instead of 2 ns (secells.char.constraints.TAIL)
     fitted_tail: bool = False
+    # the kit's pin-capacitance definition (issue 11 part 3, reports/kit_conventions.md): a linear
+    # ramp at every table slew, 1 fF on every output, the pin's charge from the edge's start to the
+    # input's 50 % crossing over VDD/2; the nominal at KIT_PINCAP_SLEW, the range over slews and
+    # states.  Off by default, and out of the cache key while off (every cache stays valid).
+    kit_pincap: bool = False
 
     def key(self) -> dict:
-        return {k: v for k, v in asdict(self).items() if k != "threads"}
+        return {k: v for k, v in asdict(self).items()
+                if k != "threads" and not (k in OFF_BY_DEFAULT and not v)}
+
+
+# options that leave the cache key as it was while they are off
+OFF_BY_DEFAULT = ("kit_pincap",)
 
 
 # With max_step the step follows ngspice's local truncation-error control.  Its charge tolerance
@@ -95,6 +105,8 @@ CHAR_DIR = BUILD / "char"          # caches and ngspice run folders
 PINCAP_SLEW = 0.0966    # ns, input edge used to integrate the pin charge (over the edge only)
 PINCAP_END_LEVEL = 0.98   # the input transition ends at 98 % of its swing (the driver's tail is slow)
 PINCAP_LOAD = 0.0648    # pF on the outputs while the pin charge is integrated
+# Method.kit_pincap: the slew whose value is the nominal (the kit's: the middle of its 7 indices)
+KIT_PINCAP_SLEW = 0.3294
 
 # The datasheet and Verilog specify point: SLEW_INDEX[2] = 0.174 ns, LOAD_INDEX[2] = 0.039 pF
 DATASHEET_SLEW_I, DATASHEET_LOAD_I = 2, 2
