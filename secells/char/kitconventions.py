@@ -16,7 +16,8 @@ import re
 
 import numpy as np
 
-from secells.char import kitpincap, kitpower
+from secells.char import kitpincap
+from secells.char.kitenergy import leakage_section, mpw_section, power_section
 from secells.char.settings import SLEW_INDEX
 from secells.tech import libread as lb, pdk
 
@@ -112,20 +113,18 @@ def held_bounds(tab: dict, kit: dict) -> dict:
 
 
 def clk_vs_inv(tab: dict, kit: dict):
-    """For every definition: CLK of dfrbp_1 over A of inv_1, rise and fall (the same transistors:
-    the kit's ratios are 1.017 and 0.901).  -> (kit ratios, [(def, rise ratio, fall ratio)])."""
+    """CLK of dfrbp_1 over A of inv_1 under the same definition (waveform, slew, output load, window;
+    largest state), rise and fall: the same transistors, so only the drain's path differs.
+    -> (kit's ratios, [(definition, rise ratio, fall ratio)])."""
     kr = tuple(kit[("sg13g2_dfrbp_1", "CLK", e)][0] / kit[("sg13g2_inv_1", "A", e)][0] for e in (1, 0))
     out = []
-    waves = sorted({k[3] for k in tab if k[0] == "sg13g2_inv_1"})
-    loads = sorted({k[4] for k in tab})
-    for wv, load, w in itertools.product(waves, loads, WINDOWS):
+    waves = sorted({k[3] for k in tab if k[0] == "sg13g2_inv_1" and k[3] != "step"})
+    for wv, load, w in itertools.product(waves, sorted({k[4] for k in tab}), WINDOWS):
         r = []
         for e in (1, 0):
             a = tab.get(("sg13g2_inv_1", "A", e, wv, load, w))
-            c = tab.get(("sg13g2_dfrbp_1", "CLK", e, wv, 0.0, w))
+            c = tab.get(("sg13g2_dfrbp_1", "CLK", e, wv, load, w))
             r.append(None if not a or not c else max(c) / max(a))
-        # CLK's own output load does not matter (its inverter drives internal nodes only): inv_1
-        # at every load against CLK at one
         if None not in r:
             out.append(((wv, load, w), r[0], r[1]))
     return kr, out
@@ -204,6 +203,14 @@ def pincap_section(corner: str) -> list[str]:
     hits = per_pin_hits(scores, kit)
     common = [sc for sc in scores if max(abs(x) for x in sc[3].values()) <= 0.05]
     inv = [sc for sc in scores if all(abs(sc[3][("sg13g2_inv_1", "A", e)]) <= 0.03 for e in (1, 0))]
+    kr, rat = clk_vs_inv(tab, kit)
+    both = [x for x in rat if abs(x[1] / kr[0] - 1) <= 0.03 and abs(x[2] / kr[1] - 1) <= 0.03]
+    L += ["", f"CLK of sg13g2_dfrbp_1 drives exactly the transistors of inv_1's A (0.74/1.12 um; the held charge "
+          f"is the same), so under one definition only the path of the inverter's output differs. The kit's "
+          f"CLK/A ratio is {kr[0]:.3f} rising and {kr[1]:.3f} falling; over the {len(rat)} definitions "
+          f"(waveform x slew x load x window, both cells alike) ours is {min(x[1] for x in rat):.2f}-"
+          f"{max(x[1] for x in rat):.2f} and {min(x[2] for x in rat):.2f}-{max(x[2] for x in rat):.2f}, and "
+          f"{len(both)} definitions give both within 3 %."]
     L += ["", "Definitions within 5 % of the kit, per pin and edge: " +
           ", ".join(f"{c.split('_')[1]} {p} {EDGES[e]} {n}" for (c, p, e), n in hits.items()) +
           f"; on every pin at once: {len(common)}.", "",
@@ -211,230 +218,6 @@ def pincap_section(corner: str) -> list[str]:
           ", ".join(f"{c.split('_')[1]} {p} {EDGES[e]} {min(sc[3][(c, p, e)] for sc in inv) * 100:+.0f}.."
                     f"{max(sc[3][(c, p, e)] for sc in inv) * 100:+.0f} %" for (c, p, e) in kit if c != "sg13g2_inv_1") + ".", ""]
     return L
-
-
-# ---------------------------------------------------------------- internal power
-
-def _kit_power(lib, cell, output, related, table):
-    return lb.power_table(lib, cell, output, related, table)
-
-
-def _arc_e(E, related, output, edge, both, slew, load, keep_other):
-    """Mean over the arc's states of the edge's internal energy: supply minus its own load's charge,
-    minus the other outputs' load charge unless keep_other."""
-    v = [k["supply"] - k["own_load"] - (0.0 if keep_other else k["other_load"]) for k in E
-         if k["kind"] == "arc" and k["related"] == related and k["output"] == output and k["edge"] == edge
-         and k["both"] == both and k["slew"] == slew and k["load"] == load and k["supply"] is not None]
-    return float(np.mean(v)) if v else None
-
-
-# candidate conventions: name -> (both outputs loaded, keep the other outputs' charge, average the
-# two edges, subtract the related pin's passive energy, add clock passive energy)
-CONVENTIONS = {
-    "ours today (1 fF on other outputs, rise/fall averaged; calibrate adds 0.5 C VDD^2 on dfrbp_1)":
-        dict(both=False, keep=False, avg=True, half_cv2=True),
-    "per edge, not averaged": dict(both=False, keep=False, avg=False),
-    "rise/fall averaged, nothing added": dict(both=False, keep=False, avg=True),
-    "all outputs loaded, their charge kept, averaged": dict(both=True, keep=True, avg=True),
-    "all outputs loaded, their charge kept, per edge": dict(both=True, keep=True, avg=False),
-    "averaged, minus the related pin's passive energy (same edge, slew)": dict(both=False, keep=False, avg=True, sub=True),
-    "per edge, minus the related pin's passive energy": dict(both=False, keep=False, avg=False, sub=True),
-    "all outputs loaded, kept, averaged, minus passive": dict(both=True, keep=True, avg=True, sub=True),
-    "ours today + the opposite clock edge's passive energy (issue's hypothesis)": dict(both=False, keep=False, avg=True, half_cv2=True, add="other"),
-    "ours today + half the cycle's clock passive energy": dict(both=False, keep=False, avg=True, half_cv2=True, add="half"),
-    "ours today + the falling clock edge's passive energy": dict(both=False, keep=False, avg=True, half_cv2=True, add="fall"),
-}
-
-
-def convention_value(E, cv, related, output, edge, rel_edges, slew, load, vdd, two_outputs):
-    ee = {}
-    for oe in ("rise", "fall"):
-        x = _arc_e(E, related, output, oe, cv.get("both") and two_outputs, slew, load, cv.get("keep"))
-        if x is not None and cv.get("sub"):
-            x -= _passive_any(E, related, rel_edges.get(oe, 1), slew)
-        ee[oe] = x
-    if cv.get("avg"):
-        have = [x for x in ee.values() if x is not None]
-        v = float(np.mean(have)) if have else None
-    else:
-        v = ee.get(edge)
-    if v is None:
-        return None
-    if cv.get("half_cv2") and two_outputs:
-        v += 0.5 * load * vdd * vdd
-    add = cv.get("add")
-    if add:
-        r, f = _passive_any(E, related, 1, slew), _passive_any(E, related, 0, slew)
-        v += {"other": f if rel_edges.get(edge, 1) == 1 else r, "half": 0.5 * (r + f), "fall": f}[add]
-    return v
-
-
-def _passive_any(E, pin, rel_edge, slew):
-    v = [k["supply"] for k in E if k["kind"] == "passive" and k["pin"] == pin and k["rel_edge"] == rel_edge
-         and k["slew"] == slew and k["supply"] is not None]
-    return float(np.mean(v)) if v else 0.0
-
-
-def power_rows(corner: str):
-    """[(cell, arc table, convention, median err, worst err, n)] over the measured (slew, load) points."""
-    d = json.loads(kitpower.path_of(corner).read_text())
-    vdd = d["vdd"]
-    lib = lb.read(pdk.KIT_LIB[corner])
-    rows = []
-    for cell, res in d["cells"].items():
-        E = res["energy"]
-        arcs = sorted({(k["related"], k["output"]) for k in E if k["kind"] == "arc"})
-        two = len({k["output"] for k in E if k["kind"] == "arc"}) > 1
-        for rel, out in arcs:
-            rel_edges = {k["edge"]: k["rel_edge"] for k in E if k["kind"] == "arc" and k["related"] == rel
-                         and k["output"] == out}
-            for edge in ("rise", "fall"):
-                if edge not in rel_edges:
-                    continue
-                kt = _kit_power(lib, cell, out, rel, f"{edge}_power")
-                if kt is None or kt.ndim != 2:
-                    continue
-                for name, cv in CONVENTIONS.items():
-                    errs = []
-                    for si, s in enumerate(SLEW_INDEX):
-                        for load in kitpower.LOADS:
-                            li = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3].index(load)
-                            v = convention_value(E, cv, rel, out, edge, rel_edges, s, load, vdd, two)
-                            if v is not None:
-                                errs.append(v / kt[si, li] - 1)
-                    if errs:
-                        a = np.array(errs)
-                        rows.append((cell, f"{rel}->{out} {edge}_power", name, float(np.median(a)),
-                                     float(a[np.argmax(np.abs(a))]), len(a)))
-    return rows
-
-
-def passive_rows(corner: str):
-    """Our passive energies against the kit's pin internal_power (unconditional group), per slew."""
-    d = json.loads(kitpower.path_of(corner).read_text())
-    lib = lb.read(pdk.KIT_LIB[corner])
-    out = []
-    for cell, res in d["cells"].items():
-        E = res["energy"]
-        for pin in sorted({k["pin"] for k in E if k["kind"] == "passive"}):
-            g = lib.get_group("cell", cell).get_group("pin", pin)
-            for ip in g.get_groups("internal_power"):
-                when = ip["when"]
-                for e, nm in ((1, "rise_power"), (0, "fall_power")):
-                    t = ip.get_groups(nm)
-                    if not t:
-                        continue
-                    kv = np.array(t[0].get_array("values"), dtype=float).ravel()
-                    if kv.size != len(SLEW_INDEX):
-                        continue
-                    ours = []
-                    for s in SLEW_INDEX:
-                        v = [k["supply"] for k in E if k["kind"] == "passive" and k["pin"] == pin
-                             and k["rel_edge"] == e and k["slew"] == s and _when_ok(when, k["state"])]
-                        ours.append(float(np.mean(v)) if v else np.nan)
-                    out.append((cell, pin, "-" if when is None else str(when).strip('"'), nm, kv, np.array(ours)))
-    return out
-
-
-def _when_ok(when, state):
-    if when is None:
-        return True
-    for lit in str(when).strip('"()').replace("*", "&").split("&"):
-        lit = lit.strip().strip("()")
-        neg = lit.startswith("!")
-        name = lit.lstrip("!")
-        v = state.get(name, state.get("IQ") if name == "Q" else (1 - state["IQ"] if name == "Q_N" and "IQ" in state else None))
-        if v is None or v != (0 if neg else 1):
-            return False
-    return True
-
-
-def power_section(corner: str) -> list[str]:
-    rows = power_rows(corner)
-    L = [f"### Internal power, {corner}", "",
-         "Our per-edge energies on the kit's netlists at 7 slews x 3 loads (1, 64.8, 300 fF) against the "
-         "kit's tables at the same points (ours/kit - 1), under each candidate convention; the median over "
-         "all arc tables is in the first table.", "",
-         "| convention | points | median | tables' medians |", "|---|---|---|---|"]
-    for name in CONVENTIONS:
-        rs = [r for r in rows if r[2] == name]
-        allv = np.repeat([r[3] for r in rs], [r[5] for r in rs])
-        L.append(f"| {name} | {sum(r[5] for r in rs)} | {np.median(allv) * 100:+.1f} % | "
-                 + ", ".join(f"{r[0].split('_')[1]} {r[1].split()[0]} {r[1].split()[1][0]} {r[3] * 100:+.0f}" for r in rs) + " |")
-    L += ["", "Passive (input-only) energy, ours against the kit's input-pin internal_power (pJ at the 7 slews):", "",
-          "| cell | pin | when | table | kit | ours | median ours/kit - 1 |", "|---|---|---|---|---|---|---|"]
-    for cell, pin, when, nm, kv, ov in passive_rows(corner):
-        ok = np.isfinite(ov)
-        med = np.median(ov[ok] / kv[ok] - 1) * 100 if ok.any() else float("nan")
-        L.append(f"| {cell} | {pin} | {when} | {nm} | {' '.join(f'{x:.4f}' for x in kv)} | "
-                 f"{' '.join(f'{x:.4f}' for x in ov)} | {med:+.1f} % |")
-    return L + [""]
-
-
-# ---------------------------------------------------------------- leakage
-
-def leakage_section(corner: str) -> list[str]:
-    d = json.loads(kitpower.path_of(corner).read_text())
-    lib = lb.read(pdk.KIT_LIB[corner])
-    L = [f"### Leakage, {corner}", "",
-         "Per state (pW): the kit's value, ours from VDD at each temperature, and the input sources' power "
-         "(gate leakage through the pins held high) at the corner's temperature.", ""]
-    temps = sorted({x["temp"] for r in d["cells"].values() for x in r["leakage"]})
-    L += ["| cell | state | kit | " + " | ".join(f"VDD {t:g} C" for t in temps) + " | inputs | " +
-          " | ".join(f"{t:g} C/kit - 1" for t in temps) + " |", "|---|---|---|" + "---|" * (2 * len(temps) + 1)]
-    errs = {t: [] for t in temps}
-    errs_in = []
-    for cell, res in d["cells"].items():
-        kl = lb.leakage(lib, cell)
-        for w, kv in kl.items():
-            lits = [x.strip() for x in w.replace("*", "&").split("&")]
-            def match(x):
-                st = dict(x["inputs"], **x["outputs"])
-                return all((st.get(l[1:]) == 0) if l.startswith("!") else st.get(l) == 1 for l in lits)
-            ours = {t: next((x for x in res["leakage"] if x["temp"] == t and match(x)), None) for t in temps}
-            if any(v is None for v in ours.values()):
-                continue
-            base = ours[temps[0] if corner != "typ" else 25.0]
-            gin = sum(base["inputs_pw"].values())
-            for t in temps:
-                errs[t].append(ours[t]["vdd_pw"] / kv - 1)
-            errs_in.append((base["vdd_pw"] + gin) / kv - 1)
-            L.append(f"| {cell} | {w} | {kv:.1f} | " + " | ".join(f"{ours[t]['vdd_pw']:.1f}" for t in temps) +
-                     f" | {gin:.2f} | " + " | ".join(f"{(ours[t]['vdd_pw'] / kv - 1) * 100:+.1f} %" for t in temps) + " |")
-    L += ["", "Median over the kit's states: " + ", ".join(f"{t:g} C {np.median(v) * 100:+.1f} %" for t, v in errs.items())
-          + f"; VDD + input sources at the corner temperature {np.median(errs_in) * 100:+.1f} %.", ""]
-    return L
-
-
-# ---------------------------------------------------------------- minimum pulse width
-
-def mpw_section(corner: str) -> list[str]:
-    from secells.char.characterize import characterize
-    from secells.char.settings import MPW_SWING
-    from secells.char.spec import load_cell
-    lib = lb.read(pdk.KIT_LIB[corner])
-    L = [f"### Minimum pulse width, {corner}", "",
-         "| cell | pin | table | slew ns | kit ns | kit / slew | ours ns (default method) | ours - kit ps |",
-         "|---|---|---|---|---|---|---|---|"]
-    for cell in ("sg13g2_dlhq_1", "sg13g2_dfrbp_1"):
-        res = characterize(load_cell(cell), corner)
-        for c in res["mpw"]:
-            for t, tab in c["tables"].items():
-                ref = lb.timing_table(lib, cell, c["pin"], c["pin"], t, "min_pulse_width")
-                if ref is None:
-                    continue
-                ref = np.ravel(ref)
-                kidx = [0.0186, 0.51636, 1.263, 2.5074]
-                for s, v in zip(res_cons(res), np.ravel(tab)):
-                    kv = ref[kidx.index(s)]
-                    L.append(f"| {cell} | {c['pin']} | {t} | {s:g} | {kv:.4f} | {kv / s:.4f} | {v:.4f} | {(v - kv) * 1e3:+.1f} |")
-    L += ["", f"MPW_SWING = 0.99 / 0.6 = {MPW_SWING:.4f}.", ""]
-    return L
-
-
-def res_cons(res):
-    from secells.char.settings import CONSTRAINT_INDEX
-    return CONSTRAINT_INDEX
 
 
 HEADER = """# The kit's conventions: pin capacitance, internal power, leakage, pulse width (issue 11, part 3)

@@ -155,8 +155,15 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=CELLS)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--extracted", action="store_true", help="on the kit's layouts extracted by Magic")
+    ap.add_argument("--tsweep", action="store_true", help="only sg13g2_inv_1's leakage over temperature")
     a = ap.parse_args(argv)
     deck.set_jobs(a.jobs)
+    if a.tsweep:
+        for corner in a.corners:
+            t0 = int(CORNERS[corner].temp)
+            r = inverter_temp_sweep(corner, tuple(range(t0 - 10, t0 + 36)))
+            deck.write_atomic(CHAR_DIR / f"kitleak_tsweep_{corner}.json", json.dumps(r))
+        return
     run(a.corners, a.cells, a.extracted)
 
 
