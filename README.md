@@ -153,7 +153,7 @@ circle, an upward import or a module over 500 lines).
 | `secells/draw/` | `layout` (rectangles on Magic's layers, contacts, vias, wires, row frame), `stick` (transistor-column placer), `delayline` (the Lab 3 inverter chains), `compose` (the Lab 6 flip-flops: Lab cell layouts placed in one or two rows, second row mirrored, routed in Metal2 stubs and Metal3 tracks), `magic` (Cell -> Magic Tcl, `magic -dnull -noconsole`), `cells` (the cell list and cell.toml), `gds` (a cell's GDS, rebuilt when its sources change) |
 | `secells/netlist/` | `cdl` (hand-written schematics read and checked), `logic` (a cell's behaviour as a state machine), `extract` / `pex` (Magic LVS and RC extraction; RC extraction runs in a fixed folder `/tmp/secells-rcx/<cell>` with a fixed environment under `setarch -R`, because Magic's sums follow memory addresses and otherwise change a capacitor's last digit from run to run and checkout to checkout), `spice` (ngspice runner), `netmap` (schematic net names on an extracted netlist, by graph matching) |
 | `secells/check/` | `drc`, `lvs` (run_lvs.py and netgen), `funcsim` (Verilog model vs extracted netlist), `geometry` (a GDS's pins and nets), `pinaccess` (on-grid Via1 count), `abutment` (KLayout-built arrays with kit cells; the kit's own QA arrangement of every cell against every cell and the kit cells they compete with), `kitxor` (XOR against every kit cell: any width, eight orientations, layer by layer, slivers under 20 nm ignored) |
-| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search; recovery/removal of a clear or preset is the same search with its release as the data edge), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `benchmark` (legacy vs fast method); `qcrit` / `qcritsim` / `qcritspec` (critical charge of the storage nodes on the extracted netlists: the report and its cache; the strike, the bisection, one node or two struck together, the planted controls; the `[qcrit]` table) |
+| `secells/char/` | characterization from our own ngspice runs: `settings` (indices, criteria), `spec` (what a cell is to the characterizer), `deck` (parallel ngspice decks), `drivers` (kit-inverter input waveforms), `bench`, `pincap`, `leakage`, `arcs`, `constraints`, `search` (setup/hold search; recovery/removal of a clear or preset is the same search with its release as the data edge), one job each; `characterize` (runs them, caches); `tau` (Lab 3 delays), `resim` (one arc against its table), `calibrate` (against the kit's Liberty), `kitpincap` / `kitpower` / `kitenergy` / `kitconventions` (which definitions the kit's pin capacitance, internal power, leakage and pulse width follow: `reports/kit_conventions.md`), `benchmark` (legacy vs fast method); `qcrit` / `qcritsim` / `qcritspec` (critical charge of the storage nodes on the extracted netlists: the report and its cache; the strike, the bisection, one node or two struck together, the planted controls; the `[qcrit]` table) |
 | `secells/views/` | `lef` (LEF from the GDS), `liberty` (the Liberty writer; `python3 -m secells.views.liberty` characterizes and writes), `specify` (the models' specify numbers from the typical Liberty), `datasheet` |
 | `secells/course/` | `grade` (the lab graders, exit 0/1/2), `sandbox` (bwrap: student input runs with only its folder writable, no network, time and memory limits), `submission` (a student's file as GDS, Magic in the sandbox), `frame` (the cell frame from every layer's geometry, the template's reach past the prBoundary, the extent for the area score), `refdata` (the lab's reference data read before a submission runs, checked after), `feedback` (LVS and function failures in words), `damage` (damaged copies for negative controls, traced: a gate's only contact, an internal node) |
 | `secells/flow/` | `build` (the build driver run by `make`), `dist` (`make dist`: the library as users take it), `block` / `blockverilog` (the all-cells block), `reg4` / `reg4report` (the ORFS block of issue 15 and its checks), `timing` (step timings), `figures` (the figures list of `targets.toml`), `release` |
@@ -233,7 +233,12 @@ enclosure and Mn.b clearance from any internal Metal2.
   capacitance of latch and flip-flop pins matches no single window or state). Pin capacitance is
   the pin's charge over the input transition (until the driver's waveform reaches 98 % of its
   swing) divided by VDD; after that the output's swing adds Miller charge no driver sees as load
-  (kit inv_1 within 2.4 %).
+  (kit inv_1 within 2.4 %). `reports/kit_conventions.md` (issue 11 part 3) measures what the kit's
+  pin capacitance, internal power and leakage can and cannot be on its own schematic (no definition
+  gives its latch and flip-flop pins: dlhq_1 GATE's fall value is below its transistors' gate
+  charge); `Method.kit_pincap` (off by default, out of the cache key while off;
+  `python3 -m secells.char.calibrate --kit-conventions`) is the definition that reproduces the kit's
+  inv_1.
 - The all-cells block (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
   tracks on the template's Metal2 grid and needs no power ring; see its README. The register block
   (`blocks/reg4/`) goes through ORFS at `$FLOW_HOME` as a user's design would, with our views from
