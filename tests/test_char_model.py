@@ -188,17 +188,19 @@ def test_resim_cache_is_keyed_on_the_netlist(tmp_path, monkeypatch):
     assert len(runs) == 2 and a == b and c["simulated"] != a["simulated"], (runs, a, b, c)
 
 
-def test_kit_pincap_option_leaves_the_cache_key_while_off():
-    """Method.kit_pincap (issue 11 part 3) is off by default and out of the cache key while off: every
-    cached characterization (hours of CPU) keeps its key; on, it is a different result."""
+@pytest.mark.parametrize("option", ["kit_pincap", "kit_leakage"])
+def test_kit_option_leaves_the_cache_key_while_off(option):
+    """Method.kit_pincap and kit_leakage (issue 11 part 3) are off by default and out of the cache key
+    while off: every cached characterization (hours of CPU) keeps its key; on, it is another result."""
     import dataclasses
     from secells.char.characterize import cache_key
     from secells.char.settings import DEFAULT_METHOD, FAST
-    assert DEFAULT_METHOD.kit_pincap is False
-    assert "kit_pincap" not in FAST.key()
+    assert getattr(DEFAULT_METHOD, option) is False
+    assert option not in FAST.key()
     cell = load_cell("sg13g2_inv_1")
-    on = dataclasses.replace(DEFAULT_METHOD, kit_pincap=True)
+    on = dataclasses.replace(DEFAULT_METHOD, **{option: True})
     assert cache_key(cell, CORNERS["typ"], on) != cache_key(cell, CORNERS["typ"])
     # the key the default method had before the option existed (asdict without threads)
-    old = {k: v for k, v in dataclasses.asdict(DEFAULT_METHOD).items() if k not in ("threads", "kit_pincap")}
+    old = {k: v for k, v in dataclasses.asdict(DEFAULT_METHOD).items()
+           if k not in ("threads", "kit_pincap", "kit_leakage")}
     assert FAST.key() == old

@@ -234,11 +234,11 @@ def main(argv=None):
     ap.add_argument("--corners", nargs="*", default=CAL_CORNERS)
     ap.add_argument("--jobs", type=int, default=deck.JOBS)
     ap.add_argument("--kit-conventions", action="store_true",
-                    help="with the kit's conventions where they were found (Method.kit_pincap); the report goes "
+                    help="with the kit's conventions where they were found (Method.kit_pincap, kit_leakage); the report goes "
                          "to build/calibration_kitconv.md, reports/calibration.md stays the default method's")
     a = ap.parse_args(argv)
     if a.kit_conventions:
-        m = dataclasses.replace(DEFAULT_METHOD, name="kitconv", kit_pincap=True)
+        m = dataclasses.replace(DEFAULT_METHOD, name="kitconv", kit_pincap=True, kit_leakage=True)
         print(run(a.cells, a.corners, a.jobs, m, BUILD / "calibration_kitconv.md"))
         return
     print(run(a.cells, a.corners, a.jobs))

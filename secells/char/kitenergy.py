@@ -182,43 +182,51 @@ def leakage_section(corner: str) -> list[str]:
     d = json.loads(kitpower.path_of(corner).read_text())
     lib = lb.read(pdk.KIT_LIB[corner])
     L = [f"### Leakage, {corner}", "",
-         "Per state (pW): the kit's value, ours from VDD at each temperature, and the input sources' power "
-         "(gate leakage through the pins held high) at the corner's temperature.", ""]
+         "Per state (pW): the kit's value; ours from VDD and from the input sources (the gate leakage "
+         "through the pins held high: the power those sources deliver) at each temperature simulated; "
+         "ours/kit - 1 for VDD alone and for VDD + inputs.", ""]
     temps = sorted({x["temp"] for r in d["cells"].values() for x in r["leakage"]})
-    L += ["| cell | state | kit | " + " | ".join(f"VDD {t:g} C" for t in temps) + " | inputs | " +
-          " | ".join(f"{t:g} C/kit - 1" for t in temps) + " |", "|---|---|---|" + "---|" * (2 * len(temps) + 1)]
-    errs = {t: [] for t in temps}
-    errs_in = []
+    L += ["| cell | state | kit | " + " | ".join(f"VDD {t:g} C | inputs {t:g} C" for t in temps) + " | " +
+          " | ".join(f"VDD {t:g} C | +inputs {t:g} C" for t in temps) + " |",
+          "|---|---|---|" + "---|" * (4 * len(temps))]
+    errs = {(t, k): [] for t in temps for k in ("vdd", "all")}
     for cell, res in d["cells"].items():
-        kl = lb.leakage(lib, cell)
-        for w, kv in kl.items():
+        for w, kv in lb.leakage(lib, cell).items():
             lits = [x.strip() for x in w.replace("*", "&").split("&")]
+
             def match(x):
                 st = dict(x["inputs"], **x["outputs"])
-                return all((st.get(l[1:]) == 0) if l.startswith("!") else st.get(l) == 1 for l in lits)
+                return all((st.get(lt[1:]) == 0) if lt.startswith("!") else st.get(lt) == 1 for lt in lits)
             ours = {t: next((x for x in res["leakage"] if x["temp"] == t and match(x)), None) for t in temps}
             if any(v is None for v in ours.values()):
                 continue
-            base = ours[temps[0] if corner != "typ" else 25.0]
-            gin = sum(base["inputs_pw"].values())
+            cells, rel = [], []
             for t in temps:
-                errs[t].append(ours[t]["vdd_pw"] / kv - 1)
-            errs_in.append((base["vdd_pw"] + gin) / kv - 1)
-            L.append(f"| {cell} | {w} | {kv:.1f} | " + " | ".join(f"{ours[t]['vdd_pw']:.1f}" for t in temps) +
-                     f" | {gin:.2f} | " + " | ".join(f"{(ours[t]['vdd_pw'] / kv - 1) * 100:+.1f} %" for t in temps) + " |")
+                vd, gi = ours[t]["vdd_pw"], sum(ours[t]["inputs_pw"].values())
+                cells.append(f"{vd:.1f} | {gi:.1f}")
+                errs[(t, "vdd")].append(vd / kv - 1)
+                errs[(t, "all")].append((vd + gi) / kv - 1)
+                rel.append(f"{(vd / kv - 1) * 100:+.1f} % | {((vd + gi) / kv - 1) * 100:+.1f} %")
+            L.append(f"| {cell} | {w} | {kv:.1f} | " + " | ".join(cells) + " | " + " | ".join(rel) + " |")
+    L.append("")
     sw = CHAR_DIR / f"kitleak_tsweep_{corner}.json"
     if sw.exists():
-        d2 = {int(a): {float(t): v for t, v in x.items()} for a, x in json.loads(sw.read_text()).items()}
+        raw = json.loads(sw.read_text())
+        d2 = {a: {float(t): v for t, v in x.items()} for a, x in raw.items()}
         kl = lb.leakage(lib, "sg13g2_inv_1")
-        for a, w, dev in ((0, "!A&Y", "nMOS"), (1, "A&!Y", "pMOS")):
-            ts = sorted(d2[a])
-            vs = [d2[a][t] for t in ts]
+        gin = d2.get("in1", {})
+        for a, w, dev in (("0", "!A&Y", "nMOS off"), ("1", "A&!Y", "pMOS off"), ("1+", "A&!Y", "pMOS off, VDD + input")):
+            ts = sorted(d2[a[0]])
+            vs = [d2[a[0]][t] + (gin.get(t, 0.0) if a == "1+" else 0.0) for t in ts]
+            if a == "1+" and not gin:
+                continue
             tm = float(np.interp(kl[w], vs, ts)) if vs[0] <= kl[w] <= vs[-1] else float("nan")
-            L.append(f"- sg13g2_inv_1 {w} (the {dev} off): kit {kl[w]:.1f} pW; ours at the kit's "
-                     f"temperature {np.interp(CORNER_T[corner], ts, vs):.1f} pW; ours equals the kit's at {tm:.1f} C "
+            L.append(f"- sg13g2_inv_1 {w} ({dev}): kit {kl[w]:.1f} pW; ours at {CORNER_T[corner]:g} C "
+                     f"{np.interp(CORNER_T[corner], ts, vs):.1f} pW, equal to the kit's at {tm:.1f} C "
                      f"(DC operating point swept over {ts[0]:g}-{ts[-1]:g} C).")
-    L += ["", "Median over the kit's states: " + ", ".join(f"{t:g} C {np.median(v) * 100:+.1f} %" for t, v in errs.items())
-          + f"; VDD + input sources at the corner temperature {np.median(errs_in) * 100:+.1f} %.", ""]
+    L += ["", "Median (range) over the kit's states: " + "; ".join(
+        f"{t:g} C {'VDD alone' if k == 'vdd' else 'VDD + inputs'} {np.median(v) * 100:+.1f} % "
+        f"({min(v) * 100:+.1f}..{max(v) * 100:+.1f} %)" for (t, k), v in errs.items()) + ".", ""]
     return L
 
 

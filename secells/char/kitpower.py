@@ -149,6 +149,26 @@ def run(corners, cells=CELLS, extracted=False):
         deck.log(f"kitpower {corner} done")
 
 
+def inverter_temp_sweep(corner: str, temps=tuple(range(15, 61, 1))) -> dict:
+    """sg13g2_inv_1's leakage (pW) in its two states over temperature, from the DC operating point
+    (no internal node to settle): A=0 is the nMOS's off current, A=1 the pMOS's; "in1": the power
+    the input source delivers at A=1 (gate leakage)."""
+    cor = CORNERS[corner]
+    V = cor.vdd
+    L = [f"* inv_1 leakage over temperature {corner}", spice.corner_header(cor).rstrip(),
+         f".include {pdk.KIT_SPICE}", f"Vdd vdd 0 {V:g}", "Va0 a0 0 0", f"Va1 a1 0 {V:g}",
+         "Vs0 vdd s0 0", "Vs1 vdd s1 0", "X0 y0 a0 s0 0 sg13g2_inv_1", "X1 y1 a1 s1 0 sg13g2_inv_1"]
+    for t in temps:
+        for a in (0, 1):
+            L.append(f".meas dc l{a}_{t} FIND i(Vs{a}) AT={t}")
+        L.append(f".meas dc g1_{t} FIND i(Va1) AT={t}")
+    L += [f".dc temp {temps[0]} {temps[-1]} 1", ".end"]
+    m = spice.run("\n".join(L) + "\n", deck.run_dir("kitleak", corner, "tsweep"), name="tsweep").measures
+    out = {a: {t: abs(m[f"l{a}_{t}"]) * V * 1e12 for t in temps if f"l{a}_{t}" in m} for a in (0, 1)}
+    out["in1"] = {t: -m[f"g1_{t}"] * V * 1e12 for t in temps if f"g1_{t}" in m}
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="per-edge energies and leakage of the kit's cells")
     ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
@@ -156,8 +176,18 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--extracted", action="store_true", help="on the kit's layouts extracted by Magic")
     ap.add_argument("--tsweep", action="store_true", help="only sg13g2_inv_1's leakage over temperature")
+    ap.add_argument("--leakage-only", action="store_true", help="redo the leakage of an existing result")
     a = ap.parse_args(argv)
     deck.set_jobs(a.jobs)
+    if a.leakage_only:
+        for corner in a.corners:
+            p = path_of(corner, a.extracted)
+            d = json.loads(p.read_text())
+            temps = [CORNERS[corner].temp] + ([27.0] if corner == "typ" and not a.extracted else [])
+            for c in a.cells:
+                d["cells"][c]["leakage"] = leakages(c, corner, temps, a.extracted)
+            deck.write_atomic(p, json.dumps(d))
+        return
     if a.tsweep:
         for corner in a.corners:
             t0 = int(CORNERS[corner].temp)
@@ -169,19 +199,3 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
-
-
-def inverter_temp_sweep(corner: str, temps=tuple(range(15, 61, 1))) -> dict:
-    """sg13g2_inv_1's leakage (pW) in its two states over temperature, from the DC operating point
-    (no internal node to settle): A=0 is the nMOS's off current, A=1 the pMOS's."""
-    cor = CORNERS[corner]
-    V = cor.vdd
-    L = [f"* inv_1 leakage over temperature {corner}", spice.corner_header(cor).rstrip(),
-         f".include {pdk.KIT_SPICE}", f"Vdd vdd 0 {V:g}", "Va0 a0 0 0", f"Va1 a1 0 {V:g}",
-         "Vs0 vdd s0 0", "Vs1 vdd s1 0", "X0 y0 a0 s0 0 sg13g2_inv_1", "X1 y1 a1 s1 0 sg13g2_inv_1"]
-    for t in temps:
-        for a in (0, 1):
-            L.append(f".meas dc l{a}_{t} FIND i(Vs{a}) AT={t}")
-    L += [f".dc temp {temps[0]} {temps[-1]} 1", ".end"]
-    m = spice.run("\n".join(L) + "\n", deck.run_dir("kitleak", corner, "tsweep"), name="tsweep").measures
-    return {a: {t: abs(m[f"l{a}_{t}"]) * V * 1e12 for t in temps if f"l{a}_{t}" in m} for a in (0, 1)}

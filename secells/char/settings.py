@@ -64,6 +64,11 @@ class Method:
     # input's 50 % crossing over VDD/2; the nominal at KIT_PINCAP_SLEW, the range over slews and
     # states.  Off by default, and out of the cache key while off (every cache stays valid).
     kit_pincap: bool = False
+    # the kit's leakage (reports/kit_conventions.md): the power the input sources deliver (gate
+    # leakage through the pins held high) counted with VDD's, and a corner at 25 C simulated at
+    # KIT_LEAK_TEMP (SPICE's default temperature, which the kit's typical leakage follows).  Off by
+    # default, and out of the cache key while off.
+    kit_leakage: bool = False
 
     def key(self) -> dict:
         return {k: v for k, v in asdict(self).items()
@@ -71,7 +76,7 @@ class Method:
 
 
 # options that leave the cache key as it was while they are off
-OFF_BY_DEFAULT = ("kit_pincap",)
+OFF_BY_DEFAULT = ("kit_pincap", "kit_leakage")
 
 
 # With max_step the step follows ngspice's local truncation-error control.  Its charge tolerance
@@ -107,6 +112,8 @@ PINCAP_END_LEVEL = 0.98   # the input transition ends at 98 % of its swing (the 
 PINCAP_LOAD = 0.0648    # pF on the outputs while the pin charge is integrated
 # Method.kit_pincap: the slew whose value is the nominal (the kit's: the middle of its 7 indices)
 KIT_PINCAP_SLEW = 0.3294
+# Method.kit_leakage: the temperature a 25 C corner's leakage is simulated at
+KIT_LEAK_TEMP = 27.0
 
 # The datasheet and Verilog specify point: SLEW_INDEX[2] = 0.174 ns, LOAD_INDEX[2] = 0.039 pF
 DATASHEET_SLEW_I, DATASHEET_LOAD_I = 2, 2

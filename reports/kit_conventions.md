@@ -16,7 +16,7 @@ new versions of characterizer and simulator"; those netlists, tools and settings
 |---|---|---|---|
 | pin capacitance | +15.2 % / +14.0 % (per pin -23..+87 %) | found for inv_1 only; **no definition gives the latch's and flip-flop's** (measurement below) | KITPIN |
 | internal power | +9.0 % / +10.7 % | no single convention; the issue's hypothesis is refuted | no option |
-| leakage | -13.7 % / -1.5 % | a model question, not a convention | no option |
+| leakage | -13.7 % / -1.5 % | **found**: VDD + the input sources' power (gate leakage through pins held high), typ simulated at 27 C | KITLEAK |
 | min pulse width | -0.1 ps / -0.1 ps | 1.650 x slew from 0.516 ns: matched already (MPW_SWING) | - |
 
 `reports/calibration.md` was out of date (it showed internal power -23.9 %, pulse width -245 ps):
@@ -81,22 +81,25 @@ with the default method, unchanged code (commit 268a379); the medians in this ta
   QRC-extracted netlist's would; the latch's lie below our schematic. No single accounting covers
   both. Of the 11 conventions tabulated below (on 7 slews x 3 loads per table), the closest medians
   are +6.2 % typ / +5.3 % slow (every output loaded, its charge kept, rise and fall averaged), with
-  dlhq_1 GATE->Q +36..+56 % and RESET_B->Q +87 % left; none is within 5 %.
+  dlhq_1 GATE->Q +36..+56 %, RESET_B->Q +87 % and RESET_B->Q_N -50 % left; none is within 5 %.
 - **RESET_B arcs** (ours +17/+20 %, +60 % at 1 fF: 0.034 against 0.0213 pJ): no tested convention
   brings them within 5 % (minus RESET_B's passive energy: -58/-60 %).
 
 ### Leakage
 
-- typ -13.7 %, slow -1.5 %. Not an averaging convention (the kit's `cell_leakage_power` is the mean
-  of its states, inv_1 63.0 = (82.5 + 43.5)/2; we compare state by state) and not gate leakage (the
-  input sources deliver 0.00 pW: the models have none to speak of).
-- The states split by which transistor leaks: inv_1 with the nMOS off (!A) -6.6 %, with the pMOS
-  off (A) -34.4 %. Swept over temperature, the nMOS-off state equals the kit's at 27.5 C (ngspice's
-  default temperature is 27 C) but the pMOS-off state only at 33.7 C: no single temperature (at 27 C
-  the median is -7.8 %). At slow both states are within 1.7 %. The kit's pMOS off-current at 25 C is
-  1.5x the installed models' (82.5 against 54.1 pW) and equal at 125 C: a difference in the pMOS
-  model (its subthreshold temperature behaviour) between the kit's characterization run and the
-  models installed here, which a characterizer option cannot reproduce.
+- **Found: the kit counts the input pins' gate leakage, and its typical run was at 27 C.** Per state,
+  the kit's value is the power of VDD *plus the power the input sources deliver* (the gate tunnelling
+  current through every pin held high: 25.4 pW in inv_1 with A high, up to 71 pW in dfrbp_1, at
+  typ; 4.6-12.9 pW at slow); at slow that gives -1.2 % (-2.4..-0.5 %) against -1.5 % for VDD alone.
+  At typ it leaves -6.9 % (-9.6..-3.6 %) at 25 C; simulated at 27 C (SPICE's default temperature;
+  the Liberty says 25 C) it is -1.2 % (-4.2..+3.6 %) over all 20 states. The state that has no input
+  high, inv_1 with the nMOS off, equals the kit's at 27.5 C on its own. (The old split: nMOS-off
+  states -6.6 %, pMOS-off states -34 %, was the missing gate current of the high input, not the pMOS
+  model.) Not an averaging convention: the kit's `cell_leakage_power` is the plain mean of its
+  states (inv_1 63.0 = (82.5 + 43.5)/2), and we compare state by state.
+- This is `Method.kit_leakage` (off by default, out of the cache key while off): the input sources'
+  power is added, and a 25 C corner's leakage runs at 27 C. With it the calibration's leakage
+  median is KITLEAK.
 
 ### Minimum pulse width
 
