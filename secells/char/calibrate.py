@@ -58,6 +58,12 @@ NOTES = [
     "depends on the state (0.97-1.70 fF rise) and the kit's 1.42 lies inside that. Our library's "
     "nominal is the largest state; the table compares the kit's nominal with our median state, "
     "and the ranges end to end.",
+    "- reports/kit_conventions.md (issue 11 part 3) measures each of these: the kit's leakage is VDD's "
+    "power plus the input sources' (gate leakage through the pins held high), its typical run at 27 C "
+    "(Method.kit_leakage); its inv_1 pin capacitance is a linear ramp's charge to 50 % over VDD/2 "
+    "(Method.kit_pincap), and no definition gives its latch and flip-flop pins (dlhq_1 GATE's fall "
+    "value is 27 % below the gate charge of the transistors it drives); the clock's Q-less edges are "
+    "not in its CLK->Q power; both options are off by default (calibrate --kit-conventions).",
 ]
 
 

@@ -236,6 +236,7 @@ Wall time of this run: 453 s with up to 2 parallel ngspice processes on a 8-core
 - Internal power of the kit's flip-flop: with both Q and Q_N loaded by the table load (this characterizer's arcs otherwise load only the arc's own output), CLK->Q power moves from -65 % to -4 % and CLK->Q_N from -65 % to -5 %: every clock event charges one output's load from VDD, and the kit books half of that on each arc. Ours (other outputs at 1 fF, own load's C*VDD^2 removed) is compared after adding 0.5*C*VDD^2. Delays fit better with the other output at 1 fF (CLK->Q cell_rise -0.6 % against -2.1 % with both loaded), so the kit's timing runs did not load it.
 - Minimum pulse width: the kit's tables are 1.650 x slew exactly from 0.516 ns up, for sg13g2_dlhq_1 GATE, sg13g2_dfrbp_1 CLK and RESET_B alike, at typ and slow: a full-swing pulse (the 50 %-50 % width of a pulse reaching 99 % of VDD with 20-80 % edges of that slew), not what the circuit needs (the same for every cell and corner). Only the 0.0186 ns column is a circuit measurement. Our tables now report at least 0.99/0.6 x slew as well; the circuit's own limit is what the search finds below that.
 - Pin capacitance: the kit's range on sg13g2_inv_1 (one state) is 2.58-3.27 fF: a range over input slew, not state; ours over slews 0.0186-0.174 ns is 2.72-3.24. On the latch and flip-flop no single measurement of the schematic gives the kit's numbers: integrated to 98 % of the input swing at 0.0966 ns, dlhq_1 GATE is 3.15-3.18 fF in every state against the kit's 1.69 (fall) and 2.58 (rise); to 80 % of the swing 2.15/2.32; dfrbp_1 CLK 3.65-3.70 against 2.54/2.97 and RESET_B 3.7-4.7 against 5.07/5.21 (ours below the kit there, above it for the clocks); dfrbp_1 D depends on the state (0.97-1.70 fF rise) and the kit's 1.42 lies inside that. Our library's nominal is the largest state; the table compares the kit's nominal with our median state, and the ranges end to end.
+- reports/kit_conventions.md (issue 11 part 3) measures each of these: the kit's leakage is VDD's power plus the input sources' (gate leakage through the pins held high), its typical run at 27 C (Method.kit_leakage); its inv_1 pin capacitance is a linear ramp's charge to 50 % over VDD/2 (Method.kit_pincap), and no definition gives its latch and flip-flop pins (dlhq_1 GATE's fall value is 27 % below the gate charge of the transistors it drives); the clock's Q-less edges are not in its CLK->Q power; both options are off by default (calibrate --kit-conventions).
 
 
 ## Verdict

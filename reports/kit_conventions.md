@@ -14,10 +14,14 @@ new versions of characterizer and simulator"; those netlists, tools and settings
 
 | quantity | calibration median today, typ / slow | the kit's definition | with the option, typ / slow |
 |---|---|---|---|
-| pin capacitance | +15.2 % / +14.0 % (per pin -23..+87 %) | found for inv_1 only; **no definition gives the latch's and flip-flop's** (measurement below) | KITPIN |
+| pin capacitance | +15.2 % / +14.0 % (per pin -23..+87 %) | found for inv_1 only; **no definition gives the latch's and flip-flop's** (measurement below) | -6.8 % / -7.5 % (per pin -28..+45 %; inv_1 +0.0/+0.2 % and -1.9/-2.0 %) |
 | internal power | +9.0 % / +10.7 % | no single convention; the issue's hypothesis is refuted | no option |
-| leakage | -13.7 % / -1.5 % | **found**: VDD + the input sources' power (gate leakage through pins held high), typ simulated at 27 C | KITLEAK |
+| leakage | -13.7 % / -1.5 % | **found**: VDD + the input sources' power (gate leakage through pins held high), typ simulated at 27 C | -1.5 % / -1.2 % (per state -4.2..+3.6 % / -2.4..-0.5 %) |
 | min pulse width | -0.1 ps / -0.1 ps | 1.650 x slew from 0.516 ns: matched already (MPW_SWING) | - |
+
+*With the options*: `python3 -m secells.char.calibrate --kit-conventions --jobs 2` (both options on;
+report in `build/calibration_kitconv.md`, not committed): every other quantity is identical to the
+default run (delay -2.0/-1.5 %, internal power +9.0/+10.7 %, setup, hold, pulse width), as it must be.
 
 `reports/calibration.md` was out of date (it showed internal power -23.9 %, pulse width -245 ps):
 it predated the half of the other output's load that calibrate.py books on sg13g2_dfrbp_1's arcs,
@@ -93,13 +97,14 @@ with the default method, unchanged code (commit 268a379); the medians in this ta
   typ; 4.6-12.9 pW at slow); at slow that gives -1.2 % (-2.4..-0.5 %) against -1.5 % for VDD alone.
   At typ it leaves -6.9 % (-9.6..-3.6 %) at 25 C; simulated at 27 C (SPICE's default temperature;
   the Liberty says 25 C) it is -1.2 % (-4.2..+3.6 %) over all 20 states. The state that has no input
-  high, inv_1 with the nMOS off, equals the kit's at 27.5 C on its own. (The old split: nMOS-off
+  high, inv_1 with the nMOS off, equals the kit's at 27.5 C on its own, inv_1 with A high (VDD +
+  input) at 26.0 C; at slow both at 125.1-125.4 C. (The old split: nMOS-off
   states -6.6 %, pMOS-off states -34 %, was the missing gate current of the high input, not the pMOS
   model.) Not an averaging convention: the kit's `cell_leakage_power` is the plain mean of its
   states (inv_1 63.0 = (82.5 + 43.5)/2), and we compare state by state.
 - This is `Method.kit_leakage` (off by default, out of the cache key while off): the input sources'
   power is added, and a 25 C corner's leakage runs at 27 C. With it the calibration's leakage
-  median is KITLEAK.
+  median is -1.5 % typ / -1.2 % slow (per state -4.2..+3.6 % and -2.4..-0.5 %).
 
 ### Minimum pulse width
 
@@ -352,63 +357,69 @@ Passive (input-only) energy, ours against the kit's input-pin internal_power (pJ
 
 ### Leakage, typ
 
-Per state (pW): the kit's value, ours from VDD at each temperature, and the input sources' power (gate leakage through the pins held high) at the corner's temperature.
+Per state (pW): the kit's value; ours from VDD and from the input sources (the gate leakage through the pins held high: the power those sources deliver) at each temperature simulated; ours/kit - 1 for VDD alone and for VDD + inputs.
 
-| cell | state | kit | VDD 25 C | VDD 27 C | inputs | 25 C/kit - 1 | 27 C/kit - 1 |
-|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A&!Y | 82.5 | 54.1 | 59.7 | 0.00 | -34.4 % | -27.6 % |
-| sg13g2_inv_1 | !A&Y | 43.5 | 40.7 | 42.9 | 0.00 | -6.6 % | -1.4 % |
-| sg13g2_dlhq_1 | !D&!GATE&!Q | 353.8 | 319.8 | 339.0 | 0.00 | -9.6 % | -4.2 % |
-| sg13g2_dlhq_1 | !D&!GATE&Q | 339.7 | 317.4 | 337.5 | 0.00 | -6.6 % | -0.7 % |
-| sg13g2_dlhq_1 | !D&GATE&!Q | 381.8 | 335.9 | 357.9 | 0.00 | -12.0 % | -6.3 % |
-| sg13g2_dlhq_1 | D&!GATE&!Q | 417.2 | 377.7 | 404.9 | 0.00 | -9.5 % | -3.0 % |
-| sg13g2_dlhq_1 | D&!GATE&Q | 350.0 | 307.6 | 328.4 | 0.00 | -12.1 % | -6.2 % |
-| sg13g2_dlhq_1 | D&GATE&Q | 368.7 | 303.3 | 324.7 | 0.00 | -17.7 % | -11.9 % |
-| sg13g2_dfrbp_1 | !CLK&!D&!RESET_B&!Q&Q_N | 488.1 | 454.3 | 481.8 | 0.00 | -6.9 % | -1.3 % |
-| sg13g2_dfrbp_1 | !CLK&D&!RESET_B&!Q&Q_N | 490.2 | 453.8 | 481.9 | 0.00 | -7.4 % | -1.7 % |
-| sg13g2_dfrbp_1 | CLK&!D&!RESET_B&!Q&Q_N | 486.7 | 423.6 | 449.1 | 0.00 | -13.0 % | -7.7 % |
-| sg13g2_dfrbp_1 | CLK&D&!RESET_B&!Q&Q_N | 488.9 | 423.2 | 449.1 | 0.00 | -13.4 % | -8.1 % |
-| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&Q&!Q_N | 652.1 | 579.0 | 621.1 | 0.00 | -11.2 % | -4.8 % |
-| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&!Q*Q_N | 517.6 | 448.2 | 477.1 | 0.00 | -13.4 % | -7.8 % |
-| sg13g2_dfrbp_1 | !CLK&D&RESET_B&Q&!Q_N | 630.5 | 534.2 | 572.0 | 0.00 | -15.3 % | -9.3 % |
-| sg13g2_dfrbp_1 | !CLK&D&RESET_B&!Q*Q_N | 637.2 | 548.1 | 587.5 | 0.00 | -14.0 % | -7.8 % |
-| sg13g2_dfrbp_1 | CLK&!D&RESET_B&Q*!Q_N | 638.6 | 536.8 | 575.4 | 0.00 | -15.9 % | -9.9 % |
-| sg13g2_dfrbp_1 | CLK&!D&RESET_B&!Q&Q_N | 522.0 | 421.6 | 448.9 | 0.00 | -19.2 % | -14.0 % |
-| sg13g2_dfrbp_1 | CLK&D&RESET_B&Q&!Q_N | 649.1 | 535.3 | 574.1 | 0.00 | -17.5 % | -11.5 % |
-| sg13g2_dfrbp_1 | CLK&D&RESET_B&!Q&Q_N | 603.1 | 485.0 | 519.3 | 0.00 | -19.6 % | -13.9 % |
-- sg13g2_inv_1 !A&Y (the nMOS off): kit 43.5 pW; ours at the kit's temperature 40.7 pW; ours equals the kit's at 27.5 C (DC operating point swept over 15-60 C).
-- sg13g2_inv_1 A&!Y (the pMOS off): kit 82.5 pW; ours at the kit's temperature 54.1 pW; ours equals the kit's at 33.7 C (DC operating point swept over 15-60 C).
+| cell | state | kit | VDD 25 C | inputs 25 C | VDD 27 C | inputs 27 C | VDD 25 C | +inputs 25 C | VDD 27 C | +inputs 27 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A&!Y | 82.5 | 54.1 | 25.4 | 59.7 | 25.7 | -34.4 % | -3.6 % | -27.6 % | +3.6 % |
+| sg13g2_inv_1 | !A&Y | 43.5 | 40.7 | 0.0 | 42.9 | 0.0 | -6.6 % | -6.6 % | -1.4 % | -1.4 % |
+| sg13g2_dlhq_1 | !D&!GATE&!Q | 353.8 | 319.8 | 0.0 | 339.0 | 0.0 | -9.6 % | -9.6 % | -4.2 % | -4.2 % |
+| sg13g2_dlhq_1 | !D&!GATE&Q | 339.7 | 317.4 | 0.0 | 337.5 | 0.0 | -6.6 % | -6.6 % | -0.7 % | -0.7 % |
+| sg13g2_dlhq_1 | !D&GATE&!Q | 381.8 | 335.9 | 25.1 | 357.9 | 25.4 | -12.0 % | -5.5 % | -6.3 % | +0.4 % |
+| sg13g2_dlhq_1 | D&!GATE&!Q | 417.2 | 377.7 | 17.2 | 404.9 | 17.4 | -9.5 % | -5.3 % | -3.0 % | +1.2 % |
+| sg13g2_dlhq_1 | D&!GATE&Q | 350.0 | 307.6 | 17.2 | 328.4 | 17.4 | -12.1 % | -7.2 % | -6.2 % | -1.2 % |
+| sg13g2_dlhq_1 | D&GATE&Q | 368.7 | 303.3 | 42.4 | 324.7 | 42.9 | -17.7 % | -6.2 % | -11.9 % | -0.3 % |
+| sg13g2_dfrbp_1 | !CLK&!D&!RESET_B&!Q&Q_N | 488.1 | 454.3 | 0.0 | 481.8 | 0.0 | -6.9 % | -6.9 % | -1.3 % | -1.3 % |
+| sg13g2_dfrbp_1 | !CLK&D&!RESET_B&!Q&Q_N | 490.2 | 453.8 | -0.2 | 481.9 | -0.1 | -7.4 % | -7.5 % | -1.7 % | -1.7 % |
+| sg13g2_dfrbp_1 | CLK&!D&!RESET_B&!Q&Q_N | 486.7 | 423.6 | 25.4 | 449.1 | 25.7 | -13.0 % | -7.7 % | -7.7 % | -2.5 % |
+| sg13g2_dfrbp_1 | CLK&D&!RESET_B&!Q&Q_N | 488.9 | 423.2 | 25.3 | 449.1 | 25.6 | -13.4 % | -8.3 % | -8.1 % | -2.9 % |
+| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&Q&!Q_N | 652.1 | 579.0 | 33.5 | 621.1 | 33.9 | -11.2 % | -6.1 % | -4.8 % | +0.4 % |
+| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&!Q*Q_N | 517.6 | 448.2 | 33.1 | 477.1 | 33.5 | -13.4 % | -7.0 % | -7.8 % | -1.4 % |
+| sg13g2_dfrbp_1 | !CLK&D&RESET_B&Q&!Q_N | 630.5 | 534.2 | 45.8 | 572.0 | 46.4 | -15.3 % | -8.0 % | -9.3 % | -1.9 % |
+| sg13g2_dfrbp_1 | !CLK&D&RESET_B&!Q*Q_N | 637.2 | 548.1 | 45.4 | 587.5 | 46.0 | -14.0 % | -6.9 % | -7.8 % | -0.6 % |
+| sg13g2_dfrbp_1 | CLK&!D&RESET_B&Q*!Q_N | 638.6 | 536.8 | 59.4 | 575.4 | 60.1 | -15.9 % | -6.6 % | -9.9 % | -0.5 % |
+| sg13g2_dfrbp_1 | CLK&!D&RESET_B&!Q&Q_N | 522.0 | 421.6 | 58.6 | 448.9 | 59.3 | -19.2 % | -8.0 % | -14.0 % | -2.7 % |
+| sg13g2_dfrbp_1 | CLK&D&RESET_B&Q&!Q_N | 649.1 | 535.3 | 71.3 | 574.1 | 72.1 | -17.5 % | -6.5 % | -11.5 % | -0.4 % |
+| sg13g2_dfrbp_1 | CLK&D&RESET_B&!Q&Q_N | 603.1 | 485.0 | 70.4 | 519.3 | 71.2 | -19.6 % | -7.9 % | -13.9 % | -2.1 % |
 
-Median over the kit's states: 25 C -13.2 %, 27 C -7.8 %; VDD + input sources at the corner temperature -13.2 %.
+- sg13g2_inv_1 !A&Y (nMOS off): kit 43.5 pW; ours at 25 C 40.7 pW, equal to the kit's at 27.5 C (DC operating point swept over 15-60 C).
+- sg13g2_inv_1 A&!Y (pMOS off): kit 82.5 pW; ours at 25 C 54.1 pW, equal to the kit's at 33.7 C (DC operating point swept over 15-60 C).
+- sg13g2_inv_1 A&!Y (pMOS off, VDD + input): kit 82.5 pW; ours at 25 C 79.5 pW, equal to the kit's at 26.0 C (DC operating point swept over 15-60 C).
+
+Median (range) over the kit's states: 25 C VDD alone -13.2 % (-34.4..-6.6 %); 25 C VDD + inputs -6.9 % (-9.6..-3.6 %); 27 C VDD alone -7.8 % (-27.6..-0.7 %); 27 C VDD + inputs -1.2 % (-4.2..+3.6 %).
 
 ### Leakage, slow
 
-Per state (pW): the kit's value, ours from VDD at each temperature, and the input sources' power (gate leakage through the pins held high) at the corner's temperature.
+Per state (pW): the kit's value; ours from VDD and from the input sources (the gate leakage through the pins held high: the power those sources deliver) at each temperature simulated; ours/kit - 1 for VDD alone and for VDD + inputs.
 
-| cell | state | kit | VDD 125 C | inputs | 125 C/kit - 1 |
-|---|---|---|---|---|---|
-| sg13g2_inv_1 | A&!Y | 477.8 | 470.8 | 0.00 | -1.5 % |
-| sg13g2_inv_1 | !A&Y | 135.3 | 133.0 | 0.00 | -1.7 % |
-| sg13g2_dlhq_1 | !D&!GATE&!Q | 1648.8 | 1631.6 | 0.00 | -1.0 % |
-| sg13g2_dlhq_1 | !D&!GATE&Q | 1392.4 | 1374.7 | 0.00 | -1.3 % |
-| sg13g2_dlhq_1 | !D&GATE&!Q | 1857.0 | 1835.2 | 0.00 | -1.2 % |
-| sg13g2_dlhq_1 | D&!GATE&!Q | 2124.8 | 2103.7 | 0.00 | -1.0 % |
-| sg13g2_dlhq_1 | D&!GATE&Q | 1565.7 | 1524.4 | 0.00 | -2.6 % |
-| sg13g2_dlhq_1 | D&GATE&Q | 1614.8 | 1590.0 | 0.00 | -1.5 % |
-| sg13g2_dfrbp_1 | !CLK&!D&!RESET_B&!Q&Q_N | 2300.4 | 2273.3 | 0.00 | -1.2 % |
-| sg13g2_dfrbp_1 | !CLK&D&!RESET_B&!Q&Q_N | 2338.1 | 2308.7 | 0.00 | -1.3 % |
-| sg13g2_dfrbp_1 | CLK&!D&!RESET_B&!Q&Q_N | 2173.5 | 2142.3 | 0.00 | -1.4 % |
-| sg13g2_dfrbp_1 | CLK&D&!RESET_B&!Q&Q_N | 2211.2 | 2177.7 | 0.00 | -1.5 % |
-| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&Q&!Q_N | 3177.0 | 3137.8 | 0.00 | -1.2 % |
-| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&!Q*Q_N | 2393.3 | 2358.8 | 0.00 | -1.4 % |
-| sg13g2_dfrbp_1 | !CLK&D&RESET_B&Q&!Q_N | 2937.8 | 2893.6 | 0.00 | -1.5 % |
-| sg13g2_dfrbp_1 | !CLK&D&RESET_B&!Q*Q_N | 3035.9 | 2992.0 | 0.00 | -1.4 % |
-| sg13g2_dfrbp_1 | CLK&!D&RESET_B&Q*!Q_N | 2901.1 | 2854.6 | 0.00 | -1.6 % |
-| sg13g2_dfrbp_1 | CLK&!D&RESET_B&!Q&Q_N | 2297.7 | 2258.4 | 0.00 | -1.7 % |
-| sg13g2_dfrbp_1 | CLK&D&RESET_B&Q&!Q_N | 3038.2 | 2989.8 | 0.00 | -1.6 % |
-| sg13g2_dfrbp_1 | CLK&D&RESET_B&!Q&Q_N | 2800.3 | 2754.1 | 0.00 | -1.6 % |
+| cell | state | kit | VDD 125 C | inputs 125 C | VDD 125 C | +inputs 125 C |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A&!Y | 477.8 | 470.8 | 4.6 | -1.5 % | -0.5 % |
+| sg13g2_inv_1 | !A&Y | 135.3 | 133.0 | 0.0 | -1.7 % | -1.7 % |
+| sg13g2_dlhq_1 | !D&!GATE&!Q | 1648.8 | 1631.6 | 0.0 | -1.0 % | -1.0 % |
+| sg13g2_dlhq_1 | !D&!GATE&Q | 1392.4 | 1374.7 | 0.0 | -1.3 % | -1.3 % |
+| sg13g2_dlhq_1 | !D&GATE&!Q | 1857.0 | 1835.2 | 4.5 | -1.2 % | -0.9 % |
+| sg13g2_dlhq_1 | D&!GATE&!Q | 2124.8 | 2103.7 | 3.1 | -1.0 % | -0.8 % |
+| sg13g2_dlhq_1 | D&!GATE&Q | 1565.7 | 1524.4 | 3.1 | -2.6 % | -2.4 % |
+| sg13g2_dlhq_1 | D&GATE&Q | 1614.8 | 1590.0 | 7.6 | -1.5 % | -1.1 % |
+| sg13g2_dfrbp_1 | !CLK&!D&!RESET_B&!Q&Q_N | 2300.4 | 2273.3 | 0.0 | -1.2 % | -1.2 % |
+| sg13g2_dfrbp_1 | !CLK&D&!RESET_B&!Q&Q_N | 2338.1 | 2308.7 | -0.0 | -1.3 % | -1.3 % |
+| sg13g2_dfrbp_1 | CLK&!D&!RESET_B&!Q&Q_N | 2173.5 | 2142.3 | 4.6 | -1.4 % | -1.2 % |
+| sg13g2_dfrbp_1 | CLK&D&!RESET_B&!Q&Q_N | 2211.2 | 2177.7 | 4.6 | -1.5 % | -1.3 % |
+| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&Q&!Q_N | 3177.0 | 3137.8 | 5.9 | -1.2 % | -1.0 % |
+| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&!Q*Q_N | 2393.3 | 2358.8 | 5.7 | -1.4 % | -1.2 % |
+| sg13g2_dfrbp_1 | !CLK&D&RESET_B&Q&!Q_N | 2937.8 | 2893.6 | 8.3 | -1.5 % | -1.2 % |
+| sg13g2_dfrbp_1 | !CLK&D&RESET_B&!Q*Q_N | 3035.9 | 2992.0 | 8.1 | -1.4 % | -1.2 % |
+| sg13g2_dfrbp_1 | CLK&!D&RESET_B&Q*!Q_N | 2901.1 | 2854.6 | 10.7 | -1.6 % | -1.2 % |
+| sg13g2_dfrbp_1 | CLK&!D&RESET_B&!Q&Q_N | 2297.7 | 2258.4 | 10.4 | -1.7 % | -1.3 % |
+| sg13g2_dfrbp_1 | CLK&D&RESET_B&Q&!Q_N | 3038.2 | 2989.8 | 12.9 | -1.6 % | -1.2 % |
+| sg13g2_dfrbp_1 | CLK&D&RESET_B&!Q&Q_N | 2800.3 | 2754.1 | 12.6 | -1.6 % | -1.2 % |
 
-Median over the kit's states: 125 C -1.5 %; VDD + input sources at the corner temperature -1.5 %.
+- sg13g2_inv_1 !A&Y (nMOS off): kit 135.3 pW; ours at 125 C 133.0 pW, equal to the kit's at 125.4 C (DC operating point swept over 115-160 C).
+- sg13g2_inv_1 A&!Y (pMOS off): kit 477.8 pW; ours at 125 C 470.8 pW, equal to the kit's at 125.3 C (DC operating point swept over 115-160 C).
+- sg13g2_inv_1 A&!Y (pMOS off, VDD + input): kit 477.8 pW; ours at 125 C 475.4 pW, equal to the kit's at 125.1 C (DC operating point swept over 115-160 C).
+
+Median (range) over the kit's states: 125 C VDD alone -1.5 % (-2.6..-1.0 %); 125 C VDD + inputs -1.2 % (-2.4..-0.5 %).
 
 ## Minimum pulse width: the measurements
 
