@@ -236,9 +236,10 @@ enclosure and Mn.b clearance from any internal Metal2.
   (kit inv_1 within 2.4 %). `reports/kit_conventions.md` (issue 11 part 3) measures what the kit's
   pin capacitance, internal power and leakage can and cannot be on its own schematic (no definition
   gives its latch and flip-flop pins: dlhq_1 GATE's fall value is below its transistors' gate
-  charge); `Method.kit_pincap` (off by default, out of the cache key while off;
-  `python3 -m secells.char.calibrate --kit-conventions`) is the definition that reproduces the kit's
-  inv_1.
+  charge; its leakage counts the input pins' gate leakage, its typical run at 27 C).
+  `Method.kit_pincap` and `Method.kit_leakage` (off by default, out of the cache key while off;
+  `python3 -m secells.char.calibrate --kit-conventions`) are the definitions that reproduce the kit's
+  inv_1 pin capacitance and the kit's leakage.
 - The all-cells block (`blocks/allcells/`) is plain OpenROAD Tcl rather than ORFS: it makes the routing
   tracks on the template's Metal2 grid and needs no power ring; see its README. The register block
   (`blocks/reg4/`) goes through ORFS at `$FLOW_HOME` as a user's design would, with our views from

@@ -73,8 +73,8 @@ with the default method, unchanged code (commit 268a379); the medians in this ta
   -65 % of the old report was without it). Adding a clock edge that does not move Q makes it worse:
   the opposite edge's energy +14..+16 %, half the cycle's +9..+11 %, the falling edge's +14..+16 %
   (and dlhq_1 +28..+136 %). The kit books those edges on the CLK pin's own `internal_power` groups
-  (its Liberty has them, per `when`); ours reproduce those to -46..+16 % (CLK rise 0.0073 against
-  0.0107-0.0116 pJ).
+  (its Liberty has them, per `when`); ours reproduce those to -46..+16 % at typ (CLK rise 0.0073
+  against 0.0107-0.0116 pJ).
 - **dlhq_1 (ours +17..+49 %):** the kit's latch arcs leave out the input pin's own (passive) energy.
   Ours per output edge minus the passive energy of the same input edge in the states where it moves
   no output: D->Q -3/-5 %, GATE->Q -2/-6 % (typ), -0/-6 % and +3/-1 % (slow).
