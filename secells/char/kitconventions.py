@@ -155,7 +155,8 @@ def pincap_section(corner: str) -> list[str]:
     scores = search(corner, tab, kit)
     L = [f"### Pin capacitance, {corner}", "",
          "fF. *default*: our characterizer's definition (driver edge of 0.0966 ns, 64.8 fF on every output, "
-         "charge to 98 % of the swing; the median state as calibrate.py compares). *K*: the definition that "
+         "charge to 98 % of the swing; the median state as calibrate.py compares; this probe's runs start from the "
+         "preamble's saved state, calibrate.py's simulate the whole preamble: up to 3 % apart). *K*: the definition that "
          "reproduces inv_1 (linear ramp, 1 fF on the outputs, charge to 50 % of the swing over VDD/2, largest "
          "state), nominal at 0.3294 ns and range over the 7 slews, on the kit's schematic and on its layout "
          "extracted by Magic (*K pex*). *held*: the gate charge of the transistors the pin drives with their "

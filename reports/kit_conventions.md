@@ -119,7 +119,7 @@ Our current tables match: from 0.516 ns the kit's are 1.6501-1.6508 x slew, ours
 
 ### Pin capacitance, typ
 
-fF. *default*: our characterizer's definition (driver edge of 0.0966 ns, 64.8 fF on every output, charge to 98 % of the swing; the median state as calibrate.py compares). *K*: the definition that reproduces inv_1 (linear ramp, 1 fF on the outputs, charge to 50 % of the swing over VDD/2, largest state), nominal at 0.3294 ns and range over the 7 slews, on the kit's schematic and on its layout extracted by Magic (*K pex*). *held*: the gate charge of the transistors the pin drives with their drains held at the rail they start from (no Miller charge at all; pins that drive one inverter). *all defs*: the smallest and largest value of every measured definition (2 waveforms x 7 slews x 4 loads x 11 windows x every state).
+fF. *default*: our characterizer's definition (driver edge of 0.0966 ns, 64.8 fF on every output, charge to 98 % of the swing; the median state as calibrate.py compares; this probe's runs start from the preamble's saved state, calibrate.py's simulate the whole preamble: up to 3 % apart). *K*: the definition that reproduces inv_1 (linear ramp, 1 fF on the outputs, charge to 50 % of the swing over VDD/2, largest state), nominal at 0.3294 ns and range over the 7 slews, on the kit's schematic and on its layout extracted by Magic (*K pex*). *held*: the gate charge of the transistors the pin drives with their drains held at the rail they start from (no Miller charge at all; pins that drive one inverter). *all defs*: the smallest and largest value of every measured definition (2 waveforms x 7 slews x 4 loads x 11 windows x every state).
 
 | pin | edge | kit nominal | kit range | default | K | K range | K pex | K pex range | held 0-100 % | held, least window | all defs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ The 236 definitions that reproduce inv_1 A within 3 % on both edges give, per pi
 
 ### Pin capacitance, slow
 
-fF. *default*: our characterizer's definition (driver edge of 0.0966 ns, 64.8 fF on every output, charge to 98 % of the swing; the median state as calibrate.py compares). *K*: the definition that reproduces inv_1 (linear ramp, 1 fF on the outputs, charge to 50 % of the swing over VDD/2, largest state), nominal at 0.3294 ns and range over the 7 slews, on the kit's schematic and on its layout extracted by Magic (*K pex*). *held*: the gate charge of the transistors the pin drives with their drains held at the rail they start from (no Miller charge at all; pins that drive one inverter). *all defs*: the smallest and largest value of every measured definition (2 waveforms x 7 slews x 4 loads x 11 windows x every state).
+fF. *default*: our characterizer's definition (driver edge of 0.0966 ns, 64.8 fF on every output, charge to 98 % of the swing; the median state as calibrate.py compares; this probe's runs start from the preamble's saved state, calibrate.py's simulate the whole preamble: up to 3 % apart). *K*: the definition that reproduces inv_1 (linear ramp, 1 fF on the outputs, charge to 50 % of the swing over VDD/2, largest state), nominal at 0.3294 ns and range over the 7 slews, on the kit's schematic and on its layout extracted by Magic (*K pex*). *held*: the gate charge of the transistors the pin drives with their drains held at the rail they start from (no Miller charge at all; pins that drive one inverter). *all defs*: the smallest and largest value of every measured definition (2 waveforms x 7 slews x 4 loads x 11 windows x every state).
 
 | pin | edge | kit nominal | kit range | default | K | K range | K pex | K pex range | held 0-100 % | held, least window | all defs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
