@@ -15,7 +15,7 @@ module sec_tsff8_1 (D, CLK, Q);
 
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
-    (posedge CLK => (Q +: D)) = (0.840, 0.601);
+    (posedge CLK => (Q +: D)) = (0.839, 0.601);
     $setuphold(posedge CLK, D, 1.076, 0.000);
     $width(posedge CLK, 4.137);
     $width(negedge CLK, 4.137);

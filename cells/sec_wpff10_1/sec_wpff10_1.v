@@ -23,7 +23,7 @@ module sec_wpff10_1 (D1, D2, CLK, Q, ERROR);
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
     (posedge CLK => (Q +: D1)) = (0.831, 0.597);
-    (D1 => ERROR) = (1.602, 1.620);
+    (D1 => ERROR) = (1.602, 1.621);
     (D2 => ERROR) = (1.599, 1.690);
     $setuphold(posedge CLK, D1, 1.183, -0.753);
     $setuphold(posedge CLK, D2, 1.183, -0.753);

@@ -32,10 +32,10 @@ Kit counterpart: `sg13g2_nand2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A->Y combinational | 455.0 | 295.8 | 514.1 | 293.2 | 27.5 | 27.5 |
-| ours: B->Y combinational | 474.0 | 316.2 | 516.3 | 297.3 | 28.3 | 28.3 |
+| ours: A->Y combinational | 455.0 | 295.8 | 514.0 | 293.2 | 27.4 | 27.4 |
+| ours: B->Y combinational | 473.9 | 316.2 | 516.2 | 297.3 | 28.3 | 28.3 |
 | ours: A->YN combinational | 357.7 | 380.2 | 284.4 | 177.0 | 23.8 | 23.8 |
-| ours: B->YN combinational | 372.6 | 401.2 | 284.7 | 177.1 | 24.7 | 24.7 |
+| ours: B->YN combinational | 372.6 | 401.2 | 284.7 | 177.2 | 24.7 | 24.7 |
 | kit: A->Y combinational | 213.4 | 270.2 | 184.4 | 239.6 | 1.9 | 2.5 |
 | kit: B->Y combinational | 217.5 | 264.0 | 187.8 | 234.1 | 1.9 | 4.1 |
 

@@ -30,7 +30,7 @@ Kit counterpart: `sg13g2_lgcp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->GCLK combinational | 257.4 | 216.9 | 173.4 | 121.5 | 11.9 | 11.9 |
+| ours: CLK->GCLK combinational | 257.5 | 216.9 | 173.4 | 121.6 | 11.9 | 11.9 |
 | kit: CLK->GCLK None | 240.6 | 214.2 | 167.7 | 127.1 | 8.7 | 5.5 |
 
 ## Setup and hold (typ, both slews 0.0186 ns)

@@ -30,8 +30,8 @@ Kit counterpart: `sg13g2_dlhq_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: D->Q combinational | 339.4 | 450.8 | 170.8 | 145.7 | 48.6 | 48.6 |
-| ours: GATE->Q rising_edge | 329.2 | 386.4 | 171.1 | 145.7 | 37.4 | 37.4 |
+| ours: D->Q combinational | 339.4 | 450.8 | 170.9 | 145.9 | 48.6 | 48.6 |
+| ours: GATE->Q rising_edge | 329.2 | 386.4 | 171.2 | 146.0 | 37.3 | 37.3 |
 | kit: D->Q combinational | 341.8 | 301.5 | 165.3 | 124.1 | 14.8 | 15.6 |
 | kit: GATE->Q rising_edge | 316.1 | 308.1 | 165.3 | 124.1 | 12.6 | 14.1 |
 

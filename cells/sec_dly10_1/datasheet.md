@@ -28,7 +28,7 @@ Kit counterpart: `sg13g2_dlygate4sd3_1`. Typical corner (mos_tt, 1.20 V, 25 C); 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A->X combinational | 1150.9 | 1216.8 | 177.9 | 162.6 | 35.9 | 35.9 |
+| ours: A->X combinational | 1151.0 | 1216.8 | 178.4 | 162.8 | 35.9 | 35.9 |
 | kit: A->X combinational | 538.5 | 555.9 | 173.3 | 144.1 | 21.1 | 20.8 |
 
 ## Leakage (typ)

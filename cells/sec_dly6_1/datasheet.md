@@ -28,7 +28,7 @@ Kit counterpart: `sg13g2_dlygate4sd3_1`. Typical corner (mos_tt, 1.20 V, 25 C); 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A->X combinational | 703.7 | 766.8 | 178.1 | 163.0 | 21.4 | 21.4 |
+| ours: A->X combinational | 703.9 | 766.8 | 178.5 | 163.0 | 21.4 | 21.4 |
 | kit: A->X combinational | 538.5 | 555.9 | 173.3 | 144.1 | 21.1 | 20.8 |
 
 ## Leakage (typ)

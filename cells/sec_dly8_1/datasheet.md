@@ -28,7 +28,7 @@ Kit counterpart: `sg13g2_dlygate4sd3_1`. Typical corner (mos_tt, 1.20 V, 25 C); 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A->X combinational | 927.3 | 991.7 | 177.9 | 162.6 | 28.6 | 28.6 |
+| ours: A->X combinational | 927.4 | 991.8 | 178.1 | 162.9 | 28.6 | 28.6 |
 | kit: A->X combinational | 538.5 | 555.9 | 173.3 | 144.1 | 21.1 | 20.8 |
 
 ## Leakage (typ)

@@ -31,7 +31,7 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 862.4 | 599.9 | 503.6 | 286.6 | 95.4 | 95.4 |
+| ours: CLK->Q rising_edge | 862.3 | 600.0 | 503.3 | 286.5 | 95.4 | 95.4 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |

@@ -30,8 +30,8 @@ Kit counterpart: `sg13g2_dlhq_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: D->Q combinational | 322.4 | 284.9 | 207.9 | 145.3 | 9.6 | 9.6 |
-| ours: GATE->Q rising_edge | 381.6 | 370.5 | 207.7 | 144.9 | 16.5 | 16.5 |
+| ours: D->Q combinational | 322.5 | 284.9 | 207.9 | 145.4 | 9.6 | 9.6 |
+| ours: GATE->Q rising_edge | 381.6 | 370.6 | 207.6 | 144.8 | 16.5 | 16.5 |
 | kit: D->Q combinational | 341.8 | 301.5 | 165.3 | 124.1 | 14.8 | 15.6 |
 | kit: GATE->Q rising_edge | 316.1 | 308.1 | 165.3 | 124.1 | 12.6 | 14.1 |
 

@@ -30,7 +30,7 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 839.6 | 600.8 | 501.1 | 285.9 | 90.9 | 90.9 |
+| ours: CLK->Q rising_edge | 839.5 | 600.7 | 500.9 | 285.9 | 90.9 | 90.9 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |

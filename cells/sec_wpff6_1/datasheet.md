@@ -34,10 +34,10 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 832.1 | 595.8 | 502.1 | 286.3 | 92.6 | 92.6 |
-| ours: D1->ERROR combinational | 1153.9 | 1172.0 | 366.0 | 242.0 | 73.4 | 73.4 |
-| ours: D2->ERROR combinational | 1150.6 | 1237.5 | 351.4 | 263.8 | 84.4 | 84.4 |
-| ours: CLK->ERROR falling_edge | 840.8 | 769.8 | 351.4 | 265.2 | 101.3 | 101.3 |
+| ours: CLK->Q rising_edge | 832.0 | 595.8 | 501.8 | 286.3 | 92.6 | 92.6 |
+| ours: D1->ERROR combinational | 1154.0 | 1172.1 | 366.6 | 242.4 | 73.3 | 73.3 |
+| ours: D2->ERROR combinational | 1150.7 | 1237.4 | 352.1 | 263.9 | 84.4 | 84.4 |
+| ours: CLK->ERROR falling_edge | 840.8 | 769.8 | 351.8 | 265.4 | 101.3 | 101.3 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |

@@ -34,10 +34,10 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 830.8 | 597.1 | 502.1 | 286.3 | 92.6 | 92.6 |
-| ours: D1->ERROR combinational | 1377.7 | 1396.1 | 366.2 | 241.9 | 80.5 | 80.5 |
-| ours: D2->ERROR combinational | 1374.7 | 1463.8 | 351.3 | 264.1 | 91.7 | 91.7 |
-| ours: CLK->ERROR falling_edge | 840.8 | 769.9 | 351.4 | 265.2 | 101.4 | 101.4 |
+| ours: CLK->Q rising_edge | 830.7 | 597.1 | 501.8 | 286.3 | 92.6 | 92.6 |
+| ours: D1->ERROR combinational | 1377.8 | 1396.2 | 366.5 | 242.3 | 80.5 | 80.5 |
+| ours: D2->ERROR combinational | 1374.8 | 1463.8 | 351.3 | 264.2 | 91.7 | 91.7 |
+| ours: CLK->ERROR falling_edge | 840.8 | 769.9 | 351.4 | 265.4 | 101.4 | 101.4 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |

@@ -35,12 +35,12 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 923.5 | 632.2 | 501.0 | 286.0 | 106.3 | 106.3 |
+| ours: CLK->Q rising_edge | 923.4 | 632.2 | 500.8 | 286.0 | 106.3 | 106.3 |
 | ours: RESET_B->Q clear | - | 489.4 | - | 286.2 | - | 235.6 |
-| ours: D1->ERROR combinational | 1647.1 | 1690.6 | 365.6 | 242.9 | 97.4 | 97.4 |
-| ours: D2->ERROR combinational | 1647.8 | 1769.4 | 353.0 | 269.8 | 110.4 | 110.4 |
-| ours: RESET_B->ERROR clear | - | 801.3 | - | 269.8 | - | 101.4 |
-| ours: CLK->ERROR falling_edge | 933.7 | 853.8 | 353.1 | 267.9 | 118.0 | 118.0 |
+| ours: D1->ERROR combinational | 1647.2 | 1690.7 | 365.7 | 243.2 | 97.4 | 97.4 |
+| ours: D2->ERROR combinational | 1647.9 | 1769.4 | 353.8 | 269.8 | 110.4 | 110.4 |
+| ours: RESET_B->ERROR clear | - | 801.3 | - | 269.9 | - | 101.4 |
+| ours: CLK->ERROR falling_edge | 933.7 | 853.8 | 353.7 | 268.2 | 118.0 | 118.0 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |

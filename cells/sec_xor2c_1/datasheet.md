@@ -23,19 +23,19 @@ Kit counterpart: `sg13g2_xor2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 | pin | direction | cap (fF) | kit cap (fF) | Via1 access points | kit access points |
 |---|---|---|---|---|---|
 | X | output | - | - | 4 | 0 |
-| A | input | 3.64 | 5.75 | 2 | 1 |
-| A_N | input | 3.54 | - | 2 | - |
+| A | input | 3.65 | 5.75 | 2 | 1 |
+| A_N | input | 3.57 | - | 2 | - |
 | B | input | 3.72 | 5.14 | 2 | 2 |
-| B_N | input | 3.48 | - | 2 | - |
+| B_N | input | 3.51 | - | 2 | - |
 
 ## Timing and power (typ)
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
 | ours: A->X combinational | 339.5 | 278.0 | 366.5 | 261.8 | 5.7 | 5.7 |
-| ours: A_N->X combinational | 343.0 | 282.6 | 354.2 | 251.4 | 3.8 | 3.8 |
-| ours: B->X combinational | 328.7 | 290.8 | 351.3 | 267.4 | 4.7 | 4.7 |
-| ours: B_N->X combinational | 347.7 | 271.5 | 369.9 | 246.1 | 4.6 | 4.6 |
+| ours: A_N->X combinational | 343.0 | 282.6 | 354.2 | 251.5 | 3.8 | 3.8 |
+| ours: B->X combinational | 328.7 | 290.8 | 351.4 | 267.4 | 4.7 | 4.7 |
+| ours: B_N->X combinational | 347.7 | 271.5 | 370.1 | 246.3 | 4.6 | 4.6 |
 | kit: A->X combinational when `!B` | 356.6 | 236.1 | 336.1 | 132.8 | 7.0 | 8.6 |
 | kit: A->X combinational | 343.0 | 275.8 | 348.0 | 243.4 | 7.0 | 8.6 |
 | kit: A->X combinational when `B` | 343.0 | 275.8 | 348.0 | 243.4 | 5.2 | 4.7 |
