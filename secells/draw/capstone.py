@@ -6,7 +6,7 @@ from __future__ import annotations
 import itertools
 
 from secells.draw.layout import Cell, Rect
-from secells.draw.compose import H, T, Inst, Part, clock_buffer, compose, from_cell, latch_core, place_rows
+from secells.draw.compose import H, T, Inst, Part, clock_buffer, compose, from_cell, latch_core, place_rows, tg_mux
 from secells.draw.router import END, M2W, MIN_LEN, _NoTrack
 
 
@@ -131,28 +131,34 @@ def build_dualff(name: str) -> Cell:
     return _best(name, cands, ["c", "cn"] + FIG1_NETS, pins)
 
 
-def build_wpff(name: str, n: int, bypass_delay: bool = False, reset: bool = False) -> Cell:
+def build_wpff(name: str, n: int, bypass_delay: bool = False, reset: bool = False, scan: bool = False,
+               scan_fault: bool = False) -> Cell:
     """The paper's proposed flip-flop (Fig. 6) with the XOR of Fig. 7, delay elements of n inverters.
     bypass_delay: the planted fault of Lab 6 (DL1 takes D1 directly; the first delay element dangles).
     reset: the active-low asynchronous RESET_B of issue 16, buffered (RESET_B -> r -> rb, the clock
     buffer's inverter pair): the masters' storage gate is a NAND2 with rb (masters read 0, so
-    N5 = N6 = 1 and ERROR = 0), the slaves' a NOR2 with r (slaves read 1, so Q = 0)."""
+    N5 = N6 = 1 and ERROR = 0), the slaves' a NOR2 with r (slaves read 1, so Q = 0).
+    scan: the scan option of issue 16, a transmission-gate mux per data copy (tg_mux), D1' =
+    SCE ? SCD : D1 into M1 and the first delay element, D2' likewise; SCE buffered once (SCE ->
+    selb -> sel, the clock buffer's inverter pair).  scan_fault: the planted fault of
+    tests/test_scan.py (the second mux's selects swapped: D2' = SCE ? D2 : SCD)."""
     def insts():
         celem = _lab_part("sec_celem_1")
         mcore = latch_core("nand" if reset else None)
         score = latch_core("nor") if reset else mcore
         mr = {"rst": "rb"} if reset else {}
         sr = {"rst": "r"} if reset else {}
+        d1, d2 = ("d1m", "d2m") if scan else ("D1", "D2")
         i = dict(
-            dly1=Inst("dly1", _delay_part(n), {"A": "D1", "X": "d1d"}),
-            DL1=Inst("DL1", mcore, {"D": "D1" if bypass_delay else "d1d", "Q": "dl1", **MASTER, **mr}),
-            M1=Inst("M1", mcore, {"D": "D1", "Q": "m1", **MASTER, **mr}, track_pins=("D",)),
+            dly1=Inst("dly1", _delay_part(n), {"A": d1, "X": "d1d"}),
+            DL1=Inst("DL1", mcore, {"D": d1 if bypass_delay else "d1d", "Q": "dl1", **MASTER, **mr}),
+            M1=Inst("M1", mcore, {"D": d1, "Q": "m1", **MASTER, **mr}, track_pins=() if scan else ("D",)),
             C1=Inst("C1", celem, {"A": "m1", "B": "dl1", "Y": "N5", "YN": "N5b"}),
             S1=Inst("S1", score, {"D": "N5", "Q": "s1", **SLAVE, **sr}),
             C3=Inst("C3", celem, {"A": "s1", "B": "s2", "Y": "Q"}, track_pins=("Y",)),
-            dly2=Inst("dly2", _delay_part(n), {"A": "D2", "X": "d2d"}),
+            dly2=Inst("dly2", _delay_part(n), {"A": d2, "X": "d2d"}),
             DL2=Inst("DL2", mcore, {"D": "d2d", "Q": "dl2", **MASTER, **mr}),
-            M2=Inst("M2", mcore, {"D": "D2", "Q": "m2", **MASTER, **mr}, track_pins=("D",)),
+            M2=Inst("M2", mcore, {"D": d2, "Q": "m2", **MASTER, **mr}, track_pins=() if scan else ("D",)),
             C2=Inst("C2", celem, {"A": "m2", "B": "dl2", "Y": "N6", "YN": "N6b"}),
             S2=Inst("S2", score, {"D": "N6", "Q": "s2", **SLAVE, **sr}),
             X=Inst("X", xor_part(), {"A": "N5", "A_N": "N5b", "B": "N6", "B_N": "N6b",
@@ -162,6 +168,15 @@ def build_wpff(name: str, n: int, bypass_delay: bool = False, reset: bool = Fals
         if reset:
             i["RS"] = Inst("RS", clock_buffer(), {"CLK": "RESET_B", "cn": "r", "c": "rb"},
                            track_pins=("CLK",))
+        if scan:
+            mux = tg_mux()
+            sel = {"on": "selb", "off": "sel"}          # D while SCE = 0, SCD while SCE = 1
+            i["MX1"] = Inst("MX1", mux, {"D": "D1", "S": "SCD", "X": "d1m", **sel}, track_pins=("D", "S"))
+            i["MX2"] = Inst("MX2", mux, {"D": "D2", "S": "SCD", "X": "d2m",
+                                         **({"on": "sel", "off": "selb"} if scan_fault else sel)},
+                            track_pins=("D",))
+            i["SE"] = Inst("SE", clock_buffer(), {"CLK": "SCE", "cn": "selb", "c": "sel"},
+                           track_pins=("CLK",))
         return i
 
     nets = ["c", "cn", "D1", "D2", "d2d", "m1", "dl1", "m2", "dl2",
@@ -169,9 +184,16 @@ def build_wpff(name: str, n: int, bypass_delay: bool = False, reset: bool = Fals
     pins = {"D1": ("input", "M1", "D"), "D2": ("input", "M2", "D"), "CLK": ("input", "CK", "CLK"),
             "Q": ("output", "C3", "Y"), "ERROR": ("output", "X", "X")}
     floating = ["S1", "S2", "X", "C3", "CK"]
+    fixed = [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]]
     if reset:
         nets += ["rb", "r"]
         pins["RESET_B"] = ("input", "RS", "CLK")
         floating.append("RS")
-    cands = _arrangements(insts, [["dly1", "DL1", "M1", "C1"], ["dly2", "DL2", "M2", "C2"]], floating)
+    if scan:
+        nets = [m for m in nets if m not in ("D1", "D2")] + ["d1m", "d2m", "SCD", "sel", "selb"]
+        pins.update(D1=("input", "MX1", "D"), D2=("input", "MX2", "D"), SCD=("input", "MX1", "S"),
+                    SCE=("input", "SE", "CLK"))
+        floating.append("SE")
+        fixed = [["MX1"] + fixed[0], ["MX2"] + fixed[1]]
+    cands = _arrangements(insts, fixed, floating)
     return _best(name, cands, nets, pins)

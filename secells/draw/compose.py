@@ -89,6 +89,37 @@ IN_ROW = 1.47     # sec_celem_1's input row: the reset gate's contact, below H_R
 Q_SP = 0.37       # I6's gate contact to the Q wall: contact Metal1 half 0.08 + M1.b 0.18 + wall half 0.11
 
 
+TG_PAIR = [
+    Gate("on", "off", 0.50, 0.64, pcn=(0, L_ROW), pcp=(0, H_ROW)),   # TG1
+    Diff("X", "X", sp=VIA),
+    Gate("off", "on", 0.42, 0.42, pcp=(0, H2_ROW)),                  # TG2
+]
+
+
+def _tg_pair_gates(c: Cell, x: list[float]) -> dict[int, str]:
+    """The gates of sec_tglat_1's two transmission gates (TG_PAIR at columns 1-3 around X): `off`,
+    TG1's pMOS gate, bent down under X in poly into TG2's nMOS gate; `on`, TG1's nMOS gate and
+    TG2's pMOS gate joined in Metal2 (as in sec_tglat_1).  Returns the Metal2 terminals' rects
+    (id -> `on` / `off`); the terminals lie at (x[1], H_ROW) and (x[3], H2_ROW)."""
+    m2 = {}
+    n0 = len(c.rects)
+    via1(c, x[1], H_ROW, m1_pad=True)
+    for r in c.rects[n0:]:
+        if r.layer == "metal2":
+            m2[id(r)] = "off"
+    c.wire([(x[1], H_ROW), (x[1], M_ROW), (x[3], M_ROW), (x[3], 1.0)], width=0.13, layer="poly")
+    c.add("poly", x[1] - 0.15, M_ROW - 0.065, x[1] + 0.15, H_ROW)
+    n0 = len(c.rects)
+    via1(c, x[1], L_ROW, m1_pad=True)
+    via1(c, x[3], H2_ROW, m1_pad=True)
+    xm = (x[1] + x[3]) / 2
+    c.wire([(x[1], L_ROW), (xm, L_ROW), (xm, H2_ROW), (x[3], H2_ROW)], width=0.20, layer="metal2")
+    for r in c.rects[n0:]:
+        if r.layer == "metal2":
+            m2[id(r)] = "on"
+    return m2
+
+
 def latch_core(reset: str | None = None) -> Part:
     """sec_tglat_1 (Lab 1) from its data input on: TG1, TG2, I5, I4, I6, as drawn there.
 
@@ -99,9 +130,7 @@ def latch_core(reset: str | None = None) -> Part:
     c = Cell("latch_core", sites=32)
     items = [
         Diff("D", "D", sp=VIA, track=True),                              # 0
-        Gate("on", "off", 0.50, 0.64, pcn=(0, L_ROW), pcp=(0, H_ROW)),   # 1 TG1
-        Diff("X", "X", sp=VIA),                                          # 2
-        Gate("off", "on", 0.42, 0.42, pcp=(0, H2_ROW)),                  # 3 TG2
+        *TG_PAIR,                                                        # 1 TG1, 2 X, 3 TG2
         Diff("F", "F", sp=VIA),                                          # 4
         Gate("XB", "XB", 0.42, 0.42, pc=(0.10, H_ROW)),                  # 5 I5
         Diff("VSS", "VDD"),                                              # 6
@@ -123,24 +152,7 @@ def latch_core(reset: str | None = None) -> Part:
     x = s.x
     for i in (2, 4) if reset else (2, 4, 8):
         s.wall(c, i, 0.16)
-    m2 = {}
-    # off: TG1's pMOS gate, bent down under X in poly into TG2's nMOS gate; its Metal2 pad is the terminal
-    n0 = len(c.rects)
-    via1(c, x[1], H_ROW, m1_pad=True)
-    for r in c.rects[n0:]:
-        if r.layer == "metal2":
-            m2[id(r)] = "off"
-    c.wire([(x[1], H_ROW), (x[1], M_ROW), (x[3], M_ROW), (x[3], 1.0)], width=0.13, layer="poly")
-    c.add("poly", x[1] - 0.15, M_ROW - 0.065, x[1] + 0.15, H_ROW)
-    # on: TG1's nMOS gate and TG2's pMOS gate joined in Metal2 (as in sec_tglat_1)
-    n0 = len(c.rects)
-    via1(c, x[1], L_ROW, m1_pad=True)
-    via1(c, x[3], H2_ROW, m1_pad=True)
-    xm = (x[1] + x[3]) / 2
-    c.wire([(x[1], L_ROW), (xm, L_ROW), (xm, H2_ROW), (x[3], H2_ROW)], width=0.20, layer="metal2")
-    for r in c.rects[n0:]:
-        if r.layer == "metal2":
-            m2[id(r)] = "on"
+    m2 = _tg_pair_gates(c, x)
     # X to the I4 gate in Metal2 below the band
     n0 = len(c.rects)
     y_x = 0.84
@@ -171,6 +183,20 @@ def latch_core(reset: str | None = None) -> Part:
     q = s.wall(c, i6 + 1, 0.22)
     width = T.site_width * math.ceil((s.right + R["Act.b"] / 2) / T.site_width - 1e-9)
     return Part("latch_core", c.rects, {"D": d, "Q": q}, m2pins=m2pins, m2nets=m2, width=width)
+
+
+def tg_mux() -> Part:
+    """A transmission-gate 2:1 multiplexer, sec_tglat_1's two transmission gates (TG_PAIR) with
+    their far sides as inputs: X = D while `on` is high (`off` low), X = S while `off` is high.
+    Pins D, S (on Metal2 tracks) and X are Metal1 walls; `on` and `off` are Metal2 terminals."""
+    c = Cell("tg_mux", sites=16)
+    items = [Diff("D", "D", sp=VIA, track=True), *TG_PAIR, Diff("S", "S", sp=VIA, track=True)]
+    s = place(c, items, x0=0.48)
+    m2 = _tg_pair_gates(c, s.x)
+    pins = {k: s.wall(c, i, 0.22) for k, i in (("D", 0), ("X", 2), ("S", 4))}
+    width = T.site_width * math.ceil((s.right + R["Act.b"] / 2) / T.site_width - 1e-9)
+    return Part("tg_mux", c.rects, pins, m2pins={"off": (s.x[1], H_ROW), "on": (s.x[3], H2_ROW)},
+                m2nets=m2, width=width)
 
 
 def clock_buffer(wn: float = 0.74, wp: float = 1.12) -> Part:
