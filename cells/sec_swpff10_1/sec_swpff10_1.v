@@ -24,6 +24,17 @@ module sec_swpff10_1 (D1, D2, SCD, SCE, CLK, Q, ERROR);
   assign ERROR = err;
 
   specify
+    // numbers written by make from the typical Liberty (secells/views/specify.py)
+    (posedge CLK => (Q +: D1)) = (0.000, 0.000);
+    (D1 => ERROR) = (0.000, 0.000);
+    (D2 => ERROR) = (0.000, 0.000);
+    (SCE => ERROR) = (0.000, 0.000);
+    $setuphold(posedge CLK, D1, 0.000, 0.000);
+    $setuphold(posedge CLK, D2, 0.000, 0.000);
+    $setuphold(posedge CLK, SCD, 0.000, 0.000);
+    $setuphold(posedge CLK, SCE, 0.000, 0.000);
+    $width(posedge CLK, 0.000);
+    $width(negedge CLK, 0.000);
   endspecify
 endmodule
 /* verilator lint_on LATCH */

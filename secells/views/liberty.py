@@ -203,22 +203,9 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
         w.a(f'when : "{when}";')
         w.close()
     # state groups
-    if spec.kind == "ff":
-        F = L["ff"]
-        w.open("ff (IQ,IQN)")
-        for k in ("clear", "preset", "clocked_on", "next_state"):
-            if F.get(k):
-                w.a(f'{k} : "{F[k]}";')
-        w.close()
-    if spec.kind in ("ff", "latch") and L.get("latch"):
-        La = L["latch"]
-        q = La.get("state", "IQ")      # beside a flip-flop: a state of its own (the PFF's ERROR)
-        w.open(f"latch ({q},{q}N)")
-        for k in ("clear", "preset", "data_in", "enable"):
-            if La.get(k):
-                w.a(f'{k} : "{La[k]}";')
-        w.close()
-    elif "statetable" in L:
+    latch = L.get("latch") if spec.kind in ("ff", "latch") else None
+    _state_groups(w, L["ff"] if spec.kind == "ff" else None, latch)
+    if not latch and "statetable" in L:
         S = L["statetable"]
         ins = S["inputs"] if isinstance(S["inputs"], str) else " ".join(S["inputs"])
         w.open(f'statetable ("{ins}", "{S["internal"]}")')
@@ -280,6 +267,8 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
             if p == L.get("enable_pin"):
                 w.a("clock_gate_enable_pin : true;")
         w.a('direction : "input";')
+        if p in L.get("nextstate_type", {}):
+            w.a(f"nextstate_type : {L['nextstate_type'][p]};")
         w.a(f"max_transition : {_f(SLEW_INDEX[-1])};")
         rc, fc = pc["rise_capacitance"], pc["fall_capacitance"]
         w.a(f"capacitance : {_f((rc + fc) / 2)};")
@@ -308,6 +297,46 @@ def write_cell(w: W, spec: CellSpec, res: dict, area: float):
                     w.table(n, mpw_t, c["tables"][n], g.cons)
             w.close()
         w.close()
+    if L.get("test_cell"):
+        _test_cell(w, spec)
+    w.close()
+
+
+def _state_groups(w: W, ff: dict | None, latch: dict | None):
+    """The ff group and a latch group (the PFF's ERROR: a state of its own beside the flip-flop)."""
+    if ff:
+        w.open("ff (IQ,IQN)")
+        for k in ("clear", "preset", "clocked_on", "next_state"):
+            if ff.get(k):
+                w.a(f'{k} : "{ff[k]}";')
+        w.close()
+    if latch:
+        q = latch.get("state", "IQ")
+        w.open(f"latch ({q},{q}N)")
+        for k in ("clear", "preset", "data_in", "enable"):
+            if latch.get(k):
+                w.a(f'{k} : "{latch[k]}";')
+        w.close()
+
+
+def _test_cell(w: W, spec: CellSpec):
+    """A scan flip-flop's test_cell, as the kit's sg13g2_sdfbbp_1 has it: the cell's pins, the scan
+    chain's marked by signal_type, and its state groups as they work with scan disabled
+    ([liberty] test_cell: next_state of the ff, data_in of the latch, signal_type per pin)."""
+    L, tc = spec.liberty, spec.liberty["test_cell"]
+    sig = tc.get("signal_type", {})
+    w.open("test_cell ()")
+    for p in list(spec.outputs) + list(spec.inputs):
+        w.open(f"pin ({p})")
+        w.a(f'direction : "{"output" if p in spec.outputs else "input"}";')
+        if p in L.get("functions", {}):
+            w.a(f'function : "{L["functions"][p]}";')
+        if p in sig:
+            w.a(f"signal_type : {sig[p]};")
+        w.close()
+    ff = dict(L["ff"], next_state=tc["next_state"]) if spec.kind == "ff" else None
+    latch = dict(L["latch"], data_in=tc["data_in"]) if L.get("latch") else None
+    _state_groups(w, ff, latch)
     w.close()
 
 
