@@ -266,8 +266,9 @@ def pulse_width(fig: dict) -> list[Row]:
 def area_vs(fig: dict) -> list[Row]:
     """Cell area against a named kit cell (the capstone against sg13g2_dfrbp_1)."""
     k = fig["kit"]
+    pre = fig["prefix"] if isinstance(fig["prefix"], str) else tuple(fig["prefix"])   # one or a list
     return [Row(fig["name"], f"{c} vs {k}", round(cell_area(c) / cell_area(k), 3), fig["bound"], "x",
-                f"{cell_area(c):.2f} / {cell_area(k):.2f} um2") for c in cells.names() if c.startswith(fig["prefix"])]
+                f"{cell_area(c):.2f} / {cell_area(k):.2f} um2") for c in cells.names() if c.startswith(pre)]
 
 
 def views(fig: dict) -> list[Row]:

@@ -68,6 +68,7 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_wpff6_1`, `sec_wpff8_1`, `sec_wpff10_1` | 6 | flip-flop with wide-error-pulse detection (paper Fig. 6/7), double height | `sg13g2_dfrbp_1` |
 | `sec_dualff_1` | next term (`lab = 0`) | soft-error-tolerant flip-flop using duplication (paper Fig. 1): two data copies D1, D2, no delay element, single height | `sg13g2_dfrbp_1` |
 | `sec_wpffr10_1` | next term (`lab = 0`) | `sec_wpff10_1` with an active-low asynchronous reset RESET_B (issue 16): clears every latch (masters' storage gate a NAND2, slaves' a NOR2), so Q = 0 and ERROR = 0; double height | `sg13g2_dfrbp_1` |
+| `sec_swpff10_1` | next term (`lab = 0`) | `sec_wpff10_1` with a scan mux per data copy (issue 16): D1' = SCE ? SCD : D1, D2' = SCE ? SCD : D2 (transmission gates, SCE buffered once), so in scan mode both copies carry SCD, Q = SCD at the edge and ERROR stays low; pins named as `sg13g2_sdfbbp_1` names them; double height | `sg13g2_dfrbp_1` |
 | `sec_dicelat_1` | 7 | DICE latch (dual interlocked storage cell, Calin et al. 1996), high enable: a single struck storage node does not flip it | `sg13g2_dlhq_1` |
 
 Every cell has a Liberty view at typ and slow, and most at fast too: the clock cells, the Lab 1-4

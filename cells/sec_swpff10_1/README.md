@@ -1,0 +1,81 @@
+# sec_swpff10_1 — the wide-pulse-detecting flip-flop with a scan mux (issue 16, part 2)
+
+`sec_wpff10_1` (the paper's PFF, Ruan, Namba, Ito 2009, Fig. 6 with the XOR of Fig. 7, delay
+elements of 10 inverters) with a scan mux, pins named as the kit's scan flip-flops name them
+(`sg13g2_sdfbbp_1`): D1, D2, SCD, SCE, CLK (inputs), Q, ERROR (outputs), VDD, VSS.  A capstone
+option for next term's course (the course brief: "scan and reset options on the capstone"):
+`lab = 0` in its cell.toml, as `sec_wpffr10_1` and `sec_dualff_1`.
+
+    SCE -> selb -> sel                        (inverter pair, the clock buffer's)
+    D1 --\
+          MX1 -> d1m -> M1 ------------------\
+    SCD -+        d1m -> dly10 -> DL1 --------C1-> N5 -> S1 --\
+          MX2 -> d2m -> M2 ------------------\                  C3 -> Q
+    D2 --/        d2m -> dly10 -> DL2 --------C2-> N6 -> S2 --/
+    ERROR = XOR(N5, N6)
+    MXk: d = SCE ? SCD : Dk  (two transmission gates, n gates selb / sel, p gates sel / selb)
+
+## Why n = 10 only
+
+The register block of issue 15 (`blocks/reg4`) uses `sec_wpff10_1`: of the three lengths it has the
+widest correctable pulse, W(10) = 1100.6 ps at typ and 1791.0 ps at slow (reports/pulse.md; W(6) =
+606.9 / 986.0, W(8) = 853.7 / 1388.5 ps), and a register that can be scanned is a register of that
+cell with a mux in front.  The mux is one design step, the same at every n (only the delay
+elements differ), so one length shows it, as the reset option `sec_wpffr10_1` does.  The other
+lengths are `build_wpff(name, n, scan=True)` and a CDL away.
+
+## How the scan mux keeps the copies equal
+
+The PFF's correction rests on its two data copies: a pulse on one copy is out-voted by the other in
+C1/C2/C3, and a disagreement that lasts shows as ERROR.  A scan path must not break that, so it
+does not bypass the copies: **each copy gets its own mux**, D1' = SCE ? SCD : D1 and D2' = SCE ?
+SCD : D2, and D1' (D2') feeds everything D1 (D2) fed in `sec_wpff10_1`, the master M1 and the
+delay element before DL1.  In scan mode both copies carry the same SCD, so all four masters take
+SCD, C1 and C2 agree (N5 = N6), C3 passes SCD to Q at the rising edge, and **ERROR stays low**
+however D1 and D2 differ.  One shared mux feeding both copies would make the scan path (and, with
+SCE = 0, the data path) a single point: a pulse on its output would reach both copies at once.
+
+- SCE and its complement are made once in the cell (SE: SCE -> selb -> sel, the clock buffer's
+  inverter pair, kit inv_1 sizes), so SCE loads one inverter gate; the four transmission gates take
+  sel and selb.  The nets are not called sce/sceb: SPICE names are case-insensitive, and `sce`
+  would be the pin SCE (netgen then saw one net where the layout has two).
+- Each mux is `sec_tglat_1`'s two transmission gates with their far sides as inputs
+  (`secells.draw.compose.tg_mux`: TG1 D -> X, n 0.50 / p 0.64, passes while SCE = 0; TG2 SCD -> X,
+  n 0.42 / p 0.42, passes while SCE = 1), drawn by the same code as the latch core's
+  (`TG_PAIR`, `_tg_pair_gates`, lifted out of `latch_core`): the functional path keeps the wider
+  gate.  The mux output drives the master's input gate and the delay element's first inverter,
+  as the pin drove them before.
+- Timing: SCE changes which input reaches both copies, so it has setup and hold against CLK like
+  the data (the masters and DL1/DL2 sample d1m/d2m), and an arc to ERROR while CLK is low
+  (SCE rising with D1 != D2 clears ERROR after the delay element, falling raises it).
+- SCE rising while CLK is high does not clear a held ERROR: the masters are closed, so N5 and N6
+  hold until CLK falls (tests/test_scan.py checks it).  The Liberty models ERROR as the latch
+  `IE` with data_in `!SCE&(D1^D2)`, enable `!CLK`.
+
+Liberty: `ff (IQ,IQN)` with next_state `(SCE&SCD)|(!SCE&((D1&D2)|(IQ&(D1|D2))))`, the ERROR latch
+group, `nextstate_type` data / scan_in / scan_enable on D1, D2 / SCD / SCE, and a `test_cell` with
+the non-scan function (next_state `(D1&D2)|(IQ&(D1|D2))`, ERROR's data_in `D1^D2`) whose Q is
+`test_scan_out`, SCD `test_scan_in`, SCE `test_scan_enable`: the shape of the kit's
+`sg13g2_sdfbbp_1` ([liberty] nextstate_type / test_cell in cell.toml, written by
+`secells/views/liberty.py`).
+
+## Parts, layout
+
+As `sec_wpff10_1` (its README), with two muxes MX1, MX2 at the start of the two fixed rows (MX1
+before dly1, DL1, M1, C1; MX2 before dly2, DL2, M2, C2) and the SCE buffer SE as one more floating
+part of the arrangement search.  Five more routed nets (d1m, d2m, SCD, sel, selb; D1 and D2 are
+now pins on the muxes alone).  `build_wpff(..., scan=True)` in `secells/draw/capstone.py`; every
+other cell's geometry is unchanged (their GDS from `make gds` equal record for record, time stamps
+aside, before and after).
+
+## Status (this commit)
+
+| | |
+|---|---|
+| size | 76 sites x 2 rows = 36.48 x 7.56 um = 275.79 um2 = 5.24 x sg13g2_dfrbp_1 (52.62 um2), 1.09 x sec_wpff10_1 (70 sites, 254.0 um2; the kit's scan flip-flop sg13g2_sdfbbp_1 is 63.50 um2) |
+| devices | 148 (sec_wpff10_1's 136, two muxes of 4, the SCE buffer 4) |
+| DRC (run_drc.py --no_density) | 0 |
+| LVS | netgen: circuits match uniquely; KLayout run_lvs.py: PASS (flat CDL) |
+| pin access (on-grid Via1) | CLK 2, D1 6, D2 6, SCD 5, SCE 2, ERROR 3, Q 6 |
+| function (Magic RC netlist, ngspice typ vs Icarus) | all 32 vectors agree (4 ns steps) |
+| scan test (tests/test_scan.py) | SCE = 1 shifts SCD into Q with ERROR low (typ, slow); SCE = 0 behaves as the PFF; a pulse on D1 narrower than tau corrected at every position tried, a stuck D1 detected; the second mux's selects swapped in the layout: caught |
