@@ -25,16 +25,16 @@ module sec_swpff10_1 (D1, D2, SCD, SCE, CLK, Q, ERROR);
 
   specify
     // numbers written by make from the typical Liberty (secells/views/specify.py)
-    (posedge CLK => (Q +: D1)) = (0.000, 0.000);
-    (D1 => ERROR) = (0.000, 0.000);
-    (D2 => ERROR) = (0.000, 0.000);
-    (SCE => ERROR) = (0.000, 0.000);
-    $setuphold(posedge CLK, D1, 0.000, 0.000);
-    $setuphold(posedge CLK, D2, 0.000, 0.000);
-    $setuphold(posedge CLK, SCD, 0.000, 0.000);
-    $setuphold(posedge CLK, SCE, 0.000, 0.000);
-    $width(posedge CLK, 0.000);
-    $width(negedge CLK, 0.000);
+    (posedge CLK => (Q +: D1)) = (0.870, 0.619);
+    (D1 => ERROR) = (1.716, 1.756);
+    (D2 => ERROR) = (1.726, 1.839);
+    (SCE => ERROR) = (1.865, 1.991);
+    $setuphold(posedge CLK, D1, 1.327, -0.896);
+    $setuphold(posedge CLK, D2, 1.363, -0.932);
+    $setuphold(posedge CLK, SCD, 1.578, -0.861);
+    $setuphold(posedge CLK, SCE, 1.578, -1.327);
+    $width(posedge CLK, 4.137);
+    $width(negedge CLK, 4.137);
   endspecify
 endmodule
 /* verilator lint_on LATCH */
