@@ -4,7 +4,8 @@ module allcells (clk, rst_n, din, dout);
   input clk, rst_n;
   input [4:0] din;
   output [17:0] dout;
-  wire [4:0] q, qn;
+  wire [4:0] q;
+  wire [4:2] qn;
 
   (* keep *) sg13g2_dfrbp_1 launch_0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(q[0]));
   (* keep *) sg13g2_dfrbp_1 launch_1 (.CLK(clk), .RESET_B(rst_n), .D(din[1]), .Q(q[1]));

@@ -46,7 +46,7 @@ def verilog(names: list[str]) -> str:
              "  input clk, rst_n;",
              f"  input [{n_launch - 1}:0] din;",
              f"  output [{len(infos) - 1}:0] dout;",
-             f"  wire [{n_launch - 1}:0] q, qn;", ""]
+             f"  wire [{n_launch - 1}:0] q;", ""]
     k = 0
 
     def inst(cell, name, conns):
@@ -93,10 +93,16 @@ def verilog(names: list[str]) -> str:
         inst("sg13g2_dfrbp_1", f"capture_{c}",
              {"CLK": "clk", "RESET_B": "rst_n", "D": outs[0], "Q": f"dout[{ci}]"})
         lines.append("")
-    # a Q_N that feeds no complement pin stays unconnected (a one-pin net has no routing, no parasitics)
+    # a Q_N that feeds no complement pin stays unconnected (a one-pin net has no routing, no parasitics);
+    # qn spans the launch flops whose Q_N is used, and no bit of it is left undriven (Yosys writes an
+    # undriven bit below a used one as 1'hx, which OpenROAD takes for a ground net it cannot route)
+    used = [i for i in range(n_launch) if any(f"(qn[{i}])" in ln for ln in lines)]
+    if used:
+        lines.insert(launch_at - 1, f"  wire [{max(used)}:{min(used)}] qn;")
+        launch_at += 1
     launch = []
     for i in range(n_launch):
-        qn = {"Q_N": f"qn[{i}]"} if any(f"(qn[{i}])" in ln for ln in lines) else {}
+        qn = {"Q_N": f"qn[{i}]"} if used and min(used) <= i <= max(used) else {}
         pins = ", ".join(f".{p}({n})" for p, n in
                          {"CLK": "clk", "RESET_B": "rst_n", "D": f"din[{i}]", "Q": f"q[{i}]", **qn}.items())
         launch.append(f"  (* keep *) sg13g2_dfrbp_1 launch_{i} ({pins});")

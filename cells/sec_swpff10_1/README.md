@@ -79,3 +79,26 @@ aside, before and after).
 | pin access (on-grid Via1) | CLK 2, D1 6, D2 6, SCD 5, SCE 2, ERROR 3, Q 6 |
 | function (Magic RC netlist, ngspice typ vs Icarus) | all 32 vectors agree (4 ns steps) |
 | scan test (tests/test_scan.py) | SCE = 1 shifts SCD into Q with ERROR low (typ, slow); SCE = 0 behaves as the PFF; a pulse on D1 narrower than tau corrected at every position tried, a stuck D1 detected; the second mux's selects swapped in the layout: caught |
+| damage suite | spacing cut: DRC (M1.b); only contact removed, inner node cut: LVS (nets); D1/D2 swapped: LVS (pins); LEF pin moved: LEF check; Liberty delay halved: re-simulation (6 of 6 caught) |
+| abutment (self rows, kit cells beside and over it) | 0 DRC errors (tests/test_abutment.py) |
+
+## Timing (our ngspice runs on the extracted netlist)
+
+Datasheet point (input slew 0.174 ns, load 0.039 pF) for delays; constraints at both slews 18.6 ps
+(the constraint tables' first point, as the datasheet gives them).  sec_wpff10_1's (typ Liberty)
+beside them.
+
+| | typ | sec_wpff10_1 typ |
+|---|---|---|
+| CLK->Q rise / fall | 870 / 619 ps | 831 / 597 ps |
+| D1 / D2 -> ERROR rise / fall (CLK low, SCE = 0) | 1716 / 1756, 1726 / 1839 ps | 1602 / 1620, 1599 / 1690 ps |
+| SCE -> ERROR rise / fall (CLK low, D1 != D2) | 1865 / 1991 ps | - |
+| setup D1 / D2 / SCD / SCE (larger of rising / falling data) | 1140 / 1160 / 1553 / 1670 ps | 1061 ps (D1) |
+| min pulse width CLK high / low | 201 / 250 ps | |
+| input capacitance D1 / D2 / SCD / SCE / CLK (rise) | 12.5 / 14.0 / 23.9 / 4.6 / 4.3 fF | 13.4 / 13.4 / - / - / - fF |
+| leakage (mean over the 96 states) | 2855 pW | 2722 pW |
+
+The data arcs are the mux's transmission gate longer than sec_wpff10_1's (D1 -> ERROR +7 %);
+SCD's setup is longer than D1's (the mux's TG2 is the narrower gate, 0.42 / 0.42), and SCE's the
+longest (the select buffer, then the gate, then the copy's whole path).  SCD loads both copies
+(two muxes, each into a master and a delay element): 24 fF, against D1's 12.5.
