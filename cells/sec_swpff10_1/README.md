@@ -102,3 +102,37 @@ The data arcs are the mux's transmission gate longer than sec_wpff10_1's (D1 -> 
 SCD's setup is longer than D1's (the mux's TG2 is the narrower gate, 0.42 / 0.42), and SCE's the
 longest (the select buffer, then the gate, then the copy's whole path).  SCD loads both copies
 (two muxes, each into a master and a delay element): 24 fF, against D1's 12.5.
+
+## Characterization cost: where the time goes
+
+Grid as sec_wpffr10_1's ([char]: 3x3 delay subset with the datasheet point, 2x2 constraints,
+arc_states = 1, step 2.5 ns); ngspice CPU per step from `secells.netlist.spice.USAGE`, 3 jobs.
+
+| step | typ CPU s | runs (transients) | what scales it |
+|---|---:|---:|---|
+| pin capacitance | 1949 | 124 (280) | 160 runs: 5 pins x 32 input vectors, each from power-up through its state's path (5.9 preamble steps of 2.5 ns on average; this step reuses no preamble) |
+| setup / hold | 1824 | 108 (607) | 16 cases (D1, D2, SCD, SCE; setup, hold; both data edges) x 4 points |
+| arcs + shortcut checks + probe | 581 + 515 + 88 | 43 (175) | 5 arcs, 10 output edges (CLK->Q, CLK->ERROR, D1/D2/SCE->ERROR) |
+| leakage | 330 | 3 (96) | 96 states |
+| min pulse width | 72 | 25 (29) | 2 cases |
+| **total** | **5360** | | 38 min wall on 3 jobs, machine at load ~10-13 |
+
+The typ pin-capacitance step lost three of its four 40-point ngspice processes 46 s after they
+started, all three in the same second, their logs ending mid-transient with no ngspice error
+(another build ran 8 ngspice jobs on the machine; one of the decks rerun by hand simulated on for
+300 s without a fault, so the cause lay outside the deck): the deck module then ran
+each of their points alone, one process each, which costs about twice a point in a loop (a
+process's start: netlist and models).  At slow the same step ran as four loops, 5.7 s a point:
+without the loss typ would be about 4300 s.
+
+Against sec_wpffr10_1, the counts the same code derives from the two cell.toml files (no
+simulation): reachable states 32 -> 96, pin-capacitance runs 64 -> 160 and their preamble steps
+192 -> 720, leakage preamble steps 152 -> 568, constraint cases 10 -> 16 (its 2 recovery/removal
+cases included), arc edges 10 -> 10.  Scaling this cell's clean typ steps by those counts gives
+sec_wpffr10_1 about 2700 s and this cell about 1.6 x that: the extra is the pin capacitance (each
+of five pins in each of 32 input vectors) and the two scan pins' setup/hold.  The 96 states are
+the cell's own: 32 input vectors; with CLK low ERROR follows the copies (2 states of IQ each), with
+CLK high IQ and IE are both free (4 each).  ERROR's latch is modelled as the cell works
+(data_in `!SCE&(D1^D2)`: in scan mode both copies carry SCD); no [char] choice reduces the
+states (arc_states = 1 is the least), and leaving SCE out of ERROR's latch, or holding IE in scan
+mode, would only misdescribe the cell at the same state count.
