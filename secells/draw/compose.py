@@ -96,11 +96,11 @@ TG_PAIR = [
 ]
 
 
-def _tg_pair_gates(c: Cell, x: list[float]) -> dict[int, str]:
+def _tg_pair_gates(c: Cell, x: list[float]) -> tuple[dict[int, str], dict[str, tuple[float, float]]]:
     """The gates of sec_tglat_1's two transmission gates (TG_PAIR at columns 1-3 around X): `off`,
     TG1's pMOS gate, bent down under X in poly into TG2's nMOS gate; `on`, TG1's nMOS gate and
-    TG2's pMOS gate joined in Metal2 (as in sec_tglat_1).  Returns the Metal2 terminals' rects
-    (id -> `on` / `off`); the terminals lie at (x[1], H_ROW) and (x[3], H2_ROW)."""
+    TG2's pMOS gate joined in Metal2 (as in sec_tglat_1).  Returns the Metal2 rects (id -> `on` /
+    `off`) and the two terminals' points."""
     m2 = {}
     n0 = len(c.rects)
     via1(c, x[1], H_ROW, m1_pad=True)
@@ -117,7 +117,7 @@ def _tg_pair_gates(c: Cell, x: list[float]) -> dict[int, str]:
     for r in c.rects[n0:]:
         if r.layer == "metal2":
             m2[id(r)] = "on"
-    return m2
+    return m2, {"off": (x[1], H_ROW), "on": (x[3], H2_ROW)}
 
 
 def latch_core(reset: str | None = None) -> Part:
@@ -152,7 +152,7 @@ def latch_core(reset: str | None = None) -> Part:
     x = s.x
     for i in (2, 4) if reset else (2, 4, 8):
         s.wall(c, i, 0.16)
-    m2 = _tg_pair_gates(c, x)
+    m2, m2pins = _tg_pair_gates(c, x)
     # X to the I4 gate in Metal2 below the band
     n0 = len(c.rects)
     y_x = 0.84
@@ -164,7 +164,6 @@ def latch_core(reset: str | None = None) -> Part:
             m2[id(r)] = "X"
     # XB to the I5 and I6 gates
     c.wire([(x[5] + 0.10, H_ROW), (x[i6], H_ROW)])
-    m2pins = {"off": (x[1], H_ROW), "on": (x[3], H2_ROW)}
     if reset:
         # the stack's two XB contacts (the mid column's on one side, the end column's on the
         # other) reach the XB wire; the reset gate's contact carries a Via1 and its Metal2 pad
@@ -192,11 +191,10 @@ def tg_mux() -> Part:
     c = Cell("tg_mux", sites=16)
     items = [Diff("D", "D", sp=VIA, track=True), *TG_PAIR, Diff("S", "S", sp=VIA, track=True)]
     s = place(c, items, x0=0.48)
-    m2 = _tg_pair_gates(c, s.x)
+    m2, m2pins = _tg_pair_gates(c, s.x)
     pins = {k: s.wall(c, i, 0.22) for k, i in (("D", 0), ("X", 2), ("S", 4))}
     width = T.site_width * math.ceil((s.right + R["Act.b"] / 2) / T.site_width - 1e-9)
-    return Part("tg_mux", c.rects, pins, m2pins={"off": (s.x[1], H_ROW), "on": (s.x[3], H2_ROW)},
-                m2nets=m2, width=width)
+    return Part("tg_mux", c.rects, pins, m2pins=m2pins, m2nets=m2, width=width)
 
 
 def clock_buffer(wn: float = 0.74, wp: float = 1.12) -> Part:
