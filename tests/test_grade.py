@@ -20,6 +20,7 @@ LAB_CELLS = {1: ["sec_tglat_1"], 2: ["sec_celem_1"], 3: ["sec_dly6_1", "sec_dly8
 INPUT = {1: ("sec_tglat_1", "D"), 2: ("sec_celem_1", "A"), 3: ("sec_dly6_1", "A"), 4: ("sec_xor2c_1", "A"),
          5: ("sec_ckmux2_1", "S"), 6: ("sec_wpff6_1", "D2"), 7: ("sec_dicelat_1", "D")}
 FAST = {"drc"}       # planted faults that DRC is not about: skip the 15 s DRC run
+LAYOUT_ONLY = {"drc", "function"}   # a fault in the pin geometry: neither DRC nor the simulations
 
 
 def show(scores):
@@ -169,7 +170,7 @@ def test_input_pin_off_grid(built, lab, tmp_path):
     """Every lab: an input pin moved by half a Metal2 pitch loses its on-plan Via1 positions."""
     cell, pin = INPUT[lab]
     bad = damage.move_pin_metal(built[cell], cell, tmp_path / f"{cell}.gds", pin, template().m2_pitch / 2)
-    s = run(lab, bad, tmp_path / "grade", skip=FAST)
+    s = run(lab, bad, tmp_path / "grade", skip=LAYOUT_ONLY)
     acc = s.part("pin access")
     assert "could not be checked" not in s.table()
     line = next(d for d in acc.detail if d.split()[0] == pin)

@@ -280,11 +280,15 @@ def grade_gds(plan: Plan, gds: Path, work: Path, submission: str, ref_gds: Path,
         _safe(parts["pin access"], p_access)
         _safe(parts["area"], p_area, tmpl_ok, width, height, ref_width, ref_height)
         fparts = {c: parts[f"function {c}"] for c in CORNERS}
-        try:
-            p_function(fparts)
-        except Exception as e:
+        if "function" in skip:
             for p in fparts.values():
-                p.score, p.result = 0, f"no extracted netlist: {str(e).splitlines()[0][:200]}"
+                p.result = "skipped (by request)"
+        else:
+            try:
+                p_function(fparts)
+            except Exception as e:
+                for p in fparts.values():
+                    p.score, p.result = 0, f"no extracted netlist: {str(e).splitlines()[0][:200]}"
         fut.result()
     if not has_devices.is_set() and parts["drc"].score:
         parts["drc"].score = 0

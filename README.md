@@ -74,6 +74,8 @@ read-only harness that lets the grader write only into its output folder):
 Every cell has a Liberty view at typ, slow and fast (the three files in `lib/`), the capstone
 flip-flops included: the PFFs and the reset PFF joined the fast file once characterization was
 cheaper (issue 11; before, their fast corner alone measured 3347-4194 ngspice CPU s a cell). The
+scan PFF is at typ and slow only (`[views] liberty_corners` in its `cell.toml`; the figures list
+names the corner): it costs about twice the reset PFF, and CI regenerates every committed file. The
 flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3 subset of the
 kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge, a preamble
 step longer than tau), with the PFF's ERROR as a latch group of its own. Their characterization is
