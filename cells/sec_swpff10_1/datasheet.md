@@ -36,11 +36,11 @@ Kit counterpart: `sg13g2_dfrbp_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: CLK->Q rising_edge | 869.9 | 618.8 | 501.0 | 286.0 | 103.7 | 103.7 |
-| ours: D1->ERROR combinational | 1715.5 | 1756.3 | 365.5 | 242.9 | 88.8 | 88.8 |
-| ours: D2->ERROR combinational | 1725.8 | 1838.6 | 352.8 | 269.5 | 105.6 | 105.6 |
-| ours: CLK->ERROR falling_edge | 907.1 | 841.4 | 352.8 | 267.6 | 116.1 | 116.1 |
-| ours: SCE->ERROR combinational | 1864.5 | 1990.9 | 353.0 | 269.4 | 127.0 | 127.0 |
+| ours: CLK->Q rising_edge | 869.8 | 618.8 | 500.8 | 285.9 | 103.7 | 103.7 |
+| ours: D1->ERROR combinational | 1715.6 | 1756.4 | 365.7 | 243.3 | 88.8 | 88.8 |
+| ours: D2->ERROR combinational | 1725.9 | 1838.6 | 353.3 | 269.6 | 105.6 | 105.6 |
+| ours: CLK->ERROR falling_edge | 907.1 | 841.4 | 353.1 | 267.6 | 116.1 | 116.1 |
+| ours: SCE->ERROR combinational | 1864.6 | 1990.9 | 353.2 | 269.6 | 127.0 | 127.0 |
 | kit: CLK->Q rising_edge | 355.5 | 321.6 | 165.7 | 125.3 | 57.8 | 58.6 |
 | kit: RESET_B->Q clear | - | 406.7 | - | 125.1 | 0.0 | 49.4 |
 | kit: CLK->Q_N rising_edge | 326.2 | 341.9 | 171.5 | 144.7 | 58.8 | 57.7 |
