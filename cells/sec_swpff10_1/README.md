@@ -81,22 +81,24 @@ aside, before and after).
 | scan test (tests/test_scan.py) | SCE = 1 shifts SCD into Q with ERROR low (typ, slow); SCE = 0 behaves as the PFF; a pulse on D1 narrower than tau corrected at every position tried, a stuck D1 detected; the second mux's selects swapped in the layout: caught |
 | damage suite | spacing cut: DRC (M1.b); only contact removed, inner node cut: LVS (nets); D1/D2 swapped: LVS (pins); LEF pin moved: LEF check; Liberty delay halved: re-simulation (6 of 6 caught) |
 | abutment (self rows, kit cells beside and over it) | 0 DRC errors (tests/test_abutment.py) |
+| allcells block (OpenROAD, the cell twice beside kit cells) | routed without violations, merged GDS DRC 0 and LVS match, STA with SPEF (tests/test_block.py: 12 passed) |
+| Liberty | typ and slow (lib/, from build/char/sec_swpff10_1/typ_b98f6633bd9c69c3.json and slow_6f1e5ac907746563.json); OpenSTA reads both; fast not yet (see the cost section) |
 
-## Timing (our ngspice runs on the extracted netlist)
+## Timing (our ngspice runs on the extracted netlist; Liberty at typ and slow)
 
 Datasheet point (input slew 0.174 ns, load 0.039 pF) for delays; constraints at both slews 18.6 ps
 (the constraint tables' first point, as the datasheet gives them).  sec_wpff10_1's (typ Liberty)
 beside them.
 
-| | typ | sec_wpff10_1 typ |
-|---|---|---|
-| CLK->Q rise / fall | 870 / 619 ps | 831 / 597 ps |
-| D1 / D2 -> ERROR rise / fall (CLK low, SCE = 0) | 1716 / 1756, 1726 / 1839 ps | 1602 / 1620, 1599 / 1690 ps |
-| SCE -> ERROR rise / fall (CLK low, D1 != D2) | 1865 / 1991 ps | - |
-| setup D1 / D2 / SCD / SCE (larger of rising / falling data) | 1140 / 1160 / 1553 / 1670 ps | 1061 ps (D1) |
-| min pulse width CLK high / low | 201 / 250 ps | |
-| input capacitance D1 / D2 / SCD / SCE / CLK (rise) | 12.5 / 14.0 / 23.9 / 4.6 / 4.3 fF | 13.4 / 13.4 / - / - / - fF |
-| leakage (mean over the 96 states) | 2855 pW | 2722 pW |
+| | typ | slow | sec_wpff10_1 typ |
+|---|---|---|---|
+| CLK->Q rise / fall | 870 / 619 ps | 1298 / 955 ps | 831 / 597 ps |
+| D1 / D2 -> ERROR rise / fall (CLK low, SCE = 0) | 1716 / 1756, 1726 / 1839 ps | 2744 / 2816, 2759 / 2899 ps | 1602 / 1620, 1599 / 1690 ps |
+| SCE -> ERROR rise / fall (CLK low, D1 != D2) | 1865 / 1991 ps | 2986 / 3156 ps | - |
+| setup D1 / D2 / SCD / SCE (larger of rising / falling data) | 1140 / 1159 / 1553 / 1670 ps | 1847 / 1887 / 2398 / 2437 ps | 1061 ps (D1) |
+| min pulse width CLK high / low | 201 / 250 ps | 322 / 387 ps | |
+| input capacitance D1 / D2 / SCD / SCE / CLK (rise) | 12.5 / 14.0 / 23.9 / 4.6 / 4.3 fF | 10.2 / 11.2 / 19.2 / 4.1 / 3.8 fF | 13.4 / 13.4 / - / - / - fF |
+| leakage (mean over the 96 states) | 2855 pW | 13868 pW | 2722 pW |
 
 The data arcs are the mux's transmission gate longer than sec_wpff10_1's (D1 -> ERROR +7 %);
 SCD's setup is longer than D1's (the mux's TG2 is the narrower gate, 0.42 / 0.42), and SCE's the
@@ -108,28 +110,33 @@ longest (the select buffer, then the gate, then the copy's whole path).  SCD loa
 Grid as sec_wpffr10_1's ([char]: 3x3 delay subset with the datasheet point, 2x2 constraints,
 arc_states = 1, step 2.5 ns); ngspice CPU per step from `secells.netlist.spice.USAGE`, 3 jobs.
 
-| step | typ CPU s | runs (transients) | what scales it |
+| step | typ CPU s | slow CPU s | what scales it |
 |---|---:|---:|---|
-| pin capacitance | 1949 | 124 (280) | 160 runs: 5 pins x 32 input vectors, each from power-up through its state's path (5.9 preamble steps of 2.5 ns on average; this step reuses no preamble) |
-| setup / hold | 1824 | 108 (607) | 16 cases (D1, D2, SCD, SCE; setup, hold; both data edges) x 4 points |
-| arcs + shortcut checks + probe | 581 + 515 + 88 | 43 (175) | 5 arcs, 10 output edges (CLK->Q, CLK->ERROR, D1/D2/SCE->ERROR) |
-| leakage | 330 | 3 (96) | 96 states |
-| min pulse width | 72 | 25 (29) | 2 cases |
-| **total** | **5360** | | 38 min wall on 3 jobs, machine at load ~10-13 |
+| pin capacitance | 1949 | 1642 | 160 runs: 5 pins x 32 input vectors, each from power-up through its state's path (5.9 preamble steps of 2.5 ns on average; this step reuses no preamble) |
+| setup / hold | 1824 | 2246 | 16 cases (D1, D2, SCD, SCE; setup, hold; both data edges) x 4 points |
+| arcs + shortcut checks + probe | 581 + 515 + 88 | 525 + 469 + 215 | 5 arcs, 10 output edges (CLK->Q, CLK->ERROR, D1/D2/SCE->ERROR) |
+| leakage | 330 | 414 | 96 states |
+| min pulse width | 72 | 82 | 2 cases |
+| **total** | **5360** | **5591** | typ 38 min wall, slow 93 min, on 3 jobs (machine at load 10-13) |
 
 The typ pin-capacitance step lost three of its four 40-point ngspice processes 46 s after they
 started, all three in the same second, their logs ending mid-transient with no ngspice error
 (another build ran 8 ngspice jobs on the machine; one of the decks rerun by hand simulated on for
 300 s without a fault, so the cause lay outside the deck): the deck module then ran
 each of their points alone, one process each, which costs about twice a point in a loop (a
-process's start: netlist and models).  At slow the same step ran as four loops, 5.7 s a point:
-without the loss typ would be about 4300 s.
+process's start: netlist and models): about 300-600 s more than its four loops would have cost
+(slow, whose four loops all ran, took 1642 s for the step).
+
+The fast corner is not characterized yet: its run (the same 160 + 96 + ... runs at 1.32 V -40 C,
+about 4000-4500 CPU s by the other corners, 40-60 min wall on 3 jobs on this machine) was started
+after slow and stopped when it could no longer end inside the session; cell.toml's `[views]
+liberty_corners = ["typ", "slow"]` says so and the figures list names the missing corner.
 
 Against sec_wpffr10_1, the counts the same code derives from the two cell.toml files (no
 simulation): reachable states 32 -> 96, pin-capacitance runs 64 -> 160 and their preamble steps
 192 -> 720, leakage preamble steps 152 -> 568, constraint cases 10 -> 16 (its 2 recovery/removal
 cases included), arc edges 10 -> 10.  Scaling this cell's clean typ steps by those counts gives
-sec_wpffr10_1 about 2700 s and this cell about 1.6 x that: the extra is the pin capacitance (each
+sec_wpffr10_1 about 2700-3000 s at typ and this cell about 1.6-1.8 x that (1.5 x was the aim): the extra is the pin capacitance (each
 of five pins in each of 32 input vectors) and the two scan pins' setup/hold.  The 96 states are
 the cell's own: 32 input vectors; with CLK low ERROR follows the copies (2 states of IQ each), with
 CLK high IQ and IE are both free (4 each).  ERROR's latch is modelled as the cell works
