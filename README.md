@@ -77,7 +77,8 @@ PFF are in the typical and slow ones only (`[views] liberty_corners` in their `c
 figures list names the missing corner): a PFF costs 3.5-4.6x a TFF to characterize (two data
 copies: twice the setup/hold cases, and ERROR's arcs; at fast 3347-4194 ngspice CPU s against 632-907 s),
 so their fast corner would add about three CPU hours to every CI run, which regenerates each
-committed file. The flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3
+committed file. The scan PFF `sec_swpff10_1` is in the typical and slow files only for now (its fast
+run did not fit the session that added it; typ 5360, slow 5591 ngspice CPU s on 3 jobs: its README). The flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3
 subset of the kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge,
 a preamble step longer than tau), with the PFF's ERROR as a latch group of its own. Their
 characterization is the largest single cost of a fresh build and of every CI run (sec_tsff6_1 fast:

@@ -77,7 +77,7 @@ aside, before and after).
 | DRC (run_drc.py --no_density) | 0 |
 | LVS | netgen: circuits match uniquely; KLayout run_lvs.py: PASS (flat CDL) |
 | pin access (on-grid Via1) | CLK 2, D1 6, D2 6, SCD 5, SCE 2, ERROR 3, Q 6 |
-| function (Magic RC netlist, ngspice typ vs Icarus) | all 32 vectors agree (4 ns steps) |
+| function (Magic RC netlist, ngspice typ and slow vs Icarus) | all 32 vectors agree (4 ns steps; tests/test_function.py) |
 | scan test (tests/test_scan.py) | SCE = 1 shifts SCD into Q with ERROR low (typ, slow); SCE = 0 behaves as the PFF; a pulse on D1 narrower than tau corrected at every position tried, a stuck D1 detected; the second mux's selects swapped in the layout: caught |
 | damage suite | spacing cut: DRC (M1.b); only contact removed, inner node cut: LVS (nets); D1/D2 swapped: LVS (pins); LEF pin moved: LEF check; Liberty delay halved: re-simulation (6 of 6 caught) |
 | abutment (self rows, kit cells beside and over it) | 0 DRC errors (tests/test_abutment.py) |
