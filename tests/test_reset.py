@@ -6,7 +6,6 @@ import pytest
 
 from secells.check import funcsim
 from secells.course import damage
-from secells.draw import cells
 from secells.netlist import pex
 from secells.paths import BUILD
 
@@ -36,14 +35,8 @@ FAULT = "MM1_P4R"     # master M1's reset pMOS (NAND2 of X and rb): M1's XB is n
 
 def failures(netlist, corner, work):
     """The steps where Q or ERROR on `netlist` differ from STEPS."""
-    info = cells.info(CELL)
-    vectors = [dict(zip(("CLK", "D1", "D2", "RESET_B"), ins)) for ins, _ in STEPS]
-    got = funcsim.run_spice(info, vectors, netlist, corner, work)
-    bad = []
-    for k, ((ins, (q, e)), row) in enumerate(zip(STEPS, got)):
-        if row != {"Q": str(q), "ERROR": str(e)}:
-            bad.append(f"step {k} {vectors[k]}: expected Q={q} ERROR={e}, got {row}")
-    return bad
+    steps = [(ins, {"Q": q, "ERROR": e}) for ins, (q, e) in STEPS]
+    return funcsim.step_failures(CELL, ("CLK", "D1", "D2", "RESET_B"), steps, netlist, corner, work)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

@@ -10,7 +10,7 @@ import pytest
 
 from secells.char import pulse, tau
 from secells.check import funcsim
-from secells.draw import cells, magic
+from secells.draw import magic
 from secells.draw.capstone import build_wpff
 from secells.netlist import extract, pex, spice
 from secells.paths import BUILD
@@ -44,15 +44,9 @@ POSITIONS = (-1.0, -0.4, -0.15, 0.0)  # pulse end - clock edge, in units of tau
 
 
 def failures(netlist, corner, work):
-    """The steps where Q or ERROR on `netlist` differ from STEPS."""
-    vectors = [dict(zip(PINS, ins)) for ins, _ in STEPS]
-    got = funcsim.run_spice(cells.info(CELL), vectors, netlist, corner, work)
-    bad = []
-    for k, ((ins, (q, e)), row) in enumerate(zip(STEPS, got)):
-        want = {"ERROR": str(e)} | ({} if q is None else {"Q": str(q)})
-        if {p: row[p] for p in want} != want:
-            bad.append(f"step {k} {vectors[k]}: expected {want}, got {row}")
-    return bad
+    """The steps where Q or ERROR on `netlist` differ from STEPS (Q unset: not compared)."""
+    steps = [(ins, ({} if q is None else {"Q": q}) | {"ERROR": e}) for ins, (q, e) in STEPS]
+    return funcsim.step_failures(CELL, PINS, steps, netlist, corner, work)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -88,4 +82,4 @@ def test_swapped_mux_select_is_caught():
     net = extract.rc_netlist(gds, CELL, FAULT_CELL / "pex")
     bad = failures(net, "typ", FAULT_CELL / "sim")
     print("\n".join(bad))
-    assert any("'ERROR': '1'" in b or "'Q'" in b for b in bad), bad
+    assert any("'SCE': 1" in b for b in bad), bad      # wrong in scan mode

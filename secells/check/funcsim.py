@@ -116,6 +116,22 @@ def run_spice(info, vectors, netlist: Path, corner: str, work: Path | None = Non
     return rows
 
 
+def step_failures(cell: str, pins: tuple[str, ...], steps: list, netlist: Path, corner: str,
+                  work: Path | None = None) -> list[str]:
+    """Hand-written steps ((input levels in `pins` order), {output: expected level}) on a netlist,
+    each sampled after the cell's step: the steps whose outputs differ, in words (a cell's own
+    behaviour checks, e.g. the reset and the scan path)."""
+    vectors = [dict(zip(pins, ins)) for ins, _ in steps]
+    got = run_spice(cells.info(cell), vectors, netlist, corner, work)
+    bad = []
+    for k, ((_, want), row) in enumerate(zip(steps, got)):
+        want = {p: str(v) for p, v in want.items()}
+        if {p: row[p] for p in want} != want:
+            bad.append(f"step {k} {vectors[k]}: expected {' '.join(f'{p}={v}' for p, v in want.items())}, "
+                       f"got {row}")
+    return bad
+
+
 def compare(cell: str, netlist: Path, corner: str, verilog: Path | None = None,
             work: Path | None = None) -> list[Mismatch]:
     """Mismatches between model and extracted netlist; `work` keeps parallel runs apart."""
