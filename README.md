@@ -72,16 +72,17 @@ read-only harness that lets the grader write only into its output folder):
 | `sec_dicelat_1` | 7 | DICE latch (dual interlocked storage cell, Calin et al. 1996), high enable: a single struck storage node does not flip it | `sg13g2_dlhq_1` |
 
 Every cell has a Liberty view at typ, slow and fast (the three files in `lib/`), the capstone
-flip-flops included: the PFFs and the reset PFF joined the fast file once characterization was
-cheaper (issue 11; before, their fast corner alone measured 3347-4194 ngspice CPU s a cell). The
-scan PFF is at typ and slow only (`[views] liberty_corners` in its `cell.toml`; the figures list
-names the corner): it costs about twice the reset PFF, and CI regenerates every committed file. The
-flip-flops are characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3 subset of the
-kit's indices with the datasheet point, 2x2 constraint tables, one state per arc edge, a preamble
-step longer than tau), with the PFF's ERROR as a latch group of its own. Their characterization is
-the largest single cost of a fresh build and of every CI run, which regenerates every committed
-Liberty file (sec_wpff6_1 at typ: 1577 ngspice CPU s before this issue's last changes, of it the
-setup/hold search 43 %, the delay tables 21 %, the method's shortcut checks 17 %, pin capacitance 7 %).
+flip-flops included: the PFFs joined the fast file once characterization was cheaper (issue 11;
+before, their fast corner alone measured 3347-4194 ngspice CPU s a cell; now 1209-1606 s). The scan
+PFF and the reset PFF are at typ and slow only (`[views] liberty_corners` in their `cell.toml`; the
+figures list names the corner): CI regenerates every committed Liberty from a fresh clone and is near
+its limit, and their fast corners would add 4300 and 2099 ngspice CPU s. The flip-flops are
+characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3 subset of the kit's indices
+with the datasheet point, 2x2 constraint tables, one state per arc edge, a preamble step longer than
+tau), with the PFF's ERROR as a latch group of its own. Their characterization is the largest single
+cost of a fresh build and of every CI run: 51 cell-corners took 26564 ngspice CPU s and the scan PFF
+4000 / 4281 s at typ / slow (2026-12-17, the final method: sec_swpff10_1 typ: setup/hold 1747 s,
+pin capacitance 746, arcs 478, the method's shortcut checks 473, leakage 395).
 
 ## The proofs
 
