@@ -23,6 +23,7 @@ Against the plain latch: the cell's smallest Qcrit over sec_tglat_1's, per corne
 | sec_celem_1 | 11.55 | Y, A=0 B=1, v=1 | 9.99 | Y, A=0 B=1, v=1 | 8 of 8 / 8 of 8 | 1.21 / 1.29 |
 | sec_dicelat_1 | > 100 | none | > 100 | none | 0 of 8 / 0 of 8 | > 10.5 / > 12.9 |
 | sec_dualff_1 | > 100 | none | > 100 | none | 0 of 64 / 0 of 64 | > 10.5 / > 12.9 |
+| sec_swpff10_1 | > 100 | none | > 100 | none | 0 of 96 / 0 of 96 | > 10.5 / > 12.9 |
 | sec_tglat_1 | 9.55 | X, GATE=0, v=1 | 7.74 | X, GATE=0, v=1 | 6 of 6 / 6 of 6 | 1.00 / 1.00 |
 | sec_tsff10_1 | 94.36 | n3, CLK=0 (slaves hold), v=0 | > 100 | none | 1 of 64 / 0 of 64 | 9.88 / > 12.9 |
 | sec_tsff6_1 | 93.63 | n3, CLK=0 (slaves hold), v=0 | > 100 | none | 1 of 64 / 0 of 64 | 9.81 / > 12.9 |
@@ -30,6 +31,7 @@ Against the plain latch: the cell's smallest Qcrit over sec_tglat_1's, per corne
 | sec_wpff10_1 | > 100 | none | > 100 | none | 0 of 96 / 0 of 96 | > 10.5 / > 12.9 |
 | sec_wpff6_1 | > 100 | none | > 100 | none | 0 of 96 / 0 of 96 | > 10.5 / > 12.9 |
 | sec_wpff8_1 | > 100 | none | > 100 | none | 0 of 96 / 0 of 96 | > 10.5 / > 12.9 |
+| sec_wpffr10_1 | > 100 | none | > 100 | none | 0 of 96 / 0 of 96 | > 10.5 / > 12.9 |
 | sg13g2_dlhq_1 | 8.72 | qint, GATE=0, v=1 | 6.91 | qint, GATE=0, v=1 | 4 of 4 / 4 of 4 | 0.91 / 0.89 |
 | sg13g2_dfrbp_1 | 9.30 | net6, CLK=1 (masters hold), v=0 | 7.35 | net6, CLK=1 (masters hold), v=0 | 11 of 16 / 10 of 16 | 0.97 / 0.95 |
 
@@ -148,6 +150,109 @@ Two nodes struck together, the charge on each:
 | CLK=0 (slaves hold) | 1 | L2_F | 1 | discharge | > 100 | > 100 |
 | CLK=0 (slaves hold) | 1 | n3 | 0 | charge | > 100 | > 100 |
 | CLK=0 (slaves hold) | 1 | n3b | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S1_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S1_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S2_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S2_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | Q | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | qb | 0 | charge | > 100 | > 100 |
+
+Opposite polarity at the ceiling: not run (`opposite = false` in the cell's [qcrit] table: it would double the cost).
+
+## sec_swpff10_1
+
+| state | v | node | node at | strike | Qcrit typ (fC) | Qcrit slow (fC) |
+|---|---:|---|---:|---|---:|---:|
+| CLK=1 (masters hold) | 0 | M1_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M1_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL1_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL1_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M2_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M2_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL2_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL2_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N5 | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N5b | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N6 | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N6b | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S1_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S1_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S1_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S2_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S2_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S2_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | Q | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | qb | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M1_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M1_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M1_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL1_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL1_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL1_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M2_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M2_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M2_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL2_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL2_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL2_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N5 | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N5b | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N6 | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N6b | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S1_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S1_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S2_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S2_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | Q | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | qb | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M1_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M1_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL1_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL1_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M2_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M2_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL2_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL2_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N5 | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N5b | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N6 | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N6b | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S1_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S1_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S1_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S2_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S2_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S2_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | Q | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | qb | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M1_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M1_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M1_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL1_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL1_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL1_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M2_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M2_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M2_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL2_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL2_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL2_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N5 | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N5b | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N6 | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N6b | 1 | discharge | > 100 | > 100 |
 | CLK=0 (slaves hold) | 1 | S1_X | 0 | charge | > 100 | > 100 |
 | CLK=0 (slaves hold) | 1 | S1_XB | 1 | discharge | > 100 | > 100 |
 | CLK=0 (slaves hold) | 1 | S1_F | 0 | charge | > 100 | > 100 |
@@ -592,6 +697,109 @@ Opposite polarity at the ceiling: not run (`opposite = false` in the cell's [qcr
 Opposite polarity at the ceiling: not run (`opposite = false` in the cell's [qcrit] table: it would double the cost).
 
 ## sec_wpff8_1
+
+| state | v | node | node at | strike | Qcrit typ (fC) | Qcrit slow (fC) |
+|---|---:|---|---:|---|---:|---:|
+| CLK=1 (masters hold) | 0 | M1_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M1_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL1_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL1_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M2_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | M2_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL2_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | DL2_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N5 | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N5b | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N6 | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | N6b | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S1_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S1_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S1_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S2_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S2_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | S2_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | Q | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 0 | qb | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M1_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M1_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M1_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL1_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL1_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL1_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M2_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M2_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | M2_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL2_X | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL2_XB | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | DL2_F | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N5 | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N5b | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N6 | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | N6b | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S1_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S1_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S2_X | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | S2_F | 0 | charge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | Q | 1 | discharge | > 100 | > 100 |
+| CLK=1 (masters hold) | 1 | qb | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M1_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M1_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL1_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL1_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M2_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | M2_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL2_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | DL2_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N5 | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N5b | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N6 | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | N6b | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S1_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S1_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S1_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S2_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S2_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | S2_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | Q | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 0 | qb | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M1_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M1_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M1_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL1_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL1_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL1_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M2_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M2_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | M2_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL2_X | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL2_XB | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | DL2_F | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N5 | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N5b | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N6 | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | N6b | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S1_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S1_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S1_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S2_X | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S2_XB | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | S2_F | 0 | charge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | Q | 1 | discharge | > 100 | > 100 |
+| CLK=0 (slaves hold) | 1 | qb | 0 | charge | > 100 | > 100 |
+
+Opposite polarity at the ceiling: not run (`opposite = false` in the cell's [qcrit] table: it would double the cost).
+
+## sec_wpffr10_1
 
 | state | v | node | node at | strike | Qcrit typ (fC) | Qcrit slow (fC) |
 |---|---:|---|---:|---|---:|---:|

@@ -82,7 +82,7 @@ aside, before and after).
 | damage suite | spacing cut: DRC (M1.b); only contact removed, inner node cut: LVS (nets); D1/D2 swapped: LVS (pins); LEF pin moved: LEF check; Liberty delay halved: re-simulation (6 of 6 caught) |
 | abutment (self rows, kit cells beside and over it) | 0 DRC errors (tests/test_abutment.py) |
 | allcells block (OpenROAD, the cell twice beside kit cells) | routed without violations, merged GDS DRC 0 and LVS match, STA with SPEF (tests/test_block.py: 12 passed) |
-| Liberty | typ and slow (lib/, from build/char/sec_swpff10_1/typ_b98f6633bd9c69c3.json and slow_6f1e5ac907746563.json); OpenSTA reads both; fast not yet (see the cost section) |
+| Liberty | typ and slow (lib/, our ngspice runs on the extracted netlist); OpenSTA reads both; no fast corner (see the cost section) |
 
 ## Timing (our ngspice runs on the extracted netlist; Liberty at typ and slow)
 
@@ -105,32 +105,36 @@ SCD's setup is longer than D1's (the mux's TG2 is the narrower gate, 0.42 / 0.42
 longest (the select buffer, then the gate, then the copy's whole path).  SCD loads both copies
 (two muxes, each into a master and a delay element): 24 fF, against D1's 12.5.
 
+## Critical charge
+
+`[qcrit]` in cell.toml: sec_wpff10_1's 24 storage nodes with scan disabled (SCE = 0, SCD at the
+other value), both clock phases, typ and slow: no single node flips Q up to 100 fC
+(reports/qcrit.md), as for sec_wpff10_1.
+
 ## Characterization cost: where the time goes
 
 Grid as sec_wpffr10_1's ([char]: 3x3 delay subset with the datasheet point, 2x2 constraints,
-arc_states = 1, step 2.5 ns); ngspice CPU per step from `secells.netlist.spice.USAGE`, 3 jobs.
+arc_states = 1, step 2.5 ns); ngspice CPU per step from `secells.netlist.spice.USAGE`.  The
+committed Liberty comes from the library's final fast method of 2026-12-17 (pin-capacitance runs
+from their state's preamble, seeded setup/hold search; `secells/char/settings.py`); the first
+column is this cell's first run with the method before it (3 jobs, for the record).
 
-| step | typ CPU s | slow CPU s | what scales it |
-|---|---:|---:|---|
-| pin capacitance | 1949 | 1642 | 160 runs: 5 pins x 32 input vectors, each from power-up through its state's path (5.9 preamble steps of 2.5 ns on average; this step reuses no preamble) |
-| setup / hold | 1824 | 2246 | 16 cases (D1, D2, SCD, SCE; setup, hold; both data edges) x 4 points |
-| arcs + shortcut checks + probe | 581 + 515 + 88 | 525 + 469 + 215 | 5 arcs, 10 output edges (CLK->Q, CLK->ERROR, D1/D2/SCE->ERROR) |
-| leakage | 330 | 414 | 96 states |
-| min pulse width | 72 | 82 | 2 cases |
-| **total** | **5360** | **5591** | typ 38 min wall, slow 93 min, on 3 jobs (machine at load 10-13) |
+| step | typ CPU s, first run | typ CPU s | slow CPU s | what scales it |
+|---|---:|---:|---:|---|
+| pin capacitance | 1949 | 746 | 673 | 160 runs: 5 pins x 32 input vectors (5.9 preamble steps of 2.5 ns on average, now simulated once per state) |
+| setup / hold | 1824 | 1747 | 1858 | 16 cases (D1, D2, SCD, SCE; setup, hold; both data edges) x 4 points |
+| arcs + shortcut checks + probe | 581 + 515 + 88 | 478 + 473 + 107 | 534 + 426 + 245 | 5 arcs, 10 output edges (CLK->Q, CLK->ERROR, D1/D2/SCE->ERROR) |
+| leakage | 330 | 395 | 468 | 96 states |
+| min pulse width | 72 | 55 | 78 | 2 cases |
+| **total** | **5360** | **4000** | **4281** | |
 
-The typ pin-capacitance step lost three of its four 40-point ngspice processes 46 s after they
-started, all three in the same second, their logs ending mid-transient with no ngspice error
-(another build ran 8 ngspice jobs on the machine; one of the decks rerun by hand simulated on for
-300 s without a fault, so the cause lay outside the deck): the deck module then ran
-each of their points alone, one process each, which costs about twice a point in a loop (a
-process's start: netlist and models): about 300-600 s more than its four loops would have cost
-(slow, whose four loops all ran, took 1642 s for the step).
+The first run's pin-capacitance step lost three of its four ngspice processes in the same second:
+they were killed from outside (a `pkill ngspice` that stopped another build on the machine at that
+moment), and the deck module then ran their points one process each.
 
-The fast corner is not characterized yet: its run (the same 160 + 96 + ... runs at 1.32 V -40 C,
-about 4000-4500 CPU s by the other corners, 40-60 min wall on 3 jobs on this machine) was started
-after slow and stopped when it could no longer end inside the session; cell.toml's `[views]
-liberty_corners = ["typ", "slow"]` says so and the figures list names the missing corner.
+The fast corner is not characterized: CI regenerates every committed Liberty from a fresh clone
+and is near its time limit, and this corner would add about 4300 ngspice CPU s; cell.toml's
+`[views] liberty_corners = ["typ", "slow"]` says so and the figures list names the missing corner.
 
 Against sec_wpffr10_1, the counts the same code derives from the two cell.toml files (no
 simulation): reachable states 32 -> 96, pin-capacitance runs 64 -> 160 and their preamble steps

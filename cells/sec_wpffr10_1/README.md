@@ -131,10 +131,11 @@ their nets renamed and prefixed per instance, never from the layout.
 
 ## Not done (yet)
 
-- The pulse experiment (reports/pulse.md) and the critical charge (reports/qcrit.md) do not take this
-  cell: both drive only CLK and the data pins, and RESET_B would float.  With RESET_B held high the
-  data path is `sec_wpff10_1`'s with a NAND2/NOR2 for each storage inverter; measuring it needs a
-  `[pulse]` / `[qcrit]` table and RESET_B tied high in those two drivers.
+- The pulse experiment (reports/pulse.md) does not take this cell: it drives only CLK and the data
+  pins, and RESET_B would float.  With RESET_B held high the data path is `sec_wpff10_1`'s with a
+  NAND2/NOR2 for each storage inverter.  The critical charge does (its `[qcrit]` table sets
+  RESET_B = 1 in every step): none of its 24 storage nodes flips Q up to 100 fC at typ or slow, in
+  either clock phase (reports/qcrit.md), as for `sec_wpff10_1`.
 - The register block (`blocks/reg4`) still uses `sec_wpff10_1` with a synchronous clear; the Liberty's
   recovery/removal are timed by OpenSTA in `tests/test_liberty.py` (a kit flip-flop driving RESET_B
   on the same clock) and the cell is placed and routed in the all-cells block.
