@@ -18,7 +18,7 @@ module sec_ckmux2_1 (A0, A1, S, X);
 
   specify
     (A0 => X) = (0.258, 0.305);
-    (A1 => X) = (0.286, 0.331);
+    (A1 => X) = (0.286, 0.329);
   endspecify
 endmodule
 /* verilator lint_on SPECIFYIGN */

@@ -73,16 +73,19 @@ read-only harness that lets the grader write only into its output folder):
 
 Every cell has a Liberty view at typ, slow and fast (the three files in `lib/`), the capstone
 flip-flops included: the PFFs joined the fast file once characterization was cheaper (issue 11;
-before, their fast corner alone measured 3347-4194 ngspice CPU s a cell; now 1209-1606 s). The scan
-PFF and the reset PFF are at typ and slow only (`[views] liberty_corners` in their `cell.toml`; the
-figures list names the corner): CI regenerates every committed Liberty from a fresh clone and is near
-its limit, and their fast corners would add 4300 and 2099 ngspice CPU s. The flip-flops are
+before, their fast corner alone measured 3347-4194 ngspice CPU s a cell; now 1209-1606 s). The reset
+PFF is at typ and slow only (`[views] liberty_corners`), and the scan PFF has no Liberty view yet
+(`[views] liberty = false`; characterized at typ and slow in 4000 / 4281 ngspice CPU s, not
+committed): CI regenerates every committed Liberty from a fresh clone, the previous landing's CI
+timed out, and these corners would add about 10400 CPU s to every run; the figures list names what
+is missing. The flip-flops are
 characterized on per-cell table grids (`[char]` in `cell.toml`: a 3x3 subset of the kit's indices
 with the datasheet point, 2x2 constraint tables, one state per arc edge, a preamble step longer than
 tau), with the PFF's ERROR as a latch group of its own. Their characterization is the largest single
-cost of a fresh build and of every CI run: 51 cell-corners took 26564 ngspice CPU s and the scan PFF
-4000 / 4281 s at typ / slow (2026-12-17, the final method: sec_swpff10_1 typ: setup/hold 1747 s,
-pin capacitance 746, arcs 478, the method's shortcut checks 473, leakage 395).
+cost of a fresh build and of every CI run: the 49 cell-corners of the three files took about 23000
+ngspice CPU s (2026-12-17, the final method; a PFF 1189-1713 s a corner, the reset PFF 2260 / 2334,
+a TFF 237-350; the scan PFF at typ: setup/hold 1747 s, pin capacitance 746, arcs 478, the method's
+shortcut checks 473, leakage 395).
 
 ## The proofs
 

@@ -30,8 +30,8 @@ Kit counterpart: `sg13g2_mux2_1`. Typical corner (mos_tt, 1.20 V, 25 C); timing 
 
 | arc | cell_rise (ps) | cell_fall (ps) | rise_tran (ps) | fall_tran (ps) | rise E (fJ) | fall E (fJ) |
 |---|---|---|---|---|---|---|
-| ours: A0->X combinational | 257.7 | 305.2 | 181.4 | 200.3 | 16.4 | 16.4 |
-| ours: A1->X combinational | 285.6 | 330.9 | 187.7 | 201.0 | 18.5 | 18.5 |
+| ours: A0->X combinational | 257.7 | 305.2 | 181.4 | 199.9 | 16.5 | 16.5 |
+| ours: A1->X combinational | 285.6 | 328.9 | 187.4 | 198.6 | 18.4 | 18.4 |
 | kit: A0->X combinational | 251.1 | 268.5 | 169.2 | 137.6 | 8.8 | 8.8 |
 | kit: A1->X combinational | 250.2 | 268.6 | 169.6 | 137.7 | 8.9 | 8.8 |
 | kit: S->X combinational when `(!A0 * A1)` | 251.6 | 264.8 | 169.0 | 133.7 | 9.3 | 9.0 |

@@ -82,9 +82,9 @@ aside, before and after).
 | damage suite | spacing cut: DRC (M1.b); only contact removed, inner node cut: LVS (nets); D1/D2 swapped: LVS (pins); LEF pin moved: LEF check; Liberty delay halved: re-simulation (6 of 6 caught) |
 | abutment (self rows, kit cells beside and over it) | 0 DRC errors (tests/test_abutment.py) |
 | allcells block (OpenROAD, the cell twice beside kit cells) | routed without violations, merged GDS DRC 0 and LVS match, STA with SPEF (tests/test_block.py: 12 passed) |
-| Liberty | typ and slow (lib/, our ngspice runs on the extracted netlist); OpenSTA reads both; no fast corner (see the cost section) |
+| Liberty | none committed yet (`[views] liberty = false`): characterized at typ and slow (the cost section), left out of lib/ because CI regenerates every committed Liberty from a fresh clone and these two corners would take it past its time limit; the timing below is from those runs |
 
-## Timing (our ngspice runs on the extracted netlist; Liberty at typ and slow)
+## Timing (our ngspice runs on the extracted netlist, typ and slow; not in lib/ yet)
 
 Datasheet point (input slew 0.174 ns, load 0.039 pF) for delays; constraints at both slews 18.6 ps
 (the constraint tables' first point, as the datasheet gives them).  sec_wpff10_1's (typ Liberty)
@@ -132,9 +132,11 @@ The first run's pin-capacitance step lost three of its four ngspice processes in
 they were killed from outside (a `pkill ngspice` that stopped another build on the machine at that
 moment), and the deck module then ran their points one process each.
 
-The fast corner is not characterized: CI regenerates every committed Liberty from a fresh clone
-and is near its time limit, and this corner would add about 4300 ngspice CPU s; cell.toml's
-`[views] liberty_corners = ["typ", "slow"]` says so and the figures list names the missing corner.
+No Liberty is committed yet: CI regenerates every committed Liberty from a fresh clone, the
+previous landing's CI already ran out of time, and these two corners would add 8281 ngspice CPU s to
+every run; cell.toml's `[views] liberty = false` says so, the figures list names the missing view,
+and the all-cells block places the cell unlinked in STA.  The cost to cut first: the setup/hold
+search (16 cases) and the pin-capacitance runs over 32 input vectors.
 
 Against sec_wpffr10_1, the counts the same code derives from the two cell.toml files (no
 simulation): reachable states 32 -> 96, pin-capacitance runs 64 -> 160 and their preamble steps
