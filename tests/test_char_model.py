@@ -235,3 +235,49 @@ def test_kit_option_leaves_the_cache_key_while_off(option):
     old = {k: v for k, v in dataclasses.asdict(DEFAULT_METHOD).items()
            if k not in ("threads", "kit_pincap", "kit_leakage")}
     assert FAST.key() == old
+
+
+def test_seeded_search_ends_on_the_bisection_grid_point():
+    """The setup/hold search seeded by a neighbour's answer (constraints._seeded_search) and the
+    pulse-width search galloping from its floor probe land on the grid point plain bisection finds,
+    with fewer probes, on a model boundary whose push-out rises steeply near it."""
+    import math
+    from secells.char.search import grid_search
+    bounds = lambda k: (-1.0, 1.0)
+    truth = {("c", a, b): 0.137 + 0.05 * a - 0.031 * b for a in range(3) for b in range(3)}
+    probes = {"n": 0}
+
+    def run(insts, tag):
+        probes["n"] += len(insts)
+        return dict(enumerate(insts))
+
+    def judge(m, k, i, ref):
+        x = m[i]
+        if ref is None:
+            return True, 1.0, None, 0.1
+        d = x - truth[k]
+        if d < 0:
+            return False, None, None, 0.1
+        return True, 1.0, 0.1 * math.exp(-d / 0.02), 0.1
+
+    make = lambda k, x, i: x
+    keys = list(truth)
+    plain = grid_search(run, judge, make, keys, bounds, "bisect", "t")
+    n_plain, probes["n"] = probes["n"], 0
+    seeded = {}
+    for wave in range(5):      # as constraints._seeded_search: anti-diagonals, each seeded
+        ks = [k for k in keys if k[1] + k[2] == wave]
+
+        def seed(k):
+            a, b = k[1], k[2]
+            for nb in (("c", a, b - 1), ("c", a - 1, b)):
+                if nb in seeded:
+                    return seeded[nb]
+            return None
+        seeded.update(grid_search(run, judge, make, ks, bounds, "secant", "t", seed=seed))
+    assert seeded == plain
+    assert probes["n"] < n_plain
+    # a planted wrong seed (far off) still ends on the same grid point
+    probes["n"] = 0
+    far = grid_search(run, judge, make, keys, bounds, "secant", "t", seed=lambda k: truth[k] + 0.9)
+    assert far == plain
