@@ -152,12 +152,19 @@ def run(corners, cells=CELLS, extracted=False):
         deck.log(f"kitpincap {corner}: {sum(len(v) for v in res.values())} runs")
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="pin charge of the kit's cells under many definitions")
+def probe_parser(description: str) -> argparse.ArgumentParser:
+    """The options the kit probes share (this module and kitpower): corners, cells, jobs, and the
+    kit's schematic netlists or its layouts extracted by Magic."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
     ap.add_argument("--cells", nargs="*", default=CELLS)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--extracted", action="store_true", help="on the kit's layouts extracted by Magic")
+    return ap
+
+
+def main(argv=None):
+    ap = probe_parser("pin charge of the kit's cells under many definitions")
     ap.add_argument("--held-only", action="store_true", help="add the held gate charge to existing results")
     a = ap.parse_args(argv)
     deck.set_jobs(a.jobs)

@@ -22,7 +22,6 @@ with the kit's tables under each candidate convention.
 """
 from __future__ import annotations
 
-import argparse
 import dataclasses
 import json
 
@@ -34,7 +33,7 @@ from secells.netlist import spice
 from secells.tech import pdk
 from secells.tech.corners import CORNERS
 
-CELLS = ["sg13g2_inv_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"]
+CELLS = kitpincap.CELLS     # the same three kit cells
 LOADS = [LOAD_INDEX[0], LOAD_INDEX[3], LOAD_INDEX[6]]
 TAIL = 2.0      # ns after the input edge's end that a passive run integrates
 
@@ -170,11 +169,7 @@ def inverter_temp_sweep(corner: str, temps=tuple(range(15, 61, 1))) -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="per-edge energies and leakage of the kit's cells")
-    ap.add_argument("--corners", nargs="*", default=["typ", "slow"])
-    ap.add_argument("--cells", nargs="*", default=CELLS)
-    ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--extracted", action="store_true", help="on the kit's layouts extracted by Magic")
+    ap = kitpincap.probe_parser("per-edge energies and leakage of the kit's cells")
     ap.add_argument("--tsweep", action="store_true", help="only sg13g2_inv_1's leakage over temperature")
     ap.add_argument("--leakage-only", action="store_true", help="redo the leakage of an existing result")
     a = ap.parse_args(argv)
